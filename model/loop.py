@@ -1,0 +1,781 @@
+"""Closed-loop benches"""
+
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+from model.measure import MeasureError
+
+ROOT = Path(__file__).absolute().parent.parent
+PARENTS = ["dco", "divider", "detector", "pll_analog"]
+
+# Frequency plan
+F_REF = 125e6
+REF_PERIOD = 1 / F_REF
+N_INT, NUM, DEN = 24, 5, 48
+N_RATIO = N_INT + NUM / DEN
+F_TARGET = N_RATIO * F_REF
+DCO_PERIOD = 1 / F_TARGET
+MODULATOR_PERIOD = 2 * DEN
+STEP = -600e-12
+RANGE_TRIM = 2
+
+BAND = [f"band{index}" for index in range(31)]
+TRIM = [f"trim{index}" for index in range(3)]
+MSB = [f"msb{index}" for index in range(63)]
+LSB = [f"lsb{index}" for index in range(4)]
+CODE_LINES = BAND + TRIM + MSB + LSB
+P_LINES = [f"p_in{index}" for index in range(4)]
+
+# Start of every closed-loop run
+# The supplies ramp, the ring gets its kick, and two reference pulses load
+# run into the retiming flop and release the logic's reset synchronizer.
+# The reference then stays low until its first real edge.
+SUPPLY_RAMP = 2e-9
+KICK_TIME = 2.5e-9
+RESET_RELEASE = 3e-9
+WAKE_RISES = [8e-9, 10e-9]
+WAKE_HIGH = 1e-9
+EDGE_TIME = 30e-12
+
+# Output delay of the co-simulated logic
+# It acts as a look-ahead that spares ngspice most step truncations. The
+# behavioural divider subtracts it from its own delay.
+COSIM_DELAY = 300e-12
+LOGIC_DELAY = 1e-9
+
+# Settling run
+SETTLE_FIRST_EDGE = 40e-9
+SETTLE_OFFSET_HZ = 2e6
+SETTLE_LIMIT = 10e-6
+SETTLE_CYCLES = 2 * MODULATOR_PERIOD + 2
+
+# Transistor runs
+CYCLES_FIRST_EDGE = 25e-9
+CYCLES = 10
+WHOLE_LIMIT = 6e-6
+
+# DCO table points
+DCO_SETTLE_PERIODS = 4
+DCO_MEASURE_PERIODS = 4
+KICK_NODE = "xcore.col1_p"
+
+
+class LoopError(RuntimeError):
+    """A simulation that failed or a run that cannot be judged."""
+
+
+def progress(text):
+    print(f"loop: {text}", flush=True)
+
+
+class Corner:
+    """The signoff corner and the folder that every deck runs in."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                   if not os.environ.get(name)]
+        if missing:
+            raise LoopError(f"environment lacks {', '.join(missing)}")
+        self.folder = Path(os.environ["SIGNOFF_DIR"]).absolute()
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).absolute()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).absolute()
+        self.name = os.environ.get("SIGNOFF_CORNER", "typ")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        self.vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise LoopError(f"{path} does not exist")
+        for parent in PARENTS:
+            if not (ROOT / "spice" / f"{parent}.sp").is_file():
+                raise LoopError(f"spice/{parent}.sp does not exist")
+        if KICK_NODE.split(".")[1] not in (ROOT / "spice" / "dco_core.sp").read_text():
+            raise LoopError(f"the ring has no node {KICK_NODE} for its start-up kick")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spiceinit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not spiceinit.is_file():
+            raise LoopError(f"{spiceinit} does not exist")
+        shutil.copy(spiceinit, self.folder / ".spiceinit")
+        self.cpu_seconds = 0.0
+        self.steps = 0
+
+    def deck_start(self, title):
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / 'spice' / parent}.sp" for parent in PARENTS]
+        return lines + [".option method=trap", ""]
+
+    def ngspice(self, name, lines):
+        """Run one deck in batch mode and return its log."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text("\n".join(lines) + "\n.end\n")
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.time()
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=env,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu_seconds += cpu
+        text = log.read_text(errors="replace")
+        progress(f"{name} ran in {time.time() - start:.0f} s, {cpu:.0f} s of CPU")
+
+        # Fail on a crash, an aborted analysis or a deck that never finished
+        # The co-simulated logic cannot step back when ngspice rejects a time step, and the
+        # shim reports that as a time reversal. Inputs then reach the logic late by the
+        # rejected part of the step, a few ps, so these lines are counted, not failed.
+        if result.returncode != 0:
+            raise LoopError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+        reversals = 0
+        for line in text.splitlines():
+            if line.startswith("Error: time reversal"):
+                reversals += 1
+                continue
+            for marker in ("Timestep too small", "simulation(s) aborted", "Error", "ERROR",
+                           "cannot open", "Could not find", "impossible"):
+                if marker in line:
+                    raise LoopError(f"{name}: '{line.strip()[:120]}' in {log}")
+            if line.startswith("dco_divider:"):
+                raise LoopError(f"{name}: {line.strip()}")
+            if line.startswith("accepted steps"):
+                self.steps += int(line.split()[-1])
+        if reversals:
+            progress(f"{name}: {reversals} time steps rejected after the logic had advanced")
+        if "deck finished" not in text:
+            raise LoopError(f"{name}: the deck did not finish, see {log}")
+        return text
+
+    def waveform(self, name, vectors):
+        return measure.read_wrdata(self.folder / f"{name}.txt", vectors)
+
+
+def control(lines):
+    """Wrap analysis lines in a control section."""
+    return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            *lines, "echo deck finished", ".endc"]
+
+
+def count_steps(name, vectors):
+    """Control lines that report the accepted steps and write the waveforms."""
+    return ["let accepted = length(time)", "echo accepted steps $&accepted",
+            f"wrdata {name}.txt {' '.join(vectors)}"]
+
+
+def supplies():
+    return [
+        "* supplies, ramped from zero so the transient starts from a clean state",
+        f"vvdd vdd_rail 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})",
+        f"vvcc vcc_rail 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vcc}})",
+        "",
+    ]
+
+
+def code_levels(band, fine, trim=RANGE_TRIM):
+    """Logic levels of every code line for a band, fine code and trim."""
+    if not 0 <= band <= 31 or not 0 <= fine <= 1023 or not 0 <= trim <= 7:
+        raise LoopError(f"code out of range: band {band}, fine {fine}, trim {trim}")
+    levels = {}
+    for index in range(31):
+        levels[f"band{index}"] = int(index < band)
+    for index in range(3):
+        levels[f"trim{index}"] = (trim >> index) & 1
+    for index in range(63):
+        levels[f"msb{index}"] = int(index < fine // 16)
+    for index in range(4):
+        levels[f"lsb{index}"] = ((fine % 16) >> index) & 1
+    return levels
+
+
+def ckv_edges(wave):
+    difference = wave["v(ckv_p)"] - wave["v(ckv_n)"]
+    return measure.crossings(wave["time"], difference, 0.0, "rise", hysteresis=0.05)
+
+
+def rising(wave, vector, vdd):
+    return measure.crossings(wave["time"], wave[vector], vdd / 2, "rise", hysteresis=0.1 * vdd)
+
+
+def falling(wave, vector, vdd):
+    return measure.crossings(wave["time"], wave[vector], vdd / 2, "fall", hysteresis=0.1 * vdd)
+
+
+# Block measurements
+
+def guess_frequency(band, fine):
+    """Rough DCO frequency of a code, only to size a transient."""
+    return 1.95e9 + 70e6 * band + 200e6 * fine / 1023
+
+
+def measure_dco(corner, points, name):
+    """DCO frequency at each (band, fine) point, one transient each in one session."""
+    driver = []
+    for line in CODE_LINES:
+        driver += [f"v{line} {line}_s 0 dc 0", f"r{line} {line}_s {line} 1k"]
+    lines = corner.deck_start(f"arubang DCO frequency table, {len(points)} points")
+    lines += [
+        "* supplies",
+        "vvdd vdd_rail 0 {vdd}",
+        "vvcc vcc_rail 0 {vcc}",
+        "",
+        "* bias",
+        "xbias vbn vcc_rail 0 bias_ptat",
+        "",
+        "* code lines through the logic's output resistance",
+        *driver,
+        "",
+        "* oscillator",
+        f"xdco ckv_p ckv_n {' '.join(CODE_LINES)} vbn vcc_rail vdd_rail 0 dco",
+        "",
+        "* loads: first divider cell, output buffer and wire",
+        "xcell ckv_p ckv_n mi_p mi_n prog_p prog_n out_p out_n mo_p mo_n vbn vcc_rail 0 mmd_cml_cell scale=1",
+        "xbuf ckv_p ckv_n clk_out_p clk_out_n vbn vcc_rail 0 out_buffer",
+        "cload_p clk_out_p 0 100f",
+        "cload_n clk_out_n 0 100f",
+        "* The cell's modulus and program inputs sit at CML levels behind 1 kohm, and 15 fF",
+        "* stands in for cell 2 on its output. Shifters there keep the operating point from converging.",
+        "vmi_p mi_s_p vcc_rail -0.3",
+        "vmi_n mi_s_n vcc_rail 0",
+        "vprog_p prog_s_p vcc_rail -0.3",
+        "vprog_n prog_s_n vcc_rail 0",
+        "rmi_p mi_s_p mi_p 1k",
+        "rmi_n mi_s_n mi_n 1k",
+        "rprog_p prog_s_p prog_p 1k",
+        "rprog_n prog_s_n prog_n 1k",
+        "cnext_p out_p 0 15f",
+        "cnext_n out_n 0 15f",
+        "* 100 um at 0.17 fF/um",
+        "cwire_ckv_p ckv_p 0 17f",
+        "cwire_ckv_n ckv_n 0 17f",
+        "",
+        "* start-up kick, 2 fC into a stage 1 collector in place of the ring's noise",
+        f"ikick xdco.{KICK_NODE} 0 pulse(0 100u 5p 10p 10p 1p 1)",
+        ".option klu",
+    ]
+
+    analysis = []
+    for index, (band, fine) in enumerate(points):
+        levels = code_levels(band, fine)
+        analysis += [f"alter v{line} dc = {corner.vdd * levels[line]:.4g}" for line in CODE_LINES]
+        period = 1 / guess_frequency(band, fine)
+        stop = 0.3e-9 + (DCO_SETTLE_PERIODS + DCO_MEASURE_PERIODS + 1) * period / 0.85
+        step = period / 50
+        analysis += [
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            *count_steps(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)"]),
+            "destroy all",
+        ]
+    lines += control(analysis)
+    corner.ngspice(name, lines)
+
+    table = {}
+    for index, point in enumerate(points):
+        edges = ckv_edges(corner.waveform(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)"]))
+        if len(edges) < DCO_SETTLE_PERIODS + DCO_MEASURE_PERIODS:
+            raise LoopError(f"DCO at band {point[0]}, fine {point[1]} gives {len(edges)} edges")
+        table[point] = measure.frequency(edges[-DCO_MEASURE_PERIODS - 1:])
+    return table
+
+
+def measure_divider(corner):
+    """Delay from ckv to div_out and div_out high time, from two ckv frequencies."""
+    frequencies = [2.5e9, 3.3e9]
+    runs = []
+    for index, frequency in enumerate(frequencies):
+        period = 1 / frequency
+        name = f"divider_{index}"
+        lines = corner.deck_start(f"arubang divider delay at {frequency / 1e9:.2f} GHz")
+        lines += supplies() + [
+            "xbias vbn vcc_rail 0 bias_ptat",
+            "",
+            "* ckv at CML levels through 50 ohm with 30 ps edges",
+            f"vckp ckp_s 0 pulse({{vcc-1.2}} {{vcc-0.9}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",
+            f"vckn ckn_s 0 pulse({{vcc-0.9}} {{vcc-1.2}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",
+            "rckp ckp_s ckv_p 50",
+            "rckn ckn_s ckv_n 50",
+            "",
+            "* reference pulse that loads run",
+            "vref ref_s 0 pulse(0 {vdd} 4n 30p 30p 1n 1u)",
+            "rref ref_s ref_clk 100",
+            "",
+            "* divider at ratio 24, loaded by the detector and 100 um of wire",
+            "xdiv ckv_p ckv_n ref_clk 0 0 0 vdd_rail vdd_rail div_out vbn vcc_rail vdd_rail 0 divider",
+            "xdet 0 div_out ref_det early vdd_rail 0 detector",
+            "cwire_div_out div_out 0 17f",
+        ]
+        step = period / 30
+        lines += control([f"tran {step:.4g} 34n 0 {step:.4g}",
+                          *count_steps(name, ["v(ckv_p)", "v(ckv_n)", "v(div_out)"])])
+        corner.ngspice(name, lines)
+        wave = corner.waveform(name, ["v(ckv_p)", "v(ckv_n)", "v(div_out)"])
+        ckv = ckv_edges(wave)
+        rises = rising(wave, "v(div_out)", corner.vdd)
+        falls = falling(wave, "v(div_out)", corner.vdd)
+        rises = rises[rises > 12e-9]
+        if len(rises) < 2:
+            raise LoopError(f"divider gives {len(rises)} edges at {frequency / 1e9:.2f} GHz")
+        counts = measure.count_between(ckv, rises)
+        if np.any(counts != 24):
+            raise LoopError(f"divider counts {counts.tolist()} at ratio 24")
+        residue = np.mean([(rise - ckv[ckv <= rise][-1]) % period for rise in rises])
+        high = np.mean([falls[falls > rise][0] - rise for rise in rises[:-1]])
+        runs.append((period, residue, high))
+
+    # Pick the whole number of periods that makes both delays agree
+    best = None
+    for first in range(8):
+        for second in range(8):
+            delays = [runs[0][1] + first * runs[0][0], runs[1][1] + second * runs[1][0]]
+            spread = abs(delays[0] - delays[1])
+            if best is None or spread < best[0]:
+                best = (spread, delays)
+    spread, delays = best
+    if spread > 0.1 * runs[1][0]:
+        raise LoopError(f"divider delays {delays} disagree")
+    delay = float(np.mean(delays))
+    high = float(np.mean([run[2] for run in runs]))
+    progress(f"divider delay {delay * 1e12:.0f} ps, div_out high {high * 1e9:.2f} ns")
+    return delay, high
+
+
+def choose_preset(table, target):
+    """Band whose fine range puts the target nearest mid-scale, and the fine code there."""
+    choice = None
+    for band in range(32):
+        codes = sorted(code for point_band, code in table if point_band == band)
+        if len(codes) < 2:
+            continue
+        frequencies = [table[(band, code)] for code in codes]
+        if np.any(np.diff(frequencies) <= 0):
+            raise LoopError(f"band {band} frequency does not rise with the fine code")
+        if frequencies[0] <= target <= frequencies[-1]:
+            code = float(np.interp(target, frequencies, codes))
+            if choice is None or abs(code - 512) < abs(choice[1] - 512):
+                choice = (band, code)
+    if choice is None:
+        raise LoopError(f"no band reaches {target / 1e9:.4f} GHz")
+    return choice
+
+
+def fine_slope(table, band):
+    codes = sorted(code for point_band, code in table if point_band == band)
+    return (table[(band, codes[-1])] - table[(band, codes[0])]) / (codes[-1] - codes[0])
+
+
+# Closed-loop runs
+
+def reference_source(first_edge):
+    """Wake-up pulses, then a reference clock from first_edge, through 50 ohm."""
+    points = ["0 0"]
+    for rise in WAKE_RISES:
+        points += [f"{rise:.6g} 0", f"{rise + EDGE_TIME:.6g} {{vdd}}",
+                   f"{rise + WAKE_HIGH:.6g} {{vdd}}", f"{rise + WAKE_HIGH + EDGE_TIME:.6g} 0"]
+    lines = ["* reference, wake-up pulses and then the clock, through 50 ohm",
+             f"vwake ref_w 0 pwl({' '.join(points)})"]
+    if first_edge is None:
+        lines.append("vclock ref_s ref_w 0")
+    else:
+        delay = first_edge - EDGE_TIME / 2
+        high = REF_PERIOD / 2 - EDGE_TIME
+        lines.append(f"vclock ref_s ref_w pulse(0 {{vdd}} {delay:.6e} {EDGE_TIME:.3g} "
+                     f"{EDGE_TIME:.3g} {high:.6e} {REF_PERIOD:.6e})")
+    return lines + ["rref ref_s ref_in 50", ""]
+
+
+def reset_source():
+    return ["* logic reset, released after the supply ramp",
+            f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.3g} 0 {RESET_RELEASE + EDGE_TIME:.3g} {{vdd}})", ""]
+
+
+def run_lines(stop_time, limit, step, name, vectors, vdd):
+    """Transient to a fixed time, or until the gear shift and two modulator periods after it."""
+    lines = []
+    if stop_time is None:
+        lines += [
+            f"stop when v(lock) > {vdd / 2:.4g}",
+            f"tran {step:.4g} {limit:.6e} 0 {step:.4g}",
+            "let shift = time[length(time) - 1]",
+            f"let finish = shift + {SETTLE_CYCLES * REF_PERIOD:.6e}",
+            "delete all",
+            "stop when time > $&finish",
+            "resume",
+        ]
+    else:
+        lines.append(f"tran {step:.4g} {stop_time:.6e} 0 {step:.4g}")
+    return lines + count_steps(name, vectors)
+
+
+def wake_edges(wave, vdd):
+    """Reset release of the logic (second falling edge of ref_clk) and the delay from the source to ref_clk."""
+    falls = falling(wave, "v(ref_clk)", vdd)
+    rises = rising(wave, "v(ref_clk)", vdd)
+    if len(falls) < 2 or len(rises) < 2:
+        raise LoopError("the wake-up pulses did not reach ref_clk")
+    delay = rises[1] - (WAKE_RISES[1] + EDGE_TIME / 2)
+    if not 0 < delay < 1e-9:
+        raise LoopError(f"reference buffer delay {delay * 1e12:.0f} ps")
+    return falls[1], delay
+
+
+def divider_edges(wave, vdd, p_vectors):
+    """div_out rising edges and the ratio of the division each one starts."""
+    edges = rising(wave, "v(div_out)", vdd)
+    if len(edges) < 3:
+        raise LoopError(f"only {len(edges)} divider edges")
+    levels = [measure.sample(wave["time"], wave[name], edges - 0.3e-9) for name in p_vectors]
+    ratios = 16 + measure.decode_bits(levels, vdd / 2)
+    return edges, ratios
+
+
+def held_divisions(edges, clear_time):
+    """Divisions that run on the held modulator's ratio before its first output applies."""
+    if np.any(np.abs(edges - clear_time) < 1e-9):
+        raise LoopError("a divider edge coincides with the reset release")
+    return 1 + int(np.sum(edges < clear_time))
+
+
+def plan_first_edge(wave, vdd, p_vectors, after):
+    """Source time of the first reference edge, 600 ps after the lock phase at ref_clk."""
+    clear_time, buffer_delay = wake_edges(wave, vdd)
+    edges, ratios = divider_edges(wave, vdd, p_vectors)
+    held = held_divisions(edges, clear_time)
+    phase = measure.quantization_phase(ratios - N_INT, NUM, DEN, held)
+    later = np.nonzero(edges > after)[0]
+    if len(later) == 0:
+        raise LoopError("no divider edge after the preroll")
+    index = later[0]
+    lock_edge = edges[index] - DCO_PERIOD * phase[index]
+    first_edge = lock_edge - STEP - buffer_delay
+    progress(f"lock phase at {lock_edge * 1e9:.4f} ns, first reference edge from the source at "
+             f"{first_edge * 1e9:.4f} ns ({buffer_delay * 1e12:.0f} ps to ref_clk)")
+    return first_edge
+
+
+def timing_errors(wave, vdd, edges, ratios, held, first_edge, count=None):
+    """Reference edges and the modulator-corrected timing error at each."""
+    ref_edges = rising(wave, "v(ref_clk)", vdd)
+    ref_edges = ref_edges[(ref_edges > first_edge) & (ref_edges < edges[-1] - REF_PERIOD / 2)]
+    if count is not None:
+        if len(ref_edges) < count:
+            raise LoopError(f"{len(ref_edges)} reference edges, {count} wanted")
+        ref_edges = ref_edges[:count]
+    phase = measure.quantization_phase(ratios[:-1] - N_INT, NUM, DEN, held)
+    pairs = measure.pair_edges(ref_edges, edges, REF_PERIOD / 2)
+    errors = measure.corrected_error(edges[pairs], ref_edges, phase[pairs], DCO_PERIOD)
+    return ref_edges, errors, pairs
+
+
+def compile_logic(corner, top, sources, parameters):
+    """Compile the co-simulated logic with its reset presets."""
+    command = ["iverilog", "-g2012", "-s", top, "-o", f"{top}.vvp"]
+    for name, value in parameters.items():
+        command += ["-P", f"{top}.{name}={value}"]
+    command += [str(ROOT / source) for source in sources]
+    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LoopError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def logic_parameters(band, integral):
+    return {
+        "RESET_N_INT": N_INT, "RESET_NUM": NUM, "RESET_DEN": DEN, "RESET_FRAC": 1,
+        "RESET_BAND": band, "RESET_INTEGRAL": integral, "RESET_TRIM": RANGE_TRIM,
+        "RESET_RUNNING": 1,
+    }
+
+
+def lock_figures(wave, vdd, edges, ratios, first_edge):
+    """Gear shift and lock times from the first reference edge, and the frequency error after the shift."""
+    shifts = falling(wave, "v(gear)", vdd)
+    locks = rising(wave, "v(lock)", vdd)
+    shifts = shifts[shifts > first_edge]
+    locks = locks[locks > first_edge]
+    if len(shifts) == 0 or len(locks) == 0:
+        raise LoopError("the gear shift or lock is missing from the waveform")
+
+    # Count DCO cycles over two modulator periods after the shift
+    start = np.nonzero(edges > shifts[0])[0]
+    if len(start) == 0 or start[0] + 2 * MODULATOR_PERIOD >= len(edges):
+        raise LoopError("too few divider edges after the gear shift")
+    start = start[0]
+    stop = start + 2 * MODULATOR_PERIOD
+    cycles = int(np.sum(ratios[start:stop]))
+    duration = edges[stop] - edges[start]
+    progress(f"{cycles} DCO cycles in {duration * 1e9:.3f} ns after the gear shift")
+    error = measure.ppm_error(cycles, duration, F_TARGET)
+    return error, shifts[0] - first_edge, locks[0] - first_edge
+
+
+# Settling run
+
+SETTLE_VECTORS = ["v(ref_clk)", "v(div_out)", "v(early)", "v(lock)", "v(gear)",
+                  "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
+SETTLE_P = ["v(p0)", "v(p1)", "v(p2)", "v(p3)"]
+
+
+def write_dco_model(corner, table, delay, high):
+    lines = [f"delay {delay * 1e12:.4f}", f"high {high * 1e12:.4f}"]
+    for band in sorted({point[0] for point in table}):
+        codes = sorted(code for point_band, code in table if point_band == band)
+        pairs = " ".join(f"{code} {table[(band, code)]:.9e}" for code in codes)
+        lines.append(f"band {band} {len(codes)} {pairs}")
+    (corner.folder / "dco_table.txt").write_text("\n".join(lines) + "\n")
+
+
+def settle_deck(corner, first_edge, stop_time, name):
+    """Behavioural DCO and divider with the logic, transistor detector and bias."""
+    vdd = corner.vdd
+    lines = corner.deck_start("arubang settling run, behavioural DCO and divider")
+    lines += supplies() + reset_source() + reference_source(first_edge)
+    lines += [
+        "* detector",
+        "xdet ref_in div_out ref_clk early vdd_rail 0 detector",
+        "",
+        "* ref_clk and div_out loads, the input inverters of the retiming flop and wire",
+    ]
+    for net in ("ref_clk", "div_out"):
+        lines += [
+            f"xnload_{net} load_{net} {net} 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u",
+            f"xpload_{net} load_{net} {net} vdd_rail vdd_rail sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u",
+        ]
+    lines += [
+        "* 150 um at 0.17 fF/um",
+        "cwire_ref_clk ref_clk 0 25.5f",
+        "cwire_div_out div_out 0 25.5f",
+        "",
+        "* bias with a representative load of 150 unit sources in banks of ten",
+        "xbias vbn vcc_rail 0 bias_ptat",
+    ]
+    for bank in range(1, 16):
+        lines += [
+            f"xrload{bank} vcc_rail bank_c{bank} 0 rppd w=10u l=35u",
+            f"xqbank{bank} bank_c{bank} vbn bank_e{bank} 0 npn13G2 Nx=10",
+            f"xrbank{bank} bank_e{bank} 0 0 rppd w=10u l=7u",
+        ]
+    lines += [
+        "",
+        "* logic with the behavioural DCO and divider",
+        "* A single threshold keeps the bridge from passing an unknown state, which the logic takes as an edge.",
+        "aadc [rst_n ref_clk early] [d_rst_n d_ref_clk d_early] adc_logic",
+        f".model adc_logic adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+        "alogic [d_rst_n d_ref_clk d_early] [d_lock d_gear d_p3 d_p2 d_p1 d_p0 d_div] settle_model",
+        f".model settle_model d_cosim simulation=\"ivlng\" sim_args=[\"settle_cosim.vvp\"] delay={COSIM_DELAY:.3g}",
+        "",
+        "* div_out with 30 ps edges through the CMOS cell's output resistance",
+        "adiv [d_div] [div_drive] dac_edge",
+        "rdiv div_drive div_out 200",
+        "",
+        "* monitors",
+        "amon [d_lock d_gear d_p3 d_p2 d_p1 d_p0] [lock gear p3 p2 p1 p0] dac_edge",
+        f".model dac_edge dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=30p t_fall=30p)",
+    ]
+    lines += [f"rmon_{node} {node} 0 100k" for node in ("lock", "gear", "p3", "p2", "p1", "p0")]
+
+    # Bound the step by the output look-ahead, as nothing in the deck oscillates
+    lines += control(run_lines(stop_time, SETTLE_LIMIT, COSIM_DELAY, name, SETTLE_VECTORS, vdd))
+    return lines
+
+
+def settle(corner):
+    # Measure the bands around the target and the divider at this corner
+    band, table = find_band(corner, "dco_search")
+    bands = [number for number in (band - 1, band, band + 1) if 0 <= number <= 31]
+    points = [(number, code) for number in bands for code in (0, 1023)] + [(band, 256), (band, 768)]
+    progress(f"DCO table: bands {bands[0]} to {bands[-1]} at fine codes 0 and 1023, band {band} at 256 and 768")
+    table.update(measure_dco(corner, points, "dco_table"))
+    table = {point: value for point, value in table.items() if point[0] in bands}
+    for number in bands:
+        codes = sorted(code for point_band, code in table if point_band == number)
+        progress(f"band {number}: " + ", ".join(f"{code} {table[(number, code)] / 1e9:.4f}" for code in codes) + " GHz")
+    delay, high = measure_divider(corner)
+    write_dco_model(corner, table, delay, high)
+
+    # Preset the codes for the target, then offset
+    band, code = choose_preset(table, F_TARGET)
+    integral = int(round(code + SETTLE_OFFSET_HZ / fine_slope(table, band)))
+    progress(f"preset band {band}, integral {integral}, the target at {code:.1f} plus "
+             f"{SETTLE_OFFSET_HZ / 1e6:.1f} MHz")
+    parameters = logic_parameters(band, integral)
+    parameters["COSIM_DELAY_PS"] = f"{COSIM_DELAY * 1e12:.1f}"
+    parameters["LOGIC_DELAY_PS"] = f"{LOGIC_DELAY * 1e12:.1f}"
+    compile_logic(corner, "settle_cosim", ["benches/behav/dco_divider.v", "benches/cosim/ctrl_cosim.sv"],
+                  parameters)
+
+    # Find the lock phase in a preroll without the reference
+    vdd = corner.vdd
+    preroll_end = SETTLE_FIRST_EDGE + 12e-9
+    corner.ngspice("settle_preroll", settle_deck(corner, None, preroll_end, "settle_preroll"))
+    wave = corner.waveform("settle_preroll", SETTLE_VECTORS)
+    first_edge = plan_first_edge(wave, vdd, SETTLE_P, SETTLE_FIRST_EDGE)
+
+    # Run until two modulator periods after the gear shift
+    corner.ngspice("settle_run", settle_deck(corner, first_edge, None, "settle_run"))
+    wave = corner.waveform("settle_run", SETTLE_VECTORS)
+    clear_time, _ = wake_edges(wave, vdd)
+    edges, ratios = divider_edges(wave, vdd, SETTLE_P)
+    held = held_divisions(edges, clear_time)
+    measure.check_modulator(ratios - N_INT, NUM, DEN, held)
+    _, errors, _ = timing_errors(wave, vdd, edges, ratios, held, first_edge - 1e-9)
+    progress("timing error at the first edges: " + " ".join(f"{value * 1e12:.0f}" for value in errors[:12]) + " ps")
+    error, shift, lock = lock_figures(wave, vdd, edges, ratios, first_edge)
+
+    print(f"freq_error_ppm = {error:.2f}")
+    print(f"gear_shift_us = {shift * 1e6:.4f}")
+    print(f"lock_us = {lock * 1e6:.4f}")
+
+
+# Transistor runs
+
+def cycles_deck(corner, first_edge, stop_time, name):
+    """Every analog block on transistors, with the logic co-simulated."""
+    vdd = corner.vdd
+    ctrl_out = ["lock", "lol", "cal_fail", "gear", "run_in", "p_in3", "p_in2", "p_in1", "p_in0",
+                "trim2", "trim1", "trim0"] + LSB[::-1] + MSB[::-1] + BAND[::-1]
+    driven = ctrl_out[4:]
+    lines = corner.deck_start("arubang closed loop on transistors")
+    lines += supplies() + reset_source() + reference_source(first_edge)
+    lines += [
+        "* analog top",
+        f"xpll ref_in early ref_clk div_out ckv_p ckv_n clk_out_p clk_out_n {' '.join(CODE_LINES)} "
+        f"{' '.join(P_LINES)} run_in vcc_rail vdd_rail 0 pll_analog",
+        "cload_p clk_out_p 0 100f",
+        "cload_n clk_out_n 0 100f",
+        "* 200 um of ref_clk and div_out to the logic at 0.17 fF/um",
+        "cwire_ref_logic ref_clk 0 34f",
+        "cwire_div_logic div_out 0 34f",
+        "",
+        "* start-up kick, 2 fC into a stage 1 collector in place of the ring's noise",
+        f"ikick xpll.xdco.{KICK_NODE} 0 pulse(0 100u {KICK_TIME:.3g} 10p 10p 1p 1)",
+        "",
+        "* logic, its outputs 1 ns after its clock edges",
+        "* A single threshold keeps the bridge from passing an unknown state, which the logic takes as an edge.",
+        "aadc [rst_n ref_clk early div_out] [d_rst_n d_ref_clk d_early d_div] adc_logic",
+        f".model adc_logic adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
+        f"actrl [d_rst_n d_ref_clk d_early d_div] [{' '.join('d_' + net for net in ctrl_out)}] ctrl",
+        f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"ctrl_cosim.vvp\"] delay={LOGIC_DELAY:.3g}",
+        f"adac [{' '.join('d_' + net for net in ctrl_out)}] [{' '.join(net + '_s' for net in ctrl_out)}] dac_edge",
+        f".model dac_edge dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=30p t_fall=30p)",
+        "* outputs through the logic's output resistance",
+    ]
+    lines += [f"rlogic_{net} {net}_s {net} 1k" for net in driven]
+    lines += [f"rmon_{net} {net}_s {net} 100k" for net in ("lock", "gear")]
+    lines += [f"cmon_{net} {net} 0 1f" for net in ("lock", "gear")]
+    lines += control(run_lines(stop_time, WHOLE_LIMIT, DCO_PERIOD / 50, name, CYCLES_VECTORS, vdd))
+    return lines
+
+
+CYCLES_VECTORS = ["v(ref_clk)", "v(div_out)", "v(ckv_p)", "v(ckv_n)", "v(lock)", "v(gear)",
+                  "v(p_in0)", "v(p_in1)", "v(p_in2)", "v(p_in3)"]
+CYCLES_P = ["v(p_in0)", "v(p_in1)", "v(p_in2)", "v(p_in3)"]
+
+
+def find_band(corner, prefix):
+    """Band whose mid-scale frequency is nearest the target, by a binary search at fine code 512."""
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            point = (band, 512)
+            measured[band] = measure_dco(corner, [point], f"{prefix}_{band}")[point]
+            progress(f"band {band} at fine code 512: {measured[band] / 1e9:.4f} GHz")
+        return measured[band]
+
+    low, high = 0, 31
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle) < F_TARGET:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low) if band >= 0]
+    band = min(candidates, key=lambda number: abs(frequency(number) - F_TARGET))
+    return band, {(number, 512): value for number, value in measured.items()}
+
+
+def transistor_preset(corner):
+    """Band and integral code for the target from a short DCO measurement."""
+    band, table = find_band(corner, "dco_search")
+    table.update(measure_dco(corner, [(band, 0), (band, 1023)], "dco_band"))
+    band_table = {point: value for point, value in table.items() if point[0] == band}
+    band, code = choose_preset(band_table, F_TARGET)
+    integral = int(round(code))
+    progress(f"preset band {band}, integral {integral}, "
+             f"{fine_slope(band_table, band) / 1e3:.0f} kHz a fine code")
+    return band, integral
+
+
+def transistor_run(corner, mode):
+    band, integral = transistor_preset(corner)
+    compile_logic(corner, "ctrl_cosim", ["benches/cosim/ctrl_cosim.sv"], logic_parameters(band, integral))
+    vdd = corner.vdd
+
+    # Find the lock phase in a preroll without the reference
+    preroll_end = CYCLES_FIRST_EDGE + 11e-9
+    corner.ngspice(f"{mode}_preroll", cycles_deck(corner, None, preroll_end, f"{mode}_preroll"))
+    wave = corner.waveform(f"{mode}_preroll", CYCLES_VECTORS)
+    ckv = ckv_edges(wave)
+    late = ckv[ckv > CYCLES_FIRST_EDGE - 5e-9]
+    progress(f"DCO at {measure.frequency(late) / 1e9:.5f} GHz before the reference starts, "
+             f"{(measure.frequency(late) / F_TARGET - 1) * 1e6:.0f} ppm from the target")
+    first_edge = plan_first_edge(wave, vdd, CYCLES_P, CYCLES_FIRST_EDGE)
+
+    # Run ten reference cycles, or to two modulator periods after the gear shift
+    stop_time = first_edge + CYCLES * REF_PERIOD + 1.5e-9 if mode == "cycles" else None
+    corner.ngspice(f"{mode}_run", cycles_deck(corner, first_edge, stop_time, f"{mode}_run"))
+    wave = corner.waveform(f"{mode}_run", CYCLES_VECTORS)
+    clear_time, _ = wake_edges(wave, vdd)
+    edges, ratios = divider_edges(wave, vdd, CYCLES_P)
+    held = held_divisions(edges, clear_time)
+    measure.check_modulator(ratios - N_INT, NUM, DEN, held)
+    ref_edges, errors, pairs = timing_errors(wave, vdd, edges, ratios, held, first_edge - 1e-9,
+                                             CYCLES + 1 if mode == "cycles" else None)
+    progress("timing error: " + " ".join(f"{value * 1e12:.0f}" for value in errors[:CYCLES + 1]) + " ps")
+
+    # Count DCO cycles in the divisions of the ten cycles
+    first, last = pairs[0], pairs[CYCLES]
+    counts = measure.count_between(ckv_edges(wave), edges[first:last + 1])
+    wanted = ratios[first:last]
+    progress(f"DCO cycles {counts.tolist()} against ratios {wanted.tolist()}")
+    print(f"count_errors = {int(np.sum(counts != wanted))}")
+    print(f"correction_pct = {100 * measure.correction_share(errors, STEP, CYCLES):.1f}")
+    print(f"settling_ns = {measure.settling_time(ref_edges, errors, STEP) * 1e9:.2f}")
+
+    if mode == "whole":
+        error, shift, lock = lock_figures(wave, vdd, edges, ratios, first_edge)
+        print(f"freq_error_ppm = {error:.2f}")
+        print(f"gear_shift_us = {shift * 1e6:.4f}")
+        print(f"lock_us = {lock * 1e6:.4f}")
+        print(f"steps = {corner.steps}")
+        print(f"cpu_s = {corner.cpu_seconds:.0f}")
+
+
+def main(argv):
+    modes = {
+        "settle": settle,
+        "cycles": lambda corner: transistor_run(corner, "cycles"),
+        "whole": lambda corner: transistor_run(corner, "whole"),
+    }
+    if len(argv) != 2 or argv[1] not in modes:
+        print(f"usage: python3 -m model.loop {{{'|'.join(modes)}}}", file=sys.stderr)
+        return 2
+    try:
+        corner = Corner()
+        progress(f"{argv[1]} at corner {corner.name}, vdd {corner.vdd} V, vcc {corner.vcc} V")
+        modes[argv[1]](corner)
+        progress(f"{corner.cpu_seconds:.0f} s of simulation CPU, {corner.steps} steps")
+    except (LoopError, MeasureError) as error:
+        print(f"loop: FAILED: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

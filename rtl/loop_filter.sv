@@ -1,0 +1,101 @@
+// Bang-bang loop filter
+
+module loop_filter #(
+    parameter int RESET_BAND     = 16,
+    parameter int RESET_INTEGRAL = 512
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        track,
+    input  logic        load,
+    input  logic [4:0]  load_band,
+    input  logic [9:0]  load_integral,
+    input  logic        early,
+    input  logic        gear_high,
+    input  logic [9:0]  kp_high,
+    input  logic [11:0] ki_high,
+    input  logic [9:0]  kp_low,
+    input  logic [11:0] ki_low,
+    output logic [4:0]  band_code,
+    output logic [30:0] band,
+    output logic [9:0]  integral_code,
+    output logic [9:0]  fine_code,
+    output logic [62:0] fine_msb,
+    output logic [3:0]  fine_lsb,
+    output logic        rail_low,
+    output logic        rail_high
+);
+
+    // The integral carries six fractional bits, so Ki is in 1/64 LSB.
+    localparam int FRACTION = 6;
+    localparam logic [15:0] INTEGRAL_MAX = 16'hffff;
+
+    logic [15:0]        integral;
+    logic [9:0]         kp;
+    logic [11:0]        ki;
+    logic signed [17:0] integral_step;
+    logic [15:0]        integral_next;
+    logic signed [11:0] code_sum;
+    logic [9:0]         code_next;
+
+    // Select the gear
+    assign kp = gear_high ? kp_high : kp_low;
+    assign ki = gear_high ? ki_high : ki_low;
+
+    // Step the integral, saturated
+    assign integral_step = early ? $signed({2'b00, integral}) - $signed({6'b0, ki})
+                                 : $signed({2'b00, integral}) + $signed({6'b0, ki});
+
+    assign integral_next = (integral_step < 0) ? '0 :
+                           (integral_step > $signed({2'b00, INTEGRAL_MAX})) ? INTEGRAL_MAX :
+                           integral_step[15:0];
+
+    // Add the proportional step, saturated
+    assign code_sum = early ? $signed({2'b00, integral_next[15:FRACTION]}) - $signed({2'b00, kp})
+                            : $signed({2'b00, integral_next[15:FRACTION]}) + $signed({2'b00, kp});
+
+    assign code_next = (code_sum < 0) ? '0 :
+                       (code_sum > 12'sd1023) ? 10'd1023 :
+                       code_sum[9:0];
+
+    // Decode the DAC lines
+    function automatic logic [62:0] fine_thermometer(input logic [9:0] code);
+        for (int i = 0; i < 63; i++)
+            fine_thermometer[i] = (i < code[9:4]);
+    endfunction
+
+    function automatic logic [30:0] band_thermometer(input logic [4:0] code);
+        for (int i = 0; i < 31; i++)
+            band_thermometer[i] = (i < code);
+    endfunction
+
+    // Register the codes. The DAC and band lines come straight from flops to
+    // avoid decoder glitches in the ring current.
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            integral  <= 16'(RESET_INTEGRAL) << FRACTION;
+            fine_code <= 10'(RESET_INTEGRAL);
+            fine_msb  <= fine_thermometer(10'(RESET_INTEGRAL));
+            fine_lsb  <= 4'(RESET_INTEGRAL);
+            band_code <= 5'(RESET_BAND);
+            band      <= band_thermometer(5'(RESET_BAND));
+        end else if (load) begin
+            integral  <= {load_integral, {FRACTION{1'b0}}};
+            fine_code <= load_integral;
+            fine_msb  <= fine_thermometer(load_integral);
+            fine_lsb  <= load_integral[3:0];
+            band_code <= load_band;
+            band      <= band_thermometer(load_band);
+        end else if (track) begin
+            integral  <= integral_next;
+            fine_code <= code_next;
+            fine_msb  <= fine_thermometer(code_next);
+            fine_lsb  <= code_next[3:0];
+        end
+    end
+
+    assign integral_code = integral[15:FRACTION];
+    assign rail_low      = (integral == '0);
+    assign rail_high     = (integral == INTEGRAL_MAX);
+
+endmodule

@@ -1,0 +1,6 @@
+# Control logic testbench
+
+.PHONY: all
+
+all:
+	sh run_ctrl_tb.sh
