@@ -1,17 +1,225 @@
-Output buffer duty cycle and swing at 3.2 GHz
+Output buffer duty cycle and swing at 3.2 GHz, driven by the DCO
 
-.param period=312.5p
+.include spice/dco.sp
 
 * supplies
+* The dco instance has more than 99 nodes, and ngspice replaces a node name that
+* matches a parameter (vcc, vdd) from the 100th node on, so its supply nets have other names.
 vsupply vcc 0 {vcc}
+vdco vcc_dco 0 {vcc}
+vlogic vdd_dco 0 {vdd}
 vbufmeter vcc buffer_vcc 0
 xbias vbn vcc 0 bias_ptat
 
-* ckv stand-in with DCO levels through 50 ohm and 40 ps edges
-vckp source_p 0 pulse({vcc-1.2} {vcc-0.9} 0 40p 40p {period/2-40p} {period})
-vckn source_n 0 pulse({vcc-0.9} {vcc-1.2} 0 40p 40p {period/2-40p} {period})
-rckp source_p ckv_p 50
-rckn source_n ckv_n 50
+* code drivers, 1.2 V sources behind 200 ohm, set between runs
+vband0 band0_drive 0 0
+rband0 band0_drive band0 200
+vband1 band1_drive 0 0
+rband1 band1_drive band1 200
+vband2 band2_drive 0 0
+rband2 band2_drive band2 200
+vband3 band3_drive 0 0
+rband3 band3_drive band3 200
+vband4 band4_drive 0 0
+rband4 band4_drive band4 200
+vband5 band5_drive 0 0
+rband5 band5_drive band5 200
+vband6 band6_drive 0 0
+rband6 band6_drive band6 200
+vband7 band7_drive 0 0
+rband7 band7_drive band7 200
+vband8 band8_drive 0 0
+rband8 band8_drive band8 200
+vband9 band9_drive 0 0
+rband9 band9_drive band9 200
+vband10 band10_drive 0 0
+rband10 band10_drive band10 200
+vband11 band11_drive 0 0
+rband11 band11_drive band11 200
+vband12 band12_drive 0 0
+rband12 band12_drive band12 200
+vband13 band13_drive 0 0
+rband13 band13_drive band13 200
+vband14 band14_drive 0 0
+rband14 band14_drive band14 200
+vband15 band15_drive 0 0
+rband15 band15_drive band15 200
+vband16 band16_drive 0 0
+rband16 band16_drive band16 200
+vband17 band17_drive 0 0
+rband17 band17_drive band17 200
+vband18 band18_drive 0 0
+rband18 band18_drive band18 200
+vband19 band19_drive 0 0
+rband19 band19_drive band19 200
+vband20 band20_drive 0 0
+rband20 band20_drive band20 200
+vband21 band21_drive 0 0
+rband21 band21_drive band21 200
+vband22 band22_drive 0 0
+rband22 band22_drive band22 200
+vband23 band23_drive 0 0
+rband23 band23_drive band23 200
+vband24 band24_drive 0 0
+rband24 band24_drive band24 200
+vband25 band25_drive 0 0
+rband25 band25_drive band25 200
+vband26 band26_drive 0 0
+rband26 band26_drive band26 200
+vband27 band27_drive 0 0
+rband27 band27_drive band27 200
+vband28 band28_drive 0 0
+rband28 band28_drive band28 200
+vband29 band29_drive 0 0
+rband29 band29_drive band29 200
+vband30 band30_drive 0 0
+rband30 band30_drive band30 200
+vtrim0 trim0_drive 0 0
+rtrim0 trim0_drive trim0 200
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 200
+vtrim2 trim2_drive 0 0
+rtrim2 trim2_drive trim2 200
+vmsb0 msb0_drive 0 0
+rmsb0 msb0_drive msb0 200
+vmsb1 msb1_drive 0 0
+rmsb1 msb1_drive msb1 200
+vmsb2 msb2_drive 0 0
+rmsb2 msb2_drive msb2 200
+vmsb3 msb3_drive 0 0
+rmsb3 msb3_drive msb3 200
+vmsb4 msb4_drive 0 0
+rmsb4 msb4_drive msb4 200
+vmsb5 msb5_drive 0 0
+rmsb5 msb5_drive msb5 200
+vmsb6 msb6_drive 0 0
+rmsb6 msb6_drive msb6 200
+vmsb7 msb7_drive 0 0
+rmsb7 msb7_drive msb7 200
+vmsb8 msb8_drive 0 0
+rmsb8 msb8_drive msb8 200
+vmsb9 msb9_drive 0 0
+rmsb9 msb9_drive msb9 200
+vmsb10 msb10_drive 0 0
+rmsb10 msb10_drive msb10 200
+vmsb11 msb11_drive 0 0
+rmsb11 msb11_drive msb11 200
+vmsb12 msb12_drive 0 0
+rmsb12 msb12_drive msb12 200
+vmsb13 msb13_drive 0 0
+rmsb13 msb13_drive msb13 200
+vmsb14 msb14_drive 0 0
+rmsb14 msb14_drive msb14 200
+vmsb15 msb15_drive 0 0
+rmsb15 msb15_drive msb15 200
+vmsb16 msb16_drive 0 0
+rmsb16 msb16_drive msb16 200
+vmsb17 msb17_drive 0 0
+rmsb17 msb17_drive msb17 200
+vmsb18 msb18_drive 0 0
+rmsb18 msb18_drive msb18 200
+vmsb19 msb19_drive 0 0
+rmsb19 msb19_drive msb19 200
+vmsb20 msb20_drive 0 0
+rmsb20 msb20_drive msb20 200
+vmsb21 msb21_drive 0 0
+rmsb21 msb21_drive msb21 200
+vmsb22 msb22_drive 0 0
+rmsb22 msb22_drive msb22 200
+vmsb23 msb23_drive 0 0
+rmsb23 msb23_drive msb23 200
+vmsb24 msb24_drive 0 0
+rmsb24 msb24_drive msb24 200
+vmsb25 msb25_drive 0 0
+rmsb25 msb25_drive msb25 200
+vmsb26 msb26_drive 0 0
+rmsb26 msb26_drive msb26 200
+vmsb27 msb27_drive 0 0
+rmsb27 msb27_drive msb27 200
+vmsb28 msb28_drive 0 0
+rmsb28 msb28_drive msb28 200
+vmsb29 msb29_drive 0 0
+rmsb29 msb29_drive msb29 200
+vmsb30 msb30_drive 0 0
+rmsb30 msb30_drive msb30 200
+vmsb31 msb31_drive 0 0
+rmsb31 msb31_drive msb31 200
+vmsb32 msb32_drive 0 0
+rmsb32 msb32_drive msb32 200
+vmsb33 msb33_drive 0 0
+rmsb33 msb33_drive msb33 200
+vmsb34 msb34_drive 0 0
+rmsb34 msb34_drive msb34 200
+vmsb35 msb35_drive 0 0
+rmsb35 msb35_drive msb35 200
+vmsb36 msb36_drive 0 0
+rmsb36 msb36_drive msb36 200
+vmsb37 msb37_drive 0 0
+rmsb37 msb37_drive msb37 200
+vmsb38 msb38_drive 0 0
+rmsb38 msb38_drive msb38 200
+vmsb39 msb39_drive 0 0
+rmsb39 msb39_drive msb39 200
+vmsb40 msb40_drive 0 0
+rmsb40 msb40_drive msb40 200
+vmsb41 msb41_drive 0 0
+rmsb41 msb41_drive msb41 200
+vmsb42 msb42_drive 0 0
+rmsb42 msb42_drive msb42 200
+vmsb43 msb43_drive 0 0
+rmsb43 msb43_drive msb43 200
+vmsb44 msb44_drive 0 0
+rmsb44 msb44_drive msb44 200
+vmsb45 msb45_drive 0 0
+rmsb45 msb45_drive msb45 200
+vmsb46 msb46_drive 0 0
+rmsb46 msb46_drive msb46 200
+vmsb47 msb47_drive 0 0
+rmsb47 msb47_drive msb47 200
+vmsb48 msb48_drive 0 0
+rmsb48 msb48_drive msb48 200
+vmsb49 msb49_drive 0 0
+rmsb49 msb49_drive msb49 200
+vmsb50 msb50_drive 0 0
+rmsb50 msb50_drive msb50 200
+vmsb51 msb51_drive 0 0
+rmsb51 msb51_drive msb51 200
+vmsb52 msb52_drive 0 0
+rmsb52 msb52_drive msb52 200
+vmsb53 msb53_drive 0 0
+rmsb53 msb53_drive msb53 200
+vmsb54 msb54_drive 0 0
+rmsb54 msb54_drive msb54 200
+vmsb55 msb55_drive 0 0
+rmsb55 msb55_drive msb55 200
+vmsb56 msb56_drive 0 0
+rmsb56 msb56_drive msb56 200
+vmsb57 msb57_drive 0 0
+rmsb57 msb57_drive msb57 200
+vmsb58 msb58_drive 0 0
+rmsb58 msb58_drive msb58 200
+vmsb59 msb59_drive 0 0
+rmsb59 msb59_drive msb59 200
+vmsb60 msb60_drive 0 0
+rmsb60 msb60_drive msb60 200
+vmsb61 msb61_drive 0 0
+rmsb61 msb61_drive msb61 200
+vmsb62 msb62_drive 0 0
+rmsb62 msb62_drive msb62 200
+vlsb0 lsb0_drive 0 0
+rlsb0 lsb0_drive lsb0 200
+vlsb1 lsb1_drive 0 0
+rlsb1 lsb1_drive lsb1 200
+vlsb2 lsb2_drive 0 0
+rlsb2 lsb2_drive lsb2 200
+vlsb3 lsb3_drive 0 0
+rlsb3 lsb3_drive lsb3 200
+
+* oscillator
+xdco ckv_p ckv_n band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 trim0 trim1 trim2 msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14 msb15 msb16 msb17 msb18 msb19 msb20 msb21 msb22 msb23 msb24 msb25 msb26 msb27 msb28 msb29 msb30 msb31 msb32 msb33 msb34 msb35 msb36 msb37 msb38 msb39 msb40 msb41 msb42 msb43 msb44 msb45 msb46 msb47 msb48 msb49 msb50 msb51 msb52 msb53 msb54 msb55 msb56 msb57 msb58 msb59 msb60 msb61 msb62 lsb0 lsb1 lsb2 lsb3 vbn vcc_dco vdd_dco 0 dco
+
+* Start each run with a 1 fC kick into a stage 1 collector, which stands in for the noise of a real ring.
+ikick xdco.xcore.col1_p 0 pulse(0 100u 5p 10p 10p 1p 1)
 
 * divider cell 1 on ckv, dividing by two with static program and modulus inputs
 vdivhigh div_high 0 {vcc}
@@ -31,28 +239,109 @@ xbuffer ckv_p ckv_n out_p out_n vbn buffer_vcc 0 out_buffer
 xcloadp out_p 0 cap_cmim w=8.1u l=8.1u
 xcloadn out_n 0 cap_cmim w=8.1u l=8.1u
 
-* known-answer waveform for the duty measurement, 40% high
-vcheck check 0 pulse(-0.3 0.3 0 40p 40p {0.4*period-40p} {period})
+* known-answer waveform for the duty measurement, 40% high at 3.2 GHz
+vcheck check 0 pulse(-0.3 0.3 0 40p 40p 85p 312.5p)
 rcheck check 0 1k
+
+.csparam code_high={vdd}
+* A 1 Tohm shunt on every node lets the operating point converge in every mismatch sample, where a switched-off band leg can leave a node without a dc path in the first solver steps.
+.option method=trap klu rshunt=1e12
 
 .control
 set num_threads=1
-echo "buffer: transient, 3 ns to settle and 5 ns measured"
-tran 0.5p 8n
 
-* Measure the high share of each waveform between its first rising zero crossing after 3 ns and its last one. Each time step contributes the linearly interpolated part of it above zero.
-let duty = vector(2)
-let cycles = vector(2)
-let frequency = vector(2)
+* range trim code 2, and fine code 512 as 32 MSB lines with the LSBs at zero
+alter vtrim1 dc=$&code_high
+let line = 0
+while line < 32
+  alter vmsb$&line dc=$&code_high
+  let line = line + 1
+end
+
+* Bracket the lowest band that reaches 3.2 GHz at fine code 512. The first run is at band 16, the second at the band that a 70 MHz band step predicts, and later runs close the bracket.
+echo "buffer: band search at fine code 512"
+let below = -1
+let reached = 32
+let band = 16
+let runs = 0
+while reached - below > 1
+  let line = 0
+  while line < 31
+    if line < band
+      alter vband$&line dc=$&code_high
+    else
+      alter vband$&line dc=0
+    end
+    let line = line + 1
+  end
+
+  * frequency over the last 1.5 ns of a 3 ns run
+  tran 3p 3n 0 3p
+  let vd = v(ckv_p) - v(ckv_n)
+  let n = length(vd)
+  let v0 = vd[0,n-2]
+  let v1 = vd[1,n-1]
+  let t0 = time[0,n-2]
+  let t1 = time[1,n-1]
+  let rise = (v0 lt 0) * (v1 ge 0) * (t0 ge 1.5n)
+  let crossing = t0 + (t1 - t0) * (0 - v0) / (v1 - v0 + 1 - rise)
+  let first = vecmin(crossing * rise + 1 - rise)
+  let last = vecmax(crossing * rise)
+  let ghz = 1e-9 * (mean(rise) * length(rise) - 1) / (last - first)
+  echo "buffer: band $&band runs at $&ghz GHz"
+  let runs = runs + 1
+
+  * update the bracket and pick the next band inside it
+  if ghz ge 3.2
+    let reached = band
+  else
+    let below = band
+  end
+  if runs = 1
+    let band = band + floor((3.2 - ghz) / 0.07 + 0.5)
+  else
+    if reached = 32
+      let band = below + 1
+    else
+      if below = -1
+        let band = reached - 1
+      else
+        let band = floor((below + reached) / 2)
+      end
+    end
+  end
+  let band = band + (below + 1 - band) * (band le below)
+  let band = band - (band - reached + 1) * (band ge reached)
+end
+let chosen = reached - (reached gt 31)
+
+* final run at the chosen band
+let band = chosen
+let line = 0
+while line < 31
+  if line < band
+    alter vband$&line dc=$&code_high
+  else
+    alter vband$&line dc=0
+  end
+  let line = line + 1
+end
+echo "buffer: transient at band $&band, 2.5 ns to settle and 4 ns measured"
+tran 3p 6.5n 0 3p
+
+* Measure the high share of each waveform between its first rising zero crossing after 2.5 ns and its last one. Each time step contributes the linearly interpolated part of it above zero.
+let duty = vector(3)
+let cycles = vector(3)
+let frequency = vector(3)
 let k = 0
-foreach wave v(check) v(out_p)-v(out_n)
+foreach wave v(check) v(ckv_p)-v(ckv_n) v(out_p)-v(out_n)
   let vd = $wave
   let n = length(vd)
   let v0 = vd[0,n-2]
   let v1 = vd[1,n-1]
   let t0 = time[0,n-2]
   let t1 = time[1,n-1]
-  let rise = (v0 lt 0) * (v1 ge 0) * (t0 ge 3n)
+  let rise = (v0 lt 0) * (v1 ge 0) * (t0 ge 2.5n)
   let crossing = t0 + (t1 - t0) * (0 - v0) / (v1 - v0 + 1 - rise)
   let first = vecmin(crossing * rise + 1 - rise)
   let last = vecmax(crossing * rise)
@@ -70,23 +359,27 @@ let i1 = i(vbufmeter)[1,n-1]
 let buffer_vcc_ma = 1e3 * mean((i0 + i1) * (t1 - t0) * inside) * length(inside) / (2 * (last - first))
 
 * smallest peak-to-peak swing of the two outputs after settling
-let settled = time ge 3n
+let settled = time ge 2.5n
 let swings = vector(2)
 let swings[0] = vecmax(v(out_p) * settled) + vecmax(-v(out_p) * settled - 10 * (1 - settled))
 let swings[1] = vecmax(v(out_n) * settled) + vecmax(-v(out_n) * settled - 10 * (1 - settled))
 let swing_mv = 1e3 * vecmin(swings)
 
-* report only when the known answer holds and the output toggles
-let duty_pct = duty[1]
-let f_ghz = 1e-9 * frequency[1]
+* report only when the known answer holds and the run covered 10 output cycles
+let dco_band = band
+let ckv_duty_pct = duty[1]
+let duty_pct = duty[2]
+let f_ghz = 1e-9 * frequency[2]
 let stop = time[length(time) - 1]
+echo "dco_band = $&dco_band"
 if abs(duty[0] - 40) gt 0.05
   echo "buffer: duty measurement failed its 40% known answer"
 else
-  if (cycles[1] lt 10) or (stop lt 7.99n)
+  if (cycles[2] lt 10) or (stop lt 6.49n)
     echo "buffer: the run stopped early or the output did not toggle for 10 cycles"
   else
     echo "duty_pct = $&duty_pct"
+    echo "ckv_duty_pct = $&ckv_duty_pct"
     echo "f_ghz = $&f_ghz"
   end
 end

@@ -4,14 +4,15 @@ Multi-modulus divider ratio, delay and release
 
 .param fck=3e9 seq=1 run_at=6.5n vdd=1.2 vcc=2.5
 
-* supplies, ramped so that the operating point starts from zero
+* supplies of the divider, its load and the DCO stand-in, ramped so that the operating point starts from zero
 vvcc_div vcc_div 0 pwl(0 0 2n {vcc})
 vvdd_div vdd_div 0 pwl(0 0 2n {vdd})
-vvcc_bias vcc_bias 0 pwl(0 0 2n {vcc})
 vvdd_load vdd_load 0 pwl(0 0 2n {vdd})
 vvcc_dco vcc_dco 0 pwl(0 0 2n {vcc})
 
 * bias
+* Its supply is steady, because a 2 ns ramp is far outside the ramps that it is designed for.
+vvcc_bias vcc_bias 0 {vcc}
 xbias vbn vcc_bias 0 bias_ptat
 
 * DCO stand-in, CML levels from VCC less 1.2 V to VCC less 0.9 V, 50 ohm and 30 ps edges
@@ -24,7 +25,6 @@ cwire_ckv_p ckv_p 0 17f
 cwire_ckv_n ckv_n 0 17f
 
 * reference clock, 125 MHz with rising edges at 2.4 ns, 10.4 ns and on
-* Its edges stay off the ckv edges, where the bias once stopped on a time step too small.
 vref ref_src 0 pulse(0 {vdd} 2.375n 50p 50p 3.95n 8n)
 rref ref_src ref_clk 100
 
@@ -41,9 +41,10 @@ xwindow div_out ref_clk div_win div_win_n vdd_load 0 window_latch
 cwire_div_out div_out 0 34f
 
 * ratio sequence from the bench logic
+* A single threshold in the bridges keeps unknown states, and with them double clock edges, out of the flops.
 * Each flop holds one division, so the program word changes 1 ns after each rising edge of div_out, as the
 * modulator does. The register sits at its first position while run_in is low.
-.model edge_in adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1p fall_delay=1p)
+.model edge_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model token_flop d_dff(clk_delay=1n set_delay=1p reset_delay=1p)
 .model token_or d_or(rise_delay=1p fall_delay=1p)
 .model invert d_inverter(rise_delay=1p fall_delay=1p)

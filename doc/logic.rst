@@ -71,7 +71,7 @@ Registers
      - Preset band and integral codes
    * - 0x0a
      - range_trim
-     - 4
+     - 2
      - Base-current trim of the DCO
    * - 0x10
      - status

@@ -39,7 +39,7 @@ P_LINES = [f"p_in{index}" for index in range(4)]
 # run into the retiming flop and release the logic's reset synchronizer.
 # The reference then stays low until its first real edge.
 SUPPLY_RAMP = 2e-9
-KICK_TIME = 2.5e-9
+KICK_TIME = 1.5e-9
 RESET_RELEASE = 3e-9
 WAKE_RISES = [8e-9, 10e-9]
 WAKE_HIGH = 1e-9
@@ -105,6 +105,7 @@ class Corner:
         shutil.copy(spiceinit, self.folder / ".spiceinit")
         self.cpu_seconds = 0.0
         self.steps = 0
+        self.vbn = None
 
     def deck_start(self, title):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
@@ -214,12 +215,12 @@ def guess_frequency(band, fine):
     return 1.95e9 + 70e6 * band + 200e6 * fine / 1023
 
 
-def measure_dco(corner, points, name):
-    """DCO frequency at each (band, fine) point, one transient each in one session."""
+def dco_deck(corner, title):
+    """DCO with bias and its product loads, every code line driven by a source set with alter."""
     driver = []
     for line in CODE_LINES:
         driver += [f"v{line} {line}_s 0 dc 0", f"r{line} {line}_s {line} 1k"]
-    lines = corner.deck_start(f"arubang DCO frequency table, {len(points)} points")
+    lines = corner.deck_start(title)
     lines += [
         "* supplies",
         "vvdd vdd_rail 0 {vdd}",
@@ -259,17 +260,26 @@ def measure_dco(corner, points, name):
         f"ikick xdco.{KICK_NODE} 0 pulse(0 100u 5p 10p 10p 1p 1)",
         ".option klu",
     ]
+    return lines
 
+
+def set_codes(corner, band, fine):
+    levels = code_levels(band, fine)
+    return [f"alter v{line} dc = {corner.vdd * levels[line]:.4g}" for line in CODE_LINES]
+
+
+def measure_dco(corner, points, name):
+    """DCO frequency at each (band, fine) point, one transient each in one session."""
+    lines = dco_deck(corner, f"arubang DCO frequency table, {len(points)} points")
     analysis = []
     for index, (band, fine) in enumerate(points):
-        levels = code_levels(band, fine)
-        analysis += [f"alter v{line} dc = {corner.vdd * levels[line]:.4g}" for line in CODE_LINES]
+        analysis += set_codes(corner, band, fine)
         period = 1 / guess_frequency(band, fine)
         stop = 0.3e-9 + (DCO_SETTLE_PERIODS + DCO_MEASURE_PERIODS + 1) * period / 0.85
         step = period / 50
         analysis += [
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            *count_steps(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)"]),
+            *count_steps(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)", "v(vbn)"]),
             "destroy all",
         ]
     lines += control(analysis)
@@ -277,11 +287,38 @@ def measure_dco(corner, points, name):
 
     table = {}
     for index, point in enumerate(points):
-        edges = ckv_edges(corner.waveform(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)"]))
+        wave = corner.waveform(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)", "v(vbn)"])
+        corner.vbn = float(wave["v(vbn)"][-1])
+        edges = ckv_edges(wave)
         if len(edges) < DCO_SETTLE_PERIODS + DCO_MEASURE_PERIODS:
             raise LoopError(f"DCO at band {point[0]}, fine {point[1]} gives {len(edges)} edges")
         table[point] = measure.frequency(edges[-DCO_MEASURE_PERIODS - 1:])
     return table
+
+
+def divider_deck(corner, frequency, title):
+    """Divider at ratio 24 from a ckv source, loaded by the detector."""
+    period = 1 / frequency
+    lines = corner.deck_start(title)
+    lines += supplies() + [
+        "xbias vbn vcc_rail 0 bias_ptat",
+        "",
+        "* ckv at CML levels through 50 ohm with 30 ps edges",
+        f"vckp ckp_s 0 pulse({{vcc-1.2}} {{vcc-0.9}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",
+        f"vckn ckn_s 0 pulse({{vcc-0.9}} {{vcc-1.2}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",
+        "rckp ckp_s ckv_p 50",
+        "rckn ckn_s ckv_n 50",
+        "",
+        "* reference pulse that loads run",
+        "vref ref_s 0 pulse(0 {vdd} 4n 30p 30p 1n 1u)",
+        "rref ref_s ref_clk 100",
+        "",
+        "* divider at ratio 24, loaded by the detector and 100 um of wire",
+        "xdiv ckv_p ckv_n ref_clk 0 0 0 vdd_rail vdd_rail div_out vbn vcc_rail vdd_rail 0 divider",
+        "xdet 0 div_out ref_det early vdd_rail 0 detector",
+        "cwire_div_out div_out 0 17f",
+    ]
+    return lines
 
 
 def measure_divider(corner):
@@ -291,25 +328,7 @@ def measure_divider(corner):
     for index, frequency in enumerate(frequencies):
         period = 1 / frequency
         name = f"divider_{index}"
-        lines = corner.deck_start(f"arubang divider delay at {frequency / 1e9:.2f} GHz")
-        lines += supplies() + [
-            "xbias vbn vcc_rail 0 bias_ptat",
-            "",
-            "* ckv at CML levels through 50 ohm with 30 ps edges",
-            f"vckp ckp_s 0 pulse({{vcc-1.2}} {{vcc-0.9}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",
-            f"vckn ckn_s 0 pulse({{vcc-0.9}} {{vcc-1.2}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",
-            "rckp ckp_s ckv_p 50",
-            "rckn ckn_s ckv_n 50",
-            "",
-            "* reference pulse that loads run",
-            "vref ref_s 0 pulse(0 {vdd} 4n 30p 30p 1n 1u)",
-            "rref ref_s ref_clk 100",
-            "",
-            "* divider at ratio 24, loaded by the detector and 100 um of wire",
-            "xdiv ckv_p ckv_n ref_clk 0 0 0 vdd_rail vdd_rail div_out vbn vcc_rail vdd_rail 0 divider",
-            "xdet 0 div_out ref_det early vdd_rail 0 detector",
-            "cwire_div_out div_out 0 17f",
-        ]
+        lines = divider_deck(corner, frequency, f"arubang divider delay at {frequency / 1e9:.2f} GHz")
         step = period / 30
         lines += control([f"tran {step:.4g} 34n 0 {step:.4g}",
                           *count_steps(name, ["v(ckv_p)", "v(ckv_n)", "v(div_out)"])])
@@ -343,6 +362,63 @@ def measure_divider(corner):
     high = float(np.mean([run[2] for run in runs]))
     progress(f"divider delay {delay * 1e12:.0f} ps, div_out high {high * 1e9:.2f} ns")
     return delay, high
+
+
+def instance_paths(instances):
+    """Paths of every project subcircuit instance at and below the given top instances."""
+    cells = {path.stem.lower() for path in (ROOT / "spice").glob("*.sp")}
+    paths = set()
+
+    def expand(prefix, cell):
+        text = (ROOT / "spice" / f"{cell}.sp").read_text().replace("\n+", " ")
+        for line in text.splitlines():
+            tokens = line.split(";")[0].split()
+            if not tokens or not tokens[0].lower().startswith("x"):
+                continue
+            model = [token for token in tokens[1:] if "=" not in token][-1].lower()
+            if model in cells:
+                path = f"{prefix}.{tokens[0].lower()}"
+                paths.add(path)
+                expand(path, model)
+
+    for name, cell in instances.items():
+        paths.add(name)
+        expand(name, cell)
+    return paths
+
+
+def circuit_nodes(state, instances):
+    """Nodes of the named instances and their project subcircuits, without device-internal nodes."""
+    paths = instance_paths(instances)
+    return {node: value for node, value in state.items()
+            if "." in node and node.rsplit(".", 1)[0] in paths}
+
+
+def dco_state(corner, band, fine):
+    """Operating point of the bias, DCO and output buffer at a code."""
+    lines = dco_deck(corner, f"arubang DCO operating point at band {band}, fine code {fine}")
+    lines += control([*set_codes(corner, band, fine), "op", "set filetype=ascii", "write dco_state.raw"])
+    corner.ngspice("dco_state", lines)
+    state = measure.read_raw_state(corner.folder / "dco_state.raw")
+    nodes = circuit_nodes(state, {"xbias": "bias_ptat", "xdco": "dco", "xbuf": "out_buffer"})
+    for node in ("vbn", "ckv_p", "ckv_n", "clk_out_p", "clk_out_n"):
+        nodes[node] = state[node]
+    return nodes
+
+
+def divider_state(corner):
+    """State of the divider and detector after a few divisions at ratio 24."""
+    frequency = F_TARGET
+    step = 1 / frequency / 30
+    lines = divider_deck(corner, frequency, "arubang divider state at ratio 24")
+    lines += control([f"tran {step:.4g} 24n 23.9n {step:.4g}", "set filetype=ascii", "write divider_state.raw"])
+    corner.ngspice("divider_state", lines)
+    state = measure.read_raw_state(corner.folder / "divider_state.raw")
+    nodes = circuit_nodes(state, {"xdiv": "divider", "xdet": "detector"})
+    for node in ("div_out", "early"):
+        nodes[node] = state[node]
+    nodes["ref_clk"] = state["ref_det"]
+    return nodes
 
 
 def choose_preset(table, target):
@@ -634,14 +710,46 @@ def settle(corner):
 
 # Transistor runs
 
-def cycles_deck(corner, first_edge, stop_time, name):
+def initial_state(corner, band, integral):
+    """Node voltages of the analog top at the preset, from the operating point of the DCO
+    and a divider run, with the code, program and run lines at their logic levels."""
+    dco = dco_state(corner, band, integral)
+    divider = divider_state(corner)
+    state = {}
+    for source in (divider, dco):
+        for node, value in source.items():
+            local = node in ("ckv_p", "ckv_n", "clk_out_p", "clk_out_n", "div_out", "early", "ref_clk")
+            state[node if local else f"xpll.{node}"] = value
+    levels = code_levels(band, integral)
+    for line in CODE_LINES:
+        state[line] = corner.vdd * levels[line]
+    for index, line in enumerate(P_LINES):
+        state[line] = corner.vdd * (((N_INT - 16) >> index) & 1)
+    state["run_in"] = corner.vdd
+    progress(f"{len(state)} node voltages preset, vbn {state['xpll.vbn']:.4f} V")
+    return state
+
+
+def cycles_deck(corner, state, first_edge, stop_time, name):
     """Every analog block on transistors, with the logic co-simulated."""
     vdd = corner.vdd
     ctrl_out = ["lock", "lol", "cal_fail", "gear", "run_in", "p_in3", "p_in2", "p_in1", "p_in0",
                 "trim2", "trim1", "trim0"] + LSB[::-1] + MSB[::-1] + BAND[::-1]
     driven = ctrl_out[4:]
     lines = corner.deck_start("arubang closed loop on transistors")
-    lines += supplies() + reset_source() + reference_source(first_edge)
+    lines += [
+        "* supplies",
+        "vvdd vdd_rail 0 {vdd}",
+        "vvcc vcc_rail 0 {vcc}",
+        "",
+        "* start from the preset node voltages",
+        "* The whole top has no operating point of its own, and the bias and the fine DAC",
+        "* reference take microseconds to settle from a supply ramp.",
+    ]
+    items = sorted(state.items())
+    for start in range(0, len(items), 6):
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[start:start + 6]))
+    lines += [""] + reset_source() + reference_source(first_edge)
     lines += [
         "* analog top",
         f"xpll ref_in early ref_clk div_out ckv_p ckv_n clk_out_p clk_out_n {' '.join(CODE_LINES)} "
@@ -714,12 +822,13 @@ def transistor_preset(corner):
 
 def transistor_run(corner, mode):
     band, integral = transistor_preset(corner)
+    state = initial_state(corner, band, integral)
     compile_logic(corner, "ctrl_cosim", ["benches/cosim/ctrl_cosim.sv"], logic_parameters(band, integral))
     vdd = corner.vdd
 
     # Find the lock phase in a preroll without the reference
     preroll_end = CYCLES_FIRST_EDGE + 11e-9
-    corner.ngspice(f"{mode}_preroll", cycles_deck(corner, None, preroll_end, f"{mode}_preroll"))
+    corner.ngspice(f"{mode}_preroll", cycles_deck(corner, state, None, preroll_end, f"{mode}_preroll"))
     wave = corner.waveform(f"{mode}_preroll", CYCLES_VECTORS)
     ckv = ckv_edges(wave)
     late = ckv[ckv > CYCLES_FIRST_EDGE - 5e-9]
@@ -729,7 +838,7 @@ def transistor_run(corner, mode):
 
     # Run ten reference cycles, or to two modulator periods after the gear shift
     stop_time = first_edge + CYCLES * REF_PERIOD + 1.5e-9 if mode == "cycles" else None
-    corner.ngspice(f"{mode}_run", cycles_deck(corner, first_edge, stop_time, f"{mode}_run"))
+    corner.ngspice(f"{mode}_run", cycles_deck(corner, state, first_edge, stop_time, f"{mode}_run"))
     wave = corner.waveform(f"{mode}_run", CYCLES_VECTORS)
     clear_time, _ = wake_edges(wave, vdd)
     edges, ratios = divider_edges(wave, vdd, CYCLES_P)

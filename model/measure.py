@@ -53,6 +53,50 @@ def read_wrdata(path, names):
     return columns
 
 
+def read_raw_state(path):
+    """Node voltages at the last point of an ngspice ascii raw file, keyed by node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    lines = path.read_text().splitlines()
+
+    # Read the header
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ascii raw file") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasureError(f"{path}: bad variable line {line!r}")
+        names.append(fields[1])
+    if start + count != values_at or points < 1:
+        raise MeasureError(f"{path}: variable list and values disagree")
+
+    # Take the last point
+    body = [line for line in lines[values_at + 1:] if line.strip()]
+    if len(body) != points * count:
+        raise MeasureError(f"{path}: {len(body)} value lines, expected {points * count}")
+    last = body[-count:]
+    if last[0].split()[0] != str(points - 1):
+        raise MeasureError(f"{path}: last point is not numbered {points - 1}")
+    try:
+        values = [float(last[0].split()[1])] + [float(line) for line in last[1:]]
+    except (ValueError, IndexError):
+        raise MeasureError(f"{path}: garbled values") from None
+    state = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")"):
+            state[name[2:-1]] = value
+        elif "(" not in name and name not in ("time", "frequency") and "#" not in name:
+            state[name] = value
+    return state
+
+
 def crossings(time, value, level, edge="rise", hysteresis=0.0):
     """Interpolated times where value crosses level.
 

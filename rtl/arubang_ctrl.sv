@@ -7,7 +7,7 @@ module arubang_ctrl #(
     parameter int RESET_FRAC     = 1,
     parameter int RESET_BAND     = 16,
     parameter int RESET_INTEGRAL = 512,
-    parameter int RESET_TRIM     = 4,
+    parameter int RESET_TRIM     = 2,
     parameter int RESET_RUNNING  = 0,
     // Kp in fine LSBs gives about 50 ps (high) and 17 ps (low) of divider phase a step.
     // Ki is in 1/64 LSB a cycle. A discrete-time loop simulation with these values settles

@@ -30,23 +30,26 @@ xrdelta wide_e common_e VSS rppd w=1u l=34.2u
 xrcommon common_e VSS VSS rppd w=1.125u l=7u
 
 * first amplifier stage
+* smallest devices, 9 uA each, to keep the core collectors lightly loaded
 xq1p amp1_out replica_c amp1_e VSS npn13G2 Nx=1
-xq1n amp1_ref wide_c amp1_e VSS npn13G2 Nx=1
+xq1n amp1_ref wide_c amp1_e VSS npn13G2 Nx=1 ; matches xq1p
 * 72 kohm drops 0.65 V at 9 uA
 * Both sides carry equal resistor loads, so VCC and temperature move them alike and the core stays balanced.
 xr1load VCC amp1_out VSS rppd w=0.5u l=140u
-xr1ref VCC amp1_ref VSS rppd w=0.5u l=140u
+xr1ref VCC amp1_ref VSS rppd w=0.5u l=140u ; matches xr1load
 * 37 kohm gives an 18 uA tail
 * A resistor tail is used because an npn tail from vbn would sit at 0.4 V VCE, and in some mismatch samples it nears saturation.
 xr1tail amp1_e VSS VSS rppd w=0.5u l=72u
 
 * second amplifier stage
+* smallest devices, 10 uA between them
 xq2p drive amp1_out amp2_e VSS npn13G2 Nx=1
-xq2n drive_ref amp1_ref amp2_e VSS npn13G2 Nx=1
+xq2n drive_ref amp1_ref amp2_e VSS npn13G2 Nx=1 ; matches xq2p
 * 100 kohm drops 0.75 V at 7.5 uA
 xr2load VCC drive VSS rppd w=0.5u l=195u
-xr2ref VCC drive_ref VSS rppd w=0.5u l=195u
+xr2ref VCC drive_ref VSS rppd w=0.5u l=195u ; matches xr2load
 * The second-stage tail hangs from vbn, so with vbn at zero the stage is off, drive sits at VCC and the follower lifts vbn. This is the start-up path, and no zero-current state exists.
+* one device, 10 uA set by xr2tail
 xq2tail amp2_e vbn amp2_tail VSS npn13G2 Nx=1
 * 25 kohm gives a 10 uA tail
 xr2tail amp2_tail VSS VSS rppd w=0.5u l=48u
@@ -54,6 +57,7 @@ xr2tail amp2_tail VSS VSS rppd w=0.5u l=48u
 * output follower
 * one VBE of drop keeps the follower VCE under 1.6 V at 2.625 V
 xqfdiode VCC VCC follower_c VSS npn13G2 Nx=1
+* one device carries the 70 uA of pull-down and unit base current
 xqfollow follower_c drive vbn VSS npn13G2 Nx=1
 * 20 kohm sinks 50 uA, so the follower stays on with about 20 uA of unit base current on top
 xrpull vbn VSS VSS rppd w=0.5u l=38u
@@ -61,8 +65,9 @@ xrpull vbn VSS VSS rppd w=0.5u l=38u
 xcvbn vbn VSS cap_cmim w=58u l=58u
 
 * reference follower
+* one device at 5 uA, because it only drives the reference Miller capacitor
 xqfref VCC drive_ref follow_ref VSS npn13G2 Nx=1
-xqpullref follow_ref vbn pullref_e VSS npn13G2 Nx=1
+xqpullref follow_ref vbn pullref_e VSS npn13G2 Nx=1 ; 5 uA set by xrpullref
 * 50 kohm gives a 5 uA pull-down
 xrpullref pullref_e VSS VSS rppd w=0.5u l=96u
 
@@ -73,7 +78,7 @@ xrpullref pullref_e VSS VSS rppd w=0.5u l=96u
 xcmiller vbn zero cap_cmim w=36u l=36u
 * 5 kohm adds a zero that flattens the output impedance peak
 xrzero zero amp1_out VSS rppd w=0.5u l=10u
-xcmref follow_ref zero_ref cap_cmim w=36u l=36u
-xrzref zero_ref amp1_ref VSS rppd w=0.5u l=10u
+xcmref follow_ref zero_ref cap_cmim w=36u l=36u ; matches xcmiller
+xrzref zero_ref amp1_ref VSS rppd w=0.5u l=10u ; matches xrzero
 
 .ends bias_ptat

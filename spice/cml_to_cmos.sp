@@ -6,8 +6,10 @@
 
 * followers down to the CMOS input range
 * unit devices, one VBE puts the pair gates near 0.7 to 1.0 V inside the 1.2 V domain
-xqfollowp VCC in_p level_p VSS npn13G2 Nx=1 selft=0
-xqfollown VCC in_n level_n VSS npn13G2 Nx=1 selft=0
+xqfollowp follow_top in_p level_p VSS npn13G2 Nx=1 selft=0
+xqfollown follow_top in_n level_n VSS npn13G2 Nx=1 selft=0
+* unit device as a diode, its VBE of drop keeps the follower VCE near 1.1 V instead of 1.9 V
+xqdrop VCC VCC follow_top VSS npn13G2 Nx=1 selft=0
 * 17 kohm from vbn sets about 15 uA, enough for a few femtofarads of gate at 550 MHz
 xqsinkp level_p vbn sink_p VSS npn13G2 Nx=1 selft=0
 xqsinkn level_n vbn sink_n VSS npn13G2 Nx=1 selft=0

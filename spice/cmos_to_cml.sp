@@ -15,9 +15,10 @@ xnsteerp cascode_n in tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 xnsteern cascode_p in_b tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bleeders
-* An idle cascode would let its emitter drift up to the bias. About 1 uA keeps the idle steering drain near 1 V and costs 6% of the swing.
-xnbleedp cascode_p VDD tail VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnbleedn cascode_n VDD tail VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* An idle cascode would let its emitter drift up to the bias. About 1.7 uA holds it one VBE below the bias
+* and lowers both output levels by about 30 mV.
+xnbleedp cascode_p VDD VSS VSS sg13_lv_nmos w=0.15u l=14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnbleedn cascode_n VDD VSS VSS sg13_lv_nmos w=0.15u l=14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * tail source
 * unit device at a fifth of a unit, enough for a level that changes once a division
@@ -35,13 +36,15 @@ xqcascn out_n cascode_bias cascode_n VSS npn13G2 Nx=1 selft=0
 xrloadp VCC out_p VSS rppd w=0.5u l=33.5u
 xrloadn VCC out_n VSS rppd w=0.5u l=33.5u
 
-* cascode bias, two VBE above VSS
-* 100 kohm feeds about 10 uA from VCC
-xrbias VCC cascode_bias VSS rppd w=0.5u l=190u
-* unit devices as diodes, 1.5 V keeps an idle steering drain under 1.2 V
-xqdiodeh cascode_bias cascode_bias diode_mid VSS npn13G2 Nx=1 selft=0
+* cascode bias, two VBE and 0.26 V above VSS
+* An idle cascode emitter then sits near 1.1 V, which keeps its VCE under 1.6 V at the highest VCC and
+* the drain of the idle steering transistor under 1.3 V.
+* 78 kohm feeds about 10 uA from VCC
+xrbias VCC cascode_bias VSS rppd w=0.5u l=149u
+* 26 kohm adds 0.26 V at 10 uA
+xrstep cascode_bias diode_top VSS rppd w=0.5u l=50u
+* unit devices as diodes
+xqdiodeh diode_top diode_top diode_mid VSS npn13G2 Nx=1 selft=0
 xqdiodel diode_mid diode_mid VSS VSS npn13G2 Nx=1 selft=0
-* 40 fF holds the bias still while the cascodes switch
-xcbias cascode_bias VSS cap_cmim w=5u l=5u
 
 .ends cmos_to_cml

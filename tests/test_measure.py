@@ -52,6 +52,24 @@ def test_read_wrdata_not_a_number(tmp_path):
         measure.read_wrdata(path, ["v(a)"])
 
 
+def test_read_raw_state_takes_last_point():
+    state = measure.read_raw_state(CASES / "raw_state.raw")
+    assert set(state) == {"a", "b", "xs.m"}
+    assert state["a"] == 1.0
+    assert state["b"] == pytest.approx(0.5446647574, rel=1e-9)
+    assert state["xs.m"] == pytest.approx(state["b"] / 2, rel=1e-9)
+
+
+def test_read_raw_state_truncated(tmp_path):
+    lines = (CASES / "raw_state.raw").read_text().splitlines()
+    path = tmp_path / "short.raw"
+    path.write_text("\n".join(lines[:-3]) + "\n")
+    with pytest.raises(MeasureError):
+        measure.read_raw_state(path)
+    with pytest.raises(MeasureError):
+        measure.read_raw_state(tmp_path / "absent.raw")
+
+
 # Edges and counts
 
 def test_crossings_of_sine_rise_and_fall():

@@ -9,7 +9,7 @@ module ctrl_cosim #(
     parameter int RESET_FRAC     = 1,
     parameter int RESET_BAND     = 16,
     parameter int RESET_INTEGRAL = 512,
-    parameter int RESET_TRIM     = 4,
+    parameter int RESET_TRIM     = 2,
     parameter int RESET_RUNNING  = 0,
     parameter int KP_HIGH        = 110,
     parameter int KI_HIGH        = 96,

@@ -10,4 +10,4 @@ The Miller capacitors returned from the second-stage collectors. At low VCC the 
 
 ## Fix
 
-The capacitors now return from the follower outputs (vbn and follow_ref). Those nodes are held by a follower and by the 5 pF vbn capacitor, so amp1_out can no longer drive the loop forward through them. Both ramps now start cleanly, and the output impedance peak fell from 276 to 84 ohm.
+The capacitors now return from the follower outputs (vbn and follow_ref). Those nodes are held by a follower and by the 5 pF vbn capacitor, so amp1_out can no longer drive the loop forward through them. Both ramps now start cleanly, and the output impedance peak fell from 276 to about 87 ohm.

@@ -10,4 +10,4 @@ The amplifier output must sit one VBE above vbn, which is fixed, so the drop acr
 
 ## Fix
 
-A second gain stage was added ahead of the follower, and both stages were made symmetric. The loop gain rose from about 10 to about 50, and the unit current now changes by 0.39% across the whole supply range (`unit_supply_pct` of the bias bench at the typical corner).
+A second gain stage was added ahead of the follower, and both stages were made symmetric. The loop gain rose from about 10 to about 50, and the unit current now changes by 0.28% across the whole supply range (`unit_supply_pct` of the bias bench at the typical corner).
