@@ -35,9 +35,9 @@ CODE_LINES = BAND + TRIM + MSB + LSB
 P_LINES = [f"p_in{index}" for index in range(4)]
 
 # Start of every closed-loop run
-# The supplies ramp, the ring gets its kick, and two reference pulses load
-# run into the retiming flop and release the logic's reset synchronizer.
-# The reference then stays low until its first real edge.
+# After the logic's reset, two reference pulses load run into the retiming
+# flop and release the logic's reset synchronizer. The reference then stays
+# low until its first real edge.
 SUPPLY_RAMP = 2e-9
 KICK_TIME = 1.5e-9
 RESET_RELEASE = 3e-9
@@ -440,6 +440,16 @@ def choose_preset(table, target):
     return choice
 
 
+def refine_preset(corner, table, name):
+    """Preset band and fine code, with the table refined by a point at the interpolated code."""
+    band, code = choose_preset(table, F_TARGET)
+    point = (band, int(round(code)))
+    if point not in table:
+        table.update(measure_dco(corner, [point], name))
+        progress(f"band {band} at fine code {point[1]}: {table[point] / 1e9:.5f} GHz")
+    return choose_preset(table, F_TARGET)
+
+
 def fine_slope(table, band):
     codes = sorted(code for point_band, code in table if point_band == band)
     return (table[(band, codes[-1])] - table[(band, codes[0])]) / (codes[-1] - codes[0])
@@ -466,7 +476,7 @@ def reference_source(first_edge):
 
 
 def reset_source():
-    return ["* logic reset, released after the supply ramp",
+    return ["* logic reset",
             f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.3g} 0 {RESET_RELEASE + EDGE_TIME:.3g} {{vdd}})", ""]
 
 
@@ -477,11 +487,14 @@ def run_lines(stop_time, limit, step, name, vectors, vdd):
         lines += [
             f"stop when v(lock) > {vdd / 2:.4g}",
             f"tran {step:.4g} {limit:.6e} 0 {step:.4g}",
-            "let shift = time[length(time) - 1]",
-            f"let finish = shift + {SETTLE_CYCLES * REF_PERIOD:.6e}",
-            "delete all",
-            "stop when time > $&finish",
-            "resume",
+            "let last = length(time) - 1",
+            "let locked = v(lock)[last]",
+            f"if locked > {vdd / 2:.4g}",
+            f"  let finish = time[last] + {SETTLE_CYCLES * REF_PERIOD:.6e}",
+            "  delete all",
+            "  stop when time > $&finish",
+            "  resume",
+            "end",
         ]
     else:
         lines.append(f"tran {step:.4g} {stop_time:.6e} 0 {step:.4g}")
@@ -512,7 +525,7 @@ def divider_edges(wave, vdd, p_vectors):
 
 def held_divisions(edges, clear_time):
     """Divisions that run on the held modulator's ratio before its first output applies."""
-    if np.any(np.abs(edges - clear_time) < 1e-9):
+    if np.any(np.abs(edges - clear_time) < 50e-12):
         raise LoopError("a divider edge coincides with the reset release")
     return 1 + int(np.sum(edges < clear_time))
 
@@ -537,7 +550,7 @@ def plan_first_edge(wave, vdd, p_vectors, after):
 def timing_errors(wave, vdd, edges, ratios, held, first_edge, count=None):
     """Reference edges and the modulator-corrected timing error at each."""
     ref_edges = rising(wave, "v(ref_clk)", vdd)
-    ref_edges = ref_edges[(ref_edges > first_edge) & (ref_edges < edges[-1] - REF_PERIOD / 2)]
+    ref_edges = ref_edges[(ref_edges > first_edge) & (ref_edges < edges[-1] + REF_PERIOD / 2)]
     if count is not None:
         if len(ref_edges) < count:
             raise LoopError(f"{len(ref_edges)} reference edges, {count} wanted")
@@ -671,11 +684,11 @@ def settle(corner):
     for number in bands:
         codes = sorted(code for point_band, code in table if point_band == number)
         progress(f"band {number}: " + ", ".join(f"{code} {table[(number, code)] / 1e9:.4f}" for code in codes) + " GHz")
+    band, code = refine_preset(corner, table, "dco_refine")
     delay, high = measure_divider(corner)
     write_dco_model(corner, table, delay, high)
 
     # Preset the codes for the target, then offset
-    band, code = choose_preset(table, F_TARGET)
     integral = int(round(code + SETTLE_OFFSET_HZ / fine_slope(table, band)))
     progress(f"preset band {band}, integral {integral}, the target at {code:.1f} plus "
              f"{SETTLE_OFFSET_HZ / 1e6:.1f} MHz")
@@ -813,7 +826,7 @@ def transistor_preset(corner):
     band, table = find_band(corner, "dco_search")
     table.update(measure_dco(corner, [(band, 0), (band, 1023)], "dco_band"))
     band_table = {point: value for point, value in table.items() if point[0] == band}
-    band, code = choose_preset(band_table, F_TARGET)
+    band, code = refine_preset(corner, band_table, "dco_refine")
     integral = int(round(code))
     progress(f"preset band {band}, integral {integral}, "
              f"{fine_slope(band_table, band) / 1e3:.0f} kHz a fine code")
@@ -839,6 +852,11 @@ def transistor_run(corner, mode):
     # Run ten reference cycles, or to two modulator periods after the gear shift
     stop_time = first_edge + CYCLES * REF_PERIOD + 1.5e-9 if mode == "cycles" else None
     corner.ngspice(f"{mode}_run", cycles_deck(corner, state, first_edge, stop_time, f"{mode}_run"))
+    transistor_figures(corner, mode, first_edge)
+
+
+def transistor_figures(corner, mode, first_edge):
+    vdd = corner.vdd
     wave = corner.waveform(f"{mode}_run", CYCLES_VECTORS)
     clear_time, _ = wake_edges(wave, vdd)
     edges, ratios = divider_edges(wave, vdd, CYCLES_P)

@@ -147,7 +147,7 @@ module dco_divider #(
 endmodule
 
 
-// Settling-run top: logic with the behavioural DCO and divider
+// Settling-run top with the logic
 
 module settle_cosim #(
     parameter int RESET_N_INT    = 24,
