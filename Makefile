@@ -50,7 +50,8 @@ cycles: setup rtl
 	signoff sim signoff/arubang.toml cycles --corner typ
 
 whole: setup rtl
-	bash benches/whole_loop.sh
+	mkdir -p build/runs
+	signoff sim runs/whole.toml whole --corner typ 2>&1 | tee build/runs/whole-typ.log
 
 signoff: setup rtl
 	signoff run signoff/arubang.toml

@@ -69,3 +69,29 @@ Severity is *high* where the loop would not lock or a binding row would be misse
      - medium
      - CI uses the settling run and the ten-cycle transistor run, and the whole loop is a make target whose run is recorded with its CPU time.
      - settle and cycles benches in CI, and the recorded whole-loop run under runs/.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan against the specification found three more cases in the logic's sequences. All three hold for the plan. Their parts are not built yet, so each rule is written into the logic's description (doc/logic.rst, rules for the parts still to build) and each case stands on the pending list until its logic-bench case exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With N = 24 and a 200 MHz reference the target is 4.8 GHz. The search ends at band 31 near 4.1 GHz and never fails on a count. The phase slips about 1.1 ns a cycle, so the decisions average to almost no drive, the integral code stays far from a rail, and lock is asserted with the output about 15% below the target.
+     - high
+     - Count the chosen band once more after the search, and assert cal_fail and block lock when it misses the target by more than the fine range plus the count error (about 1 µs more cold start).
+     - Logic-bench case with the 200 MHz reference, not built yet (pending: review_unreachable).
+   * - After a cold start in bin 0 (N = 20), bin 1 (N = 25) has no stored codes. bin_go to bin 1 loads band 0 near 2.0 GHz against 3.125 GHz, the loop slips, and nothing starts a search. The same happens after N is rewritten in a bin with codes.
+     - high
+     - Every bin has a valid flag, set when codes are stored after lock and cleared by reset or a write to its N or mode. bin_go to a bin whose flag is clear runs the band search.
+     - Logic-bench case with two bins, not built yet (pending: review_first_bin).
+   * - In the low gear the proportional step is about 37 LSB. With the integral code drifted to 990, an upward decision asks for 1027, the fine code rails, and loss of lock is asserted on a locked loop before the band nudge, which waits for the integral code itself to rail.
+     - medium
+     - Nudge the band when the integral code comes within two proportional steps of a rail, and let a railed fine code signal loss of lock only when no further band exists.
+     - Logic-bench drift case, not built yet (pending: review_drift_lol). The present lock_detect flags loss of lock on a railed integral code, and has no nudge to wait for.

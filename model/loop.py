@@ -105,7 +105,6 @@ class Corner:
         shutil.copy(spiceinit, self.folder / ".spiceinit")
         self.cpu_seconds = 0.0
         self.steps = 0
-        self.vbn = None
 
     def deck_start(self, title):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
@@ -279,7 +278,7 @@ def measure_dco(corner, points, name):
         step = period / 50
         analysis += [
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            *count_steps(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)", "v(vbn)"]),
+            *count_steps(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)"]),
             "destroy all",
         ]
     lines += control(analysis)
@@ -287,9 +286,7 @@ def measure_dco(corner, points, name):
 
     table = {}
     for index, point in enumerate(points):
-        wave = corner.waveform(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)", "v(vbn)"])
-        corner.vbn = float(wave["v(vbn)"][-1])
-        edges = ckv_edges(wave)
+        edges = ckv_edges(corner.waveform(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)"]))
         if len(edges) < DCO_SETTLE_PERIODS + DCO_MEASURE_PERIODS:
             raise LoopError(f"DCO at band {point[0]}, fine {point[1]} gives {len(edges)} edges")
         table[point] = measure.frequency(edges[-DCO_MEASURE_PERIODS - 1:])
