@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor loop run"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -34,7 +35,7 @@ def tail_figures(wave, vdd, edges, ratios, first_edge):
         raise loop.LoopError(f"only {len(after)} reference edges after the gear shift")
     loop.progress("corrected timing error after the shift: "
                   + " ".join(f"{value * 1e12:.0f}" for value in after) + " ps")
-    np.savetxt("timing_error.txt", np.column_stack([ref_edges, errors]), header="ref_edge_s error_s")
+    np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "timing_error.txt", np.column_stack([ref_edges, errors]), header="ref_edge_s error_s")
     print(f"tail_error_mean_ps = {np.mean(after) * 1e12:.1f}")
     print(f"tail_error_pp_ps = {np.ptp(after) * 1e12:.1f}")
     return shifts[0] - first_edge, locks[0] - first_edge

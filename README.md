@@ -17,20 +17,22 @@ The circuits are hand-written SPICE subcircuits under `spice/`, one leaf cell a 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/arubang.toml` at the typical corner (tt, 27 °C, VDD 1.2 V, VCC 2.5 V) on the schematic, with estimated wire loads. No layout exists yet, and the model rows are not built, so they stand on the pending list.
+Every figure below comes from the benches of `signoff run signoff/arubang.toml` (each run named in the table) at the typical corner (tt, 27 °C, VDD 1.2 V, VCC 2.5 V) on the schematic, with estimated wire loads. No layout exists yet, and the model rows are not built, so they stand on the pending list.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-| range_low | at most 2.4 GHz | FIXME | dco bench | schematic |
-| range_high | at least 3.2 GHz | FIXME | dco bench | schematic |
-| band_overlap | at least 20% | FIXME | dco bench | schematic |
-| duty_cycle | 47 to 53% | FIXME | buffer bench, 20 mismatch samples | schematic |
-| power | at most 30 mW | FIXME | power bench, integer mode at 3.0 GHz | schematic |
-| lock_typical | 0 count errors | FIXME | cycles bench, every block on transistors | schematic |
-| correction_typical | at least 10% | FIXME | cycles bench | schematic |
-| settled_typical | at most 100 ppm | FIXME | settle bench, behavioural DCO and divider | schematic and behavioural |
-| modulator rows | exact mean, -1 to +2, σ within 10% | FIXME | modulator bench | logic |
+| range_low | at most 2.4 GHz | 1.968 GHz | dco bench | schematic |
+| range_high | at least 3.2 GHz | 4.112 GHz | dco bench | schematic |
+| band_overlap | at least 20% | 65.1% | dco bench | schematic |
+| duty_cycle | 47 to 53% | 48.17 to 52.31% | buffer bench, 20 mismatch samples | schematic |
+| power | at most 30 mW | 14.29 mW at 2.987 GHz | power bench, integer mode at 3.0 GHz | schematic |
+| lock_typical | 0 count errors | 0 | cycles bench, every block on transistors | schematic |
+| correction_typical | at least 10% | 81.6% (settling from 90% to 50% in 36.1 ns) | cycles bench | schematic |
+| settled_typical | at most 100 ppm | 5.07 ppm (gear shift at 0.404 µs) | settle bench, behavioural DCO and divider | schematic and behavioural |
+| modulator rows | exact mean, -1 to +2, σ within 10% | mean error 0, -1 to +2, σ(N - N_in) 0.714, σ(ΔN) 1.304 | modulator bench | logic |
 | jitter, cold start, relock, spur | see the limits | not measured | model | pending |
+
+The whole transistor loop, a make target outside CI, locked at typ in 0.373 µs and held lock after the gear shift (runs/whole-typ.md, schematic).
 
 `signoff/pending` lists every row that is not met yet, at any corner, with its reason, and every part of the specification that is not built yet.
 

@@ -10,6 +10,6 @@ Two nodes settle slowly from a cold start. vbn settles with a time constant of a
 
 ## Fix
 
-The cycles bench now starts from preset node voltages. It takes the operating point of the bias, DCO and output buffer at the preset code from a DC deck of those blocks, and the state of the divider and detector after two divisions from a short divider run, and applies every circuit node with `.ic` at full supplies. Device-internal nodes are left to the solver. The DCO then runs within 150 ppm of its table frequency from the first nanoseconds.
+The cycles bench now starts from preset node voltages. It takes the operating point of the bias, DCO and output buffer at the preset code from a DC deck of those blocks, and the state of the divider and detector after two divisions from a short divider run, and applies every circuit node with `.ic` at full supplies. Device-internal nodes are left to the solver. The DCO then runs within 250 ppm of its table frequency from the first nanoseconds.
 
 The slow start of the fine DAC reference also matters for a real cold start, where the band search begins 32 reference cycles after reset.
