@@ -53,7 +53,7 @@ def test_read_wrdata_not_a_number(tmp_path):
 
 
 def test_read_raw_state_takes_last_point():
-    state = measure.read_raw_state(CASES / "raw_state.raw")
+    state = measure.read_raw_state(CASES / "raw_state.txt")
     assert set(state) == {"a", "b", "xs.m"}
     assert state["a"] == 1.0
     assert state["b"] == pytest.approx(0.5446647574, rel=1e-9)
@@ -61,7 +61,7 @@ def test_read_raw_state_takes_last_point():
 
 
 def test_read_raw_state_truncated(tmp_path):
-    lines = (CASES / "raw_state.raw").read_text().splitlines()
+    lines = (CASES / "raw_state.txt").read_text().splitlines()
     path = tmp_path / "short.raw"
     path.write_text("\n".join(lines[:-3]) + "\n")
     with pytest.raises(MeasureError):
