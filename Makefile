@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl synth test test-python test-rtl settle cycles whole signoff clean
+.PHONY: all setup rtl synth test test-python test-rtl logic settle cycles whole plant signoff clean
 
 all: rtl synth
 
@@ -39,22 +39,62 @@ test: setup rtl synth test-python test-rtl
 test-python: setup
 	$(PY) -m pytest -q tests
 
-test-rtl: rtl
-	$(MAKE) -C tests/rtl
+test-rtl: logic
 
-# Closed-loop runs at the typical corner
+# Logic bench around the behavioural plant
+logic: rtl
+	python3 benches/logic/run_logic.py --strict
+
+# Closed-loop runs at one corner
+# signoff sim prints its rows only at the end, so the bench's own log is followed while it runs.
+CORNER ?= typ
+
+define follow_bench
+	@mkdir -p build/sim
+	@out=build/sim/$(2)-$(CORNER); log=$$out/spec/$(2)/$(CORNER)/command.log; \
+	echo "$(2): signoff sim at corner $(CORNER), log in $$log"; \
+	signoff sim $(1) $(2) --corner $(CORNER) --out $$out > $$out.txt 2>&1 & pid=$$!; \
+	tail -n +1 -F --pid=$$pid $$log 2> /dev/null; \
+	wait $$pid; status=$$?; \
+	cat $$out.txt; exit $$status
+endef
+
 settle: setup rtl
-	signoff sim signoff/arubang.toml settle --corner typ
+	$(call follow_bench,signoff/arubang.toml,settle)
 
 cycles: setup rtl
-	signoff sim signoff/arubang.toml cycles --corner typ
+	$(call follow_bench,signoff/arubang.toml,cycles)
 
 whole: setup rtl
-	mkdir -p build/runs
-	signoff sim runs/whole.toml whole --corner typ 2>&1 | tee build/runs/whole-typ.log
+	$(call follow_bench,runs/whole.toml,whole)
+
+# Logic-bench plant from the typical corner's model bench
+plant: setup rtl
+	rm -rf build/plant
+	signoff sim signoff/arubang.toml model --corner typ --out build/plant
+	@found=$$(find build/plant -name params.json); \
+	count=$$(printf '%s\n' "$$found" | grep -c . || true); \
+	if [ "$$count" -ne 1 ]; then echo "plant: $$count params.json files under build/plant"; exit 1; fi; \
+	$(PY) -m model.plant "$$found" benches/logic/plant_typ.txt
 
 signoff: setup rtl
 	signoff run signoff/arubang.toml
+
+# Block benches at the crossings of the specification's ranges
+.PHONY: crossings
+crossings: setup
+	failed=0; \
+	for corner in slow_cold fast_hot_low passive_wcs passive_bcs; do \
+	  for bench in bias detector divider buffer dco; do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim runs/crossings.toml $$bench --corner $$corner --out build/corners/$$bench-$$corner || failed=1; \
+	  done; \
+	done; \
+	for corner in typ fast slow_cold; do \
+	  echo "crossings: ring VCE at $$corner"; \
+	  signoff sim runs/crossings.toml vce --corner $$corner --out build/corners/vce-$$corner || failed=1; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build

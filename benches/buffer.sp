@@ -218,8 +218,9 @@ rlsb3 lsb3_drive lsb3 200
 * oscillator
 xdco ckv_p ckv_n band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 trim0 trim1 trim2 msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14 msb15 msb16 msb17 msb18 msb19 msb20 msb21 msb22 msb23 msb24 msb25 msb26 msb27 msb28 msb29 msb30 msb31 msb32 msb33 msb34 msb35 msb36 msb37 msb38 msb39 msb40 msb41 msb42 msb43 msb44 msb45 msb46 msb47 msb48 msb49 msb50 msb51 msb52 msb53 msb54 msb55 msb56 msb57 msb58 msb59 msb60 msb61 msb62 lsb0 lsb1 lsb2 lsb3 vbn vcc_dco vdd_dco 0 dco
 
-* Start each run with a 1 fC kick into a stage 1 collector, which stands in for the noise of a real ring.
-ikick xdco.xcore.col1_p 0 pulse(0 100u 5p 10p 10p 1p 1)
+* Start each run with a 20 fC kick into a stage 1 collector, which stands in for the noise of a real ring.
+* It is large enough that the ring is at full swing within 1 ns.
+ikick xdco.xcore.col1_p 0 pulse(0 2m 5p 10p 10p 1p 1)
 
 * divider cell 1 on ckv, dividing by two with static program and modulus inputs
 vdivhigh div_high 0 {vcc}
@@ -258,12 +259,27 @@ while line < 32
   let line = line + 1
 end
 
-* Bracket the lowest band that reaches 3.2 GHz at fine code 512. The first run is at band 16, the second at the band that a 70 MHz band step predicts, and later runs close the bracket.
-echo "buffer: band search at fine code 512"
+* figures of every band run
+let ghz_at = vector(32)
+let duty_at = vector(32)
+let ckv_duty_at = vector(32)
+let check_at = vector(32)
+let cycles_at = vector(32)
+let swing_at = vector(32)
+let supply_at = vector(32)
+let stop_at = vector(32)
+
+* Bracket the lowest band that reaches 3.2 GHz at fine code 512. Every run measures frequency and duty
+* over its last 2 ns, so the run at the chosen band is not repeated. The second run is placed by a
+* 70 MHz band step, and later runs by the step measured between the first two.
+echo "buffer: band search at fine code 512, 1 ns to settle and 2 ns measured a run"
 let below = -1
 let reached = 32
-let band = 16
+let band = 20
 let runs = 0
+let first_band = 0
+let first_ghz = 0
+let band_ghz = 0.07
 while reached - below > 1
   let line = 0
   while line < 31
@@ -274,39 +290,86 @@ while reached - below > 1
     end
     let line = line + 1
   end
-
-  * frequency over the last 1.5 ns of a 3 ns run
   tran 3p 3n 0 3p
-  let vd = v(ckv_p) - v(ckv_n)
-  let n = length(vd)
-  let v0 = vd[0,n-2]
-  let v1 = vd[1,n-1]
-  let t0 = time[0,n-2]
-  let t1 = time[1,n-1]
-  let rise = (v0 lt 0) * (v1 ge 0) * (t0 ge 1.5n)
-  let crossing = t0 + (t1 - t0) * (0 - v0) / (v1 - v0 + 1 - rise)
-  let first = vecmin(crossing * rise + 1 - rise)
-  let last = vecmax(crossing * rise)
-  let ghz = 1e-9 * (mean(rise) * length(rise) - 1) / (last - first)
+
+  * Measure the high share of each waveform between its first rising zero crossing after 1 ns and
+  * its last one. Each time step contributes the linearly interpolated part of it above zero.
+  let duty = vector(3)
+  let cycles = vector(3)
+  let frequency = vector(3)
+  let k = 0
+  foreach wave v(check) v(ckv_p)-v(ckv_n) v(out_p)-v(out_n)
+    let vd = $wave
+    let n = length(vd)
+    let v0 = vd[0,n-2]
+    let v1 = vd[1,n-1]
+    let t0 = time[0,n-2]
+    let t1 = time[1,n-1]
+    let rise = (v0 lt 0) * (v1 ge 0) * (t0 ge 1n)
+    let crossing = t0 + (t1 - t0) * (0 - v0) / (v1 - v0 + 1 - rise)
+    let first = vecmin(crossing * rise + 1 - rise)
+    let last = vecmax(crossing * rise)
+    let inside = (t1 gt first) * (t1 le last)
+    let above = (v0 + abs(v0) + v1 + abs(v1)) / (2 * (abs(v0) + abs(v1)) + 1e-30)
+    let duty[k] = 100 * mean(above * (t1 - t0) * inside) * length(inside) / (last - first)
+    let cycles[k] = mean(rise) * length(rise) - 1
+    let frequency[k] = cycles[k] / (last - first)
+    let k = k + 1
+  end
+
+  * average supply current over the same window
+  let i0 = i(vbufmeter)[0,n-2]
+  let i1 = i(vbufmeter)[1,n-1]
+  let run_supply = 1e3 * mean((i0 + i1) * (t1 - t0) * inside) * length(inside) / (2 * (last - first))
+
+  * smallest peak-to-peak swing of the two outputs after settling
+  let settled = time ge 1n
+  let swings = vector(2)
+  let swings[0] = vecmax(v(out_p) * settled) + vecmax(-v(out_p) * settled - 10 * (1 - settled))
+  let swings[1] = vecmax(v(out_n) * settled) + vecmax(-v(out_n) * settled - 10 * (1 - settled))
+  let run_swing = 1e3 * vecmin(swings)
+  let run_stop = time[length(time) - 1]
+  let run_ghz = 1e-9 * frequency[1]
+
+  * keep the figures of this band
+  setplot const
+  let ghz_at[band] = tran1.run_ghz
+  let duty_at[band] = tran1.duty[2]
+  let ckv_duty_at[band] = tran1.duty[1]
+  let check_at[band] = tran1.duty[0]
+  let cycles_at[band] = tran1.cycles[2]
+  let swing_at[band] = tran1.run_swing
+  let supply_at[band] = tran1.run_supply
+  let stop_at[band] = tran1.run_stop
+  destroy all
+  let ghz = ghz_at[band]
   echo "buffer: band $&band runs at $&ghz GHz"
   let runs = runs + 1
 
   * update the bracket and pick the next band inside it
+  if runs = 1
+    let first_band = band
+    let first_ghz = ghz
+  else
+    if band <> first_band
+      let band_ghz = (ghz - first_ghz) / (band - first_band)
+    end
+  end
+  let band_ghz = band_ghz + (0.01 - band_ghz) * (band_ghz lt 0.01)
   if ghz ge 3.2
     let reached = band
   else
     let below = band
   end
-  if runs = 1
-    let band = band + floor((3.2 - ghz) / 0.07 + 0.5)
+  if reached = 32
+    let band = below + floor((3.2 - ghz) / band_ghz + 1)
   else
-    if reached = 32
-      let band = below + 1
+    if below = -1
+      let band = reached - floor((ghz - 3.2) / band_ghz + 1)
     else
-      if below = -1
-        let band = reached - 1
-      else
-        let band = floor((below + reached) / 2)
+      let band = floor((below + reached) / 2)
+      if reached - below = 2
+        let band = below + 1
       end
     end
   end
@@ -315,68 +378,20 @@ while reached - below > 1
 end
 let chosen = reached - (reached gt 31)
 
-* final run at the chosen band
-let band = chosen
-let line = 0
-while line < 31
-  if line < band
-    alter vband$&line dc=$&code_high
-  else
-    alter vband$&line dc=0
-  end
-  let line = line + 1
-end
-echo "buffer: transient at band $&band, 2.5 ns to settle and 4 ns measured"
-tran 3p 6.5n 0 3p
-
-* Measure the high share of each waveform between its first rising zero crossing after 2.5 ns and its last one. Each time step contributes the linearly interpolated part of it above zero.
-let duty = vector(3)
-let cycles = vector(3)
-let frequency = vector(3)
-let k = 0
-foreach wave v(check) v(ckv_p)-v(ckv_n) v(out_p)-v(out_n)
-  let vd = $wave
-  let n = length(vd)
-  let v0 = vd[0,n-2]
-  let v1 = vd[1,n-1]
-  let t0 = time[0,n-2]
-  let t1 = time[1,n-1]
-  let rise = (v0 lt 0) * (v1 ge 0) * (t0 ge 2.5n)
-  let crossing = t0 + (t1 - t0) * (0 - v0) / (v1 - v0 + 1 - rise)
-  let first = vecmin(crossing * rise + 1 - rise)
-  let last = vecmax(crossing * rise)
-  let inside = (t1 gt first) * (t1 le last)
-  let above = (v0 + abs(v0) + v1 + abs(v1)) / (2 * (abs(v0) + abs(v1)) + 1e-30)
-  let duty[k] = 100 * mean(above * (t1 - t0) * inside) * length(inside) / (last - first)
-  let cycles[k] = mean(rise) * length(rise) - 1
-  let frequency[k] = cycles[k] / (last - first)
-  let k = k + 1
-end
-
-* average supply current over the same window
-let i0 = i(vbufmeter)[0,n-2]
-let i1 = i(vbufmeter)[1,n-1]
-let buffer_vcc_ma = 1e3 * mean((i0 + i1) * (t1 - t0) * inside) * length(inside) / (2 * (last - first))
-
-* smallest peak-to-peak swing of the two outputs after settling
-let settled = time ge 2.5n
-let swings = vector(2)
-let swings[0] = vecmax(v(out_p) * settled) + vecmax(-v(out_p) * settled - 10 * (1 - settled))
-let swings[1] = vecmax(v(out_n) * settled) + vecmax(-v(out_n) * settled - 10 * (1 - settled))
-let swing_mv = 1e3 * vecmin(swings)
-
-* report only when the known answer holds and the run covered 10 output cycles
-let dco_band = band
-let ckv_duty_pct = duty[1]
-let duty_pct = duty[2]
-let f_ghz = 1e-9 * frequency[2]
-let stop = time[length(time) - 1]
+* report only when the known answer holds and the run covered 4 output cycles
+let dco_band = chosen
+let duty_pct = duty_at[chosen]
+let ckv_duty_pct = ckv_duty_at[chosen]
+let f_ghz = ghz_at[chosen]
+let swing_mv = swing_at[chosen]
+let buffer_vcc_ma = supply_at[chosen]
+let check = check_at[chosen]
 echo "dco_band = $&dco_band"
-if abs(duty[0] - 40) gt 0.05
+if abs(check - 40) gt 0.05
   echo "buffer: duty measurement failed its 40% known answer"
 else
-  if (cycles[2] lt 10) or (stop lt 6.49n)
-    echo "buffer: the run stopped early or the output did not toggle for 10 cycles"
+  if (cycles_at[chosen] lt 4) or (stop_at[chosen] lt 2.99n)
+    echo "buffer: the run stopped early or the output did not toggle for 4 cycles"
   else
     echo "duty_pct = $&duty_pct"
     echo "ckv_duty_pct = $&ckv_duty_pct"

@@ -4,15 +4,16 @@ Multi-modulus divider ratio, delay and release
 
 .param fck=3e9 seq=1 run_at=6.5n vdd=1.2 vcc=2.5
 
-* supplies of the divider, its load and the DCO stand-in, ramped so that the operating point starts from zero
-vvcc_div vcc_div 0 pwl(0 0 2n {vcc})
+* supplies
+* VCC is steady for the bias, the CML cells and the DCO stand-in, so vbn never feeds unpowered tails. VDD ramps
+* from zero, so the CMOS latches and flops start from a trivial operating point.
+vvcc_div vcc_div 0 {vcc}
 vvdd_div vdd_div 0 pwl(0 0 2n {vdd})
 vvdd_load vdd_load 0 pwl(0 0 2n {vdd})
-vvcc_dco vcc_dco 0 pwl(0 0 2n {vcc})
+vvcc_dco vcc_dco 0 {vcc}
+vvcc_bias vcc_bias 0 {vcc}
 
 * bias
-* Its supply is steady, because a 2 ns ramp is far outside the ramps that it is designed for.
-vvcc_bias vcc_bias 0 {vcc}
 xbias vbn vcc_bias 0 bias_ptat
 
 * DCO stand-in, CML levels from VCC less 1.2 V to VCC less 0.9 V, 50 ohm and 30 ps edges
@@ -29,7 +30,7 @@ vref ref_src 0 pulse(0 {vdd} 2.375n 50p 50p 3.95n 8n)
 rref ref_src ref_clk 100
 
 * run_in rises after the falling edge at 6.4 ns and is loaded at 10.4 ns
-* The 4.4 GHz part raises it at once and releases at 2.4 ns.
+* The 5.0 GHz part raises it at once and releases at 2.4 ns.
 vrun run_src 0 pwl(0 0 {run_at} 0 {run_at+50p} {vdd})
 rrun run_src run_in 100
 
@@ -101,21 +102,24 @@ foreach part 1 2
     let first = 1
     let ndiv = nratio + 1
     let span = 18 + nratio * mean(ratios) + 9
+    let steps = 50
     echo "divider: ratio sequence at 3.0 GHz"
   else
-    alterparam fck=4.4e9
-    alterparam seq=0
+    alterparam fck=5e9
     alterparam run_at=0.1n
     reset
-    let fck = 4.4e9
+    let fck = 5e9
     let release = 2.4e-9
     let first = 2
-    let ndiv = 7
-    let span = 16 * 8 + 9
-    echo "divider: modulus 16 at 4.4 GHz"
+    let ndiv = 6
+    let span = 18 + 27 + 18 + 26 + 19 + 9
+    let steps = 100
+    echo "divider: first five ratios at 5.0 GHz"
   end
+  * The fast part takes 100 steps a cycle. At 50, Newton diverged in a cell 1 latch at a ref_clk edge at
+  * the slow corner, where the latch inputs sit 0.3 V into saturation.
   let period = 1 / fck
-  let step = period / 50
+  let step = period / steps
   let stop = release + span * period
   tran $&step $&stop 0 $&step
 
@@ -160,17 +164,13 @@ foreach part 1 2
 
   * compare each division with the ratio asked for
   * ckv is an ideal clock, so the ckv edges between two div_out edges are their spacing in periods, rounded.
-  * The 4.4 GHz part starts from a power-up state, so its first division is not judged.
+  * The 5.0 GHz part starts from a power-up state, so its first division is not judged.
   let errors = 0
   let k = first
   while k < ndiv
     if k < nedge
       let count = floor((edge[k] - edge[k-1]) / period + 0.5)
-      if $part = 1
-        let asked = ratios[k-1]
-      else
-        let asked = 16
-      end
+      let asked = ratios[k-1]
       if count <> asked
         let errors = errors + 1
       end
@@ -181,7 +181,7 @@ foreach part 1 2
   end
 
   if $part = 2
-    echo "errors_4g4 = $&errors"
+    echo "top_ratio_errors = $&errors"
   else
     echo "ratio_errors = $&errors"
 

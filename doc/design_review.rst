@@ -23,17 +23,17 @@ Severity is *high* where the loop would not lock or a binding row would be misse
      - At N = 24 + 5/48 a count of div_out over 64 cycles is 47 MHz against 55 MHz bands, so the target can land 1.85 bands from the chosen band's centre, a 1.5-unit fine DAC cannot absorb it, and cold start reaches 7.6 to 11.7 µs.
      - high
      - Count at modulus 16 with 64-cycle then 128-cycle windows (15.6 MHz a count), fine DAC of three coarse units, and nudge the band only when the integral code rails.
-     - Fine DAC of three units in the dco bench. The band search and the cold-start cases at N = 19.2, 24 + 5/48 and 25.6 belong to the band search and the model, a later part (pending).
+     - Fine DAC of three units in the dco bench. Logic bench cases cold_19+1/5, cold_24+5/48 and cold_25+3/5 at four count phases each, and sweep_band16 over a whole band. The model bench's cold_lock_us and cold_lock_int_us at every corner.
    * - 3
      - The last cell's mod output is high for 2.66 of 8 ns, so a slipping phase spends 44 cycles early and 54 late, and a 30 MHz fast DCO is driven faster.
      - high
      - The detector samples div_win, set by div_out and cleared by the falling edge of ref_clk, which gives equal early and late windows.
-     - detector bench: div_out swept across both windows (decision_errors). Runs that start 30 MHz off after the search belong to the model and logic bench, a later part (pending).
+     - detector bench: div_out swept across both windows (decision_errors). Logic bench cases offset_fast and offset_slow, which start 30 MHz off after the search.
    * - 4
      - The search never counts band 0, and a legal target in band 31's upper fine range reads too slow, so cal_fail decided from a count misses a low reference or fails a good one.
      - medium
      - cal_fail only when the integral code rails low at band 0 or high at band 31.
-     - Logic-bench cases with the reference 20% low and high, and targets just inside bands 0 and 31, a later part (pending).
+     - Logic bench cases ref_low_20, ref_high_20, inside_band0 and inside_band31, computed from the plant file. The model bench runs the same edge cases on each corner's own tables (edge_case_failures).
    * - 5
      - dsm2 on the falling edge of ref_clk raced the retiming flop on div_out, so a slipping phase could capture a mixed word (0111 against 1000), up to 8 DCO periods a slip.
      - high
@@ -43,7 +43,7 @@ Severity is *high* where the loop would not lock or a binding row would be misse
      - Relock to a bin with another den ran the modulator from stale state, so 25 + 3/5 after the 5/48 sequence gave y = +7 and -7, a kick of up to 17 DCO periods.
      - high
      - Clear the modulator and load the new ratio while div_run holds the divider.
-     - dsm2 clears while div_run is low (RTL). The relock sequence case belongs to the logic bench, a later part (pending).
+     - dsm2 clears while div_run is low (RTL). Logic bench case relock_sequence (24 + 5/48, 25.6, 19.2, integer 20 and back, modulator output within -1 to +2), and the model bench's relock_us over the same sequence.
    * - 7
      - The modulator's period for 5/48 is 96 cycles (2·den for even den), so 48-cycle means read ±1/48 and the lock window of two periods was one.
      - medium
@@ -53,7 +53,7 @@ Severity is *high* where the loop would not lock or a binding row would be misse
      - With the modulator's error removed, the decisions still move the phase by about ±17 ps (low gear) and ±50 ps (high gear) a cycle, so a settling band of 10% of 600 ps is inside the dither and the settling instant is random.
      - medium
      - Settling is the time from 90% to 50% of a 600 ps step, interpolated between reference edges, while the decisions are still one-signed.
-     - Unit tests of the measurement on a synthetic step with dither (tests/test_measure.py), and the cycles bench. The comparison with the model is pending until the model exists.
+     - Unit tests of the measurement on a synthetic step with dither (tests/test_measure.py), and the cycles bench, which runs the model from the same start and prints settling_error_pct (row model_agreement).
    * - 9
      - With the range centred on the schematic, a drawn ring at 0.8 of its schematic frequency or less tops out near 3.04 GHz.
      - high
@@ -73,7 +73,7 @@ Severity is *high* where the loop would not lock or a binding row would be misse
 Second reading of the plan
 --------------------------
 
-A second reading of the plan against the specification found three more cases in the logic's sequences. All three hold for the plan. Their parts are not built yet, so each rule is written into the logic's description (doc/logic.rst, rules for the parts still to build) and each case stands on the pending list until its logic-bench case exists.
+A second reading of the plan against the specification found three more cases in the logic's sequences. All three hold for the plan, and each is now a case of the logic bench (``make logic``).
 
 .. list-table::
    :header-rows: 1
@@ -86,12 +86,52 @@ A second reading of the plan against the specification found three more cases in
    * - With N = 24 and a 200 MHz reference the target is 4.8 GHz. The search ends at band 31 near 4.1 GHz and never fails on a count. The phase slips about 1.1 ns a cycle, so the decisions average to almost no drive, the integral code stays far from a rail, and lock is asserted with the output about 15% below the target.
      - high
      - Count the chosen band once more after the search, and assert cal_fail and block lock when it misses the target by more than the fine range plus the count error (about 1 µs more cold start).
-     - Logic-bench case with the 200 MHz reference, not built yet (pending: review_unreachable).
+     - Logic bench case unreachable_200mhz: cal_fail asserted, lock never asserted.
    * - After a cold start in bin 0 (N = 20), bin 1 (N = 25) has no stored codes. bin_go to bin 1 loads band 0 near 2.0 GHz against 3.125 GHz, the loop slips, and nothing starts a search. The same happens after N is rewritten in a bin with codes.
      - high
      - Every bin has a valid flag, set when codes are stored after lock and cleared by reset or a write to its N or mode. bin_go to a bin whose flag is clear runs the band search.
-     - Logic-bench case with two bins, not built yet (pending: review_first_bin).
+     - Logic bench case bin_first: bin 0 at N = 20 cold-started, bin_go to bin 1 (N = 25) searches and locks, and a rewrite of N in a bin with codes searches again.
    * - In the low gear the proportional step is about 37 LSB. With the integral code drifted to 990, an upward decision asks for 1027, the fine code rails, and loss of lock is asserted on a locked loop before the band nudge, which waits for the integral code itself to rail.
      - medium
      - Nudge the band when the integral code comes within two proportional steps of a rail, and let a railed fine code signal loss of lock only when no further band exists.
-     - Logic-bench drift case, not built yet (pending: review_drift_lol). The present lock_detect flags loss of lock on a railed integral code, and has no nudge to wait for.
+     - Logic bench cases drift_down and drift_up: the band is nudged and no loss of lock is flagged.
+
+Third reading, before the logic and the model
+---------------------------------------------
+
+The plan for the logic, the model, the corners, the DCO layout and the flow was read once more against the specification, the limits and the results of the first closed loop, by hand calculation. Each case below holds for the plan and was fixed before the logic and the model were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - After the search the nearer band can leave the target 45.6 MHz away, 268 fine LSB against a high-gear step of 110. A slipping phase moves the integral code only slowly, so pull-in alone takes about 180 cycles and a cold start about 8.3 µs.
+     - high
+     - The search keeps the nearer band, and a check count of the chosen band presets the integral code from its residual (COUNT_GAIN fine LSB a count), so the loop starts inside its proportional range.
+     - Model bench cold_lock_us and cold_lock_int_us at every corner, with the target swept across a whole band at four count phases. Logic bench cases cold_* and sweep_band16_*.
+   * - 13
+     - In integer mode the high gear's limit cycle leaves up to about 75 ps at the shift. A low gear of a few ps a cycle needs more than 16 equal decisions to return it, so loss of lock is flagged, the high gear returns, and the gears toggle.
+     - high
+     - Loss of lock is blanked for 64 cycles after a gear change, integer mode has its own low gear, and lock and relock times count only a lock that is then held.
+     - Logic bench case integer_3g (cold start at 3.0 GHz, then 2,000 low-gear cycles with no loss of lock and no gear change). Model bench cold_lock_int_us and jitter_int_ps.
+   * - 14
+     - Two modulator periods after the shift on transistors take about 3 h of CPU a corner, over the whole bench's limit.
+     - medium
+     - Whole-loop runs stop 32 cycles after the shift, the frequency error over two periods comes from the settle bench, and ``make whole CORNER=...`` takes a corner.
+     - ``make whole`` at typ (runs/whole-typ.md). The runs at slow and fast on the extracted DCO belong to the flow and datasheet work and are on the pending list.
+   * - 15
+     - The logic bench has no corners and benches share no results, so its plant must be a committed file, which goes stale once the ring is drawn and re-trimmed. A "just inside band 31" case could then pass on the old plant while the product ends in cal_fail.
+     - medium
+     - The plant file is written by ``model/plant.py`` from the typical corner's block measurements (``make plant``) and committed with its generator. The logic bench computes its edge cases from it, and the model bench runs the same edge cases with each corner's own tables.
+     - Logic bench on ``benches/logic/plant_typ.txt``. Model bench edge_case_failures at every corner.
+   * - 16
+     - A unary DAC segment of the wrong weight makes an up/down asymmetry only when its boundary lies within the low-gear dither of the lock code, so the fault escapes at most lock codes.
+     - medium
+     - The model-moving circuit fault is a slip that every code sees: the fine DAC's reference diode at twice its size, which halves the fine step and range.
+     - [[fault]] fine_diode_ratio in signoff/arubang.toml, run in every CI run.

@@ -1,5 +1,7 @@
 """Closed-loop benches"""
 
+import argparse
+import json
 import os
 import resource
 import shutil
@@ -60,9 +62,12 @@ SETTLE_CYCLES = 2 * MODULATOR_PERIOD + 2
 # Transistor runs
 CYCLES_FIRST_EDGE = 25e-9
 CYCLES = 10
+UNPLANNED_EDGE = 1.0
+PLAN_TOLERANCE = 10e-12
 WHOLE_LIMIT = 6e-6
 
 # DCO table points
+BAND_SPACING_GUESS = 65e6
 DCO_SETTLE_PERIODS = 4
 DCO_MEASURE_PERIODS = 4
 KICK_NODE = "xcore.col1_p"
@@ -117,6 +122,7 @@ class Corner:
         log = self.folder / f"{name}.log"
         deck.write_text("\n".join(lines) + "\n.end\n")
         env = dict(os.environ, PDK="ihp-sg13g2")
+        env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.time()
         with open(log, "w") as output:
@@ -209,56 +215,28 @@ def falling(wave, vector, vdd):
 
 # Block measurements
 
+DCO_FIXTURE = ROOT / "benches" / "dco_fixture.inc"
+
+
 def guess_frequency(band, fine):
-    """Rough DCO frequency of a code, only to size a transient."""
-    return 1.95e9 + 70e6 * band + 200e6 * fine / 1023
+    """Rough DCO frequency of a code from the fixture's guess, only to size a transient."""
+    guess = {}
+    for line in DCO_FIXTURE.read_text().splitlines():
+        if line.startswith(".param guess_"):
+            for item in line.split()[1:]:
+                key, value = item.split("=")
+                guess[key] = float(value)
+    if set(guess) != {"guess_base", "guess_band", "guess_fine"}:
+        raise LoopError(f"{DCO_FIXTURE} has no frequency guess")
+    return guess["guess_base"] + guess["guess_band"] * band + guess["guess_fine"] * fine / 1023
 
 
 def dco_deck(corner, title):
-    """DCO with bias and its product loads, every code line driven by a source set with alter."""
-    driver = []
-    for line in CODE_LINES:
-        driver += [f"v{line} {line}_s 0 dc 0", f"r{line} {line}_s {line} 1k"]
+    """DCO with bias, drivers, loads and start kick of the shared fixture."""
+    if not DCO_FIXTURE.is_file():
+        raise LoopError(f"{DCO_FIXTURE} does not exist")
     lines = corner.deck_start(title)
-    lines += [
-        "* supplies",
-        "vvdd vdd_rail 0 {vdd}",
-        "vvcc vcc_rail 0 {vcc}",
-        "",
-        "* bias",
-        "xbias vbn vcc_rail 0 bias_ptat",
-        "",
-        "* code lines through the logic's output resistance",
-        *driver,
-        "",
-        "* oscillator",
-        f"xdco ckv_p ckv_n {' '.join(CODE_LINES)} vbn vcc_rail vdd_rail 0 dco",
-        "",
-        "* loads: first divider cell, output buffer and wire",
-        "xcell ckv_p ckv_n mi_p mi_n prog_p prog_n out_p out_n mo_p mo_n vbn vcc_rail 0 mmd_cml_cell scale=1",
-        "xbuf ckv_p ckv_n clk_out_p clk_out_n vbn vcc_rail 0 out_buffer",
-        "cload_p clk_out_p 0 100f",
-        "cload_n clk_out_n 0 100f",
-        "* The cell's modulus and program inputs sit at CML levels behind 1 kohm, and 15 fF",
-        "* stands in for cell 2 on its output. Shifters there keep the operating point from converging.",
-        "vmi_p mi_s_p vcc_rail -0.3",
-        "vmi_n mi_s_n vcc_rail 0",
-        "vprog_p prog_s_p vcc_rail -0.3",
-        "vprog_n prog_s_n vcc_rail 0",
-        "rmi_p mi_s_p mi_p 1k",
-        "rmi_n mi_s_n mi_n 1k",
-        "rprog_p prog_s_p prog_p 1k",
-        "rprog_n prog_s_n prog_n 1k",
-        "cnext_p out_p 0 15f",
-        "cnext_n out_n 0 15f",
-        "* 100 um at 0.17 fF/um",
-        "cwire_ckv_p ckv_p 0 17f",
-        "cwire_ckv_n ckv_n 0 17f",
-        "",
-        "* start-up kick, 2 fC into a stage 1 collector in place of the ring's noise",
-        f"ikick xdco.{KICK_NODE} 0 pulse(0 100u 5p 10p 10p 1p 1)",
-        ".option klu",
-    ]
+    lines += [f".include {DCO_FIXTURE}", ".option klu"]
     return lines
 
 
@@ -465,11 +443,15 @@ def reference_source(first_edge):
     if first_edge is None:
         lines.append("vclock ref_s ref_w 0")
     else:
-        delay = first_edge - EDGE_TIME / 2
-        high = REF_PERIOD / 2 - EDGE_TIME
-        lines.append(f"vclock ref_s ref_w pulse(0 {{vdd}} {delay:.6e} {EDGE_TIME:.3g} "
-                     f"{EDGE_TIME:.3g} {high:.6e} {REF_PERIOD:.6e})")
+        lines.append(f"vclock ref_s ref_w pulse({' '.join(clock_pulse(first_edge, '{vdd}'))})")
     return lines + ["rref ref_s ref_in 50", ""]
+
+
+def clock_pulse(first_edge, high_level):
+    delay = first_edge - EDGE_TIME / 2
+    high = REF_PERIOD / 2 - EDGE_TIME
+    return ["0", str(high_level), f"{delay:.6e}", f"{EDGE_TIME:.3g}", f"{EDGE_TIME:.3g}",
+            f"{high:.6e}", f"{REF_PERIOD:.6e}"]
 
 
 def reset_source():
@@ -479,7 +461,7 @@ def reset_source():
 
 def run_lines(stop_time, limit, step, name, vectors, vdd):
     """Transient to a fixed time, or until the gear shift and two modulator periods after it."""
-    lines = []
+    lines = [f"save {' '.join(vectors)}"]
     if stop_time is None:
         lines += [
             f"stop when v(lock) > {vdd / 2:.4g}",
@@ -578,17 +560,20 @@ def logic_parameters(band, integral):
     }
 
 
-def lock_figures(wave, vdd, edges, ratios, first_edge):
-    """Gear shift and lock times from the first reference edge, and the frequency error after the shift."""
+def shift_and_lock(wave, vdd, first_edge):
+    """Times of the gear shift and of lock after the first reference edge."""
     shifts = falling(wave, "v(gear)", vdd)
     locks = rising(wave, "v(lock)", vdd)
     shifts = shifts[shifts > first_edge]
     locks = locks[locks > first_edge]
     if len(shifts) == 0 or len(locks) == 0:
         raise LoopError("the gear shift or lock is missing from the waveform")
+    return shifts[0], locks[0]
 
-    # Count DCO cycles over two modulator periods after the shift
-    start = np.nonzero(edges > shifts[0])[0]
+
+def shift_frequency_error(edges, ratios, shift):
+    """Frequency error over two modulator periods after the gear shift, by DCO cycle count."""
+    start = np.nonzero(edges > shift)[0]
     if len(start) == 0 or start[0] + 2 * MODULATOR_PERIOD >= len(edges):
         raise LoopError("too few divider edges after the gear shift")
     start = start[0]
@@ -596,8 +581,14 @@ def lock_figures(wave, vdd, edges, ratios, first_edge):
     cycles = int(np.sum(ratios[start:stop]))
     duration = edges[stop] - edges[start]
     progress(f"{cycles} DCO cycles in {duration * 1e9:.3f} ns after the gear shift")
-    error = measure.ppm_error(cycles, duration, F_TARGET)
-    return error, shifts[0] - first_edge, locks[0] - first_edge
+    return measure.ppm_error(cycles, duration, F_TARGET)
+
+
+def lock_figures(wave, vdd, edges, ratios, first_edge):
+    """Gear shift and lock times from the first reference edge, and the frequency error after the shift."""
+    shift, lock = shift_and_lock(wave, vdd, first_edge)
+    error = shift_frequency_error(edges, ratios, shift)
+    return error, shift - first_edge, lock - first_edge
 
 
 # Settling run
@@ -671,16 +662,17 @@ def settle_deck(corner, first_edge, stop_time, name):
 
 
 def settle(corner):
-    # Measure the bands around the target and the divider at this corner
+    # Measure the target's band and the divider at this corner
+    # The behavioural DCO holds the preset band alone, because the logic never changes band
+    # in this run. The target lies within half a band step of mid-scale (about 175 fine
+    # codes), and the loop moves the code by a few MHz, which keeps it between 256 and 768.
     band, table = find_band(corner, "dco_search")
-    bands = [number for number in (band - 1, band, band + 1) if 0 <= number <= 31]
-    points = [(number, code) for number in bands for code in (0, 1023)] + [(band, 256), (band, 768)]
-    progress(f"DCO table: bands {bands[0]} to {bands[-1]} at fine codes 0 and 1023, band {band} at 256 and 768")
+    points = [(band, code) for code in (256, 768)]
+    progress(f"DCO table: band {band} at fine codes 256 and 768")
     table.update(measure_dco(corner, points, "dco_table"))
-    table = {point: value for point, value in table.items() if point[0] in bands}
-    for number in bands:
-        codes = sorted(code for point_band, code in table if point_band == number)
-        progress(f"band {number}: " + ", ".join(f"{code} {table[(number, code)] / 1e9:.4f}" for code in codes) + " GHz")
+    table = {point: value for point, value in table.items() if point[0] == band}
+    codes = sorted(code for _, code in table)
+    progress(f"band {band}: " + ", ".join(f"{code} {table[(band, code)] / 1e9:.4f}" for code in codes) + " GHz")
     band, code = refine_preset(corner, table, "dco_refine")
     delay, high = measure_divider(corner)
     write_dco_model(corner, table, delay, high)
@@ -740,7 +732,7 @@ def initial_state(corner, band, integral):
     return state
 
 
-def cycles_deck(corner, state, first_edge, stop_time, name):
+def cycles_deck(corner, state, limit, name, tail):
     """Every analog block on transistors, with the logic co-simulated."""
     vdd = corner.vdd
     ctrl_out = ["lock", "lol", "cal_fail", "gear", "run_in", "p_in3", "p_in2", "p_in1", "p_in0",
@@ -759,7 +751,7 @@ def cycles_deck(corner, state, first_edge, stop_time, name):
     items = sorted(state.items())
     for start in range(0, len(items), 6):
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[start:start + 6]))
-    lines += [""] + reset_source() + reference_source(first_edge)
+    lines += [""] + reset_source() + reference_source(UNPLANNED_EDGE)
     lines += [
         "* analog top",
         f"xpll ref_in early ref_clk div_out ckv_p ckv_n clk_out_p clk_out_n {' '.join(CODE_LINES)} "
@@ -786,8 +778,94 @@ def cycles_deck(corner, state, first_edge, stop_time, name):
     lines += [f"rlogic_{net} {net}_s {net} 1k" for net in driven]
     lines += [f"rmon_{net} {net}_s {net} 100k" for net in ("lock", "gear")]
     lines += [f"cmon_{net} {net} 0 1f" for net in ("lock", "gear")]
-    lines += control(run_lines(stop_time, WHOLE_LIMIT, DCO_PERIOD / 50, name, CYCLES_VECTORS, vdd))
+    lines += control(planned_run_lines(corner, limit, name, tail))
     return lines
+
+
+def planned_run_lines(corner, limit, name, tail):
+    """Run to the planning time, let the planner place the reference clock, and resume.
+
+    Without a tail the run ends ten reference cycles after the first edge. With one it
+    stops at the gear shift and goes on for that many cycles.
+    """
+    vdd = corner.vdd
+    step = DCO_PERIOD / 50
+    plan = {"name": name, "vdd": vdd, "after": CYCLES_FIRST_EDGE,
+            "vectors": CYCLES_VECTORS, "p_vectors": CYCLES_P}
+    (corner.folder / f"{name}_plan.json").write_text(json.dumps(plan, indent=1) + "\n")
+    (corner.folder / f"{name}_plan.ngs").unlink(missing_ok=True)
+    lines = [
+        f"save {' '.join(CYCLES_VECTORS)}",
+        f"stop when time > {CYCLES_FIRST_EDGE:.6e}",
+        f"tran {step:.4g} {limit:.6e} 0 {step:.4g}",
+        f"wrdata {name}_start.txt {' '.join(CYCLES_VECTORS)}",
+        "let planned = 0",
+        f"shell {sys.executable} -m model.loop plan {name}_plan.json",
+        f"source {name}_plan.ngs",
+        "if planned > 0",
+        "  delete all",
+    ]
+
+    # A stop set in a sourced script never fires, so the stops stay in this section
+    if tail is None:
+        lines += ["  stop when time > $&stop_time", "  resume"]
+    else:
+        lines += [
+            f"  stop when v(gear) < {vdd / 2:.4g}",
+            "  resume",
+            "  let last = length(time) - 1",
+            "  let shifted = v(gear)[last]",
+            f"  if shifted < {vdd / 2:.4g}",
+            f"    let finish = time[last] + {tail * REF_PERIOD:.6e}",
+            "    delete all",
+            "    stop when time > $&finish",
+            "    resume",
+            "  end",
+        ]
+    return lines + ["end"] + count_steps(name, CYCLES_VECTORS)
+
+
+def predict_first_edge(wave, vdd, p_vectors, after):
+    """First reference edge for the first divider edge after the waveform's end.
+
+    That edge is predicted from the last one, its ratio and the DCO period over the last 5 ns.
+    """
+    clear_time, buffer_delay = wake_edges(wave, vdd)
+    edges, ratios = divider_edges(wave, vdd, p_vectors)
+    held = held_divisions(edges, clear_time)
+    phase = measure.quantization_phase(ratios - N_INT, NUM, DEN, held)
+    ckv = ckv_edges(wave)
+    period = 1 / measure.frequency(ckv[ckv > after - 5e-9])
+    next_edge = edges[-1] + ratios[-1] * period
+    lock_edge = next_edge - DCO_PERIOD * phase[len(edges)]
+    first_edge = lock_edge - STEP - buffer_delay
+    if next_edge <= wave["time"][-1] or first_edge - EDGE_TIME < wave["time"][-1]:
+        raise LoopError(f"the first reference edge at {first_edge * 1e9:.4f} ns is not after "
+                        f"the planning stop at {wave['time'][-1] * 1e9:.4f} ns")
+    return first_edge
+
+
+def plan(path):
+    """Planner that the transistor deck calls at its planning stop."""
+    settings = json.loads(Path(path).read_text())
+    name, vdd = settings["name"], settings["vdd"]
+    wave = measure.read_wrdata(f"{name}_start.txt", settings["vectors"])
+    first_edge = predict_first_edge(wave, vdd, settings["p_vectors"], settings["after"])
+    lines = [
+        "*ng_script",
+        f"* first_edge {first_edge:.6e}",
+        f"alter @vclock[pulse] = [ {' '.join(clock_pulse(first_edge, f'{vdd:.4g}'))} ]",
+        f"let stop_time = {first_edge + CYCLES * REF_PERIOD + 1.5e-9:.6e}",
+        "let planned = 1",
+    ]
+    Path(f"{name}_plan.ngs").write_text("\n".join(lines) + "\n")
+
+
+def planned_edge(corner, name):
+    for line in (corner.folder / f"{name}_plan.ngs").read_text().splitlines():
+        if line.startswith("* first_edge "):
+            return float(line.split()[2])
+    raise LoopError(f"{name}_plan.ngs holds no first edge")
 
 
 CYCLES_VECTORS = ["v(ref_clk)", "v(div_out)", "v(ckv_p)", "v(ckv_n)", "v(lock)", "v(gear)",
@@ -796,7 +874,7 @@ CYCLES_P = ["v(p_in0)", "v(p_in1)", "v(p_in2)", "v(p_in3)"]
 
 
 def find_band(corner, prefix):
-    """Band whose mid-scale frequency is nearest the target, by a binary search at fine code 512."""
+    """Band whose mid-scale frequency is nearest the target, by a secant search at fine code 512."""
     measured = {}
 
     def frequency(band):
@@ -806,13 +884,23 @@ def find_band(corner, prefix):
             progress(f"band {band} at fine code 512: {measured[band] / 1e9:.4f} GHz")
         return measured[band]
 
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high) // 2
-        if frequency(middle) < F_TARGET:
-            low = middle + 1
+    # Close in on the first band at or above the target from both sides
+    below, above, band = -1, 32, 15
+    while True:
+        if frequency(band) < F_TARGET:
+            below = band
         else:
-            high = middle
+            above = band
+        if above - below == 1:
+            break
+        nearest = sorted(measured, key=lambda number: abs(measured[number] - F_TARGET))
+        spacing = BAND_SPACING_GUESS
+        if len(nearest) >= 2:
+            slope = (measured[nearest[0]] - measured[nearest[1]]) / (nearest[0] - nearest[1])
+            spacing = slope if slope > 0 else spacing
+        step = round((F_TARGET - measured[nearest[0]]) / spacing)
+        band = min(max(nearest[0] + step, below + 1), above - 1)
+    low = min(above, 31)
     candidates = [band for band in (low - 1, low) if band >= 0]
     band = min(candidates, key=lambda number: abs(frequency(number) - F_TARGET))
     return band, {(number, 512): value for number, value in measured.items()}
@@ -821,40 +909,93 @@ def find_band(corner, prefix):
 def transistor_preset(corner):
     """Band and integral code for the target from a short DCO measurement."""
     band, table = find_band(corner, "dco_search")
-    table.update(measure_dco(corner, [(band, 0), (band, 1023)], "dco_band"))
+
+    # Interpolate between mid-scale and the end of the fine range on the target's side
+    end = 1023 if table[(band, 512)] < F_TARGET else 0
+    table.update(measure_dco(corner, [(band, end)], "dco_band"))
     band_table = {point: value for point, value in table.items() if point[0] == band}
-    band, code = refine_preset(corner, band_table, "dco_refine")
+    band, code = choose_preset(band_table, F_TARGET)
     integral = int(round(code))
-    progress(f"preset band {band}, integral {integral}, "
-             f"{fine_slope(band_table, band) / 1e3:.0f} kHz a fine code")
-    return band, integral
+    slope = fine_slope(band_table, band)
+    progress(f"preset band {band}, integral {integral}, {slope / 1e3:.0f} kHz a fine code")
+    return band, integral, model_start(table, band, integral, slope)
 
 
-def transistor_run(corner, mode):
-    band, integral = transistor_preset(corner)
+def model_start(table, band, integral, slope):
+    """The loop model's start for the same step: the preset band's fine line and band spacing."""
+    mids = sorted((number, value) for (number, code), value in table.items() if code == 512)
+    if len(mids) < 2:
+        raise LoopError("the DCO search measured fewer than two bands")
+    spacing = (mids[-1][1] - mids[0][1]) / (mids[-1][0] - mids[0][0])
+    if spacing <= 0 or slope <= 0:
+        raise LoopError("the DCO frequency does not rise with the band and fine code")
+    f_hz = table[(band, 512)] + slope * (integral - 512)
+    return {"band": band, "integral": integral, "f_hz": f_hz, "slope_hz": slope,
+            "band_spacing_hz": spacing, "step_s": STEP}
+
+
+def model_settling(start):
+    """Settling time of the same 600 ps step in the loop model, from the cycles bench's start.
+
+    The transistor run is noiseless, so the model runs without noise. The divider delay
+    moves every divider edge alike and the run starts with a divider edge on the reference,
+    so 1 ns stands in for it (0.3 and 1.2 ns gave 34.98 and 35.03 ns at typ). The fine-step
+    lag is left at zero, because the decisions stay one-signed from 90% to 50% of the step
+    (the model bench's lags at typ gave 34.78 against 35.02 ns). Bands other than the preset
+    one are its fine line moved by the measured band spacing, and the step never nudges
+    the band.
+    """
+    from model import run
+
+    codes = np.arange(1024)
+    line = start["f_hz"] + start["slope_hz"] * (codes - start["integral"])
+    bands = {}
+    for number in range(32):
+        shifted = line + (number - start["band"]) * start["band_spacing_hz"]
+        bands[str(number)] = [[0, float(shifted[0])], [1023, float(shifted[-1])]]
+    params = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "typ"), "f_ref_hz": F_REF, "bands": bands,
+        "dac_tau_up_s": 0.0, "dac_tau_down_s": 0.0, "divider_delay_s": 1e-9,
+        "release_error_cycles": 0.0, "detector_offset_s": 0.0, "detector_noise_s": 0.0,
+        "ref_jitter_s": 0.0,
+        "noise": {"f_osc_hz": F_TARGET, "dco_thermal_c2": 0.0, "dco_flicker_c3": 0.0,
+                  "current_thermal_c2": 0.0, "current_flicker_c3": 0.0},
+    }
+    return run.step_settling(params, {key: start[key] for key in
+                                      ("band", "integral", "f_hz", "slope_hz", "step_s")})
+
+
+def transistor_run(corner, mode, tail=None):
+    band, integral, start = transistor_preset(corner)
     state = initial_state(corner, band, integral)
     compile_logic(corner, "ctrl_cosim", ["benches/cosim/ctrl_cosim.sv"], logic_parameters(band, integral))
     vdd = corner.vdd
 
-    # Find the lock phase in a preroll without the reference
-    preroll_end = CYCLES_FIRST_EDGE + 11e-9
-    corner.ngspice(f"{mode}_preroll", cycles_deck(corner, state, None, preroll_end, f"{mode}_preroll"))
-    wave = corner.waveform(f"{mode}_preroll", CYCLES_VECTORS)
+    # Plan the first reference edge at a stop and resume in the same session
+    if mode == "cycles":
+        limit = CYCLES_FIRST_EDGE + (CYCLES + 2) * REF_PERIOD
+    else:
+        limit = WHOLE_LIMIT
+        tail = SETTLE_CYCLES if tail is None else tail
+    name = f"{mode}_run"
+    corner.ngspice(name, cycles_deck(corner, state, limit, name, tail))
+    wave = corner.waveform(name, CYCLES_VECTORS)
+    first_edge = planned_edge(corner, name)
+
+    # Check the plan against the divider edge that the run went on to make
     ckv = ckv_edges(wave)
-    late = ckv[ckv > CYCLES_FIRST_EDGE - 5e-9]
-    progress(f"DCO at {measure.frequency(late) / 1e9:.5f} GHz before the reference starts, "
-             f"{(measure.frequency(late) / F_TARGET - 1) * 1e6:.0f} ppm from the target")
-    first_edge = plan_first_edge(wave, vdd, CYCLES_P, CYCLES_FIRST_EDGE)
+    early = ckv[(ckv > CYCLES_FIRST_EDGE - 5e-9) & (ckv < first_edge)]
+    progress(f"DCO at {measure.frequency(early) / 1e9:.5f} GHz before the reference starts, "
+             f"{(measure.frequency(early) / F_TARGET - 1) * 1e6:.0f} ppm from the target")
+    check = plan_first_edge(wave, vdd, CYCLES_P, CYCLES_FIRST_EDGE)
+    progress(f"planned first edge {(first_edge - check) * 1e12:.2f} ps from that of the divider edge")
+    if abs(first_edge - check) > PLAN_TOLERANCE:
+        raise LoopError(f"the planned first edge is {(first_edge - check) * 1e12:.1f} ps off")
+    transistor_figures(corner, mode, wave, first_edge, tail, start)
 
-    # Run ten reference cycles, or to two modulator periods after the gear shift
-    stop_time = first_edge + CYCLES * REF_PERIOD + 1.5e-9 if mode == "cycles" else None
-    corner.ngspice(f"{mode}_run", cycles_deck(corner, state, first_edge, stop_time, f"{mode}_run"))
-    transistor_figures(corner, mode, first_edge)
 
-
-def transistor_figures(corner, mode, first_edge):
+def transistor_figures(corner, mode, wave, first_edge, tail, start):
     vdd = corner.vdd
-    wave = corner.waveform(f"{mode}_run", CYCLES_VECTORS)
     clear_time, _ = wake_edges(wave, vdd)
     edges, ratios = divider_edges(wave, vdd, CYCLES_P)
     held = held_divisions(edges, clear_time)
@@ -868,32 +1009,73 @@ def transistor_figures(corner, mode, first_edge):
     counts = measure.count_between(ckv_edges(wave), edges[first:last + 1])
     wanted = ratios[first:last]
     progress(f"DCO cycles {counts.tolist()} against ratios {wanted.tolist()}")
-    print(f"count_errors = {int(np.sum(counts != wanted))}")
-    print(f"correction_pct = {100 * measure.correction_share(errors, STEP, CYCLES):.1f}")
-    print(f"settling_ns = {measure.settling_time(ref_edges, errors, STEP) * 1e9:.2f}")
+    settling = measure.settling_time(ref_edges, errors, STEP)
+    figures = {
+        "count_errors": f"{int(np.sum(counts != wanted))}",
+        "correction_pct": f"{100 * measure.correction_share(errors, STEP, CYCLES):.1f}",
+        "settling_ns": f"{settling * 1e9:.2f}",
+    }
 
+    # Compare the model's settling of the same step
+    if mode == "cycles":
+        modelled = model_settling(start)
+        progress(f"model settling {modelled * 1e9:.2f} ns against {settling * 1e9:.2f} ns on transistors")
+        figures["model_settling_ns"] = f"{modelled * 1e9:.2f}"
+        figures["settling_error_pct"] = f"{100 * abs(modelled - settling) / settling:.1f}"
+
+    # Measure the tail after the gear shift
     if mode == "whole":
-        error, shift, lock = lock_figures(wave, vdd, edges, ratios, first_edge)
-        print(f"freq_error_ppm = {error:.2f}")
-        print(f"gear_shift_us = {shift * 1e6:.4f}")
-        print(f"lock_us = {lock * 1e6:.4f}")
-        print(f"steps = {corner.steps}")
-        print(f"cpu_s = {corner.cpu_seconds:.0f}")
+        shift, lock = shift_and_lock(wave, vdd, first_edge)
+        after = errors[ref_edges > shift]
+        if len(after) < tail // 2:
+            raise LoopError(f"only {len(after)} reference edges after the gear shift")
+        progress("corrected timing error after the shift: "
+                 + " ".join(f"{value * 1e12:.0f}" for value in after) + " ps")
+        np.savetxt(corner.folder / "timing_error.txt", np.column_stack([ref_edges, errors]),
+                   header="ref_edge_s error_s")
+        figures["tail_error_mean_ps"] = f"{np.mean(after) * 1e12:.1f}"
+        figures["tail_error_pp_ps"] = f"{np.ptp(after) * 1e12:.1f}"
+        if tail >= SETTLE_CYCLES:
+            figures["freq_error_ppm"] = f"{shift_frequency_error(edges, ratios, shift):.2f}"
+        figures["gear_shift_us"] = f"{(shift - first_edge) * 1e6:.4f}"
+        figures["lock_us"] = f"{(lock - first_edge) * 1e6:.4f}"
+        figures["steps"] = f"{corner.steps}"
+        figures["cpu_s"] = f"{corner.cpu_seconds:.0f}"
+
+    for key, value in figures.items():
+        print(f"{key} = {value}")
 
 
 def main(argv):
-    modes = {
-        "settle": settle,
-        "cycles": lambda corner: transistor_run(corner, "cycles"),
-        "whole": lambda corner: transistor_run(corner, "whole"),
-    }
-    if len(argv) != 2 or argv[1] not in modes:
-        print(f"usage: python3 -m model.loop {{{'|'.join(modes)}}}", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m model.loop")
+    modes = parser.add_subparsers(dest="mode", required=True)
+    modes.add_parser("settle", help="settling run with the behavioural DCO and divider")
+    modes.add_parser("cycles", help="ten reference cycles on transistors")
+    whole = modes.add_parser("whole", help="whole transistor loop to the gear shift and after")
+    whole.add_argument("--tail", type=int, metavar="CYCLES",
+                       help=f"reference cycles to run after the gear shift (default {SETTLE_CYCLES})")
+    planner = modes.add_parser("plan", help="plan the first reference edge (called by ngspice)")
+    planner.add_argument("settings")
+    options = parser.parse_args(argv[1:])
+    if options.mode == "whole" and options.tail is not None and options.tail < 2:
+        parser.error("--tail needs at least 2 cycles")
+
+    # The planner runs inside ngspice, which stops on an error line in its log
+    if options.mode == "plan":
+        try:
+            plan(options.settings)
+        except (LoopError, MeasureError, OSError, ValueError, KeyError) as error:
+            print(f"Error: planning failed: {error}", flush=True)
+            return 1
+        return 0
+
     try:
         corner = Corner()
-        progress(f"{argv[1]} at corner {corner.name}, vdd {corner.vdd} V, vcc {corner.vcc} V")
-        modes[argv[1]](corner)
+        progress(f"{options.mode} at corner {corner.name}, vdd {corner.vdd} V, vcc {corner.vcc} V")
+        if options.mode == "settle":
+            settle(corner)
+        else:
+            transistor_run(corner, options.mode, getattr(options, "tail", None))
         progress(f"{corner.cpu_seconds:.0f} s of simulation CPU, {corner.steps} steps")
     except (LoopError, MeasureError) as error:
         print(f"loop: FAILED: {error}", file=sys.stderr)

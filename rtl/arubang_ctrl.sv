@@ -10,13 +10,18 @@ module arubang_ctrl #(
     parameter int RESET_TRIM     = 2,
     parameter int RESET_RUNNING  = 0,
     // Kp in fine LSBs gives about 50 ps (high) and 17 ps (low) of divider phase a step.
-    // Ki is in 1/64 LSB a cycle. A discrete-time loop simulation with these values settles
-    // 600 ps within about 65 cycles with up to 8 MHz of DCO offset. At twice KI_HIGH the
-    // high-gear integral dither no longer fits the lock window.
+    // Ki is in 1/64 LSB a cycle. At twice KI_HIGH the high-gear integral dither no longer
+    // fits the lock window.
     parameter int KP_HIGH        = 110,
     parameter int KI_HIGH        = 96,
+    // The low gears must follow the ring's flicker wander, so Ki is high for its Kp. A
+    // larger integer Kp lets the limit cycle exceed the integer jitter limit.
     parameter int KP_LOW         = 37,
-    parameter int KI_LOW         = 8
+    parameter int KI_LOW         = 64,
+    parameter int KP_LOW_INT     = 14,
+    parameter int KI_LOW_INT     = 32,
+    parameter int COUNT_GAIN     = 92,
+    parameter int COARSE_UNIT    = 341
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -40,32 +45,41 @@ module arubang_ctrl #(
     output logic        gear_high
 );
 
-    localparam logic [5:0] ADDR_N_INT     = 6'h00;
-    localparam logic [5:0] ADDR_NUM       = 6'h01;
-    localparam logic [5:0] ADDR_DEN       = 6'h02;
-    localparam logic [5:0] ADDR_MODE      = 6'h03;
-    localparam logic [5:0] ADDR_KP_HIGH   = 6'h04;
-    localparam logic [5:0] ADDR_KI_HIGH   = 6'h05;
-    localparam logic [5:0] ADDR_KP_LOW    = 6'h06;
-    localparam logic [5:0] ADDR_KI_LOW    = 6'h07;
-    localparam logic [5:0] ADDR_BAND      = 6'h08;
-    localparam logic [5:0] ADDR_INTEGRAL  = 6'h09;
-    localparam logic [5:0] ADDR_TRIM      = 6'h0a;
+    localparam logic [5:0] ADDR_TRIM      = 6'h0c;
     localparam logic [5:0] ADDR_STATUS    = 6'h10;
     localparam logic [5:0] ADDR_INT_CODE  = 6'h11;
     localparam logic [5:0] ADDR_FINE_CODE = 6'h12;
     localparam logic [5:0] ADDR_BAND_CODE = 6'h13;
 
     logic        rst_meta_n, rst_sync_n;
-    logic [4:0]  n_int;
-    logic [15:0] num, den;
-    logic        frac;
-    logic [9:0]  kp_high, kp_low;
-    logic [11:0] ki_high, ki_low;
-    logic [4:0]  preset_band;
-    logic [9:0]  preset_integral;
+    logic        refused_sticky;
+
+    logic [15:0] bin_rdata;
+    logic        bin_hit, bin_refused;
+    logic        select_valid;
+    logic [4:0]  select_band;
+    logic [9:0]  select_integral;
+    logic [2:0]  running;
+    logic        running_valid;
+    logic [4:0]  run_n_int;
+    logic [15:0] run_num, run_den;
+    logic        run_frac;
+    logic [9:0]  run_kp_high, run_kp_low;
+    logic [11:0] run_ki_high, run_ki_low;
+
+    logic [2:0]  state;
+    logic        go, load_bin, search_start, searching;
     logic        load, track;
-    logic        rail_low, rail_high;
+    logic [4:0]  load_band;
+    logic [9:0]  load_integral;
+    logic        search_busy, search_done, search_fail;
+    logic [4:0]  search_band;
+    logic [9:0]  search_preset;
+    logic [9:0]  count_value;
+
+    logic        rail_low, rail_high, railed_end;
+    logic        shift, capture, detect_hold;
+    logic [15:0] shift_integral;
     logic [4:0]  band_code;
     logic [9:0]  integral_code, fine_code;
 
@@ -80,34 +94,69 @@ module arubang_ctrl #(
         end
     end
 
-    // Setting registers
+    // Speed bins
+    bin_regs #(
+        .RESET_N_INT    (RESET_N_INT),
+        .RESET_NUM      (RESET_NUM),
+        .RESET_DEN      (RESET_DEN),
+        .RESET_FRAC     (RESET_FRAC),
+        .RESET_BAND     (RESET_BAND),
+        .RESET_INTEGRAL (RESET_INTEGRAL),
+        .RESET_RUNNING  (RESET_RUNNING),
+        .KP_HIGH        (KP_HIGH),
+        .KI_HIGH        (KI_HIGH),
+        .KP_LOW         (KP_LOW),
+        .KI_LOW         (KI_LOW),
+        .KP_LOW_INT     (KP_LOW_INT),
+        .KI_LOW_INT     (KI_LOW_INT)
+    ) u_bin_regs (
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_sync_n),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_we          (reg_we),
+        .reg_rdata       (bin_rdata),
+        .reg_hit         (bin_hit),
+        .refused         (bin_refused),
+        .select          (go ? bin_sel : running),
+        .select_valid    (select_valid),
+        .select_band     (select_band),
+        .select_integral (select_integral),
+        .load            (load_bin),
+        .store           (lock),
+        .band_code       (band_code),
+        .integral_code   (integral_code),
+        .running         (running),
+        .running_valid   (running_valid),
+        .run_n_int       (run_n_int),
+        .run_num         (run_num),
+        .run_den         (run_den),
+        .run_frac        (run_frac),
+        .run_kp_high     (run_kp_high),
+        .run_ki_high     (run_ki_high),
+        .run_kp_low      (run_kp_low),
+        .run_ki_low      (run_ki_low)
+    );
+
+    // Global registers
+    // A refused write sets a sticky status bit, and any write to the status
+    // address clears it.
     always_ff @(negedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            n_int           <= 5'(RESET_N_INT);
-            num             <= 16'(RESET_NUM);
-            den             <= 16'(RESET_DEN);
-            frac            <= (RESET_FRAC != 0);
-            kp_high         <= 10'(KP_HIGH);
-            ki_high         <= 12'(KI_HIGH);
-            kp_low          <= 10'(KP_LOW);
-            ki_low          <= 12'(KI_LOW);
-            preset_band     <= 5'(RESET_BAND);
-            preset_integral <= 10'(RESET_INTEGRAL);
-            range_trim      <= 3'(RESET_TRIM);
+            range_trim     <= 3'(RESET_TRIM);
+            refused_sticky <= 1'b0;
         end else if (reg_we) begin
             case (reg_addr)
-                ADDR_N_INT:    n_int           <= reg_wdata[4:0];
-                ADDR_NUM:      num             <= reg_wdata;
-                ADDR_DEN:      den             <= reg_wdata;
-                ADDR_MODE:     frac            <= reg_wdata[0];
-                ADDR_KP_HIGH:  kp_high         <= reg_wdata[9:0];
-                ADDR_KI_HIGH:  ki_high         <= reg_wdata[11:0];
-                ADDR_KP_LOW:   kp_low          <= reg_wdata[9:0];
-                ADDR_KI_LOW:   ki_low          <= reg_wdata[11:0];
-                ADDR_BAND:     preset_band     <= reg_wdata[4:0];
-                ADDR_INTEGRAL: preset_integral <= reg_wdata[9:0];
-                ADDR_TRIM:     range_trim      <= reg_wdata[2:0];
-                default: ;
+                ADDR_TRIM:
+                    if (reg_wdata <= 16'd7)
+                        range_trim <= reg_wdata[2:0];
+                    else
+                        refused_sticky <= 1'b1;
+                ADDR_STATUS:
+                    refused_sticky <= 1'b0;
+                default:
+                    if (bin_refused || !bin_hit)
+                        refused_sticky <= 1'b1;
             endcase
         end
     end
@@ -115,60 +164,96 @@ module arubang_ctrl #(
     // Read back
     always_comb begin
         case (reg_addr)
-            ADDR_N_INT:     reg_rdata = {11'b0, n_int};
-            ADDR_NUM:       reg_rdata = num;
-            ADDR_DEN:       reg_rdata = den;
-            ADDR_MODE:      reg_rdata = {15'b0, frac};
-            ADDR_KP_HIGH:   reg_rdata = {6'b0, kp_high};
-            ADDR_KI_HIGH:   reg_rdata = {4'b0, ki_high};
-            ADDR_KP_LOW:    reg_rdata = {6'b0, kp_low};
-            ADDR_KI_LOW:    reg_rdata = {4'b0, ki_low};
-            ADDR_BAND:      reg_rdata = {11'b0, preset_band};
-            ADDR_INTEGRAL:  reg_rdata = {6'b0, preset_integral};
             ADDR_TRIM:      reg_rdata = {13'b0, range_trim};
-            ADDR_STATUS:    reg_rdata = {11'b0, lock, lol, cal_fail, gear_high, div_run};
+            ADDR_STATUS:    reg_rdata = {1'b0, state, 1'b0, running, 1'b0, running_valid, refused_sticky,
+                                         lock, lol, cal_fail, gear_high, div_run};
             ADDR_INT_CODE:  reg_rdata = {6'b0, integral_code};
             ADDR_FINE_CODE: reg_rdata = {6'b0, fine_code};
             ADDR_BAND_CODE: reg_rdata = {11'b0, band_code};
-            default:        reg_rdata = '0;
+            default:        reg_rdata = bin_rdata;
         endcase
     end
 
     // Sequencer
     startup_seq #(
-        .RESET_RUNNING (RESET_RUNNING)
+        .RESET_RUNNING  (RESET_RUNNING),
+        .RESET_BAND     (RESET_BAND),
+        .RESET_INTEGRAL (RESET_INTEGRAL)
     ) u_startup_seq (
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_sync_n),
+        .bin_go          (bin_go),
+        .early           (early),
+        .select_valid    (select_valid),
+        .select_band     (select_band),
+        .select_integral (select_integral),
+        .lock            (lock),
+        .railed_end      (railed_end),
+        .search_done     (search_done),
+        .search_fail     (search_fail),
+        .search_band     (search_band),
+        .search_preset   (search_preset),
+        .state           (state),
+        .go              (go),
+        .load_bin        (load_bin),
+        .search_start    (search_start),
+        .searching       (searching),
+        .load            (load),
+        .load_band       (load_band),
+        .load_integral   (load_integral),
+        .track           (track),
+        .capture         (capture),
+        .div_run         (div_run),
+        .gear_high       (gear_high),
+        .cal_fail        (cal_fail)
+    );
+
+    // Band search
+    band_search #(
+        .COUNT_GAIN (COUNT_GAIN)
+    ) u_band_search (
         .clk_ref     (clk_ref),
         .rst_n       (rst_sync_n),
-        .lock        (lock),
-        .rail_low    (rail_low),
-        .rail_high   (rail_high),
-        .band_bottom (band_code == 5'd0),
-        .band_top    (band_code == 5'd31),
-        .load        (load),
-        .track       (track),
-        .div_run     (div_run),
-        .gear_high   (gear_high),
-        .cal_fail    (cal_fail)
+        .start       (search_start),
+        .n_int       (run_n_int),
+        .num         (run_num),
+        .den         (run_den),
+        .frac        (run_frac),
+        .count_value (count_value),
+        .busy        (search_busy),
+        .done        (search_done),
+        .fail        (search_fail),
+        .band_code   (search_band),
+        .preset_code (search_preset)
+    );
+
+    freq_counter u_freq_counter (
+        .div_clk (div_clk),
+        .clk_ref (clk_ref),
+        .rst_n   (rst_sync_n),
+        .count   (count_value)
     );
 
     // Loop filter
     loop_filter #(
         .RESET_BAND     (RESET_BAND),
-        .RESET_INTEGRAL (RESET_INTEGRAL)
+        .RESET_INTEGRAL (RESET_INTEGRAL),
+        .COARSE_UNIT    (COARSE_UNIT)
     ) u_loop_filter (
         .clk_ref       (clk_ref),
         .rst_n         (rst_sync_n),
         .track         (track),
         .load          (load),
-        .load_band     (preset_band),
-        .load_integral (preset_integral),
+        .load_band     (load_band),
+        .load_integral (load_integral),
         .early         (early),
-        .gear_high     (gear_high),
-        .kp_high       (kp_high),
-        .ki_high       (ki_high),
-        .kp_low        (kp_low),
-        .ki_low        (ki_low),
+        .gear_high      (gear_high),
+        .shift          (shift),
+        .shift_integral (shift_integral),
+        .kp_high       (run_kp_high),
+        .ki_high       (capture ? 12'd0 : run_ki_high),
+        .kp_low        (run_kp_low),
+        .ki_low        (capture ? 12'd0 : run_ki_low),
         .band_code     (band_code),
         .band          (band),
         .integral_code (integral_code),
@@ -179,29 +264,41 @@ module arubang_ctrl #(
         .rail_high     (rail_high)
     );
 
+    assign railed_end = (rail_low && band_code == 5'd0) || (rail_high && band_code == 5'd31);
+
     // Lock detector
+    // A railed cal_fail leaves the sequencer tracking with the integral parked at its rail,
+    // inside the lock window, so the count is held at its start while cal_fail or the rail
+    // is up. Lock is never asserted beside cal_fail.
+    assign detect_hold = capture || cal_fail || railed_end;
+
     lock_detect u_lock_detect (
         .clk_ref       (clk_ref),
         .rst_n         (rst_sync_n),
         .track         (track),
         .early         (early),
-        .integral_code (integral_code),
-        .railed        (rail_low || rail_high),
-        .lock          (lock),
-        .lol           (lol)
+        .integral_code  (integral_code),
+        .fine_code      (fine_code),
+        .capture        (detect_hold),
+        .railed         (railed_end),
+        .lock           (lock),
+        .lol            (lol),
+        .shift          (shift),
+        .shift_integral (shift_integral)
     );
 
     // Modulator
-    // The setting registers cross into the div_clk domain unsynchronized. They
-    // are rewritten only while div_run holds the divider and the modulator.
+    // The running settings change only on a load, while div_run holds the
+    // divider, or at the start of a search, whose first counts are discarded.
+    // The search runs at modulus 16 with the modulator cleared.
     dsm2 u_dsm2 (
         .div_clk (div_clk),
         .rst_n   (rst_sync_n),
         .run     (div_run),
-        .frac    (frac),
-        .n_int   (n_int),
-        .num     (num),
-        .den     (den),
+        .frac    (run_frac && !searching),
+        .n_int   (searching ? 5'd16 : run_n_int),
+        .num     (run_num),
+        .den     (run_den),
         .p       (p)
     );
 

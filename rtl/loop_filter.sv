@@ -2,7 +2,8 @@
 
 module loop_filter #(
     parameter int RESET_BAND     = 16,
-    parameter int RESET_INTEGRAL = 512
+    parameter int RESET_INTEGRAL = 512,
+    parameter int COARSE_UNIT    = 341
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -12,6 +13,8 @@ module loop_filter #(
     input  logic [9:0]  load_integral,
     input  logic        early,
     input  logic        gear_high,
+    input  logic        shift,
+    input  logic [15:0] shift_integral,
     input  logic [9:0]  kp_high,
     input  logic [11:0] ki_high,
     input  logic [9:0]  kp_low,
@@ -35,6 +38,12 @@ module loop_filter #(
     logic [11:0]        ki;
     logic signed [17:0] integral_step;
     logic [15:0]        integral_next;
+    logic [9:0]         step_code;
+    logic [10:0]        twice_kp;
+    logic               nudge_down, nudge_up;
+    logic signed [17:0] nudged_step;
+    logic [15:0]        integral_nudged;
+    logic [4:0]         band_next;
     logic signed [11:0] code_sum;
     logic [9:0]         code_next;
 
@@ -50,9 +59,27 @@ module loop_filter #(
                            (integral_step > $signed({2'b00, INTEGRAL_MAX})) ? INTEGRAL_MAX :
                            integral_step[15:0];
 
+    // Nudge the band within two proportional steps of a rail
+    assign step_code  = integral_next[15:FRACTION];
+    assign twice_kp   = {kp, 1'b0};
+    assign nudge_down = ({1'b0, step_code} <= twice_kp) && (band_code != 5'd0);
+    assign nudge_up   = !nudge_down && ({2'b0, step_code} + {1'b0, twice_kp} >= 12'd1023) && (band_code != 5'd31);
+
+    assign nudged_step = nudge_down ? $signed({2'b00, integral_next}) + $signed(18'(COARSE_UNIT << FRACTION)) :
+                         nudge_up   ? $signed({2'b00, integral_next}) - $signed(18'(COARSE_UNIT << FRACTION)) :
+                                      $signed({2'b00, integral_next});
+
+    assign integral_nudged = (nudged_step < 0) ? '0 :
+                             (nudged_step > $signed({2'b00, INTEGRAL_MAX})) ? INTEGRAL_MAX :
+                             nudged_step[15:0];
+
+    assign band_next = nudge_down ? band_code - 5'd1 :
+                       nudge_up   ? band_code + 5'd1 :
+                                    band_code;
+
     // Add the proportional step, saturated
-    assign code_sum = early ? $signed({2'b00, integral_next[15:FRACTION]}) - $signed({2'b00, kp})
-                            : $signed({2'b00, integral_next[15:FRACTION]}) + $signed({2'b00, kp});
+    assign code_sum = early ? $signed({2'b00, integral_nudged[15:FRACTION]}) - $signed({2'b00, kp})
+                            : $signed({2'b00, integral_nudged[15:FRACTION]}) + $signed({2'b00, kp});
 
     assign code_next = (code_sum < 0) ? '0 :
                        (code_sum > 12'sd1023) ? 10'd1023 :
@@ -87,10 +114,12 @@ module loop_filter #(
             band_code <= load_band;
             band      <= band_thermometer(load_band);
         end else if (track) begin
-            integral  <= integral_next;
+            integral  <= shift ? shift_integral : integral_nudged;
             fine_code <= code_next;
             fine_msb  <= fine_thermometer(code_next);
             fine_lsb  <= code_next[3:0];
+            band_code <= band_next;
+            band      <= band_thermometer(band_next);
         end
     end
 

@@ -9,8 +9,9 @@ xpck1 ck1 clk VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xnck2 ck2 ck1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpck2 ck2 ck1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * third stage width trims the decision onto the ref_clk edge, 0.1 um moves it about 2 ps
-xnck3 ck3 ck2 VSS VSS sg13_lv_nmos w=0.95u l=0.13u as=0.323p ad=0.323p ps=2.58u pd=2.58u
-xpck3 ck3 ck2 VDD VDD sg13_lv_pmos w=1.9u l=0.13u as=0.646p ad=0.646p ps=4.48u pd=4.48u
+* The slow and fast corners lie about 6 ps apart, and this width puts them on either side of zero.
+xnck3 ck3 ck2 VSS VSS sg13_lv_nmos w=1.05u l=0.13u as=0.357p ad=0.357p ps=2.78u pd=2.78u
+xpck3 ck3 ck2 VDD VDD sg13_lv_pmos w=2.1u l=0.13u as=0.714p ad=0.714p ps=4.88u pd=4.88u
 * last stage drives the tail and four precharge devices
 xnck4 ck ck3 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpck4 ck ck3 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -14,7 +14,11 @@ module ctrl_cosim #(
     parameter int KP_HIGH        = 110,
     parameter int KI_HIGH        = 96,
     parameter int KP_LOW         = 37,
-    parameter int KI_LOW         = 8
+    parameter int KI_LOW         = 64,
+    parameter int KP_LOW_INT     = 14,
+    parameter int KI_LOW_INT     = 32,
+    parameter int COUNT_GAIN     = 92,
+    parameter int COARSE_UNIT    = 341
 ) (
     input  logic [3:0]  in_vec,
     output logic [13:0] out_vec3,
@@ -54,7 +58,11 @@ module ctrl_cosim #(
         .KP_HIGH        (KP_HIGH),
         .KI_HIGH        (KI_HIGH),
         .KP_LOW         (KP_LOW),
-        .KI_LOW         (KI_LOW)
+        .KI_LOW         (KI_LOW),
+        .KP_LOW_INT     (KP_LOW_INT),
+        .KI_LOW_INT     (KI_LOW_INT),
+        .COUNT_GAIN     (COUNT_GAIN),
+        .COARSE_UNIT    (COARSE_UNIT)
     ) u_ctrl (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),

@@ -28,10 +28,10 @@
 .nodeset v(xbias.xcvbn.1)=0.97635 v(xbias.xr1load.dt)=0 v(xbias.xr1ref.dt)=0 v(xbias.xr1tail.dt)=0 v(xbias.xr2load.dt)=0
 .nodeset v(xbias.xr2ref.dt)=0 v(xbias.xr2tail.dt)=0 v(xbias.xrcommon.dt)=0 v(xbias.xrdelta.dt)=0 v(xbias.xrpull.dt)=0
 .nodeset v(xbias.xrpullref.dt)=0 v(xbias.xrreplica.dt)=0 v(xbias.xrwide.dt)=0 v(xbias.xrzero.dt)=0 v(xbias.xrzref.dt)=0
-.nodeset v(xbias.zero)=1.8507 v(xbias.zero_ref)=1.8227 v(xbuffer.drive_n)=1.9546 v(xbuffer.drive_p)=1.9546 v(xbuffer.rail)=2.1483
-.nodeset v(xbuffer.sink_n)=0.18678 v(xbuffer.sink_p)=0.18678 v(xbuffer.tail)=0.82408 v(xbuffer.tail_e)=0.18648 v(xbuffer.xcrail.1)=2.1483
-.nodeset v(xbuffer.xrloadn.dt)=0 v(xbuffer.xrloadp.dt)=0 v(xbuffer.xrrail.dt)=0 v(xbuffer.xrsinkn.dt)=0 v(xbuffer.xrsinkp.dt)=0
-.nodeset v(xbuffer.xrtail.dt)=0 v(xcell1.fn_e)=0.18769 v(xcell1.fp_e)=0.18769 v(xcell1.l1_e)=0.18762 v(xcell1.l1_hold)=1.6165
+.nodeset v(xbias.zero)=1.8507 v(xbias.zero_ref)=1.8227 v(xbuf.drive_n)=1.9546 v(xbuf.drive_p)=1.9546 v(xbuf.rail)=2.1483
+.nodeset v(xbuf.sink_n)=0.18678 v(xbuf.sink_p)=0.18678 v(xbuf.tail)=0.82408 v(xbuf.tail_e)=0.18648 v(xbuf.xcrail.1)=2.1483
+.nodeset v(xbuf.xrloadn.dt)=0 v(xbuf.xrloadp.dt)=0 v(xbuf.xrrail.dt)=0 v(xbuf.xrsinkn.dt)=0 v(xbuf.xrsinkp.dt)=0
+.nodeset v(xbuf.xrtail.dt)=0 v(xcell1.fn_e)=0.18769 v(xcell1.fp_e)=0.18769 v(xcell1.l1_e)=0.18762 v(xcell1.l1_hold)=1.6165
 .nodeset v(xcell1.l1_n)=2.3648 v(xcell1.l1_p)=2.3657 v(xcell1.l1_tail)=0.86626 v(xcell1.l1_track)=1.6155 v(xcell1.mo_e)=0.18762
 .nodeset v(xcell1.mo_hold)=1.7306 v(xcell1.mo_tail)=0.86627 v(xcell1.mo_track)=1.7321 v(xcell1.q_e)=0.18762 v(xcell1.q_hold)=1.6162
 .nodeset v(xcell1.q_n)=2.3656 v(xcell1.q_p)=2.3643 v(xcell1.q_tail)=0.86626 v(xcell1.q_track)=1.6165 v(xcell1.s_e)=0.18762

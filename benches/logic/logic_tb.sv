@@ -1,0 +1,760 @@
+// Logic bench
+
+`timescale 1ps/1fs
+
+module logic_tb #(
+    parameter int RESET_RUNNING = 0
+) ();
+
+    localparam real NOMINAL_REF_HZ = 125.0e6;
+    localparam int  COLD_LIMIT     = 1000;   // 8 us at 125 MHz
+    localparam int  RELOCK_LIMIT   = 187;    // 1.5 us at 125 MHz
+    localparam int  HOLD_CYCLES    = 200;
+    localparam real SLIP_CYCLES    = 8.0;
+
+    localparam int STATE_SETTLE  = 0;
+    localparam int STATE_SEARCH  = 1;
+    localparam int STATE_HOLD    = 2;
+    localparam int STATE_RELEASE = 3;
+    localparam int STATE_TRACK   = 4;
+    localparam int STATE_FAIL    = 5;
+
+    localparam logic [5:0] ADDR_POINTER = 6'h00;
+    localparam logic [5:0] ADDR_N_INT   = 6'h01;
+    localparam logic [5:0] ADDR_NUM     = 6'h02;
+    localparam logic [5:0] ADDR_DEN     = 6'h03;
+    localparam logic [5:0] ADDR_MODE    = 6'h04;
+    localparam logic [5:0] ADDR_KP_HIGH = 6'h05;
+    localparam logic [5:0] ADDR_KP_LOW  = 6'h07;
+    localparam logic [5:0] ADDR_VALID   = 6'h0b;
+    localparam logic [5:0] ADDR_STATUS  = 6'h10;
+
+    // Logic and plant
+    logic        rst_n     = 1'b0;
+    logic [2:0]  bin_sel   = '0;
+    logic        bin_go    = 1'b0;
+    logic [5:0]  reg_addr  = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_we    = 1'b0;
+    logic [15:0] reg_rdata;
+    logic        clk_ref, early, div_out;
+    logic [30:0] band;
+    logic [2:0]  range_trim;
+    logic [62:0] fine_msb;
+    logic [3:0]  fine_lsb;
+    logic [3:0]  p;
+    logic        div_run, lock, lol, cal_fail, gear_high;
+
+    arubang_ctrl #(
+        .RESET_RUNNING (RESET_RUNNING)
+    ) dut (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .early      (early),
+        .div_clk    (div_out),
+        .bin_sel    (bin_sel),
+        .bin_go     (bin_go),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_we     (reg_we),
+        .reg_rdata  (reg_rdata),
+        .band       (band),
+        .range_trim (range_trim),
+        .fine_msb   (fine_msb),
+        .fine_lsb   (fine_lsb),
+        .p          (p),
+        .div_run    (div_run),
+        .lock       (lock),
+        .lol        (lol),
+        .cal_fail   (cal_fail),
+        .gear_high  (gear_high)
+    );
+
+    logic_plant plant (
+        .band     (band),
+        .fine_msb (fine_msb),
+        .fine_lsb (fine_lsb),
+        .p        (p),
+        .div_run  (div_run),
+        .clk_ref  (clk_ref),
+        .early    (early),
+        .div_out  (div_out)
+    );
+
+    // Results
+    int    passed = 0;
+    int    failed = 0;
+    int    unknown_outputs = 0;
+    string case_name = "start";
+
+    task automatic check(input bit ok, input string what, input string detail = "");
+        string note;
+        note = "";
+        if (detail.len() > 0)
+            note = {" (", detail, ")"};
+        if (ok) begin
+            passed++;
+            $display("PASS %0s: %0s%0s", case_name, what, note);
+        end else begin
+            failed++;
+            $display("FAIL %0s: %0s%0s", case_name, what, note);
+        end
+    endtask
+
+    // Count every unknown output from the first clock on
+    // Icarus 13 misreads $isunknown on wide concatenations, so each port is
+    // checked through a reduction XOR.
+    bit watch_unknown = 0;
+    int case_unknown  = 0;
+
+    function automatic int unknown_ports();
+        int count = 0;
+        if ((^reg_rdata) === 1'bx)  count++;
+        if ((^band) === 1'bx)       count++;
+        if ((^range_trim) === 1'bx) count++;
+        if ((^fine_msb) === 1'bx)   count++;
+        if ((^fine_lsb) === 1'bx)   count++;
+        if ((^p) === 1'bx)          count++;
+        if (div_run === 1'bx || div_run === 1'bz)     count++;
+        if (lock === 1'bx || lock === 1'bz)           count++;
+        if (lol === 1'bx || lol === 1'bz)             count++;
+        if (cal_fail === 1'bx || cal_fail === 1'bz)   count++;
+        if (gear_high === 1'bx || gear_high === 1'bz) count++;
+        return count;
+    endfunction
+
+    task automatic sample_unknown();
+        int count = unknown_ports();
+        if (count > 0) begin
+            if (unknown_outputs == 0)
+                $display("logic_tb: unknown output in %0s at %0.0f ps", case_name, $realtime);
+            unknown_outputs += count;
+            case_unknown += count;
+        end
+    endtask
+
+    initial begin
+        @(posedge clk_ref);
+        watch_unknown = 1;
+    end
+
+    always @(posedge clk_ref) if (watch_unknown) begin #1; sample_unknown(); end
+    always @(negedge clk_ref) if (watch_unknown) begin #1; sample_unknown(); end
+
+    // Watch the run
+    longint cycle = 0;
+    int     lock_rises, lock_falls, lol_rises, gear_changes, search_entries;
+    bit     lock_seen, cal_fail_seen, bad_thermometer;
+    int     y_min, y_max;
+    logic   lock_last, lol_last, gear_last;
+    int     state_last;
+
+    function automatic int sequencer_state();
+        return int'(dut.u_startup_seq.state);
+    endfunction
+
+    function automatic int band_code();
+        return $countones(band);
+    endfunction
+
+    function automatic int fine_code();
+        return 16 * $countones(fine_msb) + fine_lsb;
+    endfunction
+
+    function automatic bit is_thermometer(input logic [62:0] lines);
+        return ((^lines) !== 1'bx) && (((lines + 63'd1) & lines) == '0);
+    endfunction
+
+    task automatic clear_watch();
+        lock_rises     = 0;
+        lock_falls     = 0;
+        lol_rises      = 0;
+        gear_changes   = 0;
+        search_entries = 0;
+        lock_seen      = 0;
+        cal_fail_seen  = 0;
+        bad_thermometer = 0;
+        y_min          = 0;
+        y_max          = 0;
+        case_unknown   = 0;
+    endtask
+
+    always @(posedge clk_ref) cycle++;
+
+    always @(negedge clk_ref) begin
+        #2;
+        if (rst_n === 1'b1) begin
+            if (lock === 1'b1 && lock_last === 1'b0) lock_rises++;
+            if (lock === 1'b0 && lock_last === 1'b1) lock_falls++;
+            if (lol === 1'b1 && lol_last === 1'b0) lol_rises++;
+            if (gear_high !== gear_last) gear_changes++;
+            if (sequencer_state() == STATE_SEARCH && state_last != STATE_SEARCH) search_entries++;
+            if (lock === 1'b1) lock_seen = 1;
+            if (cal_fail === 1'b1) cal_fail_seen = 1;
+            if (!is_thermometer(fine_msb) || !is_thermometer({32'b0, band})) bad_thermometer = 1;
+        end
+        lock_last  = lock;
+        lol_last   = lol;
+        gear_last  = gear_high;
+        state_last = sequencer_state();
+    end
+
+    // Modulator output, at every divider edge
+    always @(posedge div_out) begin
+        #1;
+        if (rst_n === 1'b1) begin
+            if (int'(dut.u_dsm2.y) < y_min) y_min = int'(dut.u_dsm2.y);
+            if (int'(dut.u_dsm2.y) > y_max) y_max = int'(dut.u_dsm2.y);
+        end
+    end
+
+    // Phase error in DCO cycles against the ideal output, at every divider edge
+    bit  phase_watch = 0;
+    real phase_ratio, phase_start_time, phase_start_cycles, phase_min, phase_max;
+
+    always @(posedge div_out) begin
+        real error;
+        if (phase_watch) begin
+            error = (plant.cycles_total - phase_start_cycles)
+                    - phase_ratio * ($realtime - phase_start_time) / plant.ref_period_ps;
+            if (error < phase_min) phase_min = error;
+            if (error > phase_max) phase_max = error;
+        end
+    end
+
+    // Register port
+    task automatic write_register(input logic [5:0] address, input int value);
+        @(posedge clk_ref);
+        #100;
+        reg_addr  = address;
+        reg_wdata = 16'(value);
+        reg_we    = 1'b1;
+        @(posedge clk_ref);
+        #100;
+        reg_we    = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [5:0] address, output int value);
+        @(posedge clk_ref);
+        #100;
+        reg_addr = address;
+        #10;
+        value = int'(reg_rdata);
+    endtask
+
+    function automatic bit write_refused();
+        return dut.refused_sticky;
+    endfunction
+
+    // Program a bin through integer mode, so that no field is refused on the way
+    task automatic program_bin(input int bin, input int n_int, input int num, input int den, input bit frac);
+        write_register(ADDR_POINTER, bin);
+        write_register(ADDR_MODE, 0);
+        write_register(ADDR_N_INT, n_int);
+        write_register(ADDR_NUM, num);
+        write_register(ADDR_DEN, den);
+        if (frac)
+            write_register(ADDR_MODE, 1);
+        if (write_refused()) begin
+            $display("logic_tb: programming bin %0d to %0d + %0d/%0d was refused", bin, n_int, num, den);
+            write_register(ADDR_STATUS, 0);
+        end
+    endtask
+
+    // Start a case from reset
+    longint start_cycle;
+
+    task automatic start_case(input string name, input real ref_hz, input real release_extra);
+        case_name = name;
+        $display("logic_tb: case %0s, reference %0.4f MHz", name, ref_hz / 1.0e6);
+        #1500;
+        rst_n = 1'b0;
+        bin_go = 1'b0;
+        reg_we = 1'b0;
+        phase_watch = 0;
+        plant.ref_period_ps = 1.0e12 / ref_hz;
+        plant.release_extra = release_extra;
+        plant.set_offset(0.0);
+        repeat (3) @(posedge clk_ref);
+        #2000;
+        rst_n = 1'b1;
+        clear_watch();
+        start_cycle = cycle;
+    endtask
+
+    function automatic longint since_start();
+        return cycle - start_cycle;
+    endfunction
+
+    // Wait for lock, then watch it held
+    task automatic wait_lock(input int limit, output int lock_cycle);
+        lock_cycle = -1;
+        while (since_start() < limit && lock !== 1'b1)
+            @(negedge clk_ref);
+        #2;
+        if (lock === 1'b1)
+            lock_cycle = since_start();
+    endtask
+
+    task automatic hold_lock(input int cycles, input real ratio, output bit held, output string detail);
+        int falls_before, lol_before;
+        falls_before = lock_falls;
+        lol_before   = lol_rises;
+        @(posedge div_out);
+        #1;
+        phase_ratio        = ratio;
+        phase_start_time   = plant.last_div_time;
+        phase_start_cycles = plant.cycles_total;
+        phase_min          = 0.0;
+        phase_max          = 0.0;
+        phase_watch        = 1;
+        repeat (cycles) @(negedge clk_ref);
+        #3;
+        phase_watch = 0;
+        held = (lock === 1'b1) && lock_falls == falls_before && lol_rises == lol_before &&
+               (phase_max - phase_min) < SLIP_CYCLES && cal_fail !== 1'b1;
+        detail = $sformatf("phase %0.2f to %0.2f DCO cycles over %0d cycles, %0d losses",
+                           phase_min, phase_max, cycles, lol_rises - lol_before);
+    endtask
+
+    task automatic bin_go_to(input int bin);
+        @(posedge clk_ref);
+        #100;
+        bin_sel = 3'(bin);
+        bin_go  = 1'b1;
+        start_cycle = cycle;
+        repeat (2) @(negedge clk_ref);
+        #3;
+        bin_go  = 1'b0;
+    endtask
+
+    // Cold start with lock and hold judged
+    task automatic cold_start(input string name, input real ref_hz, input real extra, input int n_int,
+                              input int num, input int den, input bit frac);
+        int    lock_cycle;
+        bit    held;
+        string detail;
+        start_case(name, ref_hz, extra);
+        program_bin(0, n_int, num, den, frac);
+        wait_lock(COLD_LIMIT, lock_cycle);
+        if (lock_cycle < 0) begin
+            check(0, "lock within 8 us", $sformatf("no lock in %0d cycles, band %0d, fine %0d, cal_fail %0b",
+                                                   COLD_LIMIT, band_code(), fine_code(), cal_fail));
+            return;
+        end
+        hold_lock(HOLD_CYCLES, n_int + (frac ? real'(num) / den : 0.0), held, detail);
+        check(held && !cal_fail_seen, $sformatf("lock at cycle %0d, held", lock_cycle),
+              $sformatf("band %0d, fine %0d, %0s", band_code(), fine_code(), detail));
+    endtask
+
+    // Plant figures used to place the edge cases
+    function automatic real plant_hz(input int band_index, input real code);
+        return plant.table_hz(band_index, code);
+    endfunction
+
+    // Cases
+    string only = "";
+
+    function automatic bit selected(input string name);
+        return only.len() == 0 || only == name;
+    endfunction
+
+    task automatic cases_cold();
+        real   phases [4] = '{0.0, 4.0, 8.0, 12.0};
+        int    n_ints [3] = '{19, 24, 25};
+        int    nums   [3] = '{1, 5, 3};
+        int    dens   [3] = '{5, 48, 5};
+        for (int r = 0; r < 3; r++)
+            for (int k = 0; k < 4; k++)
+                cold_start($sformatf("cold_%0d+%0d/%0d_phase%0d", n_ints[r], nums[r], dens[r], int'(phases[k])),
+                           NOMINAL_REF_HZ, phases[k], n_ints[r], nums[r], dens[r], 1);
+    endtask
+
+    task automatic cases_sweep();
+        real target, ratio;
+        int  n_int, num;
+        for (int k = 0; k < 12; k++) begin
+            target = plant_hz(16, 1023.0 * k / 11.0);
+            ratio  = target / NOMINAL_REF_HZ;
+            n_int  = int'($floor(ratio));
+            num    = int'((ratio - n_int) * 1000.0);
+            for (int phase = 0; phase < 16; phase += 4)
+                cold_start($sformatf("sweep_band16_code%0d_phase%0d", int'(1023.0 * k / 11.0), phase),
+                           NOMINAL_REF_HZ, phase, n_int, num, 1000, 1);
+        end
+    endtask
+
+    task automatic case_integer();
+        int    lock_cycle;
+        bit    held;
+        string detail;
+        int    gear_before;
+        start_case("integer_3g", NOMINAL_REF_HZ, 0.0);
+        program_bin(0, 24, 0, 48, 0);
+        wait_lock(COLD_LIMIT, lock_cycle);
+        check(lock_cycle > 0, "integer mode N = 24 locks within 8 us", $sformatf("lock at cycle %0d", lock_cycle));
+        if (lock_cycle < 0) return;
+        gear_before = gear_changes;
+        hold_lock(2000, 24.0, held, detail);
+        check(held, "2,000 low-gear cycles with no loss of lock", detail);
+        check(gear_changes == gear_before && gear_high === 1'b0, "no gear toggling",
+              $sformatf("%0d gear changes", gear_changes - gear_before));
+    endtask
+
+    task automatic case_offset(input string name, input real offset);
+        int    lock_cycle;
+        bit    held;
+        string detail;
+        start_case(name, NOMINAL_REF_HZ, 0.0);
+        while (sequencer_state() != STATE_HOLD && since_start() < COLD_LIMIT)
+            @(negedge clk_ref);
+        plant.set_offset(offset);
+        wait_lock(COLD_LIMIT, lock_cycle);
+        check(lock_cycle > 0, $sformatf("DCO %0.0f MHz off after the search locks within 8 us", offset / 1.0e6),
+              $sformatf("lock at cycle %0d", lock_cycle));
+        if (lock_cycle < 0) return;
+        hold_lock(HOLD_CYCLES, 24.0 + 5.0 / 48.0, held, detail);
+        check(held && !cal_fail_seen, "lock held", detail);
+    endtask
+
+    task automatic case_cal_fail(input string name, input real ref_hz, input int n_int, input string why);
+        start_case(name, ref_hz, 0.0);
+        program_bin(0, n_int, 0, 48, 0);
+        while (since_start() < 1500)
+            @(negedge clk_ref);
+        check(cal_fail === 1'b1 && !lock_seen, {"cal_fail asserted and lock never asserted, ", why},
+              $sformatf("state %0d, band %0d, preset %0d", sequencer_state(), band_code(), dut.u_band_search.preset_code));
+    endtask
+
+    task automatic cases_edges();
+        real low, high, nominal;
+        int  n_low, n_high;
+        low  = plant_hz(0, 0.0);
+        high = plant_hz(31, 1023.0);
+        $display("logic_tb: plant reach %0.4f to %0.4f GHz", low / 1.0e9, high / 1.0e9);
+
+        // Nominal targets at the edges of the reach, references 20% off
+        n_low = 16;
+        while (n_low < 31 && n_low * NOMINAL_REF_HZ < plant_hz(0, 128.0)) n_low++;
+        n_high = 31;
+        while (n_high > 16 && n_high * NOMINAL_REF_HZ > plant_hz(31, 895.0)) n_high--;
+        case_name = "ref_low_20";
+        check(n_low * 0.8 * NOMINAL_REF_HZ < low, "the shifted target lies below band 0",
+              $sformatf("N = %0d, %0.4f GHz", n_low, n_low * 0.8 * NOMINAL_REF_HZ / 1.0e9));
+        case_cal_fail("ref_low_20", 0.8 * NOMINAL_REF_HZ, n_low, "reference 20% low");
+        case_name = "ref_high_20";
+        check(n_high * 1.2 * NOMINAL_REF_HZ > high, "the shifted target lies above band 31",
+              $sformatf("N = %0d, %0.4f GHz", n_high, n_high * 1.2 * NOMINAL_REF_HZ / 1.0e9));
+        case_cal_fail("ref_high_20", 1.2 * NOMINAL_REF_HZ, n_high, "reference 20% high");
+        case_cal_fail("unreachable_200mhz", 200.0e6, 24, "N = 24 from 200 MHz");
+
+        // Targets just inside band 0 and band 31
+        nominal = plant_hz(0, 128.0);
+        cold_start("inside_band0", nominal / (24.0 + 5.0 / 48.0), 0.0, 24, 5, 48, 1);
+        check(band_code() == 0, "locked in band 0", $sformatf("band %0d", band_code()));
+        nominal = plant_hz(31, 895.0);
+        cold_start("inside_band31", nominal / (24.0 + 5.0 / 48.0), 0.0, 24, 5, 48, 1);
+        check(band_code() == 31, "locked in band 31", $sformatf("band %0d", band_code()));
+    endtask
+
+    task automatic relock(input int bin, input real ratio, input bit stored, input int limit);
+        int    lock_cycle, searches;
+        bit    held;
+        string detail;
+        searches = search_entries;
+        bin_go_to(bin);
+        wait_lock(limit, lock_cycle);
+        check(lock_cycle > 0 && (search_entries > searches) == !stored,
+              $sformatf("bin_go to bin %0d (N = %0.4f) %0s, locks within %0d cycles", bin, ratio,
+                        stored ? "relocks from stored codes" : "runs the search", limit),
+              $sformatf("lock at cycle %0d, %0d searches", lock_cycle, search_entries - searches));
+        if (lock_cycle < 0) return;
+        hold_lock(HOLD_CYCLES, ratio, held, detail);
+        check(held, $sformatf("bin %0d lock held", bin), detail);
+    endtask
+
+    task automatic case_bins();
+        int value;
+        cold_start("bin_first", NOMINAL_REF_HZ, 0.0, 20, 0, 48, 1);
+        program_bin(1, 25, 0, 48, 1);
+        write_register(ADDR_POINTER, 0);
+        read_register(ADDR_VALID, value);
+        check(value == 1 && lock === 1'b1, "bin 0 valid after lock, writes to bin 1 leave the loop locked");
+        relock(1, 25.0, 0, COLD_LIMIT);
+        write_register(ADDR_POINTER, 0);
+        write_register(ADDR_N_INT, 21);
+        read_register(ADDR_VALID, value);
+        check(value == 0, "a write to N of bin 0 clears its valid flag");
+        relock(0, 21.0, 0, COLD_LIMIT);
+    endtask
+
+    task automatic case_relock_sequence(input string name, input bit move_release, input real release_total);
+        int   bin_list [4]   = '{1, 2, 3, 0};
+        real  ratios [4] = '{25.6, 19.2, 20.0, 24.0 + 5.0 / 48.0};
+        cold_start(name, NOMINAL_REF_HZ, 0.0, 24, 5, 48, 1);
+        program_bin(1, 25, 3, 5, 1);
+        program_bin(2, 19, 1, 5, 1);
+        program_bin(3, 20, 0, 48, 0);
+        for (int tour = 0; tour < 2; tour++) begin
+            if (tour > 0 && move_release) begin
+                plant.release_extra = release_total - plant.release_error;
+                $display("logic_tb: release error moved to %0.2f DCO cycles", release_total);
+            end
+            for (int k = 0; k < 4; k++)
+                relock(bin_list[k], ratios[k], tour > 0 || bin_list[k] == 0,
+                       (tour > 0 || bin_list[k] == 0) ? RELOCK_LIMIT : COLD_LIMIT);
+        end
+        check(y_min >= -1 && y_max <= 2, "modulator output within -1 to +2 throughout",
+              $sformatf("%0d to %0d", y_min, y_max));
+    endtask
+
+    task automatic case_drift(input string name, input real rate_hz);
+        int    lock_cycle, start_band, lol_before, falls_before, steps;
+        real   target, offset;
+        bit    held;
+        string detail;
+        start_case(name, NOMINAL_REF_HZ, 0.0);
+
+        // Settle the loop near the rail with an offset applied after the search
+        while (sequencer_state() != STATE_HOLD && since_start() < COLD_LIMIT)
+            @(negedge clk_ref);
+        #3;
+        target = (24.0 + 5.0 / 48.0) * NOMINAL_REF_HZ;
+        offset = target - plant_hz(int'(dut.u_startup_seq.hold_band), rate_hz > 0.0 ? 300.0 : 723.0);
+        plant.set_offset(offset);
+        wait_lock(2 * COLD_LIMIT, lock_cycle);
+        check(lock_cycle > 0, "lock near the rail", $sformatf("lock at cycle %0d, fine %0d, offset %0.1f MHz",
+                                                              lock_cycle, fine_code(), offset / 1.0e6));
+        if (lock_cycle < 0) return;
+        repeat (100) @(negedge clk_ref);
+
+        // Drift until the band moves
+        start_band   = band_code();
+        lol_before   = lol_rises;
+        falls_before = lock_falls;
+        steps = 0;
+        while (band_code() == start_band && steps < 8000) begin
+            @(negedge clk_ref);
+            offset = offset + rate_hz;
+            plant.set_offset(offset);
+            steps++;
+        end
+        repeat (50) @(negedge clk_ref);
+        check(band_code() == start_band + (rate_hz > 0.0 ? -1 : 1) && lol_rises == lol_before && lock_falls == falls_before,
+              $sformatf("drift of %0.0f kHz a cycle nudges the band with no loss of lock", rate_hz / 1.0e3),
+              $sformatf("band %0d to %0d after %0d cycles, fine %0d, %0d losses", start_band, band_code(), steps,
+                        fine_code(), lol_rises - lol_before));
+        hold_lock(HOLD_CYCLES, 24.0 + 5.0 / 48.0, held, detail);
+        check(held, "lock held after the nudge", detail);
+    endtask
+
+    int         first_read [8][12];
+    int         second_read [8][12];
+    int         refused_bin [11]      = '{3, 3, 3, 3, 3, 3, 2, 2, 2, 0, 0};
+    logic [5:0] refused_address [11]  = '{ADDR_N_INT, ADDR_N_INT, ADDR_N_INT, ADDR_NUM, ADDR_DEN, ADDR_DEN,
+                                          ADDR_N_INT, ADDR_MODE, ADDR_MODE, ADDR_N_INT, ADDR_KP_HIGH};
+    int         refused_value [11]    = '{30, 16, 40, 5, 0, 3, 15, 1, 2, 12, 2000};
+    string      refused_what [11]     = '{"n_int 30 in fractional mode", "n_int 16 in fractional mode",
+                                          "n_int 40", "num equal to den", "den 0 in fractional mode",
+                                          "den equal to num", "n_int 15 in integer mode",
+                                          "fractional mode with den 0", "mode 2",
+                                          "n_int 12 in the running bin", "kp_high 2000"};
+
+    task automatic read_bins(input bit second);
+        int value;
+        for (int b = 0; b < 8; b++) begin
+            write_register(ADDR_POINTER, b);
+            for (int f = 0; f < 11; f++) begin
+                read_register(6'(f + 1), value);
+                if (second)
+                    second_read[b][f] = value;
+                else
+                    first_read[b][f] = value;
+            end
+        end
+    endtask
+
+    task automatic case_bad_input();
+        int value, start_band;
+        bit same_running, same_others, ok;
+        cold_start("bad_input", NOMINAL_REF_HZ, 0.0, 24, 5, 48, 1);
+        program_bin(2, 20, 5, 48, 0);
+        write_register(ADDR_DEN, 0);
+        program_bin(3, 25, 3, 5, 1);
+        check(!write_refused(), "legal writes to bins 2 and 3 are accepted");
+        start_band = band_code();
+        read_bins(0);
+
+        // Each refused write sets the status bit, which a write to status clears
+        for (int k = 0; k < 11; k++) begin
+            write_register(ADDR_POINTER, refused_bin[k]);
+            write_register(refused_address[k], refused_value[k]);
+            read_register(ADDR_STATUS, value);
+            ok = value[5];
+            write_register(ADDR_STATUS, 0);
+            read_register(ADDR_STATUS, value);
+            check(ok && !value[5], {"refused: ", refused_what[k]});
+        end
+
+        // Compare every bin with its copy, the stored codes of the running bin aside
+        read_bins(1);
+        same_running = 1;
+        same_others  = 1;
+        for (int b = 0; b < 8; b++)
+            for (int f = 0; f < 11; f++)
+                if (!(b == 0 && (f == 8 || f == 9)) && first_read[b][f] != second_read[b][f]) begin
+                    if (b == 0) same_running = 0;
+                    else same_others = 0;
+                end
+        check(same_running, "the running bin is untouched");
+        check(same_others, "the other bins are untouched");
+        check(lock === 1'b1 && lol_rises == 0 && lock_falls == 0 && band_code() == start_band,
+              "the loop stays locked through the writes", $sformatf("band %0d", band_code()));
+
+        // A legal write to the running bin waits for the next bin_go
+        write_register(ADDR_POINTER, 0);
+        write_register(ADDR_KP_LOW, 60);
+        repeat (20) @(negedge clk_ref);
+        #3;
+        check(dut.u_bin_regs.run_kp_low == 10'd37 && lock === 1'b1 && lol_rises == 0,
+              "a gear written to the running bin leaves the running gear until bin_go",
+              $sformatf("running kp_low %0d", dut.u_bin_regs.run_kp_low));
+    endtask
+
+    task automatic case_reference_stop();
+        int    band_before, fine_before, lol_before, lock_cycle;
+        bit    held;
+        string detail;
+        cold_start("reference_stop", NOMINAL_REF_HZ, 0.0, 24, 5, 48, 1);
+        repeat (100) @(negedge clk_ref);
+        #10;
+        band_before = band_code();
+        fine_before = fine_code();
+        lol_before  = lol_rises;
+        plant.stop_shift_ps = 2500.0;
+        plant.stop_cycles   = 10;
+        @(posedge clk_ref);
+        #1;
+        check(band_code() == band_before && fine_code() == fine_before, "the DCO holds its codes while the reference stops",
+              $sformatf("band %0d, fine %0d", band_code(), fine_code()));
+        start_cycle = cycle;
+        while (lol_rises == lol_before && since_start() < 300)
+            @(negedge clk_ref);
+        check(lol_rises > lol_before, "loss of lock after the reference returns 2.5 ns late",
+              $sformatf("at cycle %0d", since_start()));
+        wait_lock(COLD_LIMIT, lock_cycle);
+        check(lock_cycle > 0, "lock again", $sformatf("at cycle %0d", lock_cycle));
+        if (lock_cycle < 0) return;
+        hold_lock(HOLD_CYCLES, 24.0 + 5.0 / 48.0, held, detail);
+        check(held, "lock held after the return", detail);
+    endtask
+
+    // Reset in every state of the sequencer
+    task automatic reset_in(input string name, input int state, input int search_step, input bit counting, input bit locked);
+        int unknown_before;
+        start_case({"reset_in_", name}, state == STATE_FAIL ? 200.0e6 : NOMINAL_REF_HZ, 0.0);
+        while (since_start() < 2000) begin
+            @(negedge clk_ref);
+            #3;
+            if (sequencer_state() == state &&
+                (search_step < 0 || (int'(dut.u_band_search.step) == search_step &&
+                              (dut.u_band_search.cycle >= 8'd4) == counting)) &&
+                (!locked || lock === 1'b1))
+                break;
+        end
+        check(sequencer_state() == state && (!locked || lock === 1'b1), "state reached",
+              $sformatf("state %0d at cycle %0d", sequencer_state(), since_start()));
+        unknown_before = unknown_outputs;
+        #1000;
+        rst_n = 1'b0;
+        #100;
+        sample_unknown();
+        repeat (3) @(posedge clk_ref);
+        #2000;
+        rst_n = 1'b1;
+        repeat (20) @(negedge clk_ref);
+        #3;
+        check(unknown_outputs == unknown_before && sequencer_state() == (RESET_RUNNING != 0 ? STATE_TRACK : STATE_SETTLE),
+              "every output known from reset on, restart in the first state",
+              $sformatf("%0d unknown output samples", unknown_outputs - unknown_before));
+    endtask
+
+    task automatic cases_reset();
+        reset_in("settle", STATE_SETTLE, -1, 0, 0);
+        reset_in("search_wait", STATE_SEARCH, 0, 0, 0);
+        reset_in("search_count", STATE_SEARCH, 2, 1, 0);
+        reset_in("check_count", STATE_SEARCH, 5, 1, 0);
+        reset_in("hold", STATE_HOLD, -1, 0, 0);
+        reset_in("release", STATE_RELEASE, -1, 0, 0);
+        reset_in("track", STATE_TRACK, -1, 0, 0);
+        reset_in("track_locked", STATE_TRACK, -1, 0, 1);
+        reset_in("fail", STATE_FAIL, -1, 0, 0);
+    endtask
+
+    // Running start, as in the co-simulated benches
+    task automatic case_running(input string name, input real lead_ps);
+        int    lock_cycle;
+        bit    held;
+        string detail;
+        real   ref_hz, dco_hz, extra;
+        dco_hz = plant_hz(16, 512.0);
+        ref_hz = (dco_hz + 2.0e6) / (24.0 + 5.0 / 48.0);
+        extra  = -(lead_ps + plant.delay_ps) * 1.0e-12 * dco_hz - plant.release_error + (24.0 + 5.0 / 48.0 - 24.0);
+        start_case(name, ref_hz, extra);
+        wait_lock(250, lock_cycle);
+        check(lock_cycle > 0, "running start locks within 250 cycles", $sformatf("lock at cycle %0d", lock_cycle));
+        if (lock_cycle < 0) return;
+        check(gear_high === 1'b0, "low gear with lock");
+        hold_lock(300, 24.0 + 5.0 / 48.0, held, detail);
+        check(held && !cal_fail_seen, "lock held", detail);
+    endtask
+
+    // Run the cases
+    initial begin
+        string path;
+        bit    ok;
+        if (!$value$plusargs("plant=%s", path))
+            path = "benches/logic/plant_typ.txt";
+        void'($value$plusargs("only=%s", only));
+        plant.load(path, ok);
+        if (!ok) begin
+            $display("logic_tb: FATAL plant file %0s not read", path);
+            $finish(1);
+        end
+        $display("logic_tb: plant %0s, RESET_RUNNING %0d", path, RESET_RUNNING);
+
+        if (RESET_RUNNING != 0) begin
+            if (selected("running")) begin
+                case_running("running_early", 600.0);
+                case_running("running_late", -600.0);
+            end
+        end else begin
+            if (selected("reset"))    cases_reset();
+            if (selected("cold"))     cases_cold();
+            if (selected("sweep"))    cases_sweep();
+            if (selected("integer"))  case_integer();
+            if (selected("offset")) begin
+                case_offset("offset_fast", 30.0e6);
+                case_offset("offset_slow", -30.0e6);
+            end
+            if (selected("edges"))    cases_edges();
+            if (selected("bins"))     case_bins();
+            if (selected("drift")) begin
+                case_drift("drift_down", 8.0e3);
+                case_drift("drift_up", -8.0e3);
+            end
+            if (selected("relock"))   case_relock_sequence("relock_sequence", 0, 0.0);
+            if (selected("release")) begin
+                case_relock_sequence("relock_release_late", 1, 8.0);
+                case_relock_sequence("relock_release_early", 1, -8.0);
+            end
+            if (selected("bad_input")) case_bad_input();
+            if (selected("stop"))     case_reference_stop();
+        end
+
+        $display("logic_tb: %0d passed, %0d failed, %0d unknown output samples", passed, failed, unknown_outputs);
+        $display("logic_tb: done");
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,118 @@
+"""Model bench"""
+
+import json
+import os
+import sys
+import time
+
+from model import blocks, loop
+from model.loop import Corner, LoopError
+from model.measure import MeasureError
+
+FIGURES = ["jitter_int_ps", "jitter_frac_ps", "cold_lock_us", "cold_lock_int_us", "relock_us",
+           "relock_int_us", "spur_dbc", "edge_case_failures"]
+
+
+def progress(text):
+    print(f"model: {text}", flush=True)
+
+
+def measure_blocks(corner):
+    """Every block figure that the model needs, measured at this corner."""
+    tables = blocks.dco_tables(corner)
+    point = tables["noise_point"]
+    frequency = tables["measured"][point]
+    progress(f"DCO tables done, {corner.cpu_seconds:.0f} s of CPU so far")
+
+    tau_up, tau_down = blocks.dac_settling(corner, point, frequency)
+    noise = blocks.ring_noise(corner, point, frequency, (tables["frequency_gain"], tables["sense_noise"]))
+    progress("DCO noise (estimate): " + ", ".join(f"{key} {value:.4g}" for key, value in noise.items()))
+    progress(f"DCO done, {corner.cpu_seconds:.0f} s of CPU so far")
+
+    delay = blocks.divider_delay(corner)
+    release = blocks.release_error(corner, blocks.F_FRACTIONAL)
+    progress(f"divider release error {release:.2f} DCO cycles")
+    offset, slope, integration = blocks.detector_offset(corner)
+    detector_noise = blocks.detector_noise(corner, slope, integration)
+    reference_jitter = blocks.reference_jitter(corner)
+
+    band, code = point
+    deck = "model bench, schematic"
+    return {
+        "corner": corner.name, "vdd": corner.vdd, "vcc": corner.vcc, "temp": corner_temperature(),
+        "f_ref_hz": blocks.F_REF,
+        "bands": tables["bands"],
+        "dac_tau_up_s": tau_up, "dac_tau_down_s": tau_down,
+        "divider_delay_s": delay, "release_error_cycles": release,
+        "detector_offset_s": offset, "detector_noise_s": detector_noise,
+        "ref_jitter_s": reference_jitter,
+        "noise": noise,
+        "sources": {
+            "bands": f"{deck}, dco_table and dco_target decks on benches/dco_fixture.inc: each code's "
+                     "frequency from its operating-point DCO supply current (one dc sweep through every "
+                     "code) through a monotonic map of "
+                     f"{len(tables['measured'])} transient points, each run at 50 steps of its own cycle from a "
+                     "rough transient, the points near 3.0 and 3.013 GHz as measured",
+            "dac_tau": f"{deck}, dac_step deck: fine code stepped by {blocks.PROPORTIONAL_STEP} LSB up and back "
+                       f"at band {band} through the fixture's 1 kohm drivers with 30 ps edges, lag of each step: "
+                       "phase lost against an instant step over the frequency change, negative after an overshoot",
+            "divider_delay": f"{deck}, divider_0 and divider_1 decks, ratio 24 at 2.5 and 3.3 GHz",
+            "release_error": f"{deck}, release deck: ratio 24 at {blocks.F_FRACTIONAL / 1e9:.4f} GHz, run_in "
+                             "loaded at a ref_clk edge",
+            "detector_offset": f"{deck}, detector deck: bisection of the div_out edge after an early and "
+                               "after a late decision, mean of the two switching points",
+            "detector_noise": f"{deck}, comparator_noise deck: estimate from .noise of the StrongARM input "
+                              "pair at the start of evaluation over the measured integration time, "
+                              "divided by the div_win slope",
+            "ref_jitter": f"{deck}, reference_noise deck: estimate from .noise of the input buffer at its "
+                          "trip point divided by the ref_clk slew",
+            "noise": f"{deck}, isf and bias_noise decks at band {band}, fine {code}: estimate from "
+                     f"{blocks.KICKS} charge kicks into a stage 1 collector and .noise of the collector "
+                     f"current at {blocks.BIAS_POINTS} frozen bias points; current path from .noise of "
+                     "the sense mirror node times the measured frequency gain (dco_target deck)",
+        },
+    }
+
+
+def corner_temperature():
+    return float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+
+def main():
+    start = time.process_time()
+    try:
+        corner = Corner()
+        progress(f"corner {corner.name}, vdd {corner.vdd} V, vcc {corner.vcc} V")
+        params = measure_blocks(corner)
+    except (LoopError, MeasureError) as error:
+        print(f"model: FAILED: {error}", file=sys.stderr)
+        return 1
+    path = corner.folder / "params.json"
+    path.write_text(json.dumps(params, indent=2) + "\n")
+    progress(f"wrote {path}")
+    progress(f"{corner.cpu_seconds:.0f} s of simulation CPU, "
+             f"{time.process_time() - start:.0f} s in Python")
+
+    # Run the model on the measured parameters
+    try:
+        from model import run
+    except ImportError as error:
+        print(f"model: FAILED: the loop model cannot be imported ({error}), so no figure exists", file=sys.stderr)
+        return 1
+    try:
+        figures = run.figures(params, progress)
+    except ValueError as error:
+        print(f"model: FAILED: the model rejected the measured parameters: {error}", file=sys.stderr)
+        return 1
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        print(f"model: FAILED: the model gave no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    progress(f"{corner.cpu_seconds:.0f} s of simulation CPU, {time.process_time() - start:.0f} s in Python")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,270 @@
+"""Logic arithmetic of the loop"""
+
+FRACTION = 6
+INTEGRAL_MAX = 65535
+CODE_MAX = 1023
+BAND_MAX = 31
+MID_SCALE = 512
+
+# Register defaults
+KP_HIGH, KI_HIGH = 110, 96
+KP_LOW, KI_LOW = 37, 64
+KP_LOW_INT, KI_LOW_INT = 14, 32
+COUNT_GAIN = 92
+COARSE_UNIT = 341
+LOCK_CYCLES = 32
+LOCK_WINDOW = 8
+LOSS_RUN = 16
+LOSS_BLANK = 64
+SETTLE = 32
+STEP_SETTLE = 4
+HOLD = 16
+CAPTURE_RUN = 4
+CAPTURE_CYCLES = 64
+SEARCH_WINDOWS = (64, 64, 64, 128, 128)
+CHECK_WINDOW = 128
+
+
+class LogicError(ValueError):
+    """A register value or an input that the logic cannot take."""
+
+
+def saturate(value, low, high):
+    return low if value < low else high if value > high else value
+
+
+class Gears:
+    """Kp and Ki of the high and low gear for one mode."""
+
+    def __init__(self, kp_high, ki_high, kp_low, ki_low):
+        for name, value, limit in (("kp_high", kp_high, 1023), ("ki_high", ki_high, 4095),
+                                   ("kp_low", kp_low, 1023), ("ki_low", ki_low, 4095)):
+            if not isinstance(value, int) or not 0 <= value <= limit:
+                raise LogicError(f"{name} = {value!r} is not an integer from 0 to {limit}")
+        self.kp_high, self.ki_high = kp_high, ki_high
+        self.kp_low, self.ki_low = kp_low, ki_low
+
+    def select(self, high):
+        return (self.kp_high, self.ki_high) if high else (self.kp_low, self.ki_low)
+
+
+def default_gears(fractional):
+    if fractional:
+        return Gears(KP_HIGH, KI_HIGH, KP_LOW, KI_LOW)
+    return Gears(KP_HIGH, KI_HIGH, KP_LOW_INT, KI_LOW_INT)
+
+
+class LoopFilter:
+    """Proportional-integral filter with the band nudge, stepped on each falling edge."""
+
+    def __init__(self, band=16, integral_code=MID_SCALE):
+        self.load(band, integral_code)
+
+    def load(self, band, integral_code):
+        if not 0 <= band <= BAND_MAX or not 0 <= integral_code <= CODE_MAX:
+            raise LogicError(f"band {band} or integral code {integral_code} out of range")
+        self.band = band
+        self.integral = integral_code << FRACTION
+        self.code = integral_code
+
+    @property
+    def integral_code(self):
+        return self.integral >> FRACTION
+
+    @property
+    def rail_low(self):
+        return self.integral == 0
+
+    @property
+    def rail_high(self):
+        return self.integral == INTEGRAL_MAX
+
+    def step(self, early, kp, ki):
+        # Step the integral
+        if early:
+            integral = saturate(self.integral - ki, 0, INTEGRAL_MAX)
+        else:
+            integral = saturate(self.integral + ki, 0, INTEGRAL_MAX)
+
+        # Nudge the band near a rail
+        code = integral >> FRACTION
+        if code <= 2 * kp and self.band > 0:
+            self.band -= 1
+            integral = saturate(integral + (COARSE_UNIT << FRACTION), 0, INTEGRAL_MAX)
+        elif code >= CODE_MAX - 2 * kp and self.band < BAND_MAX:
+            self.band += 1
+            integral = saturate(integral - (COARSE_UNIT << FRACTION), 0, INTEGRAL_MAX)
+
+        # Add the proportional step
+        if early:
+            self.code = saturate((integral >> FRACTION) - kp, 0, CODE_MAX)
+        else:
+            self.code = saturate((integral >> FRACTION) + kp, 0, CODE_MAX)
+        self.integral = integral
+        return self.code
+
+
+class Modulator:
+    """Second-order error-feedback modulator, outputs -1 to +2."""
+
+    def __init__(self, num, den, fractional=True):
+        if not isinstance(num, int) or not isinstance(den, int) or not 1 <= den <= 65535 \
+                or not 0 <= num < den:
+            raise LogicError(f"fraction {num}/{den} out of range")
+        self.num, self.den, self.fractional = num, den, fractional
+        self.clear()
+
+    def clear(self):
+        self.error_1 = self.error_2 = 0
+        self.output = 0
+
+    def step(self):
+        """Clock once a division and return the new output."""
+        if not self.fractional:
+            self.clear()
+            return 0
+        total = self.num + 2 * self.error_1 - self.error_2
+        if total < 0:
+            output = -1
+        elif total < self.den:
+            output = 0
+        elif total < 2 * self.den:
+            output = 1
+        else:
+            output = 2
+        self.error_2 = self.error_1
+        self.error_1 = total - output * self.den
+        self.output = output
+        return output
+
+
+def program_word(n_int, output):
+    """Divider program bits, the ratio less 16, saturated to 0 to 15."""
+    return saturate(n_int + output - 16, 0, 15)
+
+
+def target_count(window, n_int, num, den, fractional):
+    """Divider edges at modulus 16 expected in a window of reference cycles."""
+    if window % 16:
+        raise LogicError(f"window {window} is not a multiple of 16")
+    whole = (window // 16) * n_int
+    if not fractional:
+        return whole
+    # round((W/16)*num/den), ties up
+    return whole + (2 * window * num + 16 * den) // (32 * den)
+
+
+def check_preset(target, count):
+    """Integral preset from the check count, or None when calibration has failed."""
+    raw = MID_SCALE + (target - count) * COUNT_GAIN
+    if raw < -COUNT_GAIN or raw > CODE_MAX + COUNT_GAIN:
+        return None
+    return saturate(raw, 0, CODE_MAX)
+
+
+class BandSearch:
+    """Five-step binary search at modulus 16, keeping the nearest counted band.
+
+    The steps never count band 0, so a search whose every step reads fast takes band 0
+    and leaves it to the check count.
+    """
+
+    def __init__(self, n_int, num, den, fractional):
+        self.ratio = (n_int, num, den, fractional)
+        self.sar = 0
+        self.step_index = 0
+        self.best = None
+
+    @property
+    def done(self):
+        return self.step_index == len(SEARCH_WINDOWS)
+
+    def band(self):
+        return self.sar | (1 << (4 - self.step_index))
+
+    def window(self):
+        return SEARCH_WINDOWS[self.step_index]
+
+    def record(self, count):
+        """Take the count of the present step's band."""
+        band = self.band()
+        target = target_count(self.window(), *self.ratio)
+        distance = abs(count - target)
+        if self.best is None or distance <= self.best[0]:
+            self.best = (distance, band)
+        if count < target:
+            self.sar = band
+        self.step_index += 1
+
+    @property
+    def chosen(self):
+        if not self.done:
+            raise LogicError("the search has not finished")
+        return 0 if self.sar == 0 else self.best[1]
+
+
+class LockDetect:
+    """Lock after a run of cycles with the integral code in a window, and loss of lock.
+
+    It steps on the same falling edge as the filter, so it sees the codes of the cycle
+    before. On the cycle that asserts lock it gives the integral that the filter loads in
+    place of its own step, twice the sum of the 32 fine codes of the count (their mean with
+    six fractional bits).
+    """
+
+    def __init__(self):
+        self.restart(0)
+        self.lock = False
+        self.blank = 0
+        self.shift_integral = None
+
+    def restart(self, integral_code):
+        self.anchor = integral_code
+        self.count = 0
+        self.code_sum = 0
+        self.run_length = 0
+        self.last_early = False
+
+    def step(self, early, integral_code, railed, fine_code, capture=False):
+        """Step once a tracking cycle; returns 'lock', 'lol' or None.
+
+        capture holds the count at its start, as during the phase capture after a
+        stored-code relock.
+        """
+        self.shift_integral = None
+
+        # Count equal decisions from the end of the blank on
+        run_full = early == self.last_early and self.run_length >= LOSS_RUN - 1
+        blanked = self.blank != 0
+        if blanked or early != self.last_early:
+            self.run_length = 1
+        else:
+            self.run_length = min(self.run_length + 1, LOSS_RUN)
+        self.last_early = early
+
+        # Watch a held lock
+        if self.lock:
+            if blanked:
+                self.blank -= 1
+            if (run_full and not blanked) or railed:
+                self.lock = False
+                self.anchor = integral_code
+                self.count = 0
+                self.code_sum = 0
+                return "lol"
+            return None
+
+        # Count cycles in the window
+        if abs(integral_code - self.anchor) > LOCK_WINDOW or capture:
+            self.anchor = integral_code
+            self.count = 0
+            self.code_sum = 0
+        elif self.count == LOCK_CYCLES - 1:
+            self.shift_integral = 2 * (self.code_sum + fine_code)
+            self.lock = True
+            self.blank = LOSS_BLANK
+            return "lock"
+        else:
+            self.count += 1
+            self.code_sum += fine_code
+        return None

@@ -1,0 +1,110 @@
+"""Model parameters from the block benches"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+NOISE_KEYS = ("f_osc_hz", "dco_thermal_c2", "dco_flicker_c3", "current_thermal_c2", "current_flicker_c3")
+SCALAR_KEYS = ("f_ref_hz", "dac_tau_up_s", "dac_tau_down_s", "divider_delay_s", "release_error_cycles",
+               "detector_offset_s", "detector_noise_s", "ref_jitter_s")
+
+
+class ParameterError(ValueError):
+    """A parameter set that is incomplete or out of its physical range."""
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such parameter file")
+    try:
+        params = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: {error}") from None
+    check(params)
+    return params
+
+
+def number(params, key, low=-math.inf, high=math.inf):
+    if key not in params:
+        raise ParameterError(f"parameter {key} is missing")
+    value = params[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"parameter {key} = {value!r} is not a finite number")
+    if not low <= value <= high:
+        raise ParameterError(f"parameter {key} = {value!r} is outside {low:g} to {high:g}")
+    return float(value)
+
+
+def check(params):
+    """Raise on a missing or implausible parameter."""
+    if not isinstance(params, dict):
+        raise ParameterError("parameters must be a mapping")
+    number(params, "f_ref_hz", 1e6, 1e9)
+    number(params, "dac_tau_up_s", -4e-9, 4e-9)
+    number(params, "dac_tau_down_s", -4e-9, 4e-9)
+    number(params, "divider_delay_s", 0, 3e-9)
+    number(params, "release_error_cycles", -16, 16)
+    number(params, "detector_offset_s", -50e-12, 50e-12)
+    number(params, "detector_noise_s", 0, 50e-12)
+    number(params, "ref_jitter_s", 0, 50e-12)
+    if max(params["dac_tau_up_s"], params["dac_tau_down_s"]) >= 0.5 / params["f_ref_hz"]:
+        raise ParameterError("a fine-step lag of half a reference period or more leaves no phase step "
+                             "at the next decision")
+    if params["divider_delay_s"] <= abs(params["detector_offset_s"]):
+        raise ParameterError("the divider delay must exceed the detector offset")
+    noise = params.get("noise")
+    if not isinstance(noise, dict):
+        raise ParameterError("parameter noise is missing")
+    number(noise, "f_osc_hz", 1e9, 6e9)
+    for key in NOISE_KEYS[1:]:
+        number(noise, key, 0, 1e15)
+    band_table(params)
+
+
+def band_table(params):
+    """Frequency of every band at every fine code, as a 32 by 1024 array."""
+    bands = params.get("bands")
+    if not isinstance(bands, dict):
+        raise ParameterError("parameter bands is missing")
+    table = np.zeros((32, 1024))
+    codes = np.arange(1024)
+    for band in range(32):
+        points = bands.get(str(band))
+        if not isinstance(points, list) or len(points) < 2:
+            raise ParameterError(f"band {band} has fewer than two points")
+        try:
+            pairs = sorted((int(code), float(hz)) for code, hz in points)
+        except (TypeError, ValueError):
+            raise ParameterError(f"band {band} has a garbled point") from None
+        point_codes = np.array([pair[0] for pair in pairs])
+        point_hz = np.array([pair[1] for pair in pairs])
+        if point_codes[0] != 0 or point_codes[-1] != 1023 or np.any(np.diff(point_codes) <= 0):
+            raise ParameterError(f"band {band} must have distinct points from code 0 to 1023")
+        if not np.all(np.isfinite(point_hz)) or np.any(np.diff(point_hz) <= 0) or point_hz[0] < 1e8:
+            raise ParameterError(f"band {band} frequency does not rise with the fine code")
+        table[band] = np.interp(codes, point_codes, point_hz)
+    if np.any(np.diff(table[:, 512]) <= 0):
+        raise ParameterError("the band frequencies do not rise with the band")
+    return table
+
+
+def scaled_noise(params, f_out):
+    """DCO and current-path noise coefficients scaled to the output frequency."""
+    noise = params["noise"]
+    scale = (f_out / noise["f_osc_hz"]) ** 2
+    return {key: noise[key] * scale for key in NOISE_KEYS[1:]}
+
+
+def rho_e(params):
+    """Up/down asymmetry of the proportional phase step from the unequal DAC settling.
+
+    A step owes -delta_f * lag of phase, so by the next decision, half a period after the
+    code moves, an up step has moved the phase by delta_f * (T/2 - up) and a down step by
+    delta_f * (T/2 - down). The lags are signed, and a negative one enlarges its step.
+    """
+    period = 1 / params["f_ref_hz"]
+    up, down = params["dac_tau_up_s"], params["dac_tau_down_s"]
+    return (down - up) / (period - up - down)

@@ -1,0 +1,314 @@
+"""Tests of the discrete-time loop"""
+
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import dtloop, linear, logic, params as parameters, plant, run
+from model.dtloop import Loop, Ratio
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return parameters.load(CASES / "params_typ.json")
+
+
+# Parameters
+
+@pytest.mark.parametrize("key", ["f_ref_hz", "dac_tau_up_s", "divider_delay_s", "release_error_cycles",
+                                 "detector_offset_s", "bands"])
+def test_missing_parameter_fails(typical, key):
+    params = copy.deepcopy(typical)
+    del params[key]
+    with pytest.raises(parameters.ParameterError):
+        parameters.check(params)
+    with pytest.raises(parameters.ParameterError):
+        run.figures(params, print)
+
+
+def test_garbled_parameters_fail(typical, tmp_path):
+    params = copy.deepcopy(typical)
+    del params["noise"]["dco_flicker_c3"]
+    with pytest.raises(parameters.ParameterError):
+        Loop(params, Ratio(24, 5, 48))
+    params = copy.deepcopy(typical)
+    params["bands"]["7"][2] = [512, "fast"]
+    with pytest.raises(parameters.ParameterError):
+        parameters.band_table(params)
+    params = copy.deepcopy(typical)
+    params["bands"]["7"] = list(reversed(params["bands"]["8"]))
+    with pytest.raises(parameters.ParameterError):
+        parameters.band_table(params)
+    path = tmp_path / "cut.json"
+    path.write_text(json.dumps(typical)[:-40])
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(path)
+
+
+
+@pytest.mark.parametrize("lag", [-1.0e-9, -0.3e-9, 0.0, 1.1e-9, 3.9e-9])
+def test_signed_lags_are_accepted(typical, lag):
+    params = copy.deepcopy(typical)
+    params["dac_tau_up_s"] = lag
+    params["dac_tau_down_s"] = -lag / 2
+    parameters.check(params)
+
+
+@pytest.mark.parametrize("key,lag", [("dac_tau_up_s", -4.5e-9), ("dac_tau_down_s", 4.5e-9),
+                                     ("dac_tau_down_s", 4.0e-9)])
+def test_lag_out_of_range_fails(typical, key, lag):
+    params = copy.deepcopy(typical)
+    params[key] = lag
+    with pytest.raises(parameters.ParameterError):
+        parameters.check(params)
+
+
+# Fine-step settling
+
+@pytest.mark.parametrize("lag_up,lag_down", [(-1.0e-9, 1.1e-9), (0.8e-9, -1.8e-9)])
+@pytest.mark.parametrize("step", [110, -110])
+def test_step_owes_its_signed_excess_phase(typical, lag_up, lag_down, step):
+    print(f"fine step of {step} LSB with lags {lag_up * 1e9:+.1f} ns up and {lag_down * 1e9:+.1f} ns down")
+    loop = Loop(typical, Ratio(24, 5, 48), tau=(lag_up, lag_down))
+    loop.filter.load(15, 500)
+    loop.set_code(15, 500)
+    loop.owed = 0.0
+    loop.f_now = loop.f_goal
+    f_before = loop.f_goal
+    loop.advance(1e-9)
+    start_theta, start_time = loop.theta, loop.time
+    loop.set_code(15, 500 + step)
+    delta_f = loop.f_goal - f_before
+    lag = lag_up if step > 0 else lag_down
+
+    # Starting frequency and the phase paid after many time constants
+    assert loop.f_now == pytest.approx(loop.f_goal - delta_f * lag / abs(lag), rel=1e-12)
+    for _ in range(40):
+        loop.advance(1e-9)
+    gained = loop.theta - start_theta
+    assert gained == pytest.approx(loop.f_goal * (loop.time - start_time) - delta_f * lag, abs=1e-6)
+    assert loop.f_now == pytest.approx(loop.f_goal, rel=1e-9)
+
+
+def test_lags_of_both_steps_add(typical):
+    print("an up step and a down step half a period later owe the sum of their excess phases")
+    loop = Loop(typical, Ratio(24, 5, 48), tau=(-1.0e-9, 1.1e-9))
+    loop.set_code(15, 500)
+    loop.owed = 0.0
+    f_low = loop.f_goal
+    start_theta = loop.theta
+    loop.set_code(15, 610)
+    f_high = loop.f_goal
+    loop.advance(0.5e-9)
+    loop.set_code(15, 500)
+    loop.advance(40e-9)
+    excess = -(f_high - f_low) * -1.0e-9 - (f_low - f_high) * 1.1e-9
+    gained = loop.theta - start_theta
+    assert gained == pytest.approx(f_high * 0.5e-9 + f_low * 40e-9 + excess, abs=1e-6)
+
+
+# Loop
+
+def test_cold_start_locks_on_the_target(typical):
+    print("cold start at N = 24 + 5/48 from the typical parameters")
+    ratio = Ratio(24, 5, 48)
+    loop = Loop(typical, ratio, record=True)
+    loop.cold_start()
+    loop.run(1400)
+    events = [event for _, event in loop.events]
+    assert "lock" in events and "cal_fail" not in events and loop.lock
+    lock_cycle = [cycle for cycle, event in loop.events if event == "lock"][0]
+    assert 650 < lock_cycle < 900
+    cycles = 4 * 96
+    phases = np.array(loop.phases)
+    mean_ratio = (phases[-1] - phases[-1 - cycles]) / cycles
+    assert mean_ratio == pytest.approx(ratio.value, abs=2e-5 * ratio.value)
+
+
+def test_detector_sign_follows_the_phase(typical):
+    ratio = Ratio(24, 0, 1, False)
+    for delay, wanted in ((-100e-12, True), (100e-12, False)):
+        loop = Loop(typical, ratio, record=True)
+        band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
+        loop.start_locked(band, code, gear_low=False)
+        loop.step_cycle = 1
+        loop.step_delay = -delay
+        loop.run(3)
+        assert loop.decisions[1] is wanted
+
+
+def test_search_takes_band_0(typical):
+    print("a target just inside band 0 locks in band 0, which the search steps never count")
+    table = parameters.band_table(typical)
+    ratio = Ratio(24, 5, 48)
+    f_ref = (table[0, 0] + 0.1 * (table[0, -1] - table[0, 0])) / ratio.value
+    loop, cycles = run.cold_start(typical, ratio, run.default_gear_set(), 0.0, f_ref=f_ref, cycles=2000)
+    assert not loop.cal_fail and cycles is not None and loop.filter.band == 0
+
+
+def test_unreachable_target_fails(typical):
+    loop, cycles = run.cold_start(typical, Ratio(24, 0, 1, False), run.default_gear_set(), 0.0,
+                                  f_ref=200e6, cycles=800)
+    assert loop.cal_fail and not loop.lock and cycles is None
+
+
+
+@pytest.mark.parametrize("band_end", [0, 31])
+def test_no_lock_beside_cal_fail(typical, band_end):
+    print(f"a target just beyond band {band_end} rails the integral, asserts cal_fail and never lock")
+    table = parameters.band_table(typical)
+    ratio = Ratio(17, 5, 48) if band_end == 0 else Ratio(29, 5, 48)
+    span = table[band_end, -1] - table[band_end, 0]
+    edge = table[0, 0] - 0.02 * span if band_end == 0 else table[31, -1] + 0.02 * span
+    loop, cycles = run.cold_start(typical, ratio, run.default_gear_set(), 0.0, f_ref=edge / ratio.value,
+                                  cycles=3000)
+    fails = [cycle for cycle, event in loop.events if event == "cal_fail"]
+    assert loop.cal_fail and fails and cycles is None and not loop.lock
+    assert not [cycle for cycle, event in loop.events if event == "lock" and cycle >= fails[0]]
+
+
+
+def stored_release(typical):
+    ratio = Ratio(24, 5, 48)
+    loop = Loop(typical, ratio)
+    band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
+    loop.begin_hold(band, code, stored=True)
+    loop.state = dtloop.TRACK
+    return loop, code
+
+
+def test_capture_ends_at_a_turn_after_a_run(typical):
+    print("after a stored-code release only a turn after four equal decisions ends the capture")
+    loop, code = stored_release(typical)
+    for early in (False, True, False, True, True, True, True):
+        loop.falling_edge(early)
+        assert loop.capturing and loop.filter.integral_code == code
+    loop.falling_edge(False)
+    assert not loop.capturing and loop.filter.integral_code > code
+
+
+def test_capture_times_out(typical):
+    print("a capture whose decisions keep turning ends after 64 cycles")
+    loop, code = stored_release(typical)
+    for cycle in range(logic.CAPTURE_CYCLES - 1):
+        loop.falling_edge(cycle % 2 == 0)
+        assert loop.capturing and loop.filter.integral_code == code
+    loop.falling_edge(True)
+    assert not loop.capturing
+
+
+# Step settling
+
+def test_step_settling_slews_at_the_high_gear_step(typical):
+    print("settling of a 600 ps step in the high gear")
+    loop = Loop(typical, Ratio(24, 5, 48))
+    band, code = dtloop.preset_for(loop.table, (24 + 5 / 48) * typical["f_ref_hz"])
+    late = run.step_settling(typical, {"band": band, "integral": code})
+    early = run.step_settling(typical, {"band": band, "integral": code, "step_s": 600e-12})
+    # 240 ps at about 50 ps a cycle
+    assert 30e-9 < late < 46e-9
+    assert early == pytest.approx(late, rel=0.25)
+
+
+def test_step_settling_needs_its_start(typical):
+    with pytest.raises(run.FigureError):
+        run.step_settling(typical, {"band": 15})
+    with pytest.raises(run.FigureError):
+        run.step_settling(typical, {"band": 15, "integral": 600, "f_hz": 3.01e9})
+
+
+# Linearised loop and plant file
+
+def test_gear_bandwidths(typical):
+    result = linear.gear_bandwidths(typical, 24 + 5 / 48, 5, 48, logic.default_gears(True))
+    assert result["sigma_t_s"] * (24 + 5 / 48) * 125e6 == pytest.approx(0.41, abs=0.03)
+    assert 1.5e6 < result["low_hz"] < 3e6
+    assert 5e6 < result["high_hz"] < 11e6
+
+
+def test_plant_file(typical, tmp_path):
+    path = plant.write(typical, tmp_path / "plant.txt")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# ") and lines[2] == "corner typ"
+    assert lines[4] == "fine_codes 5 0 256 512 768 1023"
+    assert lines[5].split()[:3] == ["band", "0", "1968000000.0"]
+    assert lines[-2:] == ["release_error_cycles -4.650", "detector_offset_ps 2.000"]
+    params = copy.deepcopy(typical)
+    del params["divider_delay_s"]
+    with pytest.raises(parameters.ParameterError):
+        plant.write(params, tmp_path / "bad.txt")
+
+
+# Lock time rule
+
+class RecordedLoop:
+    """Stand-in for a finished run with a known timing error record."""
+
+    def __init__(self, typical, errors, events, lock=True):
+        self.errors = np.asarray(errors)
+        self.events = events
+        self.cycle = len(errors)
+        self.lock = lock
+        self.cal_fail = False
+        self.table = parameters.band_table(typical)
+        self.filter = logic.LoopFilter(15, 600)
+        self.gears = logic.Gears(110, 96, 37, 32)
+        self.ratio = Ratio(24, 5, 48)
+        self.f_ref = 125e6
+        self.period = 8e-9
+
+    def timing_errors(self, first=0):
+        return np.arange(self.cycle)[first:] * self.period, self.errors[first:]
+
+
+def settling_record(settle_at, length=2000):
+    errors = np.where(np.arange(length) < settle_at, 300e-12, 0.0)
+    errors[settle_at:] += 10e-12 * np.sin(np.arange(length - settle_at))
+    return errors
+
+
+def test_lock_time_takes_the_later_of_flag_and_band(typical):
+    print("lock time from a record that settles at cycle 300")
+    record = settling_record(300)
+    settled = run.lock_cycles(RecordedLoop(typical, record, [(100, "lock")]), 0)
+    assert 300 <= settled <= 300 + run.SMOOTH_CYCLES
+    assert run.lock_cycles(RecordedLoop(typical, record, [(500, "lock")]), 0) == 501
+    assert run.lock_cycles(RecordedLoop(typical, record, [(100, "lock")]), 50) == settled - 50
+
+
+def test_lock_time_counts_the_last_lock(typical):
+    events = [(100, "lock"), (200, "lol"), (400, "lock")]
+    assert run.lock_cycles(RecordedLoop(typical, settling_record(150), events), 0) == 401
+
+
+def test_lock_time_ignores_dither_but_not_a_tail(typical):
+    print("lock time with 30 ps of dither, and with a slow 60 ps tail")
+    generator = np.random.default_rng(2)
+    record = 30e-12 * generator.choice([-1.0, 1.0], 2000)
+    assert run.lock_cycles(RecordedLoop(typical, record, [(100, "lock")]), 0) == 101
+    record[100:900] += 60e-12 * np.exp(-np.arange(800) / 200)
+    assert run.lock_cycles(RecordedLoop(typical, record, [(100, "lock")]), 0) > 300
+
+
+def test_lock_time_needs_a_held_lock(typical):
+    record = settling_record(300)
+    assert run.lock_cycles(RecordedLoop(typical, record, [(100, "lock")], lock=False), 0) is None
+    assert run.lock_cycles(RecordedLoop(typical, record, []), 0) is None
+    assert run.lock_cycles(RecordedLoop(typical, record, [(1500, "lock")]), 0) is None
+    record[-10] = np.nan
+    assert run.lock_cycles(RecordedLoop(typical, record, [(100, "lock")]), 0) is None
+
+
+def test_worst_cold_start_in_either_order(typical):
+    print("worst of two cold starts, in both orders")
+    cases = [(Ratio(19, 1, 5), 0.0), (Ratio(25, 3, 5), 0.5)]
+    gears = run.default_gear_set()
+    single = [run.worst_cold_start(typical, [case], gears, print, "cold start") for case in cases]
+    assert single[0] != single[1]
+    assert run.worst_cold_start(typical, cases, gears, print, "cold start") == max(single)
+    assert run.worst_cold_start(typical, cases[::-1], gears, print, "cold start") == max(single)

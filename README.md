@@ -44,11 +44,13 @@ Other tools are used where they lie on the machine: ngspice 45 with its Icarus c
 
 ## Use
 
-Run the settling loop at the typical corner, with a progress line for each stage:
+Run the settling loop at the typical corner:
 
 ```
 make settle
 ```
+
+It prints a line for each stage as it runs and its rows at the end, and takes about 8 minutes on one core. The bench's log is kept in `build/sim/settle-typ/spec/settle/typ/command.log`, beside the decks and waveforms of the run. `make settle CORNER=slow` runs another corner of the limits file.
 
 Run the tests:
 
@@ -56,7 +58,7 @@ Run the tests:
 make test
 ```
 
-Both commands set up the Python environment first. Other targets are `make cycles` (ten reference cycles on transistors), `make whole` (the whole transistor loop, about an hour), and `make signoff` (every bench at every corner).
+Both commands set up the Python environment first. Other targets are `make cycles` (ten reference cycles on transistors, about 13 minutes), `make whole` (the whole transistor loop to 32 reference cycles after the gear shift, about an hour), and `make signoff` (every bench at every corner). The cycles and whole targets take a corner and keep their logs in the same way.
 
 | Folder | Contents |
 |---|---|

@@ -2,7 +2,9 @@
 
 This run closes the whole loop on transistors: every analog block of `spice/pll_analog.sp` on the schematic with estimated wire loads, and the logic co-simulated in Icarus. It runs in fractional mode at N = 24 + 5/48 from preset codes and node voltages, in the high gear, with the reference 600 ps late at its first edge. It stops 32 reference cycles after the gear shift, because each cycle costs about 45 s of CPU. The frequency error over two whole modulator periods is therefore taken from the settle bench, and this run records the modulator-corrected timing error instead.
 
-You repeat it with `make whole` (about 65 minutes on one core). The driver is `runs/whole_run.py` and the configuration `runs/whole.toml`.
+You repeat it with `make whole`, or `make whole CORNER=slow` at another corner, which takes about an hour on one core. The configuration `runs/whole.toml` runs `python3 -m model.loop whole --tail 32`, and the bench's log is kept in `build/sim/whole-typ/spec/whole/typ/command.log`.
+
+The figures below come from an earlier driver, `runs/whole_run.py`, which ran a separate preroll deck to plan the first reference edge and stopped 32 cycles after lock (here the same instant as the gear shift). The loop script now plans that edge within the run and stops 32 cycles after the gear shift. The new option was checked on a short deck only, and the whole run has not been repeated with it.
 
 | Figure | Value |
 |---|---|

@@ -11,3 +11,5 @@ The cascode bias of cmos_to_cml was fed through 100 kohm into a 40 fF capacitor,
 ## Fix
 
 The capacitor was removed. The diodes hold the bias node at a few tens of kilohm or less, so it settles within a nanosecond and moves by about 60 mV when a cascode switches. With the bias supply also ramped over 2 ns, bias_ptat still stopped once at the same place. That ramp is far faster than the 0.1 us to 10 us the bias is designed for, so the bench now holds the bias supply steady and ramps only the divider, its load and the ckv stand-in. The 4.4 GHz part then ran with no error and errors_4g4 = 0.
+
+The bias supply is now steady together with the rest of VCC, and the fast part runs at 5.0 GHz (see divider-slow-start.md).
