@@ -42,8 +42,10 @@ test-python: setup
 test-rtl: logic
 
 # Logic bench around the behavioural plant
+# A failed check is judged by the logic_bench row of signoff run, where a listed miss stays
+# on the pending list, so only a bench that cannot run stops make here.
 logic: rtl
-	python3 benches/logic/run_logic.py --strict
+	python3 benches/logic/run_logic.py
 
 # Closed-loop runs at one corner
 # signoff sim prints its rows only at the end, so the bench's own log is followed while it runs.

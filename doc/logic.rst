@@ -297,7 +297,7 @@ The cases place their targets from the plant file. Targets just inside band 0 an
 Results
 ~~~~~~~
 
-The table comes from one run of the logic bench (``signoff sim signoff/arubang.toml logic --corner typ``, run ``build/sim/logic/final``), logic view, on the synthetic placeholder plant. Cycle counts are reference cycles at the case's reference, from the release of reset or from ``bin_go``.
+The table comes from one run of the logic bench (``make logic``, which runs ``benches/logic/run_logic.py``), logic view, on the synthetic placeholder plant, with the low gears 37/64 and 14/32 and the capture rule above. Cycle counts are reference cycles at the case's reference, from the release of reset or from ``bin_go``.
 
 .. list-table::
    :header-rows: 1
@@ -331,19 +331,19 @@ The table comes from one run of the logic bench (``signoff sim signoff/arubang.t
      - 7 of 7, lock at 748 and 670 cycles after bin_go
    * - Drift of 8 kHz a cycle, down and up, from a lock near each rail
      - Band nudged by one with no loss of lock, lock held after it
-     - 6 of 6, nudge after about 5,560 cycles
+     - 6 of 6, nudge after about 5,250 cycles
    * - Relock sequence 24 + 5/48, 25 + 3/5, 19 + 1/5, integer 20 and back, twice
      - Search on the first visit, stored-code relock within 187 cycles (1.5 us) after it, lock held, modulator output within -1 to +2
      - 18 of 18, stored-code relocks at 72 to 84 cycles, output -1 to +1
    * - The same sequence with the release error moved to +8 and to -8 DCO cycles for the stored-code relocks
      - As the relock sequence
-     - 36 of 36, stored-code relocks at 72 to 116 cycles
+     - 36 of 36, stored-code relocks at 72 to 113 cycles
    * - Refused writes (11 kinds) while bin 0 runs, then a legal gear write to bin 0
      - Status bit set and cleared, every bin unchanged, loop locked throughout, running gear unchanged until bin_go
      - 17 of 17
    * - Reference stopped for 10 cycles, back 2.5 ns late
      - Codes held, loss of lock, lock again, held
-     - 5 of 5, lock again 151 cycles after the return
+     - 5 of 5, lock again 162 cycles after the return
    * - Running start, divider 600 ps early and late
      - Lock within 250 cycles, low gear, held 300 cycles
      - 6 of 6, lock at 65 and 75 cycles

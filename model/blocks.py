@@ -654,10 +654,12 @@ def release_error(corner, frequency):
     """First div_out edge after a hold, in DCO cycles from one division after the loading ref_clk edge."""
     period = 1 / frequency
     lines = corner.deck_start("arubang divider release after a hold")
-    lines += loop.supplies() + [
-        "* The bias has a steady supply, because a 2 ns ramp is far outside the ramps that it is designed for.",
-        "vvcc_bias vcc_bias 0 {vcc}",
-        "xbias vbn vcc_bias 0 bias_ptat",
+    lines += [
+        "* VCC is steady for the bias and the CML cells, because at slow a VCC ramp from zero saturates",
+        "* the unit sources and stops the transient. Only VDD ramps, so the CMOS cells start clean.",
+        f"vvdd vdd_rail 0 pwl(0 0 {loop.SUPPLY_RAMP:.3g} {{vdd}})",
+        "vvcc vcc_rail 0 {vcc}",
+        "xbias vbn vcc_rail 0 bias_ptat",
         "",
         "* ckv at CML levels through 50 ohm with 30 ps edges",
         f"vckp ckp_s 0 pulse({{vcc-1.2}} {{vcc-0.9}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",

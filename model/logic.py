@@ -159,7 +159,8 @@ def check_preset(target, count):
     raw = MID_SCALE + (target - count) * COUNT_GAIN
     if raw < -COUNT_GAIN or raw > CODE_MAX + COUNT_GAIN:
         return None
-    return saturate(raw, 0, CODE_MAX)
+    # Keep the preset off the codes that read as a railed integral at band 0
+    return saturate(raw, 1, CODE_MAX - 1)
 
 
 class BandSearch:

@@ -231,12 +231,21 @@ def guess_frequency(band, fine):
     return guess["guess_base"] + guess["guess_band"] * band + guess["guess_fine"] * fine / 1023
 
 
-def dco_deck(corner, title):
+def dco_deck(corner, title, nodesets=True):
     """DCO with bias, drivers, loads and start kick of the shared fixture."""
     if not DCO_FIXTURE.is_file():
         raise LoopError(f"{DCO_FIXTURE} does not exist")
+    fixture = DCO_FIXTURE
+
+    # Drop the fixture's nodesets where the code lines are set apart from them
+    # They hold every code line at band 16 and fine 512, and at the slow corner the loop's
+    # operating points at other codes then fail even with gmin stepping.
+    if not nodesets:
+        fixture = corner.folder / "dco_fixture_no_nodesets.inc"
+        kept = [line for line in DCO_FIXTURE.read_text().splitlines() if not line.startswith(".nodeset")]
+        fixture.write_text("\n".join(kept) + "\n")
     lines = corner.deck_start(title)
-    lines += [f".include {DCO_FIXTURE}", ".option klu"]
+    lines += [f".include {fixture}", ".option klu"]
     return lines
 
 
@@ -247,7 +256,7 @@ def set_codes(corner, band, fine):
 
 def measure_dco(corner, points, name):
     """DCO frequency at each (band, fine) point, one transient each in one session."""
-    lines = dco_deck(corner, f"arubang DCO frequency table, {len(points)} points")
+    lines = dco_deck(corner, f"arubang DCO frequency table, {len(points)} points", nodesets=False)
     analysis = []
     for index, (band, fine) in enumerate(points):
         analysis += set_codes(corner, band, fine)
@@ -371,7 +380,7 @@ def circuit_nodes(state, instances):
 
 def dco_state(corner, band, fine):
     """Operating point of the bias, DCO and output buffer at a code."""
-    lines = dco_deck(corner, f"arubang DCO operating point at band {band}, fine code {fine}")
+    lines = dco_deck(corner, f"arubang DCO operating point at band {band}, fine code {fine}", nodesets=False)
     lines += control([*set_codes(corner, band, fine), "op", "set filetype=ascii", "write dco_state.raw"])
     corner.ngspice("dco_state", lines)
     state = measure.read_raw_state(corner.folder / "dco_state.raw")

@@ -117,8 +117,9 @@ module band_search #(
                     busy <= 1'b0;
                     done <= 1'b1;
                     fail <= preset_fails;
-                    preset_code <= (preset_raw < 0) ? 10'd0 :
-                                   (preset_raw > 20'sd1023) ? 10'd1023 :
+                    // Keep the preset off the codes that read as a railed integral at band 0
+                    preset_code <= (preset_raw < 20'sd1) ? 10'd1 :
+                                   (preset_raw > 20'sd1022) ? 10'd1022 :
                                    preset_raw[9:0];
                 end else begin
                     step <= step + 3'd1;

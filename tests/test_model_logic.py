@@ -114,3 +114,5 @@ def test_target_count_rounds_ties_up():
     assert logic.target_count(64, 24, 5, 48, False) == 96
     assert logic.check_preset(193, 192) == 512 + 92
     assert logic.check_preset(193, 206) is None
+    assert logic.check_preset(193, 199) == 1
+    assert logic.check_preset(199, 193) == 1022

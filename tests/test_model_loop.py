@@ -202,6 +202,18 @@ def test_capture_times_out(typical):
     assert not loop.capturing
 
 
+
+def test_a_run_without_lock_gives_a_lower_bound(typical):
+    print("a cold start that never locks gives the run's length and says it is a lower bound")
+    params = copy.deepcopy(typical)
+    params["f_ref_hz"] = 200e6
+    lines = []
+    value = run.worst_cold_start(params, [(Ratio(24, 0, 1, False), 0.0)], run.default_gear_set(),
+                                 lines.append, "cold start")
+    assert value == pytest.approx(run.COLD_CYCLES * 5e-3)
+    assert any("lower bound" in line for line in lines)
+
+
 # Step settling
 
 def test_step_settling_slews_at_the_high_gear_step(typical):

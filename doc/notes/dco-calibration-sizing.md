@@ -24,6 +24,6 @@ The bench now measures in two stages. A short transient at each calibration poin
 |---|---|
 | typ | 44 to 49 ppm |
 | fast | 27 to 34 ppm |
-| slow | SLOW_PPM |
+| slow | 19 to 28 ppm |
 
 The spread in the table above is also the uncertainty of every absolute frequency of the tables, about 0.3%, which is about 50 fine codes.

@@ -17,4 +17,4 @@ The bench now reports the lag of each step, the phase lost against an instant st
 | typ, earlier run | band 14, fine 502 to 612 (3.0032 to 3.0236 GHz) | -1.013 ns | 1.141 ns |
 | typ | band 14, fine 448 to 558 (3.0014 to 3.0221 GHz) | -0.736 ns | 1.223 ns |
 | fast | band 8, fine 355 to 465 (2.9998 to 3.0265 GHz) | -1.799 ns | 1.109 ns |
-| slow | SLOW_STEP | SLOW_UP | SLOW_DOWN |
+| slow | band 20, fine 427 to 537 (3.0058 to 3.0209 GHz) | -0.189 ns | 1.265 ns |

@@ -24,4 +24,6 @@ The table points no longer solve an operating point each. Their code drivers fol
 
 Every DCO deck without a `.noise` analysis now runs with KLU, so each of its remaining operating points (one for each transient) takes about 8 s at slow. The `.noise` decks cannot use KLU, and each of their operating points still takes about 29 s at slow.
 
+The whole model bench (`signoff sim signoff/arubang.toml model --corner slow`) now writes its parameters at slow in 904 s of simulation CPU. Of that, the 13 operating points of the `.noise` decks take about 280 s and the 22 operating points of the other DCO decks (KLU, one for each dc sweep and transient) about 180 s, so the bench stays above its budget of about 8 minutes at slow (528 s at typ and 639 s at fast in the same runs, on a loaded machine).
+
 Note that a dc sweep that follows a transient in the same ngspice session converges to a state that draws about 70 mA, so every dc sweep runs ahead of the transients.

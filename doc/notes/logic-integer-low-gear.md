@@ -10,7 +10,7 @@ The provisional low integer gear (Kp 8, Ki 1) moves the phase by about 3.7 ps a 
 
 ## Fix
 
-The default low integer gear is Kp 16 and Ki 8 (``KP_LOW_INT``, ``KI_LOW_INT``), and the integral is centred on the mean fine code at the shift. Kp 16 and Ki 4 held lock on the synthetic plant but not on a plant generated from the model's test parameters, while Kp 16 and Ki 8 held it on both. The model may still choose other values.
+The default low integer gear is Kp 16 and Ki 8 (``KP_LOW_INT``, ``KI_LOW_INT``), and the integral is centred on the mean fine code at the shift. Kp 16 and Ki 4 held lock on the synthetic plant but not on a plant generated from the model's test parameters, while Kp 16 and Ki 8 held it on both. The model then set the defaults from the measured block parameters to Kp 14 and Ki 32, which keep the integer jitter estimate lowest while every integer relock stays under 1.5 µs (doc/notes/model-measured-gears.md).
 
 ## Bench
 

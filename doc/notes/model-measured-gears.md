@@ -64,8 +64,10 @@ Full runs of `model.run.figures` (each about 75 to 90 s of CPU a corner):
 | as above, capture skips the first decision | fast | 9.13 ps | 32.62 ps | 14.416 µs | 7.280 µs | 2.056 µs | 1.280 µs | -14.3 dBc | 2 |
 | as above, capture skips the first two decisions | typ | 6.99 ps | 24.49 ps | 14.496 µs | 6.752 µs | 1.376 µs | 1.312 µs | -16.8 dBc | 1 |
 | as above, capture skips the first two decisions | fast | 9.13 ps | 32.62 ps | 14.416 µs | 7.280 µs | 1.592 µs | 1.280 µs | -14.3 dBc | 2 |
+| capture ends at a turn after 4 equal decisions, or after 64 cycles | typ | 6.99 ps | 24.49 ps | 14.496 µs | 6.752 µs | 1.376 µs | 1.448 µs | -16.8 dBc | 1 |
+| capture ends at a turn after 4 equal decisions, or after 64 cycles | fast | 9.13 ps | 32.62 ps | 14.416 µs | 7.280 µs | 1.152 µs | 1.296 µs | -14.3 dBc | 2 |
 
-Skipping three or four decisions gave the same relock times as two. At fast the last fractional miss is the relock to 19 + 1/5 at a release error of +8 DCO cycles, whose lock flag itself rises at 199 cycles.
+Skipping three or four decisions gave the same relock times as two. At fast the relock to 19 + 1/5 at a release error of +8 DCO cycles still missed, with its lock flag at 199 cycles. There the first edges land near half a period late, and with the modulator's dither the decisions flipped at the 5th and 6th tracking cycles as well, so any fixed number of skipped decisions ended the capture too early. Ending the capture only at a turn that follows a run of equal decisions removes this, and the timeout keeps a release with almost no phase error from holding the integral for ever. A run of 6 gave the same relocks as a run of 4 in single sequences at both corners, so 4 is kept. The worst lock flags of the last rows are 1.208 µs (typ) and 0.976 µs (fast) in fractional mode.
 
 Ki 64 in the fractional low gear lowered the fractional relock at typ from 2.160 to 1.680 µs (before the capture change) and cost 0.6 ps of fractional jitter. It did not move the cold start, as the control runs above predict.
 
@@ -75,6 +77,6 @@ The preset clamp was tried in the model alone. With the check count's preset cla
 
 ## Fix
 
-The low gears are 37/64 (fractional) and 14/32 (integer), in `rtl/arubang_ctrl.sv`, `rtl/bin_regs.sv`, `benches/cosim/ctrl_cosim.sv` and `model/logic.py`. The high gear stays at 110/96. After a stored-code release the first two decisions are not compared for the end of the capture (`startup_seq`, and `Loop.falling_edge` in the model). The lock count is held while cal_fail is set or the integral is railed in an end band (model-lock-after-cal-fail.md). The logic bench gave 189 checks and `failures = 0` with these changes on the synthetic plant.
+The low gears are 37/64 (fractional) and 14/32 (integer), in `rtl/arubang_ctrl.sv`, `rtl/bin_regs.sv`, `benches/cosim/ctrl_cosim.sv` and `model/logic.py`. The high gear stays at 110/96. After a stored-code release the capture ends only at a change of decision that follows at least 4 equal decisions, or after 64 tracking cycles (`startup_seq`, and `Loop.falling_edge` with `CAPTURE_RUN` and `CAPTURE_CYCLES` in the model). The lock count is held while cal_fail is set or the integral is railed in an end band (model-lock-after-cal-fail.md). The logic bench gave 189 checks and `failures = 0` with these changes on the synthetic plant.
 
-With them the misses left are the fractional cold start at both corners (the rule, see above), the integer jitter at fast (9.13 ps), the fractional relock at fast (1.592 µs), the fractional spur (a stretch row) and the edge cases above. The integer cold start at fast (7.280 µs) is within its limit.
+With them the misses left are the fractional cold start at both corners (the rule, see above), the integer jitter at fast (9.13 ps), the fractional spur (a stretch row) and the edge cases above. Every relock now meets 1.5 µs, the closest being the integer relock at typ (1.448 µs into integer 22 at a release error of +8 DCO cycles). The integer cold start at fast (7.280 µs) is within its limit. The logic bench gave 189 checks and `failures = 0` after each of these changes, with stored-code relocks at 72 to 113 cycles.

@@ -23,7 +23,7 @@ The band units, the fine DAC, the sense mirror and the bias all reach the ring a
 
 ## Figures at the typical corner
 
-Run: `signoff sim signoff/arubang.toml model --corner typ --out build/sim/blocks2/r3_typ` on the schematic, band 14 at fine code 503 (3.0112 GHz). All figures below are estimates.
+Run: `signoff sim signoff/arubang.toml model --corner typ --out build/sim/blocks2/r4_typ` on the schematic, band 14 at fine code 503 (3.0112 GHz). All figures below are estimates.
 
 | Quantity | Value |
 |---|---|
@@ -45,7 +45,7 @@ The ring's flicker corner lies near 3 MHz, inside the loop's bandwidth. Its flic
 | Corner | Noise point | dco_thermal_c2 | dco_flicker_c3 | current_thermal_c2 | current_flicker_c3 |
 |---|---|---|---|---|---|
 | fast | band 8, fine 410 | 1.42e4 | 6.10e10 | 4.24e4 | 5.43e9 |
-| slow | SLOW_POINT | SLOW_C2 | SLOW_C3 | SLOW_I2 | SLOW_I3 |
+| slow | band 20, fine 482 | 9.07e3 | 1.77e10 | 7.27e3 | 2.02e9 |
 
 All are estimates, in the units of the table above, from runs of the same command with `--corner fast` and `--corner slow`.
 
