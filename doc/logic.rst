@@ -282,7 +282,7 @@ A railed fine code in any other band is not a loss of lock, because the band nud
 Logic bench
 -----------
 
-The logic bench is the self-checking testbench ``benches/logic/logic_tb.sv``. It closes the loop around a behavioural plant (``benches/logic/logic_plant.sv``) with the DCO's band and fine tables, the DAC settling (separate time constants up and down), the divider delay and release error, and the detector offset, all read from ``benches/logic/plant_typ.txt``. That file is written by ``make plant`` from the typical corner's block measurements. Until it is, the committed file is a synthetic placeholder with the same format, whose first line says so.
+The logic bench is the self-checking testbench ``benches/logic/logic_tb.sv``. It closes the loop around a behavioural plant (``benches/logic/logic_plant.sv``) with the DCO's band and fine tables, the DAC settling (separate time constants up and down), the divider delay and release error, and the detector offset, all read from ``benches/logic/plant_typ.txt``. That file is written by ``make plant`` from the typical corner's block measurements (the model bench's params.json at typ), and it is committed with its generator ``model/plant.py``. Regenerate it whenever a block changes.
 
 Run the bench with a progress line for each case:
 
@@ -297,7 +297,7 @@ The cases place their targets from the plant file. Targets just inside band 0 an
 Results
 ~~~~~~~
 
-The table comes from one run of the logic bench (``make logic``, which runs ``benches/logic/run_logic.py``), logic view, on the synthetic placeholder plant, with the low gears 37/64 and 14/32 and the capture rule above. Cycle counts are reference cycles at the case's reference, from the release of reset or from ``bin_go``.
+The table comes from one run of the logic bench (``make test``, which runs ``benches/logic/run_logic.py``), logic view, on the plant generated from the model bench at typ on the schematic, with the low gears 37/64 and 14/32, the capture rule above and the preset kept within 1 to 1022. Cycle counts are reference cycles at the case's reference, from the release of reset or from ``bin_go``.
 
 .. list-table::
    :header-rows: 1
@@ -310,42 +310,42 @@ The table comes from one run of the logic bench (``make logic``, which runs ``be
      - 18 of 18 checks pass, no unknown output
    * - Cold start at N = 19 + 1/5, 24 + 5/48 and 25 + 3/5, four count phases each
      - Lock within 1,000 cycles (8 us), held 200 cycles with no slip, no cal_fail
-     - 12 of 12, lock at 709 to 849 cycles
+     - 12 of 12, lock at 691 to 913 cycles
    * - Targets swept across band 16 in 12 steps, four count phases each
      - As the cold start
-     - 48 of 48, lock at 684 to 837 cycles
+     - 48 of 48, lock at 691 to 903 cycles
    * - Integer mode, N = 24 (3.0 GHz)
      - Lock within 1,000 cycles, then 2,000 low-gear cycles with no loss of lock and no gear change
-     - 3 of 3, lock at 803 cycles
+     - 3 of 3, lock at 703 cycles
    * - DCO 30 MHz fast and 30 MHz slow after the search
      - Lock within 1,000 cycles, held
-     - 4 of 4, lock at 821 and 841 cycles
+     - 4 of 4, lock at 717 to 965 cycles
    * - References 20% low (N = 16) and 20% high (N = 31), N = 24 from 200 MHz
      - cal_fail asserted, lock never asserted over 1,500 cycles
      - 5 of 5
    * - Targets just inside band 0 and band 31
      - Lock in that band, held
-     - 4 of 4, lock at 869 and 727 cycles
+     - 3 of 4: band 31 locks at 785 cycles; band 0 misses (listed), because its 82.5 MHz reference makes one count of the check window about 51 fine LSB against COUNT_GAIN's 92, so the preset overshoots and cal_fail is asserted
    * - bin 0 at N = 20, bin_go to bin 1 (N = 25), rewrite of N in bin 0 and bin_go to it
      - Writes to another bin leave lock held, search on a bin without codes, valid flag cleared by the write, lock held
-     - 7 of 7, lock at 748 and 670 cycles after bin_go
+     - 7 of 7, lock at 664 to 739 cycles
    * - Drift of 8 kHz a cycle, down and up, from a lock near each rail
      - Band nudged by one with no loss of lock, lock held after it
-     - 6 of 6, nudge after about 5,250 cycles
+     - 6 of 6, nudge after about 5,060 cycles
    * - Relock sequence 24 + 5/48, 25 + 3/5, 19 + 1/5, integer 20 and back, twice
      - Search on the first visit, stored-code relock within 187 cycles (1.5 us) after it, lock held, modulator output within -1 to +2
-     - 18 of 18, stored-code relocks at 72 to 84 cycles, output -1 to +1
+     - 18 of 18, output -1 to +1
    * - The same sequence with the release error moved to +8 and to -8 DCO cycles for the stored-code relocks
      - As the relock sequence
-     - 36 of 36, stored-code relocks at 72 to 113 cycles
+     - 36 of 36, stored-code relocks of both sequences at 58 to 150 cycles
    * - Refused writes (11 kinds) while bin 0 runs, then a legal gear write to bin 0
      - Status bit set and cleared, every bin unchanged, loop locked throughout, running gear unchanged until bin_go
      - 17 of 17
    * - Reference stopped for 10 cycles, back 2.5 ns late
      - Codes held, loss of lock, lock again, held
-     - 5 of 5, lock again 162 cycles after the return
+     - 5 of 5, lock again 133 cycles after the return
    * - Running start, divider 600 ps early and late
      - Lock within 250 cycles, low gear, held 300 cycles
-     - 6 of 6, lock at 65 and 75 cycles
+     - 6 of 6, lock at 35 to 47 cycles
 
-In all, 189 checks pass, ``failures = 0`` and ``unknown_outputs = 0``, in about 45 s of CPU. The bench has not been run on a plant file generated from the model bench, because none exists yet. On a plant written by ``model/plant.py`` from the model's test parameters, whose bands lie 438 fine LSB apart instead of 341, it gave ``failures = 1``, because the upward nudge of the drift case lost lock where ``COARSE_UNIT`` did not match the band step.
+In all, 188 of 189 checks pass, ``failures = 1`` and ``unknown_outputs = 0``, in about 45 s of CPU. The miss stays in the bench and on the pending list. A gain that follows the reference, a register in place of the fixed ``COUNT_GAIN``, is the fix under consideration.

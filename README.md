@@ -17,24 +17,68 @@ The circuits are hand-written SPICE subcircuits under `spice/`, one leaf cell a 
 
 ## Results
 
-Every figure below comes from the benches of `signoff run signoff/arubang.toml` (each run named in the table) at the typical corner (tt, 27 °C, VDD 1.2 V, VCC 2.5 V) on the schematic, with estimated wire loads. No layout exists yet, and the model rows are not built, so they stand on the pending list.
+The figures below come from the benches of `signoff run signoff/arubang.toml` on the schematic with estimated wire loads, in the CI run of this version. No layout exists yet. The model rows run the loop model on parameters that the model bench measures at the same corner (band and fine tables, fine-step lags, divider delay and release, detector offset, and the noise estimates), so they are model figures on schematic measurements. Every jitter and phase-noise figure is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient.
+
+### Transistor and block rows at the typical corner
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-| range_low | at most 2.4 GHz | 1.968 GHz | dco bench | schematic |
+| range_low | at most 2.4 GHz | 1.966 GHz | dco bench | schematic |
 | range_high | at least 3.2 GHz | 4.112 GHz | dco bench | schematic |
-| band_overlap | at least 20% | 65.1% | dco bench | schematic |
-| duty_cycle | 47 to 53% | 48.17 to 52.31% | buffer bench, 20 mismatch samples | schematic |
-| power | at most 30 mW | 14.29 mW at 2.987 GHz | power bench, integer mode at 3.0 GHz | schematic |
+| band_overlap | at least 20% | 65.0% | dco bench | schematic |
+| duty_cycle | 47 to 53% | DUTY_TYP | buffer bench, 20 mismatch samples | schematic |
+| power | at most 30 mW | POWER_TYP | power bench, integer mode at 3.0 GHz | schematic |
 | lock_typical | 0 count errors | 0 | cycles bench, every block on transistors | schematic |
-| correction_typical | at least 10% | 81.6% (settling from 90% to 50% in 36.1 ns) | cycles bench | schematic |
-| settled_typical | at most 100 ppm | 5.07 ppm (gear shift at 0.404 µs) | settle bench, behavioural DCO and divider | schematic and behavioural |
+| correction_typical | at least 10% | 83.4% | cycles bench | schematic |
+| model_agreement | at most 20% | 4.6% (model 33.98 ns against 35.62 ns on transistors) | cycles bench, model from the same start | schematic and model |
+| settled_typical | at most 100 ppm | 39.7 ppm | settle bench, behavioural DCO and divider | schematic and behavioural |
 | modulator rows | exact mean, -1 to +2, σ within 10% | mean error 0, -1 to +2, σ(N - N_in) 0.714, σ(ΔN) 1.304 | modulator bench | logic |
-| jitter, cold start, relock, spur | see the limits | not measured | model | pending |
+| logic_bench | 0 failures | 1 of 189 (inside_band0, listed) | logic bench on the generated plant | logic |
+| logic_reset | 0 unknown outputs | 0 | logic bench, reset in every sequencer state | logic |
 
-The whole transistor loop, a make target outside CI, locked at typ in 0.373 µs and held lock after the gear shift (runs/whole-typ.md, schematic).
+### Model rows at each corner
 
-`signoff/pending` lists every row that is not met yet, at any corner, with its reason, and every part of the specification that is not built yet.
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| jitter_integer (estimate) | at most 8 ps | 7.62 ps | 5.27 ps | **8.47 ps** |
+| jitter_fractional (estimate) | at most 36 ps | 25.1 ps | 18.0 ps | 32.2 ps |
+| cold_start | at most 8 µs | **16.46 µs** | **15.98 µs** | **15.88 µs** |
+| cold_start_integer | at most 8 µs | 6.84 µs | 7.12 µs | 7.00 µs |
+| relock | at most 1.5 µs | 1.376 µs | **1.816 µs** | 1.432 µs |
+| relock_integer | at most 1.5 µs | 1.440 µs | **1.984 µs** | 1.312 µs |
+| fractional_spur (stretch, estimate) | at most -35 dBc | **-16.8 dBc** | **-19.8 dBc** | **-14.2 dBc** |
+| model_edge_cases | 0 | 0 | 0 | **1** |
+
+Figures in bold miss their limit and stand on the pending list with their reasons. The lock and relock times take the later of the lock flag and the cycle from which the 33-cycle average of the modulator-corrected timing error stays within its final band. The lock flag alone comes at 6.8 to 6.9 µs in the fractional cold starts, and the cold-start misses come from that rule, whose band the estimated DCO noise makes the average leave long after the loop has settled (doc/notes/model-measured-gears.md).
+
+The gears come from the model: high gear Kp 110 and Ki 96 in both modes, low gear Kp 37 and Ki 64 in fractional mode and Kp 14 and Ki 32 in integer mode (Kp in fine LSB, Ki in 1/64 LSB a cycle). The linearised loop gives an open-loop crossover near 5.8 MHz in the high gear and 2.0 MHz in the low gear in fractional mode.
+
+### Phase noise by source at the typical corner
+
+Each source was run alone through the time-domain model, integer mode at N = 24 and fractional mode at N = 24 + 5/48, from 100 kHz to 62.5 MHz. The bang-bang loop is not linear, so the jitter of each source with the loop is given rather than a share that adds up. A source can even lower the jitter by breaking up the loop's own limit cycle.
+
+| Source, estimate | Integer jitter | Fractional jitter |
+|---|---|---|
+| loop alone, no noise (limit cycle and modulator quantization) | 5.48 ps | 22.11 ps |
+| ring, thermal | 5.83 ps | 21.73 ps |
+| ring, flicker | 5.16 ps | 22.24 ps |
+| current-setting path, thermal | 6.25 ps | 22.12 ps |
+| current-setting path, flicker | 4.79 ps | 20.73 ps |
+| detector | 5.48 ps | 22.11 ps |
+| reference buffer | 5.48 ps | 22.11 ps |
+| all sources | 7.62 ps | 25.13 ps |
+
+The fine step's up/down asymmetry (rho_e 0.26 at typ) comes from a ring that overshoots after a step up and lags after a step down. Its analytic folded term, rho_e²·σ²(ΔN)/f_ref, is -77.8 dBc/Hz, against -89.7 dBc/Hz that the noiseless time-domain run shows from 100 kHz to 1 MHz.
+
+![Phase noise by source](doc/plots/phase_noise_typ.png)
+
+The plot is drawn by `doc/plots/plot_phase_noise.py` from the model bench's parameters at typ.
+
+### Whole loop
+
+The whole transistor loop, a make target outside CI, locked at typ in 0.373 µs and held lock after the gear shift (runs/whole-typ.md, schematic). That run predates the present logic and gears.
+
+`signoff/pending` lists every row that is not met yet, at any corner, with its reason and best figure, and every part of the specification that is not built yet.
 
 ## Sign-off
 
@@ -58,14 +102,14 @@ Run the tests:
 make test
 ```
 
-Both commands set up the Python environment first. Other targets are `make cycles` (ten reference cycles on transistors, about 13 minutes), `make whole` (the whole transistor loop to 32 reference cycles after the gear shift, about an hour), and `make signoff` (every bench at every corner). The cycles and whole targets take a corner and keep their logs in the same way.
+Both commands set up the Python environment first. `make test` also runs the logic bench (`make logic`, about a minute), whose failed checks are printed and judged by the logic_bench row of `signoff run`. `make plant` runs the model bench at typ and writes the logic bench's plant file from it (about 10 minutes); run it whenever a block changes. `make crossings` runs the block benches at the crossings of the specification's ranges (runs/crossings.md). Other targets are `make cycles` (ten reference cycles on transistors, about 13 minutes), `make whole` (the whole transistor loop to 32 reference cycles after the gear shift, about an hour), and `make signoff` (every bench at every corner). The cycles and whole targets take a corner and keep their logs in the same way.
 
 | Folder | Contents |
 |---|---|
 | spice/ | Leaf cells and the parents dco, divider, detector and pll_analog; `spice/gen/` holds the scripts that write the generated cells |
 | rtl/ | Control logic |
-| benches/ | Block decks, the modulator bench, the co-simulation wrapper and the behavioural DCO and divider of the settling run |
-| model/ | Loop script with the modes settle, cycles and whole, and the measurement code |
-| tests/ | Unit tests of the measurement code, the logic testbench and the generator check |
+| benches/ | Block decks, the shared DCO fixture, the modulator bench, the logic bench with its generated plant, the co-simulation wrapper and the behavioural DCO and divider of the settling run |
+| model/ | The loop model (logic arithmetic, discrete-time loop, linearised loop, noise budget, figures, plant writer), the model bench's block measurements, and the loop script with the modes settle, cycles and whole |
+| tests/ | Unit tests of the measurement code and the model, the model's comparison with the RTL, fault patches and the generator check |
 | doc/ | Design review, logic description, DCO floorplan and design notes |
 | runs/ | Recorded runs that are too long for CI |

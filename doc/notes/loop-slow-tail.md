@@ -36,4 +36,14 @@ The logic now loads the integral with the mean fine code of the lock count at th
 
 The error now falls after the shift in every start, where it rose or held in three of five before. The low gear's Ki is also raised from 8 to 32, which cuts the time constant of what remains to 74 cycles (model-low-gear-tail.md). Lock is still asserted with up to about 100 ps of phase left, because the window looks at the integral code alone. A large DAC asymmetry at the slow corner could still give a small rise, so you should rerun `gear_shift_tail` on the slow corner's parameters once the model bench has measured them, and rerun the whole transistor loop at slow with the new logic.
 
-On the model bench's parameters at typ (schematic), with the low gear at 37/64, the 33-cycle average of the corrected error after the shift shows no drift in the worst cold starts. It wanders by ±20 to ±40 ps about its final value from the DCO noise estimate, and that wander, not a tail, sets the lock time under the settling rule (model-measured-gears.md). `gear_shift_tail` has not been run on measured parameters, and no slow corner parameters exist yet.
+On the model bench's parameters at typ (schematic), with the low gear at 37/64, the 33-cycle average of the corrected error after the shift shows no drift in the worst cold starts. It wanders by ±20 to ±40 ps about its final value from the DCO noise estimate, and that wander, not a tail, sets the lock time under the settling rule (model-measured-gears.md). On the model bench's parameters at slow (schematic, measured with the fine step's lags of -189 ps up and +1265 ps down), `gear_shift_tail` with the present logic and gears gave:
+
+| Preset offset | Shift at cycle | Error at the shift | Error 32 cycles later | DCO error over the 96 cycles after the shift |
+|---|---|---|---|---|
+| -5 MHz | 113 | 29 ps | 51 ps | -40 ppm |
+| -2 MHz | 75 | 97 ps | 53 ps | +118 ppm |
+| 0 | 47 | 91 ps | 82 ps | +80 ppm |
+| +2 MHz | 59 | -16 ps | -4 ps | -7 ppm |
+| +5 MHz | 77 | 31 ps | 12 ps | +57 ppm |
+
+The error falls after the shift in four of five starts and rises by 22 ps in the fifth, and no start runs 170 ppm slow after the shift. The whole transistor loop at slow has not been rerun with the present logic.
