@@ -26,15 +26,29 @@ The figures below come from the benches of `signoff run signoff/arubang.toml` on
 | range_low | at most 2.4 GHz | 1.966 GHz | dco bench | schematic |
 | range_high | at least 3.2 GHz | 4.112 GHz | dco bench | schematic |
 | band_overlap | at least 20% | 65.0% | dco bench | schematic |
-| duty_cycle | 47 to 53% | DUTY_TYP | buffer bench, 20 mismatch samples | schematic |
-| power | at most 30 mW | POWER_TYP | power bench, integer mode at 3.0 GHz | schematic |
+| duty_cycle | 47 to 53% | 48.17 to 52.32% (47.67 to 52.55% over the three corners) | buffer bench, 20 mismatch samples | schematic |
+| power | at most 30 mW | 14.29 mW | power bench, integer mode at 3.0 GHz | schematic |
 | lock_typical | 0 count errors | 0 | cycles bench, every block on transistors | schematic |
 | correction_typical | at least 10% | 83.4% | cycles bench | schematic |
 | model_agreement | at most 20% | 4.6% (model 33.98 ns against 35.62 ns on transistors) | cycles bench, model from the same start | schematic and model |
-| settled_typical | at most 100 ppm | 39.7 ppm | settle bench, behavioural DCO and divider | schematic and behavioural |
+| settled_typical | at most 100 ppm | 37.44 ppm | settle bench, behavioural DCO and divider | schematic and behavioural |
 | modulator rows | exact mean, -1 to +2, σ within 10% | mean error 0, -1 to +2, σ(N - N_in) 0.714, σ(ΔN) 1.304 | modulator bench | logic |
 | logic_bench | 0 failures | 1 of 189 (inside_band0, listed) | logic bench on the generated plant | logic |
 | logic_reset | 0 unknown outputs | 0 | logic bench, reset in every sequencer state | logic |
+
+### Closed loop and DCO range at each corner
+
+| Row | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| range_low | at most 2.4 GHz | 1.966 GHz | 1.762 GHz | 2.252 GHz | dco bench |
+| range_high | at least 3.2 GHz | 4.112 GHz | 3.653 GHz | 4.811 GHz | dco bench |
+| band_overlap | at least 20% | 65.0% | 60.6% | 67.0% | dco bench |
+| lock | 0 count errors | 0 | 0 | 0 | cycles bench |
+| correction | at least 10% | 83.4% | 81.8% | 103.0% | cycles bench |
+| model_agreement | at most 20% | 4.6% | 15.7% | 11.7% | cycles bench and model |
+| settled | at most 100 ppm | 37.44 ppm | -3.70 ppm | 29.83 ppm | settle bench |
+
+The settling times behind model_agreement are 35.62, 36.89 and 29.04 ns on transistors against 33.98, 42.70 and 25.64 ns in the model, at typ, slow and fast.
 
 ### Model rows at each corner
 
