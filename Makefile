@@ -7,10 +7,14 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK ?= ihp-sg13g2
 
 RTL := $(wildcard rtl/*.sv)
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+DRAWN := dco_core dco_coarse dco_fine
+GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all setup rtl synth test test-python test-rtl logic settle cycles whole plant signoff clean
+.PHONY: all setup rtl synth gds extracted layout-plot test test-python test-rtl logic settle cycles whole plant signoff clean
 
-all: rtl synth
+all: rtl synth gds extracted
 
 # Python environment
 $(VENV)/.done: requirements.txt
@@ -32,6 +36,30 @@ build/rtl/synth.log: $(RTL)
 	yosys -q -l $@ -p "read_slang $(RTL); synth -top arubang_ctrl; stat" > /dev/null
 
 synth: build/rtl/synth.log
+
+# Drawn DCO cells
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
+gds: $(GDS)
+
+# Extracted DCO cells with their MOS fingers merged
+# Magic lists every finger as a device, and the 1,279 fine DAC source fingers made each
+# closed-loop bench about three times slower, so the benches simulate this netlist.
+build/extracted/%.spice: build/gds/%.gds layout/%.py spice/%.sp
+	signoff extract signoff/dco.toml $*
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py $< $@
+
+extracted: $(MERGED)
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+layout-plot: $(GDS)
+	$(KLAYOUT_PYTHON) doc/plots/plot_layout.py build/gds doc/plots/dco_layout.png
 
 # Tests
 test: setup rtl synth test-python test-rtl

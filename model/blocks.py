@@ -28,7 +28,7 @@ SENSE_CURRENT = 10e-6
 # Fine-code step through the drivers
 PROPORTIONAL_STEP = 110
 STEP_START = 4e-9
-STEP_HOLD = 6e-9
+STEP_HOLD = 10e-9
 STEP_WINDOW = 2e-9
 CODE_EDGE = 30e-12
 
@@ -326,7 +326,7 @@ def sweep_deck(corner, title, points):
     if not loop.DCO_FIXTURE.is_file():
         raise LoopError(f"{loop.DCO_FIXTURE} does not exist")
     return corner.deck_start(title) + index_drivers(corner, points) + [
-        "vindex code_index 0 0", f"isense {SENSE_NODE} 0 dc 0", ".option klu"]
+        "vindex code_index 0 0", f"isense {SENSE_NODE} 0 dc 0", ".option klu pivrel=0.1"]
 
 
 def sweep_lines(name, count):

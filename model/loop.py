@@ -245,7 +245,7 @@ def dco_deck(corner, title, nodesets=True):
         kept = [line for line in DCO_FIXTURE.read_text().splitlines() if not line.startswith(".nodeset")]
         fixture.write_text("\n".join(kept) + "\n")
     lines = corner.deck_start(title)
-    lines += [f".include {fixture}", ".option klu"]
+    lines += [f".include {fixture}", ".option klu pivrel=0.1"]
     return lines
 
 

@@ -11,11 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Generator and the file it writes
 GENERATED = [
-    ("spice/gen/dco_core.py", "spice/dco_core.sp"),
-    ("spice/gen/dco_coarse.py", "spice/dco_coarse.sp"),
-    ("spice/gen/dco_fine.py", "spice/dco_fine.sp"),
-    ("spice/gen/dco.py", "spice/dco.sp"),
-    ("spice/gen/retime_flop.py", "spice/retime_flop.sp"),
     ("benches/gen/dco_deck.py", "benches/dco.sp"),
     ("benches/gen/power_deck.py", "benches/power.sp"),
 ]

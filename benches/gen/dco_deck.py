@@ -69,10 +69,10 @@ ikick xdco.xcore.col1_p 0 pulse(0 300u 5p 10p 10p 1p 1)
 .param guess_base=1.99e9 guess_band=66e6 guess_fine=190e6
 
 * Operating point guess
-* These nodesets come from a converged operating point at band 16 and fine 512. Without
-* them every run falls back to gmin stepping and spends about a thousand iterations on
-* its operating point, with them about twenty. A nodeset on a net that a cell no longer
-* has is ignored with a warning.
+* These nodesets come from the operating point of the extracted cells at band 16 and fine
+* 512 (benches/gen/dco_nodesets.py). Without them every run falls back to gmin stepping
+* and spends about a thousand iterations on its operating point. The extracted net names
+* are not in the schematic, so a schematic run ignores most of them with a warning.
 """
 
 HEADER = """\
@@ -86,7 +86,7 @@ DCO band and fine tables
 CONTROL = """\
 .csparam code_high={vdd}
 .csparam guess_base={guess_base} guess_band={guess_band} guess_fine={guess_fine}
-.option method=trap klu
+.option method=trap klu pivrel=0.1
 
 .control
 set num_threads=1
