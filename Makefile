@@ -89,17 +89,17 @@ define follow_bench
 	cat $$out.txt; exit $$status
 endef
 
-settle: setup rtl
+settle: setup rtl extracted
 	$(call follow_bench,signoff/arubang.toml,settle)
 
-cycles: setup rtl
+cycles: setup rtl extracted
 	$(call follow_bench,signoff/arubang.toml,cycles)
 
-whole: setup rtl
+whole: setup rtl extracted
 	$(call follow_bench,runs/whole.toml,whole)
 
 # Logic-bench plant from the typical corner's model bench
-plant: setup rtl
+plant: setup rtl extracted
 	rm -rf build/plant
 	signoff sim signoff/arubang.toml model --corner typ --out build/plant
 	@found=$$(find build/plant -name params.json); \
@@ -107,12 +107,13 @@ plant: setup rtl
 	if [ "$$count" -ne 1 ]; then echo "plant: $$count params.json files under build/plant"; exit 1; fi; \
 	$(PY) -m model.plant "$$found" benches/logic/plant_typ.txt
 
-signoff: setup rtl
+signoff: setup rtl extracted
 	signoff run signoff/arubang.toml
+	signoff run signoff/dco.toml
 
 # Block benches at the crossings of the specification's ranges
 .PHONY: crossings
-crossings: setup
+crossings: setup extracted
 	failed=0; \
 	for corner in slow_cold fast_hot_low passive_wcs passive_bcs; do \
 	  for bench in bias detector divider buffer dco; do \

@@ -246,7 +246,7 @@ rcheck check 0 1k
 
 .csparam code_high={vdd}
 * A 1 Tohm shunt on every node lets the operating point converge in every mismatch sample, where a switched-off band leg can leave a node without a dc path in the first solver steps.
-.option method=trap klu rshunt=1e12 pivrel=0.1
+.option method=trap rshunt=1e12
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ DCO range on the drawn cells
 
 .csparam code_high={vdd}
 .csparam guess_base={guess_base} guess_band={guess_band} guess_fine={guess_fine}
-.option method=trap klu pivrel=0.1
+.option method=trap
 
 .control
 set num_threads=1

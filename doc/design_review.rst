@@ -58,12 +58,12 @@ Severity is *high* where the loop would not lock or a binding row would be misse
      - With the range centred on the schematic, a drawn ring at 0.8 of its schematic frequency or less tops out near 3.04 GHz.
      - high
      - Span 2.0 to 4.0 GHz on the schematic with floorplan wire loads, and re-centre with range_trim once the ring is drawn.
-     - dco bench on the schematic with wire loads from doc/dco_floorplan.md. The extracted ring and its ratio to the schematic belong to the layout, a later part (pending).
+     - dco bench on the extracted DCO at every corner in CI (rows range_low, range_high, band_overlap), and the drawn DCO alone in ``signoff run signoff/dco.toml`` (lowest f_low 2.056 GHz at fast, highest f_high 3.393 GHz at slow). The extracted ring runs at 0.839, 0.834 and 0.833 of its bare schematic at bands 0, 16 and 31 (doc/notes/dco-extracted-ring.md), so range_trim stays at its nominal code. The crossings are not rerun on the extracted DCO (pending crossings).
    * - 10
      - An extracted ring needs about 1/r more current, so at r = 0.45 the total reaches 34 to 38 mW, and the block budgets added up to 25.4 mW.
      - high
      - The schematic budget is 22 mW, which leaves 8 mW for the drawn ring, and the core's wiring is kept short.
-     - power bench on the schematic at the typical corner. The extracted DCO belongs to the layout, a later part (pending).
+     - power bench on the extracted DCO at the typical corner, integer mode at 3.01 GHz (band 18, fine code 560): 14.98 mW against 14.29 mW on the schematic at band 14, because the slower drawn ring needs four more band units for the same frequency (``signoff sim signoff/arubang.toml power --corner typ``). CI runs the row at every corner.
    * - 11
      - A whole transistor loop of 1.5 µs is about 225,000 steps on about 130 HBTs and 515 MOS devices, 46 to 92 minutes a corner.
      - medium

@@ -326,7 +326,7 @@ def sweep_deck(corner, title, points):
     if not loop.DCO_FIXTURE.is_file():
         raise LoopError(f"{loop.DCO_FIXTURE} does not exist")
     return corner.deck_start(title) + index_drivers(corner, points) + [
-        "vindex code_index 0 0", f"isense {SENSE_NODE} 0 dc 0", ".option klu pivrel=0.1"]
+        "vindex code_index 0 0", f"isense {SENSE_NODE} 0 dc 0", loop.DCO_SOLVER]
 
 
 def sweep_lines(name, count):

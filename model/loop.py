@@ -117,6 +117,19 @@ class Corner:
         return lines + [".option method=trap", ""]
 
     def ngspice(self, name, lines):
+        """Run one deck in batch mode and return its log, once more without KLU if it fails."""
+        try:
+            return self.run_deck(name, lines)
+        except LoopError as error:
+            if DCO_SOLVER not in lines:
+                raise
+
+            # KLU misses some operating points of the extracted DCO at the corners, which the
+            # sparse solver finds (doc/notes/dco-extracted-operating-point.md).
+            progress(f"{name}: {error}; running it again with the sparse solver")
+            return self.run_deck(f"{name}_sparse", [line for line in lines if line != DCO_SOLVER])
+
+    def run_deck(self, name, lines):
         """Run one deck in batch mode and return its log."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
@@ -216,6 +229,7 @@ def falling(wave, vector, vdd):
 # Block measurements
 
 DCO_FIXTURE = ROOT / "benches" / "dco_fixture.inc"
+DCO_SOLVER = ".option klu pivrel=0.1"
 
 
 def guess_frequency(band, fine):
@@ -231,21 +245,12 @@ def guess_frequency(band, fine):
     return guess["guess_base"] + guess["guess_band"] * band + guess["guess_fine"] * fine / 1023
 
 
-def dco_deck(corner, title, nodesets=True):
+def dco_deck(corner, title):
     """DCO with bias, drivers, loads and start kick of the shared fixture."""
     if not DCO_FIXTURE.is_file():
         raise LoopError(f"{DCO_FIXTURE} does not exist")
-    fixture = DCO_FIXTURE
-
-    # Drop the fixture's nodesets where the code lines are set apart from them
-    # They hold every code line at band 16 and fine 512, and at the slow corner the loop's
-    # operating points at other codes then fail even with gmin stepping.
-    if not nodesets:
-        fixture = corner.folder / "dco_fixture_no_nodesets.inc"
-        kept = [line for line in DCO_FIXTURE.read_text().splitlines() if not line.startswith(".nodeset")]
-        fixture.write_text("\n".join(kept) + "\n")
     lines = corner.deck_start(title)
-    lines += [f".include {fixture}", ".option klu pivrel=0.1"]
+    lines += [f".include {DCO_FIXTURE}", DCO_SOLVER]
     return lines
 
 
@@ -256,7 +261,7 @@ def set_codes(corner, band, fine):
 
 def measure_dco(corner, points, name):
     """DCO frequency at each (band, fine) point, one transient each in one session."""
-    lines = dco_deck(corner, f"arubang DCO frequency table, {len(points)} points", nodesets=False)
+    lines = dco_deck(corner, f"arubang DCO frequency table, {len(points)} points")
     analysis = []
     for index, (band, fine) in enumerate(points):
         analysis += set_codes(corner, band, fine)
@@ -380,7 +385,7 @@ def circuit_nodes(state, instances):
 
 def dco_state(corner, band, fine):
     """Operating point of the bias, DCO and output buffer at a code."""
-    lines = dco_deck(corner, f"arubang DCO operating point at band {band}, fine code {fine}", nodesets=False)
+    lines = dco_deck(corner, f"arubang DCO operating point at band {band}, fine code {fine}")
     lines += control([*set_codes(corner, band, fine), "op", "set filetype=ascii", "write dco_state.raw"])
     corner.ngspice("dco_state", lines)
     state = measure.read_raw_state(corner.folder / "dco_state.raw")

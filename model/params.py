@@ -43,8 +43,8 @@ def check(params):
     if not isinstance(params, dict):
         raise ParameterError("parameters must be a mapping")
     number(params, "f_ref_hz", 1e6, 1e9)
-    number(params, "dac_tau_up_s", -4e-9, 4e-9)
-    number(params, "dac_tau_down_s", -4e-9, 4e-9)
+    number(params, "dac_tau_up_s", -8e-9, 4e-9)
+    number(params, "dac_tau_down_s", -8e-9, 4e-9)
     number(params, "divider_delay_s", 0, 3e-9)
     number(params, "release_error_cycles", -16, 16)
     number(params, "detector_offset_s", -50e-12, 50e-12)

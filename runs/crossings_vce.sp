@@ -234,7 +234,7 @@ xcloadp out_p 0 cap_cmim w=8.1u l=8.1u
 xcloadn out_n 0 cap_cmim w=8.1u l=8.1u
 
 .csparam code_high={vdd}
-.option method=trap klu rshunt=1e12 pivrel=0.1
+.option method=trap rshunt=1e12
 
 .control
 set num_threads=1

@@ -51,7 +51,7 @@ def test_garbled_parameters_fail(typical, tmp_path):
 
 
 
-@pytest.mark.parametrize("lag", [-1.0e-9, -0.3e-9, 0.0, 1.1e-9, 3.9e-9])
+@pytest.mark.parametrize("lag", [-6.5e-9, -1.0e-9, -0.3e-9, 0.0, 1.1e-9, 3.9e-9])
 def test_signed_lags_are_accepted(typical, lag):
     params = copy.deepcopy(typical)
     params["dac_tau_up_s"] = lag
@@ -59,7 +59,7 @@ def test_signed_lags_are_accepted(typical, lag):
     parameters.check(params)
 
 
-@pytest.mark.parametrize("key,lag", [("dac_tau_up_s", -4.5e-9), ("dac_tau_down_s", 4.5e-9),
+@pytest.mark.parametrize("key,lag", [("dac_tau_up_s", -8.5e-9), ("dac_tau_down_s", 4.5e-9),
                                      ("dac_tau_down_s", 4.0e-9)])
 def test_lag_out_of_range_fails(typical, key, lag):
     params = copy.deepcopy(typical)

@@ -9,7 +9,6 @@ TRIMS = 3
 MSB_LINES = 63
 LSB_LINES = 4
 DRIVER_OHMS = "1k"
-NODESETS = Path(__file__).with_name("dco_nodesets.inc")
 
 FIXTURE_HEADER = """\
 * DCO test fixture
@@ -66,13 +65,7 @@ ikick xdco.xcore.col1_p 0 pulse(0 300u 5p 10p 10p 1p 1)
 
 * Frequency guess
 * Decks size their transients from this rough line in band and fine code.
-.param guess_base=1.99e9 guess_band=66e6 guess_fine=190e6
-
-* Operating point guess
-* These nodesets come from the operating point of the extracted cells at band 16 and fine
-* 512 (benches/gen/dco_nodesets.py). Without them every run falls back to gmin stepping
-* and spends about a thousand iterations on its operating point. The extracted net names
-* are not in the schematic, so a schematic run ignores most of them with a warning.
+.param guess_base=1.81e9 guess_band=59e6 guess_fine=165e6
 """
 
 HEADER = """\
@@ -270,11 +263,8 @@ def fixture():
     dut += ["+ " + " ".join(lsbs + ["vbn", "vcc_dco", "vdd_dco", "0", "dco"]), ""]
     out.append("\n".join(dut) + "\n")
 
-    # Loads, kick and nodesets
+    # Loads and kick
     out.append(LOADS)
-    for line in NODESETS.read_text().splitlines():
-        if line:
-            out.append(line + "\n")
     return "".join(out)
 
 

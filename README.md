@@ -96,9 +96,9 @@ The whole transistor loop, a make target outside CI, locked at typ in 0.373 µs 
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (read `signoff help`). It judges every row of `signoff/arubang.toml`, which includes the specification's limits in `signoff/arubang.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's `signoff` command (read `signoff help`). It judges every row of `signoff/arubang.toml`, which includes the specification's limits in `signoff/arubang.limits.toml`, and the drawn DCO in `signoff/dco.toml` (DRC, LVS, extraction, the range of the drawn cells alone and the layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other tools are used where they lie on the machine: ngspice 45 with its Icarus co-simulation library, Icarus Verilog 13, Yosys with read_slang, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages are installed into `build/venv` from `requirements.txt`.
+Other tools are used where they lie on the machine: ngspice 45 with its Icarus co-simulation library, Icarus Verilog 13, Yosys with read_slang, KLayout's Python module in `$PYTHON_EXE`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages are installed into `build/venv` from `requirements.txt`.
 
 ## Use
 
@@ -118,12 +118,15 @@ make test
 
 Both commands set up the Python environment first. `make test` also runs the logic bench (`make logic`, about a minute), whose failed checks are printed and judged by the logic_bench row of `signoff run`. `make plant` runs the model bench at typ and writes the logic bench's plant file from it (about 10 minutes); run it whenever a block changes. `make crossings` runs the block benches at the crossings of the specification's ranges (runs/crossings.md). Other targets are `make cycles` (ten reference cycles on transistors, about 13 minutes), `make whole` (the whole transistor loop to 32 reference cycles after the gear shift, about an hour), and `make signoff` (every bench at every corner). The cycles and whole targets take a corner and keep their logs in the same way.
 
+`make all` draws the DCO cells into `build/gds/` (`make gds`) and extracts them (`make extracted`), which every bench of `signoff run` needs. `make layout-plot` draws `doc/plots/dco_layout.png`.
+
 | Folder | Contents |
 |---|---|
-| spice/ | Leaf cells and the parents dco, divider, detector and pll_analog; `spice/gen/` holds the scripts that write the generated cells |
+| spice/ | Leaf cells and the parents dco, divider, detector and pll_analog |
+| layout/ | One KLayout script for each drawn DCO cell, and the finger merger for the extracted netlists |
 | rtl/ | Control logic |
 | benches/ | Block decks, the shared DCO fixture, the modulator bench, the logic bench with its generated plant, the co-simulation wrapper and the behavioural DCO and divider of the settling run |
 | model/ | The loop model (logic arithmetic, discrete-time loop, linearised loop, noise budget, figures, plant writer), the model bench's block measurements, and the loop script with the modes settle, cycles and whole |
-| tests/ | Unit tests of the measurement code and the model, the model's comparison with the RTL, fault patches and the generator check |
+| tests/ | Unit tests of the measurement code, the model and the finger merger, the model's comparison with the RTL, fault patches and the generator check |
 | doc/ | Design review, logic description, DCO floorplan and design notes |
 | runs/ | Recorded runs that are too long for CI |

@@ -10,4 +10,4 @@ Swapping one extracted cell at a time for its schematic showed that the extracte
 
 ## Fix
 
-Every deck that uses KLU on the DCO now sets `pivrel=0.1` (the dco, drawn, power and buffer decks, the crossings deck and the DCO decks of `model/blocks.py` and `model/loop.py`). The extracted DCO then runs at every corner, and the schematic decks give the same figures.
+The DCO decks of `model/blocks.py` and `model/loop.py` set `pivrel=0.1` with KLU, and the extracted DCO then runs through its first step. The deck benches later moved to the sparse solver for another reason (doc/notes/dco-extracted-operating-point.md).
