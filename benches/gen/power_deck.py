@@ -82,7 +82,7 @@ def main():
     # window starts at 140 ns.
     w(".control")
     w("set num_threads=1")
-    w("option method=trap")
+    w("option method=trap klu pivrel=0.1")
     w("tran 10p 200n 0 10p")
     w("meas tran ivcc avg i(vvcc) from=140n to=200n > /dev/null")
     w("meas tran ivdd avg i(vvdd) from=140n to=200n > /dev/null")
