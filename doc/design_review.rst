@@ -58,12 +58,12 @@ Severity is *high* where the loop would not lock or a binding row would be misse
      - With the range centred on the schematic, a drawn ring at 0.8 of its schematic frequency or less tops out near 3.04 GHz.
      - high
      - Span 2.0 to 4.0 GHz on the schematic with floorplan wire loads, and re-centre with range_trim once the ring is drawn.
-     - dco bench on the extracted DCO at every corner in CI (rows range_low, range_high, band_overlap), and the drawn DCO alone in ``signoff run signoff/dco.toml`` (lowest f_low 2.056 GHz at fast, highest f_high 3.393 GHz at slow). The extracted ring runs at 0.839, 0.834 and 0.833 of its bare schematic at bands 0, 16 and 31 (doc/notes/dco-extracted-ring.md), so range_trim stays at its nominal code. The crossings are not rerun on the extracted DCO (pending crossings).
+     - dco bench on the extracted DCO at every corner in the CI run of commit e859610: 1.807 to 3.772 GHz at typ, 1.636 to 3.390 GHz at slow and 2.059 to 4.367 GHz at fast, least overlap 60.9% (rows range_low, range_high, band_overlap), and the drawn DCO alone in ``signoff run signoff/dco.toml`` (lowest f_low 2.056 GHz at fast, highest f_high 3.390 GHz at slow, same CI run). The extracted ring runs at 0.839, 0.834 and 0.833 of its bare schematic at bands 0, 16 and 31 (doc/notes/dco-extracted-ring.md), so range_trim stays at its nominal code. The crossings are not rerun on the extracted DCO (pending crossings).
    * - 10
      - An extracted ring needs about 1/r more current, so at r = 0.45 the total reaches 34 to 38 mW, and the block budgets added up to 25.4 mW.
      - high
      - The schematic budget is 22 mW, which leaves 8 mW for the drawn ring, and the core's wiring is kept short.
-     - power bench on the extracted DCO at the typical corner, integer mode at 3.01 GHz (band 18, fine code 560): 14.98 mW against 14.29 mW on the schematic at band 14, because the slower drawn ring needs four more band units for the same frequency (``signoff sim signoff/arubang.toml power --corner typ``). CI runs the row at every corner.
+     - power bench on the extracted DCO at the typical corner, integer mode at 3.01 GHz (band 18, fine code 560): 14.98 mW against 14.29 mW on the schematic at band 14, because the slower drawn ring needs four more band units for the same frequency (``signoff sim signoff/arubang.toml power --corner typ``, and the CI run of commit e859610). The specification gives power at the typical corner only.
    * - 11
      - A whole transistor loop of 1.5 µs is about 225,000 steps on about 130 HBTs and 515 MOS devices, 46 to 92 minutes a corner.
      - medium
@@ -134,4 +134,4 @@ The plan for the logic, the model, the corners, the DCO layout and the flow was 
      - A unary DAC segment of the wrong weight makes an up/down asymmetry only when its boundary lies within the low-gear dither of the lock code, so the fault escapes at most lock codes.
      - medium
      - The model-moving circuit fault is a slip that every code sees: the fine DAC's reference diode at twice its size, which halves the fine step and range.
-     - [[fault]] fine_diode_ratio in signoff/arubang.toml, run in every CI run.
+     - [[fault]] fine_diode_ratio in signoff/arubang.toml, run in every CI run. It patches the schematic and the layout script of dco_fine, rebuilds the extracted netlist and is judged by cold_start_integer (22.4 µs at typ with the fault, against 7.22 µs clean, model bench on the extracted DCO).

@@ -349,3 +349,5 @@ The table comes from one run of the logic bench (``make test``, which runs ``ben
      - 6 of 6, lock at 35 to 47 cycles
 
 In all, 188 of 189 checks pass, ``failures = 1`` and ``unknown_outputs = 0``, in about 45 s of CPU. The miss stays in the bench and on the pending list. A gain that follows the reference, a register in place of the fixed ``COUNT_GAIN``, is the fix under consideration.
+
+The plant has since been generated from the model bench at typ on the extracted DCO. On that plant (``make test`` in the CI run of commit e859610) 186 of 188 checks pass, ``failures = 2`` and ``unknown_outputs = 0``. Besides inside_band0, case relock_release_late misses its second stored-code relock to 24 + 5/48, which does not lock within 187 cycles, as the model's relock rows miss 1.5 us on the extracted DCO, and the lock-held check that follows that relock is not reached. Both misses stay in the bench and on the pending list. The figures of the table above were not rerun case by case on the new plant.

@@ -10,9 +10,9 @@ The DCO is drawn as three cells, each from its own script under `layout/`: the r
 |---|---|---|---|
 | dco_core | 93.3 x 98.5 | 9,180 | 533 |
 | dco_coarse | 334.6 x 89.2 | 29,846 | 745 |
-| dco_fine | 247.3 x 49.0 | 12,118 | 1,471 |
+| dco_fine | 247.3 x 49.0 | 12,118 | 1,181 |
 
-The areas and wiring totals are the figures of `signoff run signoff/dco.toml`.
+The areas and wiring totals are the figures of `signoff run signoff/dco.toml` in the CI run of commit e859610.
 
 ## Ring core
 
@@ -35,7 +35,7 @@ Each band unit is a column: the npn at the top, its 73 um rppd straight below it
 
 ## Fine DAC
 
-The 63 MSB cells are rows of one 16-finger source strip and the steering pair, drawn once and repeated. The 16 rows of the 256-unit diode stand among them, every fifth row, so the sources and the diode see the same gradient, and the four LSB rows follow. A row of substrate taps comes after every eight rows. The tail, VDD, vbn, diode_drain and fine_gate spines run along the array on Metal2, the code lines leave on the bottom edge, and tail leaves on the top edge on Metal3. The reference, its mirror, the gate follower and the 0.5 pF compensation capacitor stand at the right end.
+The 63 MSB cells are rows of one 16-finger source strip and the steering pair, drawn once and repeated. The 16 rows of the 256-unit diode stand among them, every fifth row, so the sources and the diode see the same gradient, and the four LSB rows follow. A row of substrate taps comes after every eight rows. The tail, VDD, vbn, diode_drain and fine_gate spines run along the array on Metal2, the code lines leave on the bottom edge, and tail leaves on the top edge on Metal3. Each source strip's drains rise through via stacks to a minimum-width Metal3 strap, which keeps the cell's mid node near 4.2 fF (doc/notes/dco_fine-layout-mid-node.md). The reference, its mirror, the gate follower and the 0.5 pF compensation capacitor stand at the right end.
 
 ## Between the cells
 

@@ -14,4 +14,4 @@ The dco bench at the typical corner (`signoff sim signoff/arubang.toml dco --cor
 | 16, 0 | 3.3522 | 2.7940 | 0.834 |
 | 31, 1023 | 4.5404 | 3.7838 | 0.833 |
 
-Against the schematic with the old estimated loads the ratio was 0.91 (1.9873 to 1.8092 GHz at band 0). The range still covers 2.4 to 3.2 GHz with margin at every corner of `signoff run signoff/dco.toml` (lowest f_low 2.056 GHz at fast, highest f_high 3.393 GHz at slow), so range_trim stays at its nominal code and no device was resized. The ring's current is unchanged (2.62 mA from VCC at band 16), because the tail current sets it and the wiring only slows the stages.
+Against the schematic with the old estimated loads the ratio was 0.91 (1.9873 to 1.8092 GHz at band 0). The range still covers 2.4 to 3.2 GHz with margin at every corner of `signoff run signoff/dco.toml` (in the CI run of commit e859610 f_low is at most 2.056 GHz, at fast, and f_high at least 3.390 GHz, at slow), so range_trim stays at its nominal code and no device was resized. The ring's current is unchanged (2.62 mA from VCC at band 16), because the tail current sets it and the wiring only slows the stages.

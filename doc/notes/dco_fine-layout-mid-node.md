@@ -22,4 +22,4 @@ Each drain now rises through a via stack placed on its own diffusion to a Metal3
 | vbn | 45.0 fF | 42.1 fF |
 | msb0 .. msb62, lsb0 .. lsb3 | 0.37 fF | 0.35 fF |
 
-Of the 4.21 fF that remain on msb30_mid, 1.6 fF goes to VSS, 0.9 fF to fine_gate (mostly within the source devices) and 1.3 fF to the straps of the neighbouring rows. Note that the mid node also carries the junction and overlap capacitance of its three devices, which the layout does not change. The step lag on the extracted DCO has not been measured again with this layout.
+Of the 4.21 fF that remain on msb30_mid, 1.6 fF goes to VSS, 0.9 fF to fine_gate (mostly within the source devices) and 1.3 fF to the straps of the neighbouring rows. Note that the mid node also carries the junction and overlap capacitance of its three devices, which the layout does not change. With this layout the model bench measures a lag of -2.1 ns up and +1.5 ns down for the 110-LSB step at the typical corner (`signoff sim signoff/arubang.toml model --corner typ`), against -5.2 ns and +1.6 ns before.
