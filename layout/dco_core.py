@@ -171,12 +171,19 @@ rect(stage, "Metal2", 0, LOAD_GATE_Y - 0.13, STAGE_WIDTH, LOAD_GATE_Y + 0.13)
 
 # Connect the tail and its degeneration
 RESISTOR_TOP = RESISTOR_Y + 9.28
+
+
+def drop_to_resistor(x, row, resistor_x):
+    """Take an emitter at x down to its resistor head on Metal3, then across on Metal2."""
+    via2(stage, x, row)
+    vline(stage, "Metal3", x, RESISTOR_TOP, row)
+    via2(stage, x, RESISTOR_TOP)
+    hline(stage, "Metal2", RESISTOR_TOP, x, resistor_x + 0.5)
+    via1(stage, resistor_x + 0.5, RESISTOR_TOP)
+
+
 tap(stage, EMIT_X, ROW_A + COLLECTOR_Y)
-via2(stage, TAIL_DEG_X, ROW_A)
-vline(stage, "Metal3", TAIL_DEG_X, RESISTOR_TOP, ROW_A)
-via2(stage, TAIL_DEG_X, RESISTOR_TOP)
-hline(stage, "Metal2", RESISTOR_TOP, TAIL_DEG_X, TAIL_RESISTOR + 0.5)
-via1(stage, TAIL_RESISTOR + 0.5, RESISTOR_TOP)
+drop_to_resistor(TAIL_DEG_X, ROW_A, TAIL_RESISTOR)
 
 # Tie every tail_bias base to the bus
 via1(stage, TAIL_BIAS_X, TAIL_BIAS_Y)
@@ -189,11 +196,7 @@ tap(stage, TAIL_BIAS_X, ROW_E + BASE_Y)
 via2(stage, SINK_P_X, ROW_E)
 vline(stage, "Metal3", SINK_P_X, RESISTOR_TOP, ROW_E)
 tap(stage, SINK_P_X, RESISTOR_TOP, upright=True)
-via2(stage, SINK_N_X, ROW_D)
-vline(stage, "Metal3", SINK_N_X, RESISTOR_TOP, ROW_D)
-via2(stage, SINK_N_X, RESISTOR_TOP)
-hline(stage, "Metal2", RESISTOR_TOP, SINK_N_X, SINK_N_RESISTOR + 0.5)
-via1(stage, SINK_N_RESISTOR + 0.5, RESISTOR_TOP)
+drop_to_resistor(SINK_N_X, ROW_D, SINK_N_RESISTOR)
 
 # Join the pair emitters to the tail
 via2(stage, EMIT_X, ROW_B)
