@@ -63,7 +63,7 @@ Severity is *high* where the loop would not lock or a binding row would be misse
      - An extracted ring needs about 1/r more current, so at r = 0.45 the total reaches 34 to 38 mW, and the block budgets added up to 25.4 mW.
      - high
      - The schematic budget is 22 mW, which leaves 8 mW for the drawn ring, and the core's wiring is kept short.
-     - power bench on the extracted DCO at the typical corner, integer mode at 3.01 GHz (band 18, fine code 560): 14.98 mW against 14.29 mW on the schematic at band 14, because the slower drawn ring needs four more band units for the same frequency (``signoff sim signoff/arubang.toml power --corner typ``, and the CI run of commit e859610). The specification gives power at the typical corner only.
+     - power bench on the extracted DCO at the typical corner, integer mode at 3.01 GHz (band 18, fine code 560): 14.98 mW against 14.29 mW on the schematic at band 14 (CI run of commit 79305a3), because the slower drawn ring needs four more band units for the same frequency (``signoff sim signoff/arubang.toml power --corner typ``, and the CI run of commit e859610). The specification gives power at the typical corner only.
    * - 11
      - A whole transistor loop of 1.5 µs is about 225,000 steps on about 130 HBTs and 515 MOS devices, 46 to 92 minutes a corner.
      - medium

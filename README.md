@@ -101,7 +101,7 @@ The ring core, the coarse band array and the fine DAC are drawn by one KLayout s
 | range_low | at most 2.4 GHz | 1.811 GHz | 1.639 GHz | 2.056 GHz |
 | range_high | at least 3.2 GHz | 3.772 GHz | 3.390 GHz | 4.367 GHz |
 
-The extracted ring runs at 0.839, 0.834 and 0.833 of its bare schematic at bands 0, 16 and 31 at the typical corner (doc/notes/dco-extracted-ring.md), so the range still covers 2.4 to 3.2 GHz at every corner with range_trim at its nominal code, and no device was resized. The slower ring needs four more band units for 3.0 GHz, and the power row rises from 14.29 mW on the schematic to 14.98 mW at typ.
+The extracted ring runs at 0.839, 0.834 and 0.833 of its bare schematic at bands 0, 16 and 31 at the typical corner (doc/notes/dco-extracted-ring.md), so the range still covers 2.4 to 3.2 GHz at every corner with range_trim at its nominal code, and no device was resized. The slower ring needs four more band units for 3.0 GHz, and the power row rises from 14.29 mW on the schematic (CI run of commit 79305a3) to 14.98 mW on the extracted DCO at typ.
 
 ![Drawn DCO cells](doc/plots/dco_layout.png)
 

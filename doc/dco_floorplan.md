@@ -20,6 +20,8 @@ The three stages stand side by side, right to left, in cells of 24 um by 54 um. 
 
 The output followers stand on the left of stage 3, and `ckv_p`, `ckv_n` and `tail` leave on the bottom edge, toward the divider, the buffer and the arrays. The bias unit, the replica, the swing reference and the load regulator sit above the ring, with the three MIM capacitors over their resistors. Long bias resistors are drawn as rppd segments in series (doc/notes/dco_core-layout-resistor-heads.md).
 
+The wiring of each net is the sum of its capacitors in the netlist of `signoff extract signoff/dco.toml` (extracted layout).
+
 | Net | Extracted wiring (fF) |
 |---|---|
 | col1_p .. col2_n | 8.3 to 9.1 |

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The extracted netlist lists every MOS finger as its own device. The fine DAC has 1,279 source fingers of 0.25 um by 2 um, which the schematic writes as 67 devices with m, so the extracted DCO took 58 s for the two runs of the drawn deck against 17 s for the same netlist with the fingers merged. Every closed-loop bench would have slowed by the same factor.
+The extracted netlist lists every MOS finger as its own device. The fine DAC has 1,279 source fingers of 0.25 um by 2 um, which the schematic writes as 67 devices with m, so the extracted DCO took 58 s for the two runs of the drawn deck against 17 s for the same netlist with the fingers merged (hand runs of the deck that `signoff run signoff/dco.toml` wrote at typ, extracted layout, not kept). Every closed-loop bench would have slowed by the same factor.
 
 ## Fix
 

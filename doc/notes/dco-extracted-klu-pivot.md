@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first run of the drawn DCO stopped every transient at its initial time point ("Timestep too small; initial timepoint", on the bias cell's top diode), at every corner. The operating point had converged, and the node voltages were the same as with the schematic.
+The first run of the drawn DCO (`signoff run signoff/dco.toml`, drawn deck, extracted layout) stopped every transient at its initial time point ("Timestep too small; initial timepoint", on the bias cell's top diode), at every corner. The operating point had converged, and the node voltages were the same as with the schematic.
 
 ## Cause
 

@@ -10,4 +10,4 @@ Not found. The same decks converge with the sparse solver, and the model bench's
 
 ## Fix
 
-The buffer, drawn and crossings decks use the sparse solver. It costs about 1.6 times the CPU of KLU on the drawn deck (26.6 s against 16.6 s) and 1.5 times on a buffer sample. The dco and power benches keep KLU, because with the sparse solver the dco bench's 67 runs at the slow corner would take about 55 minutes against 17 with KLU, and the power deck's 200 ns at the fast corner did not finish in 30 minutes against 12.5 minutes at typ with KLU. Under KLU the dco bench ran through at every corner on the extracted cells, and the power deck found its operating point at every corner; the dco bench may take 45 minutes. The loop script also keeps KLU for its DCO decks, and runs a deck once more with the sparse solver when it fails, which it says in its log.
+The buffer, drawn and crossings decks use the sparse solver. It costs about 1.6 times the CPU of KLU on the drawn deck (26.6 s against 16.6 s) and 1.5 times on a buffer sample (hand runs of the decks that signoff wrote, extracted layout, not kept). The dco and power benches keep KLU, because with the sparse solver the dco bench's 67 runs at the slow corner would take about 55 minutes against 17 with KLU, and the power deck's 200 ns at the fast corner did not finish in 30 minutes against 12.5 minutes at typ with KLU. Under KLU the dco bench ran through at every corner on the extracted cells, and the power deck found its operating point at every corner; the dco bench may take 45 minutes. The loop script also keeps KLU for its DCO decks, and runs a deck once more with the sparse solver when it fails, which it says in its log.

@@ -19,4 +19,4 @@ The extracted netlist lists every segment as its own rppd with the drawn w and s
 
 ## Caveat
 
-Every segment brings its own two contact heads, which the kit's model adds as an end resistance of 35e-6/w ohm m each. A chain is therefore slightly above the single schematic device. At the typical corner, 8 segments of w=0.5u give 102.68 kohm against 101.70 kohm (+0.96%), and 4 segments of w=1u give 23.40 kohm against 23.19 kohm (+0.91%). The operating point of the extracted core agrees with the schematic within 1.2 mV on every node that was compared (replica and amp_tail move most).
+Every segment brings its own two contact heads, which the kit's model adds as an end resistance of 35e-6/w ohm m each. A chain is therefore slightly above the single schematic device. In a hand-run operating point of the resistors alone at the typical corner (not kept), 8 segments of w=0.5u give 102.68 kohm against 101.70 kohm (+0.96%), and 4 segments of w=1u give 23.40 kohm against 23.19 kohm (+0.91%). The operating point of the extracted core agrees with the schematic within 1.2 mV on every node that was compared (replica and amp_tail move most).

@@ -19,4 +19,4 @@ The six ring tracks are now 1.0 um apart and ordered out1_p, out2_n, out3_p, out
 | out1_p .. out3_n | 12.8 to 13.9 fF |
 | ckv_p, ckv_n | 6.4, 5.6 fF |
 
-Most of what remains belongs to the npn13G2 cells themselves, whose emitter strip on Metal2 lies over the base and collector strips on Metal1 (for example 2.2 fF from out1_p to the pair emitter of stage 2). Note that the ring is therefore slower than the estimate. At the typical corner, VCC = 2.5 V, 250 uA in tail and 20 fF on each of ckv_p and ckv_n, the core runs at 2.64 GHz from the extracted netlist, 2.88 GHz with the old estimated wire loads and 3.17 GHz from spice/dco_core.sp, which carries no wire load any more. Benches that need the real frequency must use the extracted netlist that `signoff extract` writes.
+Most of what remains belongs to the npn13G2 cells themselves, whose emitter strip on Metal2 lies over the base and collector strips on Metal1 (for example 2.2 fF from out1_p to the pair emitter of stage 2). Note that the ring is therefore slower than the estimate. In a hand-run ngspice deck of the core alone (not kept), at the typical corner, VCC = 2.5 V, 250 uA in tail and 20 fF on each of ckv_p and ckv_n, the core runs at 2.64 GHz from the extracted netlist, 2.88 GHz with the old estimated wire loads and 3.17 GHz from spice/dco_core.sp, which carries no wire load any more. Benches that need the real frequency must use the extracted netlist that `signoff extract` writes.

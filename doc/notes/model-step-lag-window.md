@@ -2,7 +2,7 @@
 
 ## Failure
 
-The model bench stopped on the extracted DCO at the typical corner: "step lag -4.29837e-09 s is longer than its window". With the fine DAC fault planted the lag reached -6.6 ns, and the model then rejected the parameter, which was bounded to ±4 ns.
+The model bench (`signoff sim signoff/arubang.toml model --corner typ`, extracted layout) stopped at the typical corner: "step lag -4.29837e-09 s is longer than its window". With the fine DAC fault planted the lag reached -6.6 ns, and the model then rejected the parameter, which was bounded to ±4 ns.
 
 ## Cause
 
