@@ -16,7 +16,7 @@ Modules
    * - startup_seq
      - Settle wait, search, hold, release and tracking, bin_go, cal_fail
    * - band_search
-     - Five-step binary search at modulus 16, choice of the nearer band, check count and integral preset
+     - Five-step binary search at modulus 16, choice of the nearer band, check count, recount at an end code and integral preset
    * - freq_counter
      - Counter of ``div_out`` edges in Gray code, synchronized into the reference domain
    * - loop_filter
@@ -248,7 +248,9 @@ Each step sets the band to ``sar | bit`` for bit = 16, 8, 4, 2 and 1, waits 4 cy
 
 A count below T(W) means the DCO is slow, so the bit is kept. Every counted band's distance ``|count - T(W)|`` is kept, and the chosen band is the counted band with the least distance (a tie goes to the later count). Band 0 is never counted, so a search that drops every bit chooses band 0 and leaves it to the check count.
 
-The check count measures the chosen band once more over 128 cycles. Its residual r = T(128) - count gives the integral preset 512 + 92·r (``COUNT_GAIN``, fine LSBs a count). If the preset lies below -92 or above 1023 + 92, the target misses the band by more than the fine range plus one count, so ``cal_fail`` is asserted and the sequencer stops in its fail state with the divider held and lock never asserted, until ``bin_go`` or reset. Otherwise the preset is clamped to 0 to 1023.
+The check count measures the chosen band once more over 128 cycles at fine code 512. Its residual r = T(128) - count gives the integral preset 512 + 92·r (``COUNT_GAIN``, fine LSBs a count), clamped to 1 to 1022.
+
+``COUNT_GAIN`` fits a 125 MHz reference and the middle bands at typ. In band 0 at the fast corner one count is only about 67 LSB, so a preset below -92 or above 1023 + 92 does not by itself show that the target is out of reach. In that case the band is counted again over 128 cycles with the fine code at the end on the target's side (1 when the DCO was fast, 1022 when it was slow). If that recount still misses the target by more than one count, the target lies beyond the fine range plus the count error, so ``cal_fail`` is asserted and the sequencer stops in its fail state with the divider held and lock never asserted, until ``bin_go`` or reset. Otherwise the preset is the end code moved toward mid-scale by round(511·r'/s), where r' is the recount's residual and s is the difference between the check count and the recount, which is the band's own gain over 511 codes. A serial divider takes 10 cycles for it. The recount and the division add 142 cycles, and only a start whose check misses takes them.
 
 Relock
 ~~~~~~
@@ -325,7 +327,7 @@ The table comes from one run of the logic bench (``make test``, which runs ``ben
      - 5 of 5
    * - Targets just inside band 0 and band 31
      - Lock in that band, held
-     - 3 of 4: band 31 locks at 785 cycles; band 0 misses (listed), because its 82.5 MHz reference makes one count of the check window about 51 fine LSB against COUNT_GAIN's 92, so the preset overshoots and cal_fail is asserted
+     - 4 of 4 on the plant from the extracted DCO: band 0 (75.84 MHz reference) is recounted at code 1, preset to 140 and locks at 826 cycles, and band 31 locks at 813 cycles
    * - bin 0 at N = 20, bin_go to bin 1 (N = 25), rewrite of N in bin 0 and bin_go to it
      - Writes to another bin leave lock held, search on a bin without codes, valid flag cleared by the write, lock held
      - 7 of 7, lock at 664 to 739 cycles
@@ -348,6 +350,6 @@ The table comes from one run of the logic bench (``make test``, which runs ``ben
      - Lock within 250 cycles, low gear, held 300 cycles
      - 6 of 6, lock at 35 to 47 cycles
 
-In all, 188 of 189 checks pass, ``failures = 1`` and ``unknown_outputs = 0``, in about 45 s of CPU. The miss stays in the bench and on the pending list. A gain that follows the reference, a register in place of the fixed ``COUNT_GAIN``, is the fix under consideration.
+In all, 188 of 189 checks passed, ``failures = 1`` and ``unknown_outputs = 0``, in about 45 s of CPU. With the recount, on the plant generated from the extracted DCO at typ, 187 of 188 checks pass, ``failures = 1`` and ``unknown_outputs = 0``. The miss is relock_release_late, whose second stored-code relock to 24 + 5/48 does not lock within 187 cycles. It stays in the bench and on the pending list.
 
 The plant has since been generated from the model bench at typ on the extracted DCO. On that plant (``make test`` in the CI run of commit e859610) 186 of 188 checks pass, ``failures = 2`` and ``unknown_outputs = 0``. Besides inside_band0, case relock_release_late misses its second stored-code relock to 24 + 5/48, which does not lock within 187 cycles, as the model's relock rows miss 1.5 us on the extracted DCO, and the lock-held check that follows that relock is not reached. Both misses stay in the bench and on the pending list. The figures of the table above were not rerun case by case on the new plant.

@@ -1,5 +1,6 @@
 """Model bench"""
 
+import concurrent.futures
 import json
 import os
 import sys
@@ -12,29 +13,84 @@ from model.measure import MeasureError
 FIGURES = ["jitter_int_ps", "jitter_frac_ps", "cold_lock_us", "cold_lock_int_us", "relock_us",
            "relock_int_us", "spur_dbc", "edge_case_failures"]
 
+# Each worker runs its decks one after another, so this is also the most ngspice runs at once
+WORKERS = 4
+
 
 def progress(text):
-    print(f"model: {text}", flush=True)
+    loop.report("model", text)
+
+
+class Measurements:
+    """Block measurements in worker threads, each running its own decks in turn."""
+
+    def __init__(self, corner, pool):
+        self.corner = corner
+        self.pool = pool
+        self.futures = []
+
+    def start(self, function, *args):
+        future = self.pool.submit(function, self.corner, *args)
+        self.futures.append(future)
+        return future
+
+    def result(self, future):
+        """Result of one measurement, or the failure of any measurement that has failed."""
+        while True:
+            for other in self.futures:
+                if other.done() and not other.cancelled() and other.exception() is not None:
+                    self.fail()
+                    raise other.exception()
+            if future.done():
+                return future.result()
+            waiting = [other for other in self.futures if not other.done()]
+            concurrent.futures.wait(waiting, return_when=concurrent.futures.FIRST_COMPLETED)
+
+    def fail(self):
+        for other in self.futures:
+            other.cancel()
+        self.corner.stop()
+
+
+def detector_figures(corner):
+    offset, slope, integration = blocks.detector_offset(corner)
+    return offset, blocks.detector_noise(corner, slope, integration)
 
 
 def measure_blocks(corner):
     """Every block figure that the model needs, measured at this corner."""
-    tables = blocks.dco_tables(corner)
-    point = tables["noise_point"]
-    frequency = tables["measured"][point]
-    progress(f"DCO tables done, {corner.cpu_seconds:.0f} s of CPU so far")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        measurements = Measurements(corner, pool)
+        try:
+            # Start the DCO first, because its decks are the longest chain
+            tables = measurements.start(blocks.dco_tables)
+            delay = measurements.start(blocks.divider_delay)
+            release = measurements.start(blocks.release_error, blocks.F_FRACTIONAL)
+            detector = measurements.start(detector_figures)
+            reference_jitter = measurements.start(blocks.reference_jitter)
 
-    tau_up, tau_down = blocks.dac_settling(corner, point, frequency)
-    noise = blocks.ring_noise(corner, point, frequency, (tables["frequency_gain"], tables["sense_noise"]))
-    progress("DCO noise (estimate): " + ", ".join(f"{key} {value:.4g}" for key, value in noise.items()))
-    progress(f"DCO done, {corner.cpu_seconds:.0f} s of CPU so far")
+            # Run the DCO decks that need the noise point
+            tables = measurements.result(tables)
+            point = tables["noise_point"]
+            frequency = tables["measured"][point]
+            progress(f"DCO tables done, {corner.cpu_seconds:.0f} s of CPU so far")
+            sense = (tables["frequency_gain"], tables["sense_noise"])
+            noise = measurements.start(blocks.ring_noise, point, frequency, sense)
+            settling = measurements.start(blocks.dac_settling, point, frequency)
 
-    delay = blocks.divider_delay(corner)
-    release = blocks.release_error(corner, blocks.F_FRACTIONAL)
-    progress(f"divider release error {release:.2f} DCO cycles")
-    offset, slope, integration = blocks.detector_offset(corner)
-    detector_noise = blocks.detector_noise(corner, slope, integration)
-    reference_jitter = blocks.reference_jitter(corner)
+            # Collect the figures
+            release = measurements.result(release)
+            progress(f"divider release error {release:.2f} DCO cycles")
+            delay = measurements.result(delay)
+            offset, detector_noise = measurements.result(detector)
+            reference_jitter = measurements.result(reference_jitter)
+            tau_up, tau_down = measurements.result(settling)
+            noise = measurements.result(noise)
+            progress("DCO noise (estimate): " + ", ".join(f"{key} {value:.4g}" for key, value in noise.items()))
+            progress(f"DCO done, {corner.cpu_seconds:.0f} s of CPU so far")
+        except BaseException:
+            measurements.fail()
+            raise
 
     band, code = point
     deck = "model bench, schematic"
@@ -80,6 +136,7 @@ def corner_temperature():
 
 def main():
     start = time.process_time()
+    wall = time.time()
     try:
         corner = Corner()
         progress(f"corner {corner.name}, vdd {corner.vdd} V, vcc {corner.vcc} V")
@@ -91,7 +148,7 @@ def main():
     path.write_text(json.dumps(params, indent=2) + "\n")
     progress(f"wrote {path}")
     progress(f"{corner.cpu_seconds:.0f} s of simulation CPU, "
-             f"{time.process_time() - start:.0f} s in Python")
+             f"{time.process_time() - start:.0f} s in Python, {time.time() - wall:.0f} s elapsed")
 
     # Run the model on the measured parameters
     try:

@@ -60,7 +60,7 @@ DIV_EDGE = 40e-12
 
 
 def progress(text):
-    print(f"blocks: {text}", flush=True)
+    loop.report("blocks", text)
 
 
 # Waveform arithmetic

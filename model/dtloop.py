@@ -8,7 +8,7 @@ from model import logic, params as parameters
 from model.logic import BandSearch, LockDetect, LoopFilter, Modulator
 
 # Sequencer states
-SETTLE, SEARCH, CHECK, HOLD, RELEASE, TRACK, FAIL = range(7)
+SETTLE, SEARCH, CHECK, HOLD, RELEASE, TRACK, FAIL, RECOUNT, DIVIDE = range(9)
 
 
 class Ratio:
@@ -105,6 +105,8 @@ class Loop:
         self.counter = 0
         self.search = None
         self.window = None
+        self.check_count = None
+        self.divided = None
         self.lock = False
         self.cal_fail = False
         self.stored = None
@@ -260,9 +262,9 @@ class Loop:
         self.start_divider(True, -16 * self.count_phase)
         self.step_band(self.search.band())
 
-    def step_band(self, band):
-        self.filter.load(band, logic.MID_SCALE)
-        self.set_code(band, logic.MID_SCALE)
+    def step_band(self, band, code=logic.MID_SCALE):
+        self.filter.load(band, code)
+        self.set_code(band, code)
         self.counter = logic.STEP_SETTLE
         self.window = None
 
@@ -324,7 +326,7 @@ class Loop:
             self.counter -= 1
             if self.counter == 0:
                 self.begin_search()
-        elif state in (SEARCH, CHECK):
+        elif state in (SEARCH, CHECK, RECOUNT):
             if self.counter > 0:
                 self.counter -= 1
                 if self.counter == 0:
@@ -344,18 +346,39 @@ class Loop:
                     self.step_band(self.search.chosen)
                 else:
                     self.step_band(self.search.band())
-            else:
-                target = logic.target_count(logic.CHECK_WINDOW, self.ratio.n_int, self.ratio.num,
-                                            self.ratio.den, self.ratio.fractional)
+                return
+            target = logic.target_count(logic.CHECK_WINDOW, self.ratio.n_int, self.ratio.num,
+                                        self.ratio.den, self.ratio.fractional)
+            if state == CHECK:
                 preset = logic.check_preset(target, count)
                 self.events.append((self.cycle, f"check count {count} target {target}"))
                 if preset is None:
-                    self.state = FAIL
-                    self.cal_fail = True
-                    self.stop_divider()
-                    self.events.append((self.cycle, "cal_fail"))
-                else:
-                    self.begin_hold(self.filter.band, preset)
+                    # Count again at the end code on the target's side
+                    self.check_count = count
+                    self.state = RECOUNT
+                    self.step_band(self.filter.band, logic.recount_code(target, count))
+                    return
+            else:
+                preset = logic.recount_preset(target, count, self.filter.integral_code, self.check_count)
+                self.events.append((self.cycle, f"recount {count} at code {self.filter.integral_code}"))
+                if preset is not None:
+                    # Wait out the serial division of the logic
+                    self.state = DIVIDE
+                    self.counter = logic.DIVIDE_CYCLES
+                    self.divided = preset
+                    return
+            if preset is None:
+                self.state = FAIL
+                self.cal_fail = True
+                self.stop_divider()
+                self.events.append((self.cycle, "cal_fail"))
+            else:
+                self.begin_hold(self.filter.band, preset)
+        elif state == DIVIDE:
+            self.counter -= 1
+            if self.counter == 0:
+                self.events.append((self.cycle, f"preset {self.divided}"))
+                self.begin_hold(self.filter.band, self.divided)
         elif state == HOLD:
             self.counter -= 1
             if self.counter == 0:

@@ -23,6 +23,7 @@ CAPTURE_RUN = 4
 CAPTURE_CYCLES = 64
 SEARCH_WINDOWS = (64, 64, 64, 128, 128)
 CHECK_WINDOW = 128
+DIVIDE_CYCLES = 10
 
 
 class LogicError(ValueError):
@@ -161,6 +162,28 @@ def check_preset(target, count):
         return None
     # Keep the preset off the codes that read as a railed integral at band 0
     return saturate(raw, 1, CODE_MAX - 1)
+
+
+def recount_code(target, count):
+    """End code of the recount after a failed check, the rail on the side of the target."""
+    return 1 if count > target else CODE_MAX - 1
+
+
+def recount_preset(target, count, code, check_count):
+    """Integral preset from the recount at an end code, or None when calibration has failed.
+
+    The target is out of reach only when the end code misses it by more than one count.
+    Otherwise the residual is scaled by the band's own gain, 511 codes over the counts
+    between the check and the recount, rounded.
+    """
+    residual = target - count
+    low = code == 1
+    if (low and residual < -1) or (not low and residual > 1):
+        return None
+    span = max(check_count - count if low else count - check_count, 1)
+    reach = min(max(residual if low else -residual, 0), span)
+    offset = (reach * 2 * (MID_SCALE - 1) + span) // (2 * span)
+    return code + offset if low else code - offset
 
 
 class BandSearch:

@@ -3,10 +3,11 @@
 import argparse
 import json
 import os
-import resource
 import shutil
+import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -77,8 +78,17 @@ class LoopError(RuntimeError):
     """A simulation that failed or a run that cannot be judged."""
 
 
+PRINTING = threading.Lock()
+
+
+def report(prefix, text):
+    """Print one progress line whole, also when decks run side by side."""
+    with PRINTING:
+        print(f"{prefix}: {text}", flush=True)
+
+
 def progress(text):
-    print(f"loop: {text}", flush=True)
+    report("loop", text)
 
 
 class Corner:
@@ -110,6 +120,16 @@ class Corner:
         shutil.copy(spiceinit, self.folder / ".spiceinit")
         self.cpu_seconds = 0.0
         self.steps = 0
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def stop(self):
+        """End every deck that runs and refuse new ones, after a deck of another thread failed."""
+        with self.lock:
+            self.stopped = True
+            for process in self.running:
+                os.kill(process.pid, signal.SIGTERM)
 
     def deck_start(self, title):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
@@ -121,7 +141,7 @@ class Corner:
         try:
             return self.run_deck(name, lines)
         except LoopError as error:
-            if DCO_SOLVER not in lines:
+            if DCO_SOLVER not in lines or self.stopped:
                 raise
 
             # KLU misses some operating points of the extracted DCO at the corners, which the
@@ -136,14 +156,26 @@ class Corner:
         deck.write_text("\n".join(lines) + "\n.end\n")
         env = dict(os.environ, PDK="ihp-sg13g2")
         env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.time()
         with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=env,
-                                    stdout=output, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu_seconds += cpu
+            with self.lock:
+                if self.stopped:
+                    raise LoopError(f"{name}: not run, because another deck failed")
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=env,
+                                           stdout=output, stderr=subprocess.STDOUT)
+                self.running.add(process)
+
+            # Reap the deck with wait4 for its own CPU time, because RUSAGE_CHILDREN would also
+            # take in the decks of other threads that end meanwhile. The exit is awaited without
+            # reaping, so stop() never signals a process ID that has been reused.
+            os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+            with self.lock:
+                _, status, usage = os.wait4(process.pid, 0)
+                returncode = os.waitstatus_to_exitcode(status)
+                process.returncode = returncode
+                self.running.discard(process)
+                cpu = usage.ru_utime + usage.ru_stime
+                self.cpu_seconds += cpu
         text = log.read_text(errors="replace")
         progress(f"{name} ran in {time.time() - start:.0f} s, {cpu:.0f} s of CPU")
 
@@ -151,8 +183,8 @@ class Corner:
         # The co-simulated logic cannot step back when ngspice rejects a time step, and the
         # shim reports that as a time reversal. Inputs then reach the logic late by the
         # rejected part of the step, a few ps, so these lines are counted, not failed.
-        if result.returncode != 0:
-            raise LoopError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+        if returncode != 0:
+            raise LoopError(f"{name}: ngspice exited with {returncode}, see {log}")
         reversals = 0
         for line in text.splitlines():
             if line.startswith("Error: time reversal"):
@@ -165,7 +197,8 @@ class Corner:
             if line.startswith("dco_divider:"):
                 raise LoopError(f"{name}: {line.strip()}")
             if line.startswith("accepted steps"):
-                self.steps += int(line.split()[-1])
+                with self.lock:
+                    self.steps += int(line.split()[-1])
         if reversals:
             progress(f"{name}: {reversals} time steps rejected after the logic had advanced")
         if "deck finished" not in text:

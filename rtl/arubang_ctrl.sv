@@ -74,7 +74,7 @@ module arubang_ctrl #(
     logic [9:0]  load_integral;
     logic        search_busy, search_done, search_fail;
     logic [4:0]  search_band;
-    logic [9:0]  search_preset;
+    logic [9:0]  search_code, search_preset;
     logic [9:0]  count_value;
 
     logic        rail_low, rail_high, railed_end;
@@ -192,6 +192,7 @@ module arubang_ctrl #(
         .search_done     (search_done),
         .search_fail     (search_fail),
         .search_band     (search_band),
+        .search_code     (search_code),
         .search_preset   (search_preset),
         .state           (state),
         .go              (go),
@@ -224,6 +225,7 @@ module arubang_ctrl #(
         .done        (search_done),
         .fail        (search_fail),
         .band_code   (search_band),
+        .search_code (search_code),
         .preset_code (search_preset)
     );
 

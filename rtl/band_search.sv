@@ -16,10 +16,13 @@ module band_search #(
     output logic        done,
     output logic        fail,
     output logic [4:0]  band_code,
+    output logic [9:0]  search_code,
     output logic [9:0]  preset_code
 );
 
-    localparam int CHECK_STEP = 5;
+    localparam int CHECK_STEP   = 5;
+    localparam int RECOUNT_STEP = 6;
+    localparam int DIVIDE_STEP  = 7;
 
     logic [2:0]          step;
     logic [7:0]          cycle;
@@ -36,6 +39,15 @@ module band_search #(
     logic signed [11:0]  residual;
     logic signed [19:0]  preset_raw;
     logic                preset_fails;
+    logic                recount_low;
+    logic                recount_fails;
+    logic [9:0]          check_measured;
+    logic signed [10:0]  span_raw;
+    logic [9:0]          span;
+    logic signed [11:0]  reach_raw;
+    logic [9:0]          reach;
+    logic [19:0]         remainder, trial;
+    logic [8:0]          quotient;
 
     // Round scale·num/den, ties up
     function automatic logic [3:0] rounded(input logic [15:0] num_value, input logic [15:0] den_value,
@@ -79,32 +91,69 @@ module band_search #(
     assign preset_raw   = 20'sd512 + residual * 20'(COUNT_GAIN);
     assign preset_fails = (preset_raw < -20'(COUNT_GAIN)) || (preset_raw > 20'(1023 + COUNT_GAIN));
 
+    // Judge the recount at the end code
+    // The target is out of reach only when the end code misses it by more than one count.
+    assign recount_low   = (search_code == 10'd1);
+    assign recount_fails = recount_low ? (residual < -12'sd1) : (residual > 12'sd1);
+
+    // Scale the recount by the band's own gain
+    // The counts between the check and the recount span 511 codes, so the preset offset
+    // is round(511 * reach / span), divided serially after the recount.
+    assign span_raw  = recount_low ? $signed({1'b0, check_measured}) - $signed({1'b0, measured})
+                                   : $signed({1'b0, measured}) - $signed({1'b0, check_measured});
+    assign span      = (span_raw < 11'sd1) ? 10'd1 : span_raw[9:0];
+    assign reach_raw = recount_low ? residual : -residual;
+    assign reach     = (reach_raw < 12'sd0) ? 10'd0 :
+                       (reach_raw > $signed({2'b0, span})) ? span : reach_raw[9:0];
+
     // Step through the search and the check count
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            busy        <= 1'b0;
-            done        <= 1'b0;
-            fail        <= 1'b0;
-            step        <= '0;
-            cycle       <= '0;
-            sar         <= '0;
-            band_code   <= 5'd16;
-            best_band   <= 5'd16;
-            best_error  <= '1;
-            snapshot    <= '0;
-            preset_code <= 10'd512;
+            busy           <= 1'b0;
+            done           <= 1'b0;
+            fail           <= 1'b0;
+            step           <= '0;
+            cycle          <= '0;
+            sar            <= '0;
+            band_code      <= 5'd16;
+            best_band      <= 5'd16;
+            best_error     <= '1;
+            snapshot       <= '0;
+            search_code    <= 10'd512;
+            preset_code    <= 10'd512;
+            check_measured <= '0;
+            trial          <= '0;
+            remainder      <= '0;
+            quotient       <= '0;
         end else if (start) begin
-            busy       <= 1'b1;
-            done       <= 1'b0;
-            fail       <= 1'b0;
-            step       <= '0;
-            cycle      <= '0;
-            sar        <= '0;
-            band_code  <= 5'd16;
-            best_band  <= 5'd16;
-            best_error <= '1;
+            busy           <= 1'b1;
+            done           <= 1'b0;
+            fail           <= 1'b0;
+            step           <= '0;
+            cycle          <= '0;
+            sar            <= '0;
+            band_code      <= 5'd16;
+            best_band      <= 5'd16;
+            best_error     <= '1;
+            search_code    <= 10'd512;
         end else if (!busy) begin
             done <= 1'b0;
+        end else if (step == 3'(DIVIDE_STEP)) begin
+            cycle <= cycle + 8'd1;
+
+            // Take one quotient bit a cycle, then hand over the preset
+            if (cycle == 8'd9) begin
+                busy        <= 1'b0;
+                done        <= 1'b1;
+                fail        <= 1'b0;
+                search_code <= 10'd512;
+                preset_code <= recount_low ? 10'd1 + 10'(quotient) : 10'd1022 - 10'(quotient);
+            end else begin
+                trial    <= trial >> 1;
+                quotient <= {quotient[7:0], remainder >= trial};
+                if (remainder >= trial)
+                    remainder <= remainder - trial;
+            end
         end else begin
             cycle <= cycle + 8'd1;
 
@@ -113,10 +162,25 @@ module band_search #(
 
             if (cycle == 8'(STEP_SETTLE - 1) + window) begin
                 cycle <= '0;
-                if (step == 3'(CHECK_STEP)) begin
+                if (step == 3'(CHECK_STEP) && preset_fails) begin
+                    // Count again at the end code on the target's side
+                    step           <= 3'(RECOUNT_STEP);
+                    check_measured <= measured;
+                    search_code    <= (residual < 0) ? 10'd1 : 10'd1022;
+                end else if (step == 3'(RECOUNT_STEP) && recount_fails) begin
+                    busy        <= 1'b0;
+                    done        <= 1'b1;
+                    fail        <= 1'b1;
+                    search_code <= 10'd512;
+                end else if (step == 3'(RECOUNT_STEP)) begin
+                    step      <= 3'(DIVIDE_STEP);
+                    trial     <= 20'({span, 1'b0}) << 8;
+                    remainder <= 20'(reach) * 20'd1022 + 20'(span);
+                    quotient  <= '0;
+                end else if (step == 3'(CHECK_STEP)) begin
                     busy <= 1'b0;
                     done <= 1'b1;
-                    fail <= preset_fails;
+                    fail <= 1'b0;
                     // Keep the preset off the codes that read as a railed integral at band 0
                     preset_code <= (preset_raw < 20'sd1) ? 10'd1 :
                                    (preset_raw > 20'sd1022) ? 10'd1022 :

@@ -19,6 +19,7 @@ module startup_seq #(
     input  logic       search_done,
     input  logic       search_fail,
     input  logic [4:0] search_band,
+    input  logic [9:0] search_code,
     input  logic [9:0] search_preset,
     output logic [2:0] state,
     output logic       go,
@@ -161,7 +162,7 @@ module startup_seq #(
             end
             SEARCH: begin
                 load_band     = search_band;
-                load_integral = 10'd512;
+                load_integral = search_code;
             end
             HOLD: ;
             default: load = 1'b0;

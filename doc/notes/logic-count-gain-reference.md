@@ -10,7 +10,7 @@ The check count presets the integral code from its residual with the fixed gain 
 
 ## Fix
 
-Not built yet. The gain must follow the reference and the band, for example a COUNT_GAIN register written with the reference (and a COARSE_UNIT register with it), or a gain computed from the two counts around the chosen band. The case stays in the bench as a listed miss (pending row logic_bench, and count_gain).
+A check whose preset falls outside -92 to 1023 + 92 now counts the band again at the end code on the target's side. cal_fail is asserted only when that recount misses the target by more than one count, and otherwise the preset is scaled by the band's own gain from the two counts (attempts-model_edge_cases.md). inside_band0 then locks in band 0 at cycle 826 on the plant from the extracted DCO.
 
 ## Bench
 
