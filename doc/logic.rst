@@ -126,7 +126,7 @@ The eight speed bins sit behind a bin pointer. Addresses 0x01 to 0x0b show the b
      - kp_low, ki_low
      - read, write
      - 37, 64
-     - Low gear (14 and 32 in integer mode)
+     - Low gear (13 and 32 in integer mode)
    * - 0x09, 0x0a
      - band, integral
      - read
@@ -257,7 +257,9 @@ Relock
 
 On ``bin_go`` to a bin with stored codes the divider is held, the ratio and gears of the bin are copied, the modulator is cleared, the stored band and integral codes are loaded, and after 16 cycles for the DAC and the ring the divider is released. The loop acquires in the high gear.
 
-The stored codes already hold the right frequency, and the error left is the phase of the first division, set by the divider's release error (up to 8 DCO cycles, 1.22 at typ and 0.51 at fast in the model bench). After such a release the integral takes no step and the lock count is held at zero during a capture, so the proportional path removes that phase without winding up the integral. The capture ends at the first change of decision that follows at least 4 equal decisions, or after 64 tracking cycles if no such change comes. A change after a shorter run does not end it, because the first decision can come before the first divider edge, and a phase error near half a period flips the next few decisions with the wrap and the modulator's dither.
+The stored codes already hold the right frequency, and the error left is the phase of the first division, set by the divider's release error (up to 8 DCO cycles, 1.22 at typ and 0.51 at fast in the model bench). After such a release the integral takes no step, the proportional step is doubled and the lock count is held at zero during a capture, so the proportional path removes that phase at about 95 ps a cycle at typ without winding up the integral. In the first 16 tracking cycles the capture ends only at a change of decision that follows at least 4 equal decisions, because the first decision can come before the first divider edge, and a phase error near half a period flips the next few decisions with the wrap and the modulator's dither. After those 16 cycles any change of decision ends it, and a capture with no change ends after 128 cycles. With the single step the slow corner slewed about 33 ps a cycle, so half a period took about 120 cycles, and the earlier limit of 64 cycles released the integral while the phase was still being removed.
+
+At the gear shift after a stored-code relock the integral is loaded with the stored integral code instead of the mean fine code, as long as the band is still the stored one. The mean code of the high gear sits about 20 LSB (typ, extracted DCO, model) below the code that the low gear needs, because the fine DAC settles unequally on up and down steps (rho_e), each turn of the decision gains phase in proportion to the step, and the high gear turns with three times the step of the low gear.
 
 Loop filter
 -----------
@@ -267,12 +269,12 @@ Each tracking cycle steps the integral I (16 bits, 6 of them fractional) by Ki d
 * integral code at most 2·Kp and band above 0: band down, integral up by 341 LSB,
 * integral code at least 1023 - 2·Kp and band below 31: band up, integral down by 341 LSB.
 
-The fine code is then the integral code minus Kp on an early decision and plus Kp on a late one, saturated to 0 to 1023. The gear is high while lock is low and low while lock is high.
+The fine code is then the integral code minus Kp on an early decision and plus Kp on a late one, saturated to 0 to 1023. During the capture after a stored-code relock the proportional step is doubled, and the nudge still uses the gear's own Kp. The gear is high while lock is low and low while lock is high.
 
 Lock and loss of lock
 ---------------------
 
-Lock is asserted after 32 tracking cycles in a row with the integral code within ±8 LSB of the code where the count started. At that moment the gear shifts to low and the integral is loaded with the mean fine code of those 32 cycles. This is done because the high gear's limit cycle leaves the integral up to about 20 LSB away from the code that the loop needs, which the low gear's integral returns only long after the blank. After a stored-code release the count starts when the capture ends. While ``cal_fail`` is set, or the integral is railed in band 0 or band 31, the count is held at its start, so lock is never asserted beside ``cal_fail``. Without this, the railed integral stays inside the window, and lock pulsed about 70 times in 4,000 cycles in the model.
+Lock is asserted after 32 tracking cycles in a row with the integral code within ±8 LSB of the code where the count started. At that moment the gear shifts to low and the integral is loaded with the mean fine code of those 32 cycles, or with the stored integral code after a stored-code relock (see Relock). This is done because the high gear's limit cycle leaves the integral up to about 20 LSB away from the code that the loop needs, which the low gear's integral returns only long after the blank. After a stored-code release the count starts when the capture ends. While ``cal_fail`` is set, or the integral is railed in band 0 or band 31, the count is held at its start, so lock is never asserted beside ``cal_fail``. Without this, the railed integral stays inside the window, and lock pulsed about 70 times in 4,000 cycles in the model.
 
 While lock is held, loss of lock is asserted, lock is dropped and the high gear returns on either of these:
 
@@ -353,3 +355,5 @@ The table comes from one run of the logic bench (``make test``, which runs ``ben
 In all, 188 of 189 checks passed, ``failures = 1`` and ``unknown_outputs = 0``, in about 45 s of CPU. With the recount, on the plant generated from the extracted DCO at typ, 187 of 188 checks pass, ``failures = 1`` and ``unknown_outputs = 0``. The miss is relock_release_late, whose second stored-code relock to 24 + 5/48 does not lock within 187 cycles. It stays in the bench and on the pending list.
 
 The plant has since been generated from the model bench at typ on the extracted DCO. On that plant (``make test`` in the CI run of commit e859610) 186 of 188 checks pass, ``failures = 2`` and ``unknown_outputs = 0``. Besides inside_band0, case relock_release_late misses its second stored-code relock to 24 + 5/48, which does not lock within 187 cycles, as the model's relock rows miss 1.5 us on the extracted DCO, and the lock-held check that follows that relock is not reached. Both misses stay in the bench and on the pending list. The figures of the table above were not rerun case by case on the new plant.
+
+With the recount and with the capture and shift described under Relock, ``make logic`` on the same plant gives 189 checks, ``failures = 0`` and ``unknown_outputs = 0``. Case relock_release_late passes, with stored-code relocks at 58 to 113 cycles.

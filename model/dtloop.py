@@ -96,6 +96,7 @@ class Loop:
         self.last_decision = None
         self.capture_run = 0
         self.capture_age = 0
+        self.stored_codes = None
 
         # Logic
         self.filter = LoopFilter()
@@ -273,6 +274,7 @@ class Loop:
         self.last_decision = None
         self.capture_run = 0
         self.capture_age = 0
+        self.stored_codes = (band, integral_code) if stored else None
         self.state = HOLD
         self.stop_divider()
         self.filter.load(band, integral_code)
@@ -290,21 +292,26 @@ class Loop:
 
             kp, ki = self.gears.select(not self.lock)
 
-            # Capture: no integral steps after a stored-code relock until the decision turns.
-            # Near half a period of phase error the first decisions flip with the wrap and
-            # the modulator's dither, so only a turn after CAPTURE_RUN equal decisions ends
-            # it, and a capture with no such turn ends after CAPTURE_CYCLES cycles.
+            # Capture: no integral steps after a stored-code relock until the decision turns,
+            # and twice the proportional step, because the stored codes already hold the
+            # frequency. Near half a period of phase error the first decisions flip with the
+            # wrap and the modulator's dither, so in the first CAPTURE_TURN_AGE cycles only a
+            # turn after CAPTURE_RUN equal decisions ends it. Later any turn ends it, and a
+            # capture with no turn ends after CAPTURE_CYCLES cycles.
             if self.capturing:
-                turned = early != self.last_decision and self.capture_run >= logic.CAPTURE_RUN
+                turned = early != self.last_decision and (self.capture_run >= logic.CAPTURE_RUN
+                                                          or self.capture_age >= logic.CAPTURE_TURN_AGE)
                 if turned or self.capture_age == logic.CAPTURE_CYCLES - 1:
                     self.capturing = False
             self.capture_run = min(self.capture_run + 1, 7) if early == self.last_decision else 1
             self.capture_age = min(self.capture_age + 1, logic.CAPTURE_CYCLES - 1)
+            kp_step = kp
             if self.capturing:
                 ki = 0
+                kp_step = logic.CAPTURE_GAIN * kp
             self.last_decision = early
 
-            code = self.filter.step(early, kp, ki)
+            code = self.filter.step(early, kp, ki, kp_step)
             # Hold the lock count while cal_fail or the rail is up, as the logic does
             hold = self.capturing or self.cal_fail or railed
             event = self.detect.step(early, integral_code, railed, fine_code, hold)
@@ -312,7 +319,12 @@ class Loop:
                 self.cal_fail = True
                 self.events.append((self.cycle, "cal_fail"))
             if event == "lock":
+                # Take the stored integral at the shift after a stored-code relock. The mean
+                # code of the high gear sits low by the phase that the fine DAC's asymmetric
+                # settling gains at each turn, and the low gear turns with a smaller step.
                 self.filter.integral = self.detect.shift_integral
+                if self.stored_codes is not None and self.stored_codes[0] == band:
+                    self.filter.integral = self.stored_codes[1] << logic.FRACTION
                 self.lock = True
                 self.store_codes()
                 self.events.append((self.cycle, "lock"))

@@ -9,7 +9,7 @@ MID_SCALE = 512
 # Register defaults
 KP_HIGH, KI_HIGH = 110, 96
 KP_LOW, KI_LOW = 37, 64
-KP_LOW_INT, KI_LOW_INT = 14, 32
+KP_LOW_INT, KI_LOW_INT = 13, 32
 COUNT_GAIN = 92
 COARSE_UNIT = 341
 LOCK_CYCLES = 32
@@ -20,7 +20,9 @@ SETTLE = 32
 STEP_SETTLE = 4
 HOLD = 16
 CAPTURE_RUN = 4
-CAPTURE_CYCLES = 64
+CAPTURE_CYCLES = 128
+CAPTURE_TURN_AGE = 16
+CAPTURE_GAIN = 2
 SEARCH_WINDOWS = (64, 64, 64, 128, 128)
 CHECK_WINDOW = 128
 DIVIDE_CYCLES = 10
@@ -80,7 +82,8 @@ class LoopFilter:
     def rail_high(self):
         return self.integral == INTEGRAL_MAX
 
-    def step(self, early, kp, ki):
+    def step(self, early, kp, ki, kp_step=None):
+        """Step once a tracking cycle. kp_step, when given, replaces kp in the proportional step alone."""
         # Step the integral
         if early:
             integral = saturate(self.integral - ki, 0, INTEGRAL_MAX)
@@ -97,6 +100,7 @@ class LoopFilter:
             integral = saturate(integral - (COARSE_UNIT << FRACTION), 0, INTEGRAL_MAX)
 
         # Add the proportional step
+        kp = kp if kp_step is None else kp_step
         if early:
             self.code = saturate((integral >> FRACTION) - kp, 0, CODE_MAX)
         else:

@@ -18,7 +18,7 @@ module arubang_ctrl #(
     // larger integer Kp lets the limit cycle exceed the integer jitter limit.
     parameter int KP_LOW         = 37,
     parameter int KI_LOW         = 64,
-    parameter int KP_LOW_INT     = 14,
+    parameter int KP_LOW_INT     = 13,
     parameter int KI_LOW_INT     = 32,
     parameter int COUNT_GAIN     = 92,
     parameter int COARSE_UNIT    = 341
@@ -78,8 +78,8 @@ module arubang_ctrl #(
     logic [9:0]  count_value;
 
     logic        rail_low, rail_high, railed_end;
-    logic        shift, capture, detect_hold;
-    logic [15:0] shift_integral;
+    logic        shift, capture, relocked, detect_hold;
+    logic [15:0] shift_integral, shift_value;
     logic [4:0]  band_code;
     logic [9:0]  integral_code, fine_code;
 
@@ -204,6 +204,7 @@ module arubang_ctrl #(
         .load_integral   (load_integral),
         .track           (track),
         .capture         (capture),
+        .relocked        (relocked),
         .div_run         (div_run),
         .gear_high       (gear_high),
         .cal_fail        (cal_fail)
@@ -250,8 +251,9 @@ module arubang_ctrl #(
         .load_integral (load_integral),
         .early         (early),
         .gear_high      (gear_high),
+        .boost          (capture),
         .shift          (shift),
-        .shift_integral (shift_integral),
+        .shift_integral (shift_value),
         .kp_high       (run_kp_high),
         .ki_high       (capture ? 12'd0 : run_ki_high),
         .kp_low        (run_kp_low),
@@ -265,6 +267,12 @@ module arubang_ctrl #(
         .rail_low      (rail_low),
         .rail_high     (rail_high)
     );
+
+    // Take the stored integral at the shift after a stored-code relock
+    // The high gear's mean code sits low by the phase that the fine DAC's unequal
+    // up and down settling gains at each turn, and the low gear turns with a
+    // smaller step, so the stored low-gear code is the better start.
+    assign shift_value = (relocked && band_code == load_band) ? {load_integral, 6'b0} : shift_integral;
 
     assign railed_end = (rail_low && band_code == 5'd0) || (rail_high && band_code == 5'd31);
 

@@ -12,7 +12,7 @@ module bin_regs #(
     parameter int KI_HIGH        = 96,
     parameter int KP_LOW         = 37,
     parameter int KI_LOW         = 64,
-    parameter int KP_LOW_INT     = 14,
+    parameter int KP_LOW_INT     = 13,
     parameter int KI_LOW_INT     = 32
 ) (
     input  logic        clk_ref,

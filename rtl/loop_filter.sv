@@ -13,6 +13,7 @@ module loop_filter #(
     input  logic [9:0]  load_integral,
     input  logic        early,
     input  logic        gear_high,
+    input  logic        boost,
     input  logic        shift,
     input  logic [15:0] shift_integral,
     input  logic [9:0]  kp_high,
@@ -44,7 +45,8 @@ module loop_filter #(
     logic signed [17:0] nudged_step;
     logic [15:0]        integral_nudged;
     logic [4:0]         band_next;
-    logic signed [11:0] code_sum;
+    logic [10:0]        kp_step;
+    logic signed [12:0] code_sum;
     logic [9:0]         code_next;
 
     // Select the gear
@@ -77,12 +79,13 @@ module loop_filter #(
                        nudge_up   ? band_code + 5'd1 :
                                     band_code;
 
-    // Add the proportional step, saturated
-    assign code_sum = early ? $signed({2'b00, integral_nudged[15:FRACTION]}) - $signed({2'b00, kp})
-                            : $signed({2'b00, integral_nudged[15:FRACTION]}) + $signed({2'b00, kp});
+    // Add the proportional step, doubled by boost, saturated
+    assign kp_step  = boost ? twice_kp : {1'b0, kp};
+    assign code_sum = early ? $signed({3'b000, integral_nudged[15:FRACTION]}) - $signed({2'b00, kp_step})
+                            : $signed({3'b000, integral_nudged[15:FRACTION]}) + $signed({2'b00, kp_step});
 
     assign code_next = (code_sum < 0) ? '0 :
-                       (code_sum > 12'sd1023) ? 10'd1023 :
+                       (code_sum > 13'sd1023) ? 10'd1023 :
                        code_sum[9:0];
 
     // Decode the DAC lines

@@ -31,6 +31,7 @@ module startup_seq #(
     output logic [9:0] load_integral,
     output logic       track,
     output logic       capture,
+    output logic       relocked,
     output logic       div_run,
     output logic       gear_high,
     output logic       cal_fail
@@ -51,7 +52,7 @@ module startup_seq #(
     logic [9:0] hold_integral;
     logic       stored, last_early;
     logic [2:0] same_run;
-    logic [5:0] capture_age;
+    logic [6:0] capture_age;
 
     // Take bin_go on its rising edge
     assign go = bin_go && !go_last;
@@ -112,25 +113,32 @@ module startup_seq #(
     end
 
     // Hold the integral after a stored-code release until the decision turns
-    // The release error of up to 8 DCO cycles takes about 50 one-sided cycles
-    // to slew out, and the integral would wind up by 70 LSB meanwhile. Near half a
-    // period of phase error the first decisions flip with the wrap and the
-    // modulator's dither, so only a turn after 4 equal decisions ends the capture,
-    // and a capture with no such turn ends after 64 cycles.
+    // A release error of up to 8 DCO cycles can leave nearly half a period, which
+    // takes about 60 one-sided cycles to slew out at the slow corner even with the
+    // doubled step, and the integral would wind up meanwhile. Near
+    // half a period of phase error the first decisions flip with the wrap and the
+    // modulator's dither, so in the first 16 cycles only a turn after 4 equal
+    // decisions ends the capture. Later any turn ends it, and a capture with no
+    // turn ends after 128 cycles.
     assign capture = track && stored
-                     && !((same_run >= 3'd4 && early != last_early) || capture_age == 6'd63);
+                     && !((early != last_early && (same_run >= 3'd4 || capture_age >= 7'd16))
+                          || capture_age == 7'd127);
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             stored      <= 1'b0;
+            relocked    <= 1'b0;
             same_run    <= '0;
             capture_age <= '0;
             last_early  <= 1'b0;
         end else if (go) begin
             stored      <= select_valid;
+            relocked    <= select_valid;
             same_run    <= '0;
             capture_age <= '0;
         end else if (!track) begin
+            if (search_start)
+                relocked <= 1'b0;
             same_run    <= '0;
             capture_age <= '0;
         end else begin
@@ -140,8 +148,8 @@ module startup_seq #(
                 same_run <= 3'd1;
             else if (same_run != 3'd7)
                 same_run <= same_run + 3'd1;
-            if (capture_age != 6'd63)
-                capture_age <= capture_age + 6'd1;
+            if (capture_age != 7'd127)
+                capture_age <= capture_age + 7'd1;
             last_early <= early;
         end
     end

@@ -20,6 +20,7 @@ def model_codes(stimulus):
     gears = logic.Gears(110, 96, 37, 8)
     modulator, n_int = None, 24
     detect, lol = logic.LockDetect(), False
+    boost = False
     for number, line in enumerate(stimulus.read_text().splitlines(), start=1):
         words = line.split()
         if not words:
@@ -27,11 +28,14 @@ def model_codes(stimulus):
         command, values = words[0], [int(word) for word in words[1:]]
         if command == "gears":
             gears = logic.Gears(*values)
+        elif command == "boost":
+            boost = bool(values[0])
         elif command == "load":
             loop_filter.load(*values)
         elif command == "step":
             early, high = values
-            loop_filter.step(bool(early), *gears.select(bool(high)))
+            kp, ki = gears.select(bool(high))
+            loop_filter.step(bool(early), kp, ki, logic.CAPTURE_GAIN * kp if boost else None)
             lines.append(f"filter {loop_filter.band} {loop_filter.integral_code} {loop_filter.code} "
                          f"{int(loop_filter.rail_low)} {int(loop_filter.rail_high)}")
         elif command == "detect":

@@ -192,15 +192,62 @@ def test_capture_ends_at_a_turn_after_a_run(typical):
     assert not loop.capturing and loop.filter.integral_code > code
 
 
-def test_capture_times_out(typical):
-    print("a capture whose decisions keep turning ends after 64 cycles")
+def test_capture_ends_at_a_later_turn(typical):
+    print("after the first 16 cycles any turn ends the capture")
     loop, code = stored_release(typical)
-    for cycle in range(logic.CAPTURE_CYCLES - 1):
+    for cycle in range(logic.CAPTURE_TURN_AGE):
         loop.falling_edge(cycle % 2 == 0)
         assert loop.capturing and loop.filter.integral_code == code
     loop.falling_edge(True)
     assert not loop.capturing
 
+
+def test_capture_times_out(typical):
+    print("a capture whose decisions never turn ends after 128 cycles")
+    loop, code = stored_release(typical)
+    for cycle in range(logic.CAPTURE_CYCLES - 1):
+        loop.falling_edge(False)
+        assert loop.capturing and loop.filter.integral_code == code
+    loop.falling_edge(False)
+    assert not loop.capturing
+
+
+def test_capture_doubles_the_proportional_step(typical):
+    print("the capture steps twice the high gear's proportional step, and the gear's own step follows")
+    loop, code = stored_release(typical)
+    loop.falling_edge(False)
+    assert loop.filter.code == code + logic.CAPTURE_GAIN * loop.gears.kp_high
+    for _ in range(logic.CAPTURE_RUN):
+        loop.falling_edge(False)
+    loop.falling_edge(True)
+    assert not loop.capturing and loop.filter.code == loop.filter.integral_code - loop.gears.kp_high
+
+
+def shift_after(loop):
+    loop.capturing = False
+    loop.detect.restart(loop.filter.integral_code)
+    loop.detect.count = logic.LOCK_CYCLES - 1
+    loop.detect.code_sum = (logic.LOCK_CYCLES - 1) * loop.filter.code
+    loop.falling_edge(True)
+    assert loop.lock
+    return loop.filter.integral
+
+
+@pytest.mark.parametrize("stored", (True, False))
+def test_shift_takes_the_stored_integral(typical, stored):
+    print(f"the shift {'after a stored-code relock loads the stored integral' if stored else 'after a search loads the mean code'}")
+    ratio = Ratio(24, 5, 48)
+    loop = Loop(typical, ratio)
+    band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
+    loop.begin_hold(band, code, stored=stored)
+    loop.state = dtloop.TRACK
+    loop.falling_edge(False)
+    loop.falling_edge(True)
+    integral = shift_after(loop)
+    if stored:
+        assert integral == code << logic.FRACTION
+    else:
+        assert integral == loop.detect.shift_integral != code << logic.FRACTION
 
 
 def test_a_run_without_lock_gives_a_lower_bound(typical):

@@ -15,7 +15,7 @@ module ctrl_cosim #(
     parameter int KI_HIGH        = 96,
     parameter int KP_LOW         = 37,
     parameter int KI_LOW         = 64,
-    parameter int KP_LOW_INT     = 14,
+    parameter int KP_LOW_INT     = 13,
     parameter int KI_LOW_INT     = 32,
     parameter int COUNT_GAIN     = 92,
     parameter int COARSE_UNIT    = 341

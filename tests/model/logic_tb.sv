@@ -12,6 +12,7 @@ module logic_tb;
     logic [9:0]  load_integral = '0;
     logic        early = 1'b0;
     logic        gear_high = 1'b1;
+    logic        boost = 1'b0;
     logic [9:0]  kp_high = 10'd110, kp_low = 10'd37;
     logic [11:0] ki_high = 12'd96, ki_low = 12'd8;
     logic [4:0]  band_code;
@@ -37,6 +38,7 @@ module logic_tb;
         .load_integral (load_integral),
         .early         (early),
         .gear_high     (gear_high),
+        .boost         (boost),
         .shift         (1'b0),
         .shift_integral(16'd0),
         .kp_high       (kp_high),
@@ -124,6 +126,9 @@ module logic_tb;
             if (word == "gears") begin
                 status = $fscanf(stimulus_file, "%d %d %d %d", a, b, c, d);
                 kp_high = a; ki_high = b; kp_low = c; ki_low = d;
+            end else if (word == "boost") begin
+                status = $fscanf(stimulus_file, "%d", a);
+                boost = a[0];
             end else if (word == "load") begin
                 status = $fscanf(stimulus_file, "%d %d", a, b);
                 load = 1'b1; track = 1'b0; load_band = a; load_integral = b;

@@ -1,0 +1,17 @@
+# Integer jitter at the fast corner on the extracted DCO
+
+## Failure
+
+With the drawn DCO the integer jitter at 3.0 GHz came out at 8.20 ps at fast against the row's 8 ps (6.74 ps at typ and 5.58 ps at slow), model bench in the CI run of commit e859610, estimate. The integer low gear was Kp 14 and Ki 32, chosen on the schematic (model-measured-gears.md, where ten integer gears were run on the schematic's parameters and none met 8 ps at fast).
+
+## Attempts
+
+Every run below is the model on the extracted DCO's parameters of CI run e859610 (`params.json` of the model bench at each corner), integer mode at N = 24, every noise source on, 68,568 low-gear cycles (`model.noise.locked_run`). Every jitter figure is an estimate.
+
+1. Lower Kp with more Ki, 12/48: 6.72, 5.46 and 7.77 ps (typ, slow, fast), one loss of lock in each record. The full figures at typ gave an integer relock of 6.112 µs, because the relock to integer 20 lost lock after the gear shift and acquired again. Kp 12 with Ki 40 did the same (6.112 µs). Not kept.
+2. Kp 13 with Ki 32, 40, 48 and 64 at fast: 7.97, 8.23, 8.02 and 8.03 ps. Kp 11 and 12 with Ki 32 to 64 gave 7.77 to 7.97 ps at fast.
+3. Kp 13 with Ki 32 against the old 14/32 over four more seeds at fast (11 to 14): 7.74, 7.73, 7.75 and 7.86 ps against 8.00, 8.02, 8.06 and 8.03 ps, so the gain of 0.26 ps is not an accident of one seed. Full figures (`model.run.figures`, with the relock capture of attempts-relock_cold_start.md): jitter_int 6.73, 5.42 and 7.97 ps, cold_int 7.248, 7.240 and 7.232 µs, relock_int 1.192, 1.264 and 1.104 µs, edge cases 0 at every corner.
+
+## Fix
+
+The integer low gear is 13/32 (`KP_LOW_INT` in `rtl/arubang_ctrl.sv`, `rtl/bin_regs.sv`, `benches/cosim/ctrl_cosim.sv` and `model/logic.py`). Its margin at fast is small (7.97 ps against 8 ps), and the floor is the ring's estimated noise at fast together with the limit cycle of the sign detector (model-measured-gears.md).
