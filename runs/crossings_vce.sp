@@ -266,14 +266,15 @@ foreach band 16 31
   tran 3p 4n 0 3p
 
   * largest VCE of the ring pair after 2 ns
+  * The emitter nodes carry the names that extraction gives them in the drawn core.
   let settled = time ge 2n
   let vce = vector(6)
-  let vce[0] = vecmax((v(xdco.xcore.col1_p) - v(xdco.xcore.emit1)) * settled)
-  let vce[1] = vecmax((v(xdco.xcore.col1_n) - v(xdco.xcore.emit1)) * settled)
-  let vce[2] = vecmax((v(xdco.xcore.col2_p) - v(xdco.xcore.emit2)) * settled)
-  let vce[3] = vecmax((v(xdco.xcore.col2_n) - v(xdco.xcore.emit2)) * settled)
-  let vce[4] = vecmax((v(xdco.xcore.col3_p) - v(xdco.xcore.emit3)) * settled)
-  let vce[5] = vecmax((v(xdco.xcore.col3_n) - v(xdco.xcore.emit3)) * settled)
+  let vce[0] = vecmax((v(xdco.xcore.col1_p) - v(xdco.xcore.xstage1_emit)) * settled)
+  let vce[1] = vecmax((v(xdco.xcore.col1_n) - v(xdco.xcore.xstage1_emit)) * settled)
+  let vce[2] = vecmax((v(xdco.xcore.col2_p) - v(xdco.xcore.xstage2_emit)) * settled)
+  let vce[3] = vecmax((v(xdco.xcore.col2_n) - v(xdco.xcore.xstage2_emit)) * settled)
+  let vce[4] = vecmax((v(xdco.xcore.col3_p) - v(xdco.xcore.xstage3_emit)) * settled)
+  let vce[5] = vecmax((v(xdco.xcore.col3_n) - v(xdco.xcore.xstage3_emit)) * settled)
   let worst = vecmax(vce)
 
   * check that the ring runs
