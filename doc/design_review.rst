@@ -38,7 +38,7 @@ Severity is *high* where the loop would not lock or a binding row would be misse
      - dsm2 on the falling edge of ref_clk raced the retiming flop on div_out, so a slipping phase could capture a mixed word (0111 against 1000), up to 8 DCO periods a slip.
      - high
      - dsm2 runs on div_out, P changes just after a divider edge, and the retiming flop loads it at the next one.
-     - divider bench with the ratio changing every division over 18 to 27 (ratio_errors). Timing of the div_out domain at 275 MHz in the flow is a later part (pending).
+     - divider bench with the ratio changing every division over 18 to 27 (ratio_errors). The flow bench (``flow/run_flow.py``) times the div_out domain at 275 MHz: at global routing the modulator's error feedback misses by 4.73 ns and the settings into it by 4.50 ns at slow, while the Gray count meets its one-period bound with 3 ns to spare (flow run of the RTL of commit 8b14117, doc/notes/flow-modulator-div-clock.md). No run has reached the routed layout, so this stays listed as review_div_timing.
    * - 6
      - Relock to a bin with another den ran the modulator from stale state, so 25 + 3/5 after the 5/48 sequence gave y = +7 and -7, a kick of up to 17 DCO periods.
      - high
@@ -134,4 +134,4 @@ The plan for the logic, the model, the corners, the DCO layout and the flow was 
      - A unary DAC segment of the wrong weight makes an up/down asymmetry only when its boundary lies within the low-gear dither of the lock code, so the fault escapes at most lock codes.
      - medium
      - The model-moving circuit fault is a slip that every code sees: the fine DAC's reference diode at twice its size, which halves the fine step and range.
-     - [[fault]] fine_diode_ratio in signoff/arubang.toml, run in every CI run. It patches the schematic and the layout script of dco_fine, rebuilds the extracted netlist and is judged by cold_start_integer (22.4 µs at typ with the fault, against 7.22 µs clean, model bench on the extracted DCO).
+     - [[fault]] fine_diode_ratio in signoff/arubang.toml, run in every CI run. It patches the schematic and the layout script of dco_fine, rebuilds the extracted netlist and is judged by cold_start_integer (22.4 µs at typ with the fault, against 7.22 µs clean, model bench on the extracted DCO). With the logic fault search_keeps_fast_half, the layout fault coarse_gate_contact (signoff/dco.toml, caught by LVS) and the second circuit fault window_clear_on_rise (the window latch cleared on the rising edge of ref_clk, caught by detector_decisions at every corner: 12, 4 and 12 wrong decisions at typ, slow and fast against 0 clean, ``signoff sim signoff/arubang.toml detector``, schematic), the four faults of the specification exist.

@@ -17,19 +17,21 @@ xrsinkp sink_p VSS VSS rppd w=0.5u l=32u
 xrsinkn sink_n VSS VSS rppd w=0.5u l=32u
 
 * comparator with mirror load
-* 1 um pair steers fully on the 300 mV input swing
-xnpairp mirror level_p common VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnpairn compare level_n common VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 um pair steers fully on the 300 mV input swing and keeps VGS low at the doubled tail current
+xnpairp mirror level_p common VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnpairn compare level_n common VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * mirror at 2 um and twice the minimum length for a steady 40 uA ratio
 xpmirror mirror mirror VDD VDD sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpcompare compare mirror VDD VDD sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 10 kohm tail gives about 40 uA with the pair sources near 0.4 V
-xrtail common VSS VSS rppd w=0.5u l=19u
+* 5 kohm tail
+* The pair sources sit only 0.1 V to 0.27 V above VSS at the slow corner, where 10 kohm left at most 27 uA
+* and the comparator took 250 ps of the loop from cell 3 back to its modulus input.
+xrtail common VSS VSS rppd w=0.5u l=9.5u
 
 * output buffer
-* first inverter small, because compare swings only down to the pair sources
-xnbuf1 compare_b compare VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpbuf1 compare_b compare VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* first inverter at 0.6/1.2 um, half the second, to shorten the same loop
+xnbuf1 compare_b compare VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpbuf1 compare_b compare VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * second inverter drives the clock tree of the CMOS cell
 xnbuf2 out compare_b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpbuf2 out compare_b VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

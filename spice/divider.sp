@@ -10,16 +10,17 @@ xcell3 clock3_p clock3_n mod4_p mod4_n prog2_p prog2_n clock4_p clock4_n mod3_p 
 * CMOS cell
 * run drives mi, so a low run holds the cell in its preset
 xconvert clock4_p clock4_n clock4 vbn VCC VDD VSS cml_to_cmos
-xcell4 clock4 run p3 cell4_out div_out VDD VSS mmd_cmos_cell
+xcell4 clock4 run p3 cell4_out div_out div_out_b div_early VDD VSS mmd_cmos_cell
 
 * shifters for the modulus and the program bits
-xshiftmod div_out mod4_p mod4_n vbn VCC VDD VSS cmos_to_cml
+* The modulus shifter takes mo_b, one stage ahead of div_out, so its outputs are swapped.
+xshiftmod div_out_b mod4_n mod4_p vbn VCC VDD VSS cmos_to_cml
 xshift0 p0 prog0_p prog0_n vbn VCC VDD VSS cmos_to_cml
 xshift1 p1 prog1_p prog1_n vbn VCC VDD VSS cmos_to_cml
 xshift2 p2 prog2_p prog2_n vbn VCC VDD VSS cmos_to_cml
 
-* retiming
-xretime div_out ref_clk p_in0 p_in1 p_in2 p_in3 run_in p0 p1 p2 p3 run VDD VSS retime_flop
+* retiming, clocked by the light copy of div_out
+xretime div_early ref_clk p_in0 p_in1 p_in2 p_in3 run_in p0 p1 p2 p3 run VDD VSS retime_flop
 
 * wire loads, at 0.17 fF/um
 * 30 um between neighbouring cells
@@ -50,7 +51,9 @@ cwire_p1 p1 VSS 8.5f
 cwire_p2 p2 VSS 8.5f
 cwire_p3 p3 VSS 8.5f
 cwire_run run VSS 8.5f
-* 50 um of div_out inside the divider, to the flops and the modulus shifter
-cwire_div_out div_out VSS 8.5f
+* 50 um from the CMOS cell to the retiming flops
+cwire_div_early div_early VSS 8.5f
+* 20 um from the CMOS cell to the modulus shifter
+cwire_div_out_b div_out_b VSS 3.4f
 
 .ends divider

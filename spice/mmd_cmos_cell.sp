@@ -1,6 +1,6 @@
 * CMOS 2/3 divider cell
 
-.subckt mmd_cmos_cell ck mi p out mo VDD VSS
+.subckt mmd_cmos_cell ck mi p out mo mo_b mo_early VDD VSS
 
 * clock phases
 * 0.5/1 um inverters, each phase drives eight transmission gates
@@ -55,9 +55,10 @@ xpqb q_b q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1
 * modulus latch, transparent while ck is low, output mo_int preset high
 xnm3in x3 ck_b q_b VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpm3in x3 ck_t q_b VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm3a mo_int x3 m3_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnm3b m3_mid mi VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpm3a mo_int x3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* output stage at 0.6/1.2 um, since mo_int starts both the loop back into cell 3 and the program clock
+xnm3a mo_int x3 m3_mid VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnm3b m3_mid mi VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpm3a mo_int x3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xpm3b mo_int mi VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm3f f3 mo_int VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpm3f f3 mo_int VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -89,10 +90,16 @@ xnoutb out_b q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 xpoutb out_b q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnout out out_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpout out out_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* mo drives the detector, the retiming flop, a shifter and the logic, about 50 fF, so taper by four
-xnmob mo_b mo_int VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpmob mo_b mo_int VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* mo drives the detector and the logic, about 50 fF, so taper by four
+* mo_b at 1/2 um, since it also drives the modulus shifter and mo_early
+xnmob mo_b mo_int VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpmob mo_b mo_int VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnmo mo mo_b VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpmo mo mo_b VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* mo_early clocks the retiming flops
+* A 0.6/1.2 um inverter of its own keeps the mo load out of the program path, which must reach the swallow
+* latches before the modulus chain does.
+xnearly mo_early mo_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpearly mo_early mo_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 .ends mmd_cmos_cell
