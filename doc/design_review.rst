@@ -124,7 +124,7 @@ The plan for the logic, the model, the corners, the DCO layout and the flow was 
      - Two modulator periods after the shift on transistors take about 3 h of CPU a corner, over the whole bench's limit.
      - medium
      - Whole-loop runs stop 32 cycles after the shift, the frequency error over two periods comes from the settle bench, and ``make whole CORNER=...`` takes a corner.
-     - ``make whole`` at typ (runs/whole-typ.md). The runs at slow and fast on the extracted DCO belong to the flow and datasheet work and are on the pending list.
+     - ``make whole CORNER=typ``, ``slow`` and ``fast`` on the extracted DCO (runs/whole.md, from the design of commit ff0050c): lock and gear shift 0.533 µs after the first reference edge at typ and 0.373 µs at slow, each held over the 32 cycles after the shift. At fast the loop locked and shifted gear, but the bench's time-out stopped the run a few cycles before the end of its tail, so that corner stays listed as review_whole_corners until it is repeated.
    * - 15
      - The logic bench has no corners and benches share no results, so its plant must be a committed file, which goes stale once the ring is drawn and re-trimmed. A "just inside band 31" case could then pass on the old plant while the product ends in cal_fail.
      - medium

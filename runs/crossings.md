@@ -38,15 +38,27 @@ At fast_hot_low the 3.0 GHz part of the divider bench stopped with a time step t
 
 The npn13G2 allows 1.6 V. At the fast corner, which is the coldest with the highest VCC, the off device of a ring pair exceeds it by 0.09 to 0.11 V. At slow_cold the ring does not oscillate normally. The buffer bench found no rising ckv crossing between 1 and 3 ns at band 20 or band 31. The VCE deck saw ckv move by 2.5 V (band 16) and 3.1 V (band 31) of differential between 2 and 4 ns, about five times the normal swing, with 2.34 V across a pair device. Its check only catches a ring that stands still, so it printed these figures.
 
+## On the extracted DCO
+
+The dco bench and the VCE deck were run again once the DCO was drawn, with `signoff sim runs/crossings.toml BENCH --corner CORNER`, which simulates the merged extracted netlists of the three DCO cells (`make extracted`) and the schematics of the rest. The VCE deck probes the stage emitters by their extracted names.
+
+| Bench | slow_cold | fast_hot_low | typ | fast |
+|---|---|---|---|---|
+| dco: f_low, f_high | no valid period at any band | 2.3985 GHz, 5.0414 GHz | | |
+| dco: overlap, monotonic faults | | 68.2%, 0 | | |
+| ring VCE at bands 16 and 31 | 2.335 V, 2.332 V | | 1.598 V, 1.624 V | 1.684 V, 1.705 V |
+
+At slow_cold the extracted ring fails as the schematic did. The cause, the load regulator running out of range, and a fix found on the schematic are in doc/notes/dco-slow-cold.md, and the fix is not drawn yet. At fast_hot_low band 0 starts at 2.3985 GHz, 1.5 MHz inside the 2.4 GHz limit of the range row. The dco bench was not rerun at passive_wcs and passive_bcs, and the other benches were not rerun on the extracted DCO.
+
 ## Misses
 
 | Case | Figure | Status |
 |---|---|---|
 | DCO at slow_cold | no normal oscillation at bands 16, 20 and 31 | listed, a fix of the DCO |
 | Ring VCE at -20 °C | 1.71 V at the fast corner (1.63 V at typ) | listed, a fix of the DCO |
-| Divider ratios at 5.0 GHz, slow process | 4 of 4 divisions wrong at slow, 3 of 4 at slow_cold | listed as the divider_top row |
+| Divider ratios at 5.0 GHz, slow process | 4 of 4 divisions wrong at slow, 3 of 4 at slow_cold, before the divider's modulus loop was shortened (doc/notes/divider-ratio-top.md) | the divider_top row meets at slow after the change; slow_cold not rerun |
 | Divider bench at fast_hot_low | stops in the 3.0 GHz part | listed, a fix of the CML latch inputs |
 
 ## Not run
 
-The dco bench was not run at the crossings for lack of CPU time, although `make crossings` includes it. The buffer bench ran with one nominal sample at each crossing, not with the 20 mismatch samples of its row.
+On the schematic the dco bench was not run at the crossings for lack of CPU time, although `make crossings` includes it. The buffer bench ran with one nominal sample at each crossing, not with the 20 mismatch samples of its row.
