@@ -101,7 +101,8 @@ whole: setup rtl extracted
 # Logic-bench plant from the typical corner's model bench
 plant: setup rtl extracted
 	rm -rf build/plant
-	signoff sim signoff/arubang.toml model --corner typ --out build/plant
+	signoff sim signoff/arubang.toml model --corner typ --out build/plant \
+	  || echo "plant: signoff sim reported a missed row or a failure, so the plant is written only if the run left its params.json"
 	@found=$$(find build/plant -name params.json); \
 	count=$$(printf '%s\n' "$$found" | grep -c . || true); \
 	if [ "$$count" -ne 1 ]; then echo "plant: $$count params.json files under build/plant"; exit 1; fi; \

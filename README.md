@@ -21,7 +21,7 @@ doc/datasheet.md gives every row of the specification at each corner with its li
 
 The rows that are not met, each with its best figure, its attempts and its reason, are listed in `signoff/pending`. The main ones are:
 
-- The fractional cold start takes about 14.4 µs against 8 µs. The lock-time rule reads the wander that the modulator's uncancelled quantization leaves after lock, which only a quantization canceller ahead of the detector would remove.
+- The fractional cold start takes 14 to 17 µs against 8 µs. The lock-time rule reads the wander that the modulator's uncancelled quantization leaves after lock, which only a quantization canceller ahead of the detector would remove.
 - The logic does not yet close timing in the OpenROAD flow, and its detailed routing does not finish within the flow bench's 40 minutes.
 - The fractional spur, a stretch row, misses -35 dBc by about 18 dB.
 - The ring does not oscillate normally at the slow-cold crossing until its drawn core takes the fix found on the schematic.
