@@ -126,7 +126,7 @@ The eight speed bins sit behind a bin pointer. Addresses 0x01 to 0x0b show the b
      - kp_low, ki_low
      - read, write
      - 37, 64
-     - Low gear (13 and 32 in integer mode)
+     - Low gear (13 and 40 in integer mode)
    * - 0x09, 0x0a
      - band, integral
      - read

@@ -13,7 +13,7 @@ module bin_regs #(
     parameter int KP_LOW         = 37,
     parameter int KI_LOW         = 64,
     parameter int KP_LOW_INT     = 13,
-    parameter int KI_LOW_INT     = 32
+    parameter int KI_LOW_INT     = 40
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,

@@ -16,7 +16,7 @@ module ctrl_cosim #(
     parameter int KP_LOW         = 37,
     parameter int KI_LOW         = 64,
     parameter int KP_LOW_INT     = 13,
-    parameter int KI_LOW_INT     = 32,
+    parameter int KI_LOW_INT     = 40,
     parameter int COUNT_GAIN     = 92,
     parameter int COARSE_UNIT    = 341
 ) (

@@ -32,6 +32,8 @@ The whole transistor loop, a make target outside CI, locked, shifted gear and he
 
 The project needs the machine's `signoff` command (read `signoff help`). It judges every row of `signoff/arubang.toml`, which includes the specification's limits in `signoff/arubang.limits.toml`, and the drawn DCO in `signoff/dco.toml` (DRC, LVS, extraction, the range of the drawn cells alone and the layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
+`signoff run signoff/arubang.toml --release` has not been run to its end. It was started once on a clean clone, at low priority beside the last CI run, and stopped unfinished when it could not end in the time left. Its release bars allow nothing open, so it cannot pass while the rows of `signoff/pending` stand.
+
 Other tools are used where they lie on the machine: ngspice 45 with its Icarus co-simulation library, Icarus Verilog 13, Yosys with read_slang, KLayout's Python module in `$PYTHON_EXE`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages are installed into `build/venv` from `requirements.txt`.
 
 ## Use

@@ -14,4 +14,21 @@ Every run below is the model on the extracted DCO's parameters of CI run e859610
 
 ## Fix
 
-The integer low gear is 13/32 (`KP_LOW_INT` in `rtl/arubang_ctrl.sv`, `rtl/bin_regs.sv`, `benches/cosim/ctrl_cosim.sv` and `model/logic.py`). Its margin at fast is small (7.97 ps against 8 ps), and the floor is the ring's estimated noise at fast together with the limit cycle of the sign detector (model-measured-gears.md).
+The integer low gear was set to 13/32 (`KP_LOW_INT` in `rtl/arubang_ctrl.sv`, `rtl/bin_regs.sv`, `benches/cosim/ctrl_cosim.sv` and `model/logic.py`). Its margin at fast is small (7.97 ps against 8 ps), and the floor is the ring's estimated noise at fast together with the limit cycle of the sign detector (model-measured-gears.md).
+
+## After the divider changed
+
+The CI run of commit 6a4954c, with the divider's shortened modulus loop (divider-ratio-top.md), gave jitter_int 6.58, 5.33 and 7.89 ps with 13/32, but the integer cold start at fast rose to 8.576 µs (integer 22 at count phase 0.25, lock flag alone at 7.848 µs), over its 8 µs row. On that run's parameters (model, the model bench's params.json at each corner):
+
+| Integer low gear | jitter_int at fast | cold_int at fast |
+|---|---|---|
+| 13/32 | 7.89 ps | 8.576 µs |
+| 14/32 | 8.03 ps | 7.368 µs |
+| 13/24 | 7.99 ps | 8.784 µs |
+| 14/24 | 8.02 ps | 8.024 µs |
+| 12/32 | 7.74 ps | 13.160 µs |
+| 13/16 | 9.21 ps | 13.712 µs |
+| 13/48 | 8.12 ps | 7.312 µs |
+| 13/40 | 7.92 ps | 7.296 µs |
+
+The integer low gear is now 13/40. On the same parameters it gives jitter_int 6.60, 5.42 and 7.92 ps, cold_int 7.264, 7.192 and 7.296 µs, relock_int 1.248, 1.296 and 1.088 µs (typ, slow, fast), and no edge case fails at fast. The logic bench gives 189 checks and no failure with it. It has not been through a CI run yet, and its jitter margin at fast is 0.08 ps on an estimate.
