@@ -31,4 +31,4 @@ The faults took 22 minutes because the model-moving fault reruns the whole model
 
 ## Status
 
-The aim needs the CPU of the rows about halved. The buffer bench's band search is the largest single share: a search that starts from the band that the first run predicts would save about a third of its runs. The flow bench adds up to 40 minutes on 3 cores, because its detailed routing does not finish in that time (doc/notes/flow-route-time.md). The row ci_time stays on the pending list with the time of the last CI run.
+The aim needs the CPU of the rows about halved. The buffer bench's band search is the largest single share: a search that starts from the band that the first run predicts would save about a third of its runs. The flow bench adds up to 40 minutes on 3 cores, because its detailed routing does not finish in that time (doc/notes/flow-route-time.md). The CI run of commit 6a4954c took 110.4 min, 6,290 s of it in sign-off (4,937 s rows, 1,353 s faults), close to the 120-minute limit of CI. A low-priority sign-off run shared the machine for its first 50 minutes, and the flow bench started late in the rows and ran alone for their last 15 minutes until its time-out. The flow bench must be made to finish or be started first before the next CI run, and the row ci_time stays on the pending list.
