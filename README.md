@@ -21,12 +21,13 @@ doc/datasheet.md gives every row of the specification at each corner with its li
 
 The rows that are not met, each with its best figure, its attempts and its reason, are listed in `signoff/pending`. The main ones are:
 
-- The fractional cold start takes 14 to 17 µs against 8 µs. The lock-time rule reads the wander that the modulator's uncancelled quantization leaves after lock, which only a quantization canceller ahead of the detector would remove.
+- The fractional cold start takes 15.2 to 16.6 µs against 8 µs (model bench on the extracted DCO, CI run of commit 6a4954c). The lock-time rule reads the wander that the modulator's uncancelled quantization leaves after lock, which only a quantization canceller ahead of the detector would remove.
 - The logic does not yet close timing in the OpenROAD flow, and its detailed routing does not finish within the flow bench's 40 minutes.
-- The fractional spur, a stretch row, misses -35 dBc by about 18 dB.
-- The ring does not oscillate normally at the slow-cold crossing until its drawn core takes the fix found on the schematic.
+- The fractional spur, a stretch row, reaches -15.1 dBc against -35 dBc at fast (model bench on the extracted DCO, CI run of commit 6a4954c, estimate).
+- The ring does not oscillate normally at the slow-cold crossing (runs/crossings.md, extracted DCO) until its drawn core takes the fix found on the schematic.
+- The integer cold start reached 8.576 µs at fast in the CI run of commit 6a4954c. The integer low gear was changed afterwards to 13/40, which gives 7.296 µs on that run's parameters (model), and no CI run has been made with it.
 
-The whole transistor loop, a make target outside CI, locked, shifted gear and held lock at typ, slow and fast on the extracted DCO (runs/whole.md).
+The whole transistor loop, a make target outside CI, locked, shifted gear and held lock at typ and slow on the extracted DCO. At fast it locked and shifted gear, but its time-out ended the run before the end of its tail (runs/whole.md, extracted DCO, schematic rest).
 
 ## Sign-off
 
