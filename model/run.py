@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from model import logic, measure, noise, params as parameters
+from model import logic, noise, params as parameters
+from model.settling import settling_time
 from model.dtloop import Loop, Noise, Ratio, preset_for
 
 # Run lengths in reference cycles
@@ -313,7 +314,7 @@ def step_settling(params, start):
       cycles: reference cycles to run (default 60).
     The loop starts in lock in the high gear at N = 24 + 5/48, the first divider edge on
     the reference, and the reference moves by step_s from its first edge on. The result is
-    model.measure.settling_time on the modulator-corrected timing errors.
+    model.settling.settling_time on the modulator-corrected timing errors.
     """
     parameters.check(params)
     if not isinstance(start, dict) or "band" not in start or "integral" not in start:
@@ -340,7 +341,7 @@ def step_settling(params, start):
     refs, errors = loop.timing_errors(1)
     if np.any(np.isnan(errors)):
         raise FigureError("a reference edge has no divider edge near it")
-    return measure.settling_time(refs, errors, step)
+    return settling_time(refs, errors, step)
 
 
 def gear_shift_tail(params, offset_hz=0.0, gears=None, tau=None, limit=2000):

@@ -7,9 +7,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import blocks
-from model.loop import LoopError
-from model.measure import MeasureError
+from benches.blocks import blocks
+from benches.loop.loop import LoopError
+from benches.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import loop
+from benches.loop import loop
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasureError
+from benches import measure
+from benches.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 F_REF = 125e6

@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from model import loop, measure
-from model.loop import CODE_LINES, LoopError, control, count_steps, set_codes
-from model.measure import MeasureError
+from benches import measure
+from benches.loop import loop
+from benches.loop.loop import CODE_LINES, LoopError, control, count_steps, set_codes
+from benches.measure import MeasureError
 
 F_REF = loop.F_REF
 F_INTEGER = 24 * F_REF

@@ -6,9 +6,10 @@ import os
 import sys
 import time
 
-from model import blocks, loop
-from model.loop import Corner, LoopError
-from model.measure import MeasureError
+from benches.blocks import blocks
+from benches.loop import loop
+from benches.loop.loop import Corner, LoopError
+from benches.measure import MeasureError
 
 FIGURES = ["jitter_int_ps", "jitter_frac_ps", "cold_lock_us", "cold_lock_int_us", "relock_us",
            "relock_int_us", "spur_dbc", "edge_case_failures"]

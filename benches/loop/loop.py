@@ -13,10 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
-from model.measure import MeasureError
+from benches import measure
+from benches.measure import MeasureError
 
-ROOT = Path(__file__).absolute().parent.parent
+ROOT = Path(__file__).absolute().parent.parent.parent
 PARENTS = ["dco", "divider", "detector", "pll_analog"]
 
 # Frequency plan
@@ -847,7 +847,7 @@ def planned_run_lines(corner, limit, name, tail):
         f"tran {step:.4g} {limit:.6e} 0 {step:.4g}",
         f"wrdata {name}_start.txt {' '.join(CYCLES_VECTORS)}",
         "let planned = 0",
-        f"shell {sys.executable} -m model.loop plan {name}_plan.json",
+        f"shell {sys.executable} -m benches.loop plan {name}_plan.json",
         f"source {name}_plan.ngs",
         "if planned > 0",
         "  delete all",
@@ -1094,7 +1094,7 @@ def transistor_figures(corner, mode, wave, first_edge, tail, start):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m model.loop")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.loop")
     modes = parser.add_subparsers(dest="mode", required=True)
     modes.add_parser("settle", help="settling run with the behavioural DCO and divider")
     modes.add_parser("cycles", help="ten reference cycles on transistors")

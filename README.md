@@ -13,7 +13,7 @@ arubang is a fractional-N bang-bang digital PLL in IHP SG13G2. It makes 2.4 to 3
     div_out ◄─ mmd_cmos_cell ◄─ cml_to_cmos ◄─ mmd_cml_cell ×3 ◄─ ckv        p[3:0] ◄─ retime_flop ◄─ dsm2 (on div_out)
 ```
 
-The circuits are hand-written SPICE subcircuits under `spice/`, one leaf cell a file, on the kit's npn13G2, sg13_lv MOS, rppd and cap_cmim devices. The DCO's three cells are drawn by the scripts under `layout/`, and the benches simulate their extracted netlists. The logic is synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through `d_cosim` with Icarus. The loop benches are one Python script, `model/loop.py`.
+The circuits are hand-written SPICE subcircuits under `spice/`, one leaf cell a file, on the kit's npn13G2, sg13_lv MOS, rppd and cap_cmim devices. The DCO's three cells are drawn by the scripts under `layout/`, and the benches simulate their extracted netlists. The logic is synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through `d_cosim` with Icarus. The loop benches are one Python script, `benches/loop/loop.py`, and the model bench measures the blocks with `benches/blocks/`.
 
 ## Results
 
@@ -63,8 +63,8 @@ Both commands set up the Python environment first. `make test` also runs the log
 | layout/ | One KLayout script for each drawn DCO cell, and the finger merger for the extracted netlists |
 | rtl/ | Control logic |
 | flow/ | The logic's script, configuration and constraints for the stock OpenROAD flow |
-| benches/ | Block decks, the shared DCO fixture, the modulator bench, the logic bench with its generated plant, the co-simulation wrapper and the behavioural DCO and divider of the settling run |
-| model/ | The loop model (logic arithmetic, discrete-time loop, linearised loop, noise budget, figures, plant writer), the model bench's block measurements, and the loop script with the modes settle, cycles and whole |
+| benches/ | Block decks, the shared DCO fixture, the modulator bench, the logic bench with its generated plant, the co-simulation wrapper, the behavioural DCO and divider of the settling run, the loop benches with the modes settle, cycles and whole (`benches/loop/`), the model bench's block measurements (`benches/blocks/`) and the waveform measurements (`benches/measure.py`) |
+| model/ | The loop model: logic arithmetic, discrete-time loop, linearised loop, noise budget, settling figure and plant writer. It runs no simulator |
 | tests/ | Unit tests of the measurement code, the model and the finger merger, the model's comparison with the RTL, fault patches and the generator check |
 | doc/ | Datasheet and its generators, design review, logic description, DCO floorplan and design notes |
 | runs/ | Recorded runs that are too long for CI |
