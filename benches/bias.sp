@@ -107,6 +107,9 @@ echo "start_fast_us = $&start_fast_us"
 * slow ramp
 echo "bias: supply ramp of 10 us"
 alterparam tramp=10u
+
+* Record the CPU so far, because reset clears it
+rusage time
 reset
 tran 5n 16u 0 5n
 let unit = i(vunitmeter)
@@ -116,6 +119,7 @@ let outside = abs(unit - final) gt 0.02 * final
 let settled = vecmax(outside * time) - 10.01u
 let start_slow_us = 1e6 * settled * (settled gt 0) + 0
 echo "start_slow_us = $&start_slow_us"
+rusage time
 .endc
 
 .end

@@ -121,6 +121,9 @@ while job < njob
   alterparam late_time = $&late_start
   alterparam test_time = $&test_start
   alterparam test_ps = $&offset
+
+  * Record the CPU of the last run, because reset clears it
+  rusage time
   reset
 
   tran 10p 14.3n 0 10p
@@ -253,6 +256,7 @@ echo "detector_vdd_ua = $&supply"
 echo "ref_delay_ps = $&ref_delay"
 echo "early_valid_ns = $&early_valid_ns"
 echo "div_out_cin_ff = $&div_cap"
+rusage time
 .endc
 
 .end

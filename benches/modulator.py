@@ -2,6 +2,7 @@
 """Modulator bench"""
 
 import os
+import resource
 import subprocess
 import sys
 import tempfile
@@ -75,6 +76,8 @@ def main():
     print(f"sigma_dn = {stats.sigma_dn(busy):.4f}")
     print(f"period_cycles = {length}")
     print(f"window48_error = {float(window):.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{usage.ru_utime + usage.ru_stime:.1f} s of simulation CPU")
     return 0
 
 

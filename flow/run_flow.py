@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -49,6 +50,30 @@ def check_tools():
     return Path(flow_home)
 
 
+def tree_cpu(root):
+    """CPU seconds of a process, its waited children and its running descendants."""
+    tick = os.sysconf("SC_CLK_TCK")
+    parents = {}
+    times = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            continue
+        parents[int(entry.name)] = int(fields[1])
+        times[int(entry.name)] = sum(int(value) for value in fields[11:15]) / tick
+    total = 0.0
+    for pid, seconds in times.items():
+        ancestor = pid
+        while ancestor not in (root, 0, 1) and ancestor in parents:
+            ancestor = parents[ancestor]
+        if ancestor == root:
+            total += seconds
+    return total
+
+
 def run_flow(flow_home, cores):
     # Start from an empty work folder, because make would keep stale stages
     if WORK.exists():
@@ -70,8 +95,11 @@ def run_flow(flow_home, cores):
             log.write(line)
             stage = re.match(r"^Running (\S+\.tcl), stage (\S+)", line)
             if stage:
-                say(f"  {time.monotonic() - started:6.0f} s  {stage.group(2)} ({stage.group(1)})")
+                say(f"  {time.monotonic() - started:6.0f} s  {stage.group(2)} ({stage.group(1)}), "
+                    f"{tree_cpu(process.pid):.0f} s of flow CPU so far")
         process.wait()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"{usage.ru_utime + usage.ru_stime:.0f} s of flow CPU")
     if process.returncode != 0:
         tail = log_path.read_text().splitlines()[-20:]
         say("\n".join(tail))

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -84,6 +85,8 @@ def main():
     print(f"checks = {len(passes) + len(misses)}")
     print(f"failures = {len(misses)}")
     print(f"unknown_outputs = {unknown}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{usage.ru_utime + usage.ru_stime:.1f} s of simulation CPU")
     if args.strict and (misses or unknown):
         return 1
     return 0
