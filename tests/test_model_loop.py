@@ -371,3 +371,140 @@ def test_worst_cold_start_in_either_order(typical):
     assert single[0] != single[1]
     assert run.worst_cold_start(typical, cases, gears, print, "cold start") == max(single)
     assert run.worst_cold_start(typical, cases[::-1], gears, print, "cold start") == max(single)
+
+
+# Loop bench planning and divider measurement
+
+def ckv_wave(edges, stop, step=1e-12):
+    """Sine ckv pair whose rising zero crossings fall on the given edges."""
+    time = np.arange(0.0, stop, step)
+    phase = np.interp(time, edges, np.arange(len(edges)))
+    swing = 0.15 * np.sin(2 * np.pi * phase)
+    return time, swing
+
+
+def schedule_rises(points):
+    """Times where the ckv schedule starts a rising edge."""
+    return np.array([time for (time, value), (_, following) in zip(points, points[1:])
+                     if value == 0.0 and following == 0.3])
+
+
+def divider_wave(delay, high, segments, stop, ratio=24, drop=None):
+    """ckv at the given segments and div_out rising delay after every ratio-th ckv edge from 4 ns."""
+    from benches.loop import loop
+
+    edges = schedule_rises(loop.ckv_schedule(segments, stop + 1e-9))
+    time, swing = ckv_wave(edges, stop)
+    start = np.nonzero(edges > 4e-9)[0][0]
+    triggers = list(edges[start::ratio])
+    if drop is not None:
+        triggers.pop(drop)
+    div = np.zeros_like(time)
+    for trigger in triggers:
+        rise = trigger + delay
+        div += np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - rise - high) / 20e-12 + 0.5, 0, 1)
+    return {"time": time, "v(ckv_p)": swing, "v(ckv_n)": -swing, "v(div_out)": 1.2 * div}
+
+
+def test_ckv_schedule_changes_its_period_at_the_segment():
+    from benches.loop import loop
+
+    starts = schedule_rises(loop.ckv_schedule([(0.0, 1e9), (5e-9, 2e9)], 8e-9))
+    print("ckv schedule:", np.round(starts * 1e9, 3).tolist())
+    assert starts * 1e9 == pytest.approx([0, 1, 2, 3, 4, 5, 5.5, 6, 6.5, 7, 7.5], abs=1e-6)
+
+
+def test_divider_runs_give_residue_and_high_time():
+    from benches.loop import loop
+
+    segments, stop = loop.divider_segments()
+    wave = divider_wave(0.95e-9, 3.0e-9, segments, stop)
+    runs = loop.divider_runs(wave, segments, stop, 1.2)
+    print("divider runs:", runs)
+    assert [run[0] for run in runs] == pytest.approx([0.4e-9, 1 / 3.3e9])
+    assert runs[0][1] == pytest.approx(0.95e-9 - 2 * 0.4e-9, abs=0.5e-12)
+    assert runs[1][1] == pytest.approx(0.95e-9 - 3 / 3.3e9, abs=0.5e-12)
+    assert runs[0][2] == pytest.approx(3.0e-9, abs=0.5e-12)
+    assert runs[1][2] == pytest.approx(3.0e-9, abs=0.5e-12)
+    wholes = loop.whole_periods(wave, segments, 1.2)
+    assert wholes == (2, 3)
+    delay, spread = loop.divider_delay(runs, wholes)
+    assert delay == pytest.approx(0.95e-9, abs=0.5e-12)
+    assert spread < 1e-12
+
+
+@pytest.mark.parametrize("delay", [0.95e-9, 2.15e-9])
+def test_whole_periods_tell_delays_that_alias(delay):
+    from benches.loop import loop
+
+    # 2.15 ns leaves nearly the residues of 0.95 ns at both frequencies
+    segments, stop = loop.divider_segments()
+    wave = divider_wave(delay, 2.0e-9, segments, stop)
+    runs = loop.divider_runs(wave, segments, stop, 1.2)
+    found, _ = loop.divider_delay(runs, loop.whole_periods(wave, segments, 1.2))
+    print(f"delay {delay * 1e12:.0f} ps measured as {found * 1e12:.1f} ps")
+    assert found == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_divider_runs_fail_on_a_wrong_count():
+    from benches.loop import loop
+    from benches.loop.loop import LoopError
+
+    segments, stop = loop.divider_segments()
+    wave = divider_wave(0.95e-9, 3.0e-9, segments, stop, drop=1)
+    with pytest.raises(LoopError):
+        loop.divider_runs(wave, segments, stop, 1.2)
+
+
+def test_divider_runs_fail_without_edges():
+    from benches.loop import loop
+    from benches.loop.loop import LoopError
+
+    segments, stop = loop.divider_segments()
+    wave = divider_wave(0.95e-9, 3.0e-9, segments, stop)
+    wave["v(div_out)"] = np.zeros_like(wave["time"])
+    with pytest.raises(LoopError):
+        loop.divider_runs(wave, segments, stop, 1.2)
+
+
+def test_divider_delay_fails_on_disagreeing_residues():
+    from benches.loop import loop
+    from benches.loop.loop import LoopError
+
+    with pytest.raises(LoopError):
+        loop.divider_delay([(0.4e-9, 150e-12, 3e-9), (1 / 3.3e9, 190e-12, 3e-9)], (2, 3))
+    with pytest.raises(LoopError):
+        loop.divider_delay([(0.4e-9, 150e-12, 3e-9)], (2,))
+
+
+def test_next_division_edge_counts_the_known_dco_edges():
+    from benches.loop import loop
+
+    # The DCO runs at 0.30 ns and then at 0.33 ns, so only the unknown edges take the recent period
+    ckv = np.concatenate([np.arange(10) * 0.30e-9, 2.7e-9 + np.arange(1, 12) * 0.33e-9])
+    edge = ckv[3] + 0.2e-9
+    known = loop.next_division_edge(ckv, edge, 17, 5e-9)
+    assert known == pytest.approx(ckv[20] + 0.2e-9, abs=1e-15)
+    later = loop.next_division_edge(ckv, edge, 24, 5e-9)
+    assert later == pytest.approx(ckv[20] + 7 * 0.33e-9 + 0.2e-9, abs=1e-15)
+    print(f"predicted divider edges {known * 1e9:.4f} and {later * 1e9:.4f} ns")
+
+
+def test_next_division_edge_fails_without_dco_edges():
+    from benches.loop import loop
+    from benches.loop.loop import LoopError
+
+    ckv = np.arange(10) * 0.33e-9
+    with pytest.raises(LoopError):
+        loop.next_division_edge(ckv, -0.1e-9, 24, 1e-9)
+    with pytest.raises(LoopError):
+        loop.next_division_edge(ckv, 1e-9, 24, 2.8e-9)
+
+
+def test_guess_band_takes_the_nearest_band():
+    from benches.loop import loop
+
+    spacing = loop.guess_frequency(18, 512) - loop.guess_frequency(17, 512)
+    assert loop.guess_band(loop.guess_frequency(17, 512) + 0.4 * spacing) == 17
+    assert loop.guess_band(loop.guess_frequency(17, 512) + 0.6 * spacing) == 18
+    assert loop.guess_band(loop.guess_frequency(17, 512) - 0.6 * spacing) == 16

@@ -158,10 +158,6 @@ module settle_cosim #(
     parameter int RESET_INTEGRAL = 512,
     parameter int RESET_TRIM     = 4,
     parameter int RESET_RUNNING  = 1,
-    parameter int KP_HIGH        = 110,
-    parameter int KI_HIGH        = 96,
-    parameter int KP_LOW         = 37,
-    parameter int KI_LOW         = 8,
     parameter real LOGIC_DELAY_PS = 1000.0,
     parameter real COSIM_DELAY_PS = 300.0,
     parameter TABLE = "dco_table.txt"
@@ -181,6 +177,7 @@ module settle_cosim #(
 
     assign {rst_n, clk_ref, early} = in_vec;
 
+    // The gears are the logic's own, so they are not set here
     ctrl_cosim #(
         .RESET_N_INT    (RESET_N_INT),
         .RESET_NUM      (RESET_NUM),
@@ -189,11 +186,7 @@ module settle_cosim #(
         .RESET_BAND     (RESET_BAND),
         .RESET_INTEGRAL (RESET_INTEGRAL),
         .RESET_TRIM     (RESET_TRIM),
-        .RESET_RUNNING  (RESET_RUNNING),
-        .KP_HIGH        (KP_HIGH),
-        .KI_HIGH        (KI_HIGH),
-        .KP_LOW         (KP_LOW),
-        .KI_LOW         (KI_LOW)
+        .RESET_RUNNING  (RESET_RUNNING)
     ) u_ctrl (
         .in_vec   ({rst_n, clk_ref, early, div_out}),
         .out_vec3 (ctrl_out[109:96]),

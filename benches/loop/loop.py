@@ -44,7 +44,7 @@ P_LINES = [f"p_in{index}" for index in range(4)]
 SUPPLY_RAMP = 2e-9
 KICK_TIME = 1.5e-9
 RESET_RELEASE = 3e-9
-WAKE_RISES = [8e-9, 10e-9]
+WAKE_RISES = [4e-9, 6e-9]
 WAKE_HIGH = 1e-9
 EDGE_TIME = 30e-12
 
@@ -55,17 +55,27 @@ COSIM_DELAY = 300e-12
 LOGIC_DELAY = 1e-9
 
 # Settling run
-SETTLE_FIRST_EDGE = 40e-9
+SETTLE_FIRST_EDGE = 20e-9
 SETTLE_OFFSET_HZ = 2e6
 SETTLE_LIMIT = 10e-6
 SETTLE_CYCLES = 2 * MODULATOR_PERIOD + 2
 
 # Transistor runs
-CYCLES_FIRST_EDGE = 25e-9
+# The planning stop needs one divider edge after the reset release, which the divider
+# preset places at about 12 ns, and the DCO is within about 40 ppm of its final frequency.
+CYCLES_FIRST_EDGE = 13e-9
 CYCLES = 10
 UNPLANNED_EDGE = 1.0
 PLAN_TOLERANCE = 10e-12
+PLAN_MARGIN = 0.5e-9
 WHOLE_LIMIT = 6e-6
+
+# Divider runs
+# The reference pulse loads run, and the first division after it is the first one measured.
+DIVIDER_RELEASE = 4e-9
+DIVIDER_FREQUENCIES = [2.5e9, 3.3e9]
+DIVIDER_RATIO = 24
+DIVIDER_STATE_TIME = 14e-9
 
 # DCO table points
 BAND_SPACING_GUESS = 65e6
@@ -76,6 +86,14 @@ KICK_NODE = "xcore.col1_p"
 
 class LoopError(RuntimeError):
     """A simulation that failed or a run that cannot be judged."""
+
+
+class PlanLater(LoopError):
+    """No divider edge after the reset release yet, so the run must go on to a later stop."""
+
+    def __init__(self, stop):
+        super().__init__(f"no divider edge after the reset release, planning again at {stop * 1e9:.3f} ns")
+        self.stop = stop
 
 
 PRINTING = threading.Lock()
@@ -343,46 +361,179 @@ def divider_deck(corner, frequency, title):
     return lines
 
 
-def measure_divider(corner):
-    """Delay from ckv to div_out and div_out high time, from two ckv frequencies."""
-    frequencies = [2.5e9, 3.3e9]
-    runs = []
-    for index, frequency in enumerate(frequencies):
-        period = 1 / frequency
-        name = f"divider_{index}"
-        lines = divider_deck(corner, frequency, f"arubang divider delay at {frequency / 1e9:.2f} GHz")
-        step = period / 30
-        lines += control([f"tran {step:.4g} 34n 0 {step:.4g}",
-                          *count_steps(name, ["v(ckv_p)", "v(ckv_n)", "v(div_out)"])])
-        corner.ngspice(name, lines)
-        wave = corner.waveform(name, ["v(ckv_p)", "v(ckv_n)", "v(div_out)"])
-        ckv = ckv_edges(wave)
-        rises = rising(wave, "v(div_out)", corner.vdd)
-        falls = falling(wave, "v(div_out)", corner.vdd)
-        rises = rises[rises > 12e-9]
-        if len(rises) < 2:
-            raise LoopError(f"divider gives {len(rises)} edges at {frequency / 1e9:.2f} GHz")
-        counts = measure.count_between(ckv, rises)
-        if np.any(counts != 24):
-            raise LoopError(f"divider counts {counts.tolist()} at ratio 24")
-        residue = np.mean([(rise - ckv[ckv <= rise][-1]) % period for rise in rises])
-        high = np.mean([falls[falls > rise][0] - rise for rise in rises[:-1]])
-        runs.append((period, residue, high))
+def running_divider_deck(corner, ckv_lines, title):
+    """Divider at ratio 24 from a ckv source, loaded by the detector, on a steady VCC."""
+    lines = corner.deck_start(title)
+    lines += [
+        "* VCC is steady, so the bias starts at its operating point and the CML tails never",
+        "* saturate. Only VDD ramps, so the CMOS latches and flops start from 0 V.",
+        f"vvdd vdd_rail 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})",
+        "vvcc vcc_rail 0 {vcc}",
+        "xbias vbn vcc_rail 0 bias_ptat",
+        "",
+        *ckv_lines,
+        "rckp ckp_s ckv_p 50",
+        "rckn ckn_s ckv_n 50",
+        "",
+        "* reference pulse that loads run",
+        f"vref ref_s 0 pulse(0 {{vdd}} {DIVIDER_RELEASE:.3g} 30p 30p 1n 1u)",
+        "rref ref_s ref_clk 100",
+        "",
+        "* divider at ratio 24, loaded by the detector and 100 um of wire",
+        "xdiv ckv_p ckv_n ref_clk 0 0 0 vdd_rail vdd_rail div_out vbn vcc_rail vdd_rail 0 divider",
+        "xdet 0 div_out ref_det early vdd_rail 0 detector",
+        "cwire_div_out div_out 0 17f",
+    ]
+    return lines
 
-    # Pick the whole number of periods that makes both delays agree
-    best = None
-    for first in range(8):
-        for second in range(8):
-            delays = [runs[0][1] + first * runs[0][0], runs[1][1] + second * runs[1][0]]
-            spread = abs(delays[0] - delays[1])
-            if best is None or spread < best[0]:
-                best = (spread, delays)
-    spread, delays = best
-    if spread > 0.1 * runs[1][0]:
+
+def ckv_pulse(frequency):
+    """ckv at CML levels with 30 ps edges at one frequency."""
+    period = 1 / frequency
+    high = f"{period / 2 - 30e-12:.5g}"
+    return ["* ckv at CML levels through 50 ohm with 30 ps edges",
+            f"vckp ckp_s 0 pulse({{vcc-1.2}} {{vcc-0.9}} 0 30p 30p {high} {period:.5g})",
+            f"vckn ckn_s 0 pulse({{vcc-0.9}} {{vcc-1.2}} 0 30p 30p {high} {period:.5g})"]
+
+
+def ckv_schedule(segments, stop):
+    """Swing of ckv_p above its low level, as PWL points, for (start, frequency) segments."""
+    points = [(0.0, 0.0)]
+    time = 0.0
+    index = 0
+    while time < stop:
+        while index + 1 < len(segments) and time >= segments[index + 1][0]:
+            index += 1
+        period = 1 / segments[index][1]
+        points += [(time + EDGE_TIME, 0.3), (time + period / 2, 0.3),
+                   (time + period / 2 + EDGE_TIME, 0.0), (time + period, 0.0)]
+        time += period
+    return points
+
+
+def ckv_stepped(segments, stop):
+    """ckv at CML levels with 30 ps edges, changing frequency at the start of each segment."""
+    points = ckv_schedule(segments, stop)
+    rows = []
+    for start in range(0, len(points), 8):
+        rows.append("+ " + " ".join(f"{time:.6e} {value:.3g}" for time, value in points[start:start + 8]))
+    negative = [row.replace(" 0.3", " -0.3") for row in rows]
+    return ["* ckv at CML levels through 50 ohm with 30 ps edges, one frequency after the other",
+            "vckp_low ckp_m 0 {vcc-1.2}", "vckp ckp_s ckp_m pwl(", *rows, "+ )",
+            "vckn_high ckn_m 0 {vcc-0.9}", "vckn ckn_s ckn_m pwl(", *negative, "+ )"]
+
+
+def divider_segments():
+    """Start and frequency of each segment, and the stop time.
+
+    Each segment runs two divisions after the release or after the frequency change.
+    The first division of a later segment is measured, because its last ckv edges
+    all come at the new frequency.
+    """
+    segments = []
+    time = 0.0
+    for frequency in DIVIDER_FREQUENCIES:
+        segments.append((time, frequency))
+        time = max(time, DIVIDER_RELEASE) + 2 * DIVIDER_RATIO / frequency
+    return segments, time + 0.5e-9
+
+
+def divider_runs(wave, segments, stop, vdd):
+    """Period, residue and high time of div_out in each segment."""
+    ckv = ckv_edges(wave)
+    rises = rising(wave, "v(div_out)", vdd)
+    falls = falling(wave, "v(div_out)", vdd)
+    rises = rises[rises > DIVIDER_RELEASE]
+    runs = []
+    ends = [start for start, _ in segments[1:]] + [stop]
+    for (start, frequency), end in zip(segments, ends):
+        period = 1 / frequency
+        inside = rises[(rises > start) & (rises < end)]
+        if len(inside) < 2:
+            raise LoopError(f"divider gives {len(inside)} edges at {frequency / 1e9:.2f} GHz")
+
+        # Count within the segment, because the division across a frequency change holds
+        # one more or one fewer ckv edge when the delay spans a different number of periods
+        counts = measure.count_between(ckv, inside)
+        if np.any(counts != DIVIDER_RATIO):
+            raise LoopError(f"divider counts {counts.tolist()} at ratio {DIVIDER_RATIO}")
+        residue = np.mean([(rise - ckv[ckv <= rise][-1]) % period for rise in inside])
+        later = [falls[falls > rise] for rise in inside[:-1]]
+        if any(len(fall) == 0 for fall in later):
+            raise LoopError(f"div_out does not fall at {frequency / 1e9:.2f} GHz")
+        high = np.mean([fall[0] - rise for fall, rise in zip(later, inside[:-1])])
+        runs.append((period, residue, high))
+    return runs
+
+
+def whole_periods(wave, segments, vdd, most=8):
+    """Whole ckv periods from the counted ckv edge to div_out at each of two frequencies.
+
+    A run at one frequency gives the delay only modulo its period, and 2.5 and 3.3 GHz
+    nearly repeat together every 1.2 ns. The division across the frequency change settles
+    it, because each period more in the delay moves one more ckv edge of that division
+    from the first frequency to the second.
+    """
+    if len(segments) != 2:
+        raise LoopError(f"the divider delay needs two frequencies, not {len(segments)}")
+    ckv = ckv_edges(wave)
+    rises = rising(wave, "v(div_out)", vdd)
+    rises = rises[rises > DIVIDER_RELEASE]
+    change = segments[1][0]
+    before, after = rises[rises < change], rises[rises > change]
+    if len(before) == 0 or len(after) == 0:
+        raise LoopError("no divider edges on both sides of the frequency change")
+    last, first = before[-1], after[0]
+    edge = np.nonzero(ckv <= last)[0][-1]
+    misses = []
+    for whole in range(min(most, edge + 1)):
+        counted = edge - whole
+        if counted + DIVIDER_RATIO >= len(ckv):
+            break
+        predicted = ckv[counted + DIVIDER_RATIO] + last - ckv[counted]
+        misses.append((abs(predicted - first), whole))
+    if not misses:
+        raise LoopError("too few ckv edges after the frequency change")
+    miss, whole = min(misses)
+    step = abs(1 / segments[0][1] - 1 / segments[1][1])
+    if miss > 0.3 * step:
+        raise LoopError(f"no whole number of ckv periods fits the division across the frequency "
+                        f"change (nearest {miss * 1e12:.1f} ps off)")
+    counted = edge - whole + DIVIDER_RATIO
+    later = np.nonzero(ckv <= first)[0][-1] - counted
+    if ckv[counted] < change:
+        raise LoopError("the counted ckv edge after the change comes at the first frequency")
+    return whole, int(later)
+
+
+def divider_delay(runs, wholes):
+    """Delay at each frequency from its residue and whole periods, their mean and their spread."""
+    if len(runs) != 2 or len(wholes) != 2:
+        raise LoopError("the divider delay needs two runs")
+    delays = [residue + whole * period for (period, residue, _), whole in zip(runs, wholes)]
+    spread = abs(delays[0] - delays[1])
+    if spread > 0.1 * min(run[0] for run in runs):
         raise LoopError(f"divider delays {delays} disagree")
-    delay = float(np.mean(delays))
+    return float(np.mean(delays)), spread
+
+
+def measure_divider(corner):
+    """Delay from ckv to div_out and div_out high time, from two ckv frequencies in one run."""
+    segments, stop = divider_segments()
+    name = "divider"
+    vectors = ["v(ckv_p)", "v(ckv_n)", "v(div_out)"]
+    lines = running_divider_deck(corner, ckv_stepped(segments, stop),
+                                 "arubang divider delay at " + " and ".join(
+                                     f"{frequency / 1e9:.2f}" for _, frequency in segments) + " GHz")
+    step = min(1 / frequency for _, frequency in segments) / 30
+    lines += control([f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", *count_steps(name, vectors)])
+    corner.ngspice(name, lines)
+    wave = corner.waveform(name, vectors)
+    runs = divider_runs(wave, segments, stop, corner.vdd)
+    delay, spread = divider_delay(runs, whole_periods(wave, segments, corner.vdd))
     high = float(np.mean([run[2] for run in runs]))
-    progress(f"divider delay {delay * 1e12:.0f} ps, div_out high {high * 1e9:.2f} ns")
+    progress(f"divider delay {delay * 1e12:.0f} ps ({spread * 1e12:.1f} ps apart), "
+             f"div_out high {high * 1e9:.2f} ns")
     return delay, high
 
 
@@ -429,11 +580,14 @@ def dco_state(corner, band, fine):
 
 
 def divider_state(corner):
-    """State of the divider and detector after a few divisions at ratio 24."""
-    frequency = F_TARGET
-    step = 1 / frequency / 30
-    lines = divider_deck(corner, frequency, "arubang divider state at ratio 24")
-    lines += control([f"tran {step:.4g} 24n 23.9n {step:.4g}", "set filetype=ascii", "write divider_state.raw"])
+    """State of the divider and detector 4 ns after its first division at ratio 24.
+
+    The cycles deck then sees its divider edges at about 4 and 12 ns.
+    """
+    step = 1 / F_TARGET / 30
+    lines = running_divider_deck(corner, ckv_pulse(F_TARGET), "arubang divider state at ratio 24")
+    lines += control([f"tran {step:.4g} {DIVIDER_STATE_TIME:.4g} {DIVIDER_STATE_TIME - 0.1e-9:.4g} {step:.4g}",
+                      "set filetype=ascii", "write divider_state.raw"])
     corner.ngspice("divider_state", lines)
     state = measure.read_raw_state(corner.folder / "divider_state.raw")
     nodes = circuit_nodes(state, {"xdiv": "divider", "xdet": "detector"})
@@ -539,10 +693,10 @@ def wake_edges(wave, vdd):
     return falls[1], delay
 
 
-def divider_edges(wave, vdd, p_vectors):
+def divider_edges(wave, vdd, p_vectors, least=3):
     """div_out rising edges and the ratio of the division each one starts."""
     edges = rising(wave, "v(div_out)", vdd)
-    if len(edges) < 3:
+    if len(edges) < least:
         raise LoopError(f"only {len(edges)} divider edges")
     levels = [measure.sample(wave["time"], wave[name], edges - 0.3e-9) for name in p_vectors]
     ratios = 16 + measure.decode_bits(levels, vdd / 2)
@@ -655,7 +809,10 @@ def write_dco_model(corner, table, delay, high):
 
 
 def settle_deck(corner, first_edge, stop_time, name):
-    """Behavioural DCO and divider with the logic, transistor detector and bias."""
+    """Behavioural DCO and divider with the logic and the transistor detector.
+
+    No block of this deck takes vbn, so the bias is left out.
+    """
     vdd = corner.vdd
     lines = corner.deck_start("arubang settling run, behavioural DCO and divider")
     lines += supplies() + reset_source() + reference_source(first_edge)
@@ -674,17 +831,6 @@ def settle_deck(corner, first_edge, stop_time, name):
         "* 150 um at 0.17 fF/um",
         "cwire_ref_clk ref_clk 0 25.5f",
         "cwire_div_out div_out 0 25.5f",
-        "",
-        "* bias with a representative load of 150 unit sources in banks of ten",
-        "xbias vbn vcc_rail 0 bias_ptat",
-    ]
-    for bank in range(1, 16):
-        lines += [
-            f"xrload{bank} vcc_rail bank_c{bank} 0 rppd w=10u l=35u",
-            f"xqbank{bank} bank_c{bank} vbn bank_e{bank} 0 npn13G2 Nx=10",
-            f"xrbank{bank} bank_e{bank} 0 0 rppd w=10u l=7u",
-        ]
-    lines += [
         "",
         "* logic with the behavioural DCO and divider",
         "* A single threshold keeps the bridge from passing an unknown state, which the logic takes as an edge.",
@@ -785,7 +931,7 @@ def cycles_deck(corner, state, limit, name, tail):
     ctrl_out = ["lock", "lol", "cal_fail", "gear", "run_in", "p_in3", "p_in2", "p_in1", "p_in0",
                 "trim2", "trim1", "trim0"] + LSB[::-1] + MSB[::-1] + BAND[::-1]
     driven = ctrl_out[4:]
-    lines = corner.deck_start("arubang closed loop on transistors")
+    lines = corner.deck_start("arubang closed loop on transistors") + [DCO_SOLVER]
     lines += [
         "* supplies",
         "vvdd vdd_rail 0 {vdd}",
@@ -837,8 +983,7 @@ def planned_run_lines(corner, limit, name, tail):
     """
     vdd = corner.vdd
     step = DCO_PERIOD / 50
-    plan = {"name": name, "vdd": vdd, "after": CYCLES_FIRST_EDGE,
-            "vectors": CYCLES_VECTORS, "p_vectors": CYCLES_P}
+    plan = {"name": name, "vdd": vdd, "vectors": CYCLES_VECTORS, "p_vectors": CYCLES_P}
     (corner.folder / f"{name}_plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     (corner.folder / f"{name}_plan.ngs").unlink(missing_ok=True)
     lines = [
@@ -849,6 +994,17 @@ def planned_run_lines(corner, limit, name, tail):
         "let planned = 0",
         f"shell {sys.executable} -m benches.loop plan {name}_plan.json",
         f"source {name}_plan.ngs",
+
+        # Without a divider edge after the reset release, go on to just after the next one
+        "if planned < 0",
+        "  delete all",
+        "  stop when time > $&next_stop",
+        "  resume",
+        f"  wrdata {name}_start.txt {' '.join(CYCLES_VECTORS)}",
+        "  let planned = 0",
+        f"  shell {sys.executable} -m benches.loop plan {name}_plan.json",
+        f"  source {name}_plan.ngs",
+        "end",
         "if planned > 0",
         "  delete all",
     ]
@@ -875,15 +1031,19 @@ def planned_run_lines(corner, limit, name, tail):
 def predict_first_edge(wave, vdd, p_vectors, after):
     """First reference edge for the first divider edge after the waveform's end.
 
-    That edge is predicted from the last one, its ratio and the DCO period over the last 5 ns.
+    The DCO edge that ends the division in progress is counted from the one before the
+    last divider edge, and the edges still to come are extrapolated with the DCO period
+    over the last 3 ns. The DCO is still settling from its preset, so this is closer than
+    the whole ratio at the last period.
     """
     clear_time, buffer_delay = wake_edges(wave, vdd)
-    edges, ratios = divider_edges(wave, vdd, p_vectors)
+    edges, ratios = divider_edges(wave, vdd, p_vectors, least=1)
+    ckv = ckv_edges(wave)
+    next_edge = next_division_edge(ckv, edges[-1], ratios[-1], after - 3e-9)
+    if edges[-1] < clear_time:
+        raise PlanLater(next_edge + PLAN_MARGIN)
     held = held_divisions(edges, clear_time)
     phase = measure.quantization_phase(ratios - N_INT, NUM, DEN, held)
-    ckv = ckv_edges(wave)
-    period = 1 / measure.frequency(ckv[ckv > after - 5e-9])
-    next_edge = edges[-1] + ratios[-1] * period
     lock_edge = next_edge - DCO_PERIOD * phase[len(edges)]
     first_edge = lock_edge - STEP - buffer_delay
     if next_edge <= wave["time"][-1] or first_edge - EDGE_TIME < wave["time"][-1]:
@@ -892,12 +1052,36 @@ def predict_first_edge(wave, vdd, p_vectors, after):
     return first_edge
 
 
+def next_division_edge(ckv, edge, ratio, recent):
+    """Divider edge that ends a division of ratio DCO cycles started by the divider edge at edge."""
+    before = np.nonzero(ckv <= edge)[0]
+    if len(before) == 0:
+        raise LoopError("no DCO edge before the last divider edge")
+    start = before[-1]
+    latest = ckv[ckv > recent]
+    if len(latest) < 3:
+        raise LoopError("too few DCO edges before the planning stop")
+    period = 1 / measure.frequency(latest)
+    end = start + int(ratio)
+    if end < len(ckv):
+        end_time = ckv[end]
+    else:
+        end_time = ckv[-1] + (end - len(ckv) + 1) * period
+    return end_time + edge - ckv[start]
+
+
 def plan(path):
     """Planner that the transistor deck calls at its planning stop."""
     settings = json.loads(Path(path).read_text())
     name, vdd = settings["name"], settings["vdd"]
     wave = measure.read_wrdata(f"{name}_start.txt", settings["vectors"])
-    first_edge = predict_first_edge(wave, vdd, settings["p_vectors"], settings["after"])
+    try:
+        first_edge = predict_first_edge(wave, vdd, settings["p_vectors"], wave["time"][-1])
+    except PlanLater as later:
+        print(f"loop: {later}", flush=True)
+        Path(f"{name}_plan.ngs").write_text("\n".join([
+            "*ng_script", f"let next_stop = {later.stop:.6e}", "let planned = -1"]) + "\n")
+        return
     lines = [
         "*ng_script",
         f"* first_edge {first_edge:.6e}",
@@ -920,6 +1104,11 @@ CYCLES_VECTORS = ["v(ref_clk)", "v(div_out)", "v(ckv_p)", "v(ckv_n)", "v(lock)",
 CYCLES_P = ["v(p_in0)", "v(p_in1)", "v(p_in2)", "v(p_in3)"]
 
 
+def guess_band(target):
+    """Band whose mid-scale frequency by the fixture's guess is nearest the target."""
+    return min(range(32), key=lambda band: abs(guess_frequency(band, 512) - target))
+
+
 def find_band(corner, prefix):
     """Band whose mid-scale frequency is nearest the target, by a secant search at fine code 512."""
     measured = {}
@@ -932,7 +1121,7 @@ def find_band(corner, prefix):
         return measured[band]
 
     # Close in on the first band at or above the target from both sides
-    below, above, band = -1, 32, 15
+    below, above, band = -1, 32, guess_band(F_TARGET)
     while True:
         if frequency(band) < F_TARGET:
             below = band
@@ -1020,7 +1209,7 @@ def transistor_run(corner, mode, tail=None):
 
     # Plan the first reference edge at a stop and resume in the same session
     if mode == "cycles":
-        limit = CYCLES_FIRST_EDGE + (CYCLES + 2) * REF_PERIOD
+        limit = CYCLES_FIRST_EDGE + (CYCLES + 3) * REF_PERIOD
     else:
         limit = WHOLE_LIMIT
         tail = SETTLE_CYCLES if tail is None else tail
@@ -1034,7 +1223,7 @@ def transistor_run(corner, mode, tail=None):
     early = ckv[(ckv > CYCLES_FIRST_EDGE - 5e-9) & (ckv < first_edge)]
     progress(f"DCO at {measure.frequency(early) / 1e9:.5f} GHz before the reference starts, "
              f"{(measure.frequency(early) / F_TARGET - 1) * 1e6:.0f} ppm from the target")
-    check = plan_first_edge(wave, vdd, CYCLES_P, CYCLES_FIRST_EDGE)
+    check = plan_first_edge(wave, vdd, CYCLES_P, first_edge - REF_PERIOD / 4)
     progress(f"planned first edge {(first_edge - check) * 1e12:.2f} ps from that of the divider edge")
     if abs(first_edge - check) > PLAN_TOLERANCE:
         raise LoopError(f"the planned first edge is {(first_edge - check) * 1e12:.1f} ps off")
