@@ -219,7 +219,7 @@ rlsb3 lsb3_drive lsb3 200
 xdco ckv_p ckv_n band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 trim0 trim1 trim2 msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 msb8 msb9 msb10 msb11 msb12 msb13 msb14 msb15 msb16 msb17 msb18 msb19 msb20 msb21 msb22 msb23 msb24 msb25 msb26 msb27 msb28 msb29 msb30 msb31 msb32 msb33 msb34 msb35 msb36 msb37 msb38 msb39 msb40 msb41 msb42 msb43 msb44 msb45 msb46 msb47 msb48 msb49 msb50 msb51 msb52 msb53 msb54 msb55 msb56 msb57 msb58 msb59 msb60 msb61 msb62 lsb0 lsb1 lsb2 lsb3 vbn vcc_dco vdd_dco 0 dco
 
 * Start each run with a 20 fC kick into a stage 1 collector, which stands in for the noise of a real ring.
-* It is large enough that the ring is at full swing within 1 ns.
+* It is large enough that the ring is at full swing within 0.5 ns.
 ikick xdco.xcore.col1_p 0 pulse(0 2m 5p 10p 10p 1p 1)
 
 * divider cell 1 on ckv, dividing by two with static program and modulus inputs
@@ -244,55 +244,97 @@ xcloadn out_n 0 cap_cmim w=8.1u l=8.1u
 vcheck check 0 pulse(-0.3 0.3 0 40p 40p 85p 312.5p)
 rcheck check 0 1k
 
+* start codes of the search
+.include benches/buffer_table.inc
+
 .csparam code_high={vdd}
-* A 1 Tohm shunt on every node lets the operating point converge in every mismatch sample, where a switched-off band leg can leave a node without a dc path in the first solver steps.
-.option method=trap rshunt=1e12
+* A 1 Tohm shunt on every node lets the operating point converge in every mismatch sample, where a switched-off band
+* leg can leave a node without a dc path in the first solver steps. The direct Newton solve did not converge in any
+* run of this deck, so gmin stepping starts at once. Its larger first steps, with at most 20 iterations a step, took
+* about 40% fewer iterations than the defaults to the same solution.
+.option method=trap rshunt=1e12 noopiter itl2=20 gminfactor=100
 
 .control
 set num_threads=1
 
-* range trim code 2, and fine code 512 as 32 MSB lines with the LSBs at zero
-alter vtrim1 dc=$&code_high
-let line = 0
-while line < 32
-  alter vmsb$&line dc=$&code_high
-  let line = line + 1
+* pick the table entry nearest the deck's temperature
+let deck_temp = $temp
+let entry = 0
+let index = 1
+while index < table_entries
+  if abs(table_temp_$&index - deck_temp) < abs(table_temp_$&entry - deck_temp)
+    let entry = index
+  end
+  let index = index + 1
 end
+let table_ghz = table_ghz_$&entry
+let early_ratio = table_early_$&entry
+let lsb_ghz = table_lsb_ghz_$&entry
+let lsb_per_band = table_band_ghz_$&entry / lsb_ghz
+let entry_temp = table_temp_$&entry
 
-* figures of every band run
-let ghz_at = vector(32)
-let duty_at = vector(32)
-let ckv_duty_at = vector(32)
-let check_at = vector(32)
-let cycles_at = vector(32)
-let swing_at = vector(32)
-let supply_at = vector(32)
-let stop_at = vector(32)
-
-* Bracket the lowest band that reaches 3.2 GHz at fine code 512. Every run measures frequency and duty
-* over its last 2 ns, so the run at the chosen band is not repeated. The second run is placed by a
-* 70 MHz band step, and later runs by the step measured between the first two.
-echo "buffer: band search at fine code 512, 1 ns to settle and 2 ns measured a run"
-let below = -1
-let reached = 32
-let band = 20
+* Look for a code within 16 MHz of 3.2 GHz. On typical sample 1 the output duty moved by less than 0.03% from
+* 3.05 to 3.40 GHz. The first run is short and only measures the frequency at the table's start code. Every later run
+* is a full measurement at the code of a secant step, and the first one inside the tolerance ends the search.
+* As in the loop's search, a trim step is four band units and 4 trim + band is one coarse code of 0 to 59.
+* A position counts fine LSB (the coarse code times the table's LSB per band, plus the fine code). It is set
+* as the nearest coarse code with the rest in fine code, at trim 2 wherever the band reaches.
+let trim = 2
+let band = table_band_$&entry
+let fine = 512
+let position = (4 * trim + band) * lsb_per_band + fine
+let last_position = -1
+let last_ghz = 0
 let runs = 0
-let first_band = 0
-let first_ghz = 0
-let band_ghz = 0.07
-while reached - below > 1
+let searching = 1
+let accepted = 0
+echo "buffer: search from trim 2 band $&band fine 512, table entry for $&entry_temp C"
+while searching > 0
+
+  * set a binary trim, a thermometer band, 16 LSB an MSB line and binary LSB lines
+  let rest = trim
   let line = 0
-  while line < 31
-    if line < band
-      alter vband$&line dc=$&code_high
-    else
-      alter vband$&line dc=0
-    end
+  while line < 3
+    let level = code_high * (rest - 2 * floor(rest / 2))
+    alter vtrim$&line dc=$&level
+    let rest = floor(rest / 2)
     let line = line + 1
   end
-  tran 3p 3n 0 3p
+  let line = 0
+  while line < 31
+    let level = code_high * (line lt band)
+    alter vband$&line dc=$&level
+    let line = line + 1
+  end
+  let msb_count = floor(fine / 16)
+  let line = 0
+  while line < 63
+    let level = code_high * (line lt msb_count)
+    alter vmsb$&line dc=$&level
+    let line = line + 1
+  end
+  let rest = fine - 16 * msb_count
+  let line = 0
+  while line < 4
+    let level = code_high * (rest - 2 * floor(rest / 2))
+    alter vlsb$&line dc=$&level
+    let rest = floor(rest / 2)
+    let line = line + 1
+  end
 
-  * Measure the high share of each waveform between its first rising zero crossing after 1 ns and
+  * Run at 6 ps steps, 52 a cycle at 3.2 GHz. The short run measures from 0.3 ns, after the first cycle, and
+  * the full run measures 2 ns from 0.5 ns, when both outputs are at full swing.
+  if runs = 0
+    let start = 0.3n
+    let run_end = 1.2n
+    tran 6p 1.2n 0 6p
+  else
+    let start = 0.5n
+    let run_end = 2.5n
+    tran 6p 2.5n 0 6p
+  end
+
+  * Measure the high share of each waveform between its first rising zero crossing after the start and
   * its last one. Each time step contributes the linearly interpolated part of it above zero.
   let duty = vector(3)
   let cycles = vector(3)
@@ -305,7 +347,7 @@ while reached - below > 1
     let v1 = vd[1,n-1]
     let t0 = time[0,n-2]
     let t1 = time[1,n-1]
-    let rise = (v0 lt 0) * (v1 ge 0) * (t0 ge 1n)
+    let rise = (v0 lt 0) * (v1 ge 0) * (t0 ge start)
     let crossing = t0 + (t1 - t0) * (0 - v0) / (v1 - v0 + 1 - rise)
     let first = vecmin(crossing * rise + 1 - rise)
     let last = vecmax(crossing * rise)
@@ -322,8 +364,8 @@ while reached - below > 1
   let i1 = i(vbufmeter)[1,n-1]
   let run_supply = 1e3 * mean((i0 + i1) * (t1 - t0) * inside) * length(inside) / (2 * (last - first))
 
-  * smallest peak-to-peak swing of the two outputs after settling
-  let settled = time ge 1n
+  * smallest peak-to-peak swing of the two outputs after the start
+  let settled = time ge start
   let swings = vector(2)
   let swings[0] = vecmax(v(out_p) * settled) + vecmax(-v(out_p) * settled - 10 * (1 - settled))
   let swings[1] = vecmax(v(out_n) * settled) + vecmax(-v(out_n) * settled - 10 * (1 - settled))
@@ -331,75 +373,85 @@ while reached - below > 1
   let run_stop = time[length(time) - 1]
   let run_ghz = 1e-9 * frequency[1]
 
-  * keep the figures of this band
+  * keep this run's figures and free its waveforms
   setplot const
-  let ghz_at[band] = tran1.run_ghz
-  let duty_at[band] = tran1.duty[2]
-  let ckv_duty_at[band] = tran1.duty[1]
-  let check_at[band] = tran1.duty[0]
-  let cycles_at[band] = tran1.cycles[2]
-  let swing_at[band] = tran1.run_swing
-  let supply_at[band] = tran1.run_supply
-  let stop_at[band] = tran1.run_stop
+  let run_ghz = tran1.run_ghz
+  let run_cycles = tran1.cycles[1]
+  let run_out_cycles = tran1.cycles[2]
+  let run_duty = tran1.duty[2]
+  let run_ckv_duty = tran1.duty[1]
+  let run_check = tran1.duty[0]
+  let run_swing = tran1.run_swing
+  let run_supply = tran1.run_supply
+  let run_stop = tran1.run_stop
   destroy all
-  let ghz = ghz_at[band]
-  echo "buffer: band $&band runs at $&ghz GHz"
+
+  * The short run reads its frequency early in the start transient, so it is scaled to the full run's window
+  * by the ratio of the two at the table's nominal corner.
+  if runs = 0
+    let run_ghz = run_ghz / early_ratio
+  end
+  echo "buffer: trim $&trim band $&band fine $&fine runs at $&run_ghz GHz"
   let runs = runs + 1
 
-  * update the bracket and pick the next band inside it
-  if runs = 1
-    let first_band = band
-    let first_ghz = ghz
-  else
-    if band <> first_band
-      let band_ghz = (ghz - first_ghz) / (band - first_band)
-    end
+  * accept a full run inside the tolerance that covered its whole window
+  if (runs gt 1) and (abs(run_ghz - 3.2) le 0.016) and (run_stop ge run_end - 1p) and (run_out_cycles ge 4)
+    let accepted = 1
+    let searching = 0
   end
-  let band_ghz = band_ghz + (0.01 - band_ghz) * (band_ghz lt 0.01)
-  if ghz ge 3.2
-    let reached = band
-  else
-    let below = band
+  if run_cycles lt 1
+    echo "buffer: ckv did not toggle at trim $&trim band $&band fine $&fine"
+    let searching = 0
   end
-  if reached = 32
-    let band = below + floor((3.2 - ghz) / band_ghz + 1)
-  else
-    if below = -1
-      let band = reached - floor((ghz - 3.2) / band_ghz + 1)
-    else
-      let band = floor((below + reached) / 2)
-      if reached - below = 2
-        let band = below + 1
+
+  * Step by the table's slope, scaled to this sample, or by the slope between the last two runs once it is
+  * known and within a factor of 4 of that.
+  if searching > 0
+    let slope = lsb_ghz * run_ghz / table_ghz
+    if (last_position ge 0) and (position ne last_position)
+      let measured = (run_ghz - last_ghz) / (position - last_position)
+      if (measured gt slope / 4) and (measured lt slope * 4)
+        let slope = measured
       end
     end
+    let last_position = position
+    let last_ghz = run_ghz
+    let aim = position + (3.2 - run_ghz) / slope
+    let coarse = floor((aim - 512) / lsb_per_band + 0.5)
+    let coarse = coarse + (0 - coarse) * (coarse lt 0) + (59 - coarse) * (coarse gt 59)
+    let trim = 2 + (floor((coarse - 28) / 4) - 2) * (coarse gt 39) + (floor(coarse / 4) - 2) * (coarse lt 8)
+    let band = coarse - 4 * trim
+    let fine = floor(aim - coarse * lsb_per_band + 0.5)
+    let fine = fine + (0 - fine) * (fine lt 0) + (1023 - fine) * (fine gt 1023)
+    let position = coarse * lsb_per_band + fine
+    if position = last_position
+      echo "buffer: the search cannot move from trim $&trim band $&band fine $&fine towards 3.2 GHz"
+      let searching = 0
+    end
+    if runs ge 6
+      echo "buffer: no code within 16 MHz of 3.2 GHz after 6 runs"
+      let searching = 0
+    end
   end
-  let band = band + (below + 1 - band) * (band le below)
-  let band = band - (band - reached + 1) * (band ge reached)
 end
-let chosen = reached - (reached gt 31)
 
-* report only when the known answer holds and the run covered 4 output cycles
-let dco_band = chosen
-let duty_pct = duty_at[chosen]
-let ckv_duty_pct = ckv_duty_at[chosen]
-let f_ghz = ghz_at[chosen]
-let swing_mv = swing_at[chosen]
-let buffer_vcc_ma = supply_at[chosen]
-let check = check_at[chosen]
-echo "dco_band = $&dco_band"
-if abs(check - 40) gt 0.05
-  echo "buffer: duty measurement failed its 40% known answer"
-else
-  if (cycles_at[chosen] lt 4) or (stop_at[chosen] lt 2.99n)
-    echo "buffer: the run stopped early or the output did not toggle for 4 cycles"
+* report only a run inside the tolerance whose duty measurement met its 40% known answer
+echo "buffer: $&runs runs"
+if accepted = 1
+  if abs(run_check - 40) gt 0.05
+    echo "buffer: duty measurement failed its 40% known answer"
   else
-    echo "duty_pct = $&duty_pct"
-    echo "ckv_duty_pct = $&ckv_duty_pct"
-    echo "f_ghz = $&f_ghz"
+    echo "dco_trim = $&trim"
+    echo "dco_band = $&band"
+    echo "dco_fine = $&fine"
+    echo "duty_pct = $&run_duty"
+    echo "ckv_duty_pct = $&run_ckv_duty"
+    echo "f_ghz = $&run_ghz"
+    echo "swing_mv = $&run_swing"
+    echo "buffer_vcc_ma = $&run_supply"
   end
 end
-echo "swing_mv = $&swing_mv"
-echo "buffer_vcc_ma = $&buffer_vcc_ma"
+rusage time
 .endc
 
 .end
