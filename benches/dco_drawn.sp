@@ -72,5 +72,6 @@ let f_low = freq[0]
 let f_high = freq[1]
 echo "f_low_ghz = $&f_low"
 echo "f_high_ghz = $&f_high"
+rusage time
 .endc
 .end

@@ -101,6 +101,7 @@ def main():
     w("meas tran vbn_level avg v(xpll.vbn) from=140n to=200n > /dev/null")
     w('echo "f_ghz = $&f_dco"')
     w('echo "vbn_v = $&vbn_level"')
+    w("rusage time")
     w(".endc")
     w(".end")
     sys.stdout.write("\n".join(out) + "\n")
