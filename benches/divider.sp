@@ -4,9 +4,13 @@ Multi-modulus divider ratio, delay and release
 
 .param fck=3e9 seq=1 run_at=6.5n vdd=1.2 vcc=2.5
 
+* corner of the drive table
+.csparam key_vcc={vcc} key_vdd={vdd} key_mos={sg13g2_lv_pmos_ctl} key_res={rsh_rppd} key_cap={cap_cpara}
+.csparam key_hbt={vbic_is}
+
 * supplies
-* VCC is steady for the bias, the CML cells and the DCO stand-in, so vbn never feeds unpowered tails. VDD ramps
-* from zero, so the CMOS latches and flops start from a trivial operating point.
+* VCC is steady for the bias, the CML cells and the DCO output stage, so vbn never feeds unpowered tails.
+* VDD ramps from zero, so the CMOS latches and flops start from a trivial operating point.
 vvcc_div vcc_div 0 {vcc}
 vvdd_div vdd_div 0 pwl(0 0 2n {vdd})
 vvdd_load vdd_load 0 pwl(0 0 2n {vdd})
@@ -16,14 +20,37 @@ vvcc_bias vcc_bias 0 {vcc}
 * bias
 xbias vbn vcc_bias 0 bias_ptat
 
-* DCO stand-in, CML levels from VCC less 1.2 V to VCC less 0.9 V, 50 ohm and 30 ps edges
-vckp ckv_p_src vcc_dco pulse(-1.2 -0.9 0 30p 30p {0.5/fck-30p} {1/fck})
-vckn ckv_n_src vcc_dco pulse(-0.9 -1.2 0 30p 30p {0.5/fck-30p} {1/fck})
-rckp ckv_p_src ckv_p 50
-rckn ckv_n_src ckv_n 50
-* 100 um from the DCO at 0.17 fF/um
+* DCO output stage
+* The stage 3 collectors are sines at the swing and common mode measured on the extracted DCO at this
+* corner (benches/divider_drive.inc). The control block sets their levels and the sink bias.
+vcol_p col3_p vcc_dco sin(-0.15 0.15 {fck} 0 0 0)
+vcol_n col3_n vcc_dco sin(-0.15 0.15 {fck} 0 0 180)
+vtail_bias tail_bias 0 1
+xqop vcc_dco col3_p ckv_p 0 npn13G2 Nx=6
+xqon vcc_dco col3_n ckv_n 0 npn13G2 Nx=6
+xqsop ckv_p tail_bias sinko_p 0 npn13G2 Nx=2
+xrsop sinko_p 0 0 rppd w=2u l=9u
+xqson ckv_n tail_bias sinko_n 0 npn13G2 Nx=2
+xrson sinko_n 0 0 rppd w=2u l=9u
+
+* output stage wiring, from the extracted dco_core
+cext_ckv_p ckv_p 0 4.1f
+cext_ckv_n ckv_n 0 3.2f
+cext_ckv ckv_p ckv_n 0.31f
+cext_col_p ckv_p col3_p 1.0f
+cext_col_n ckv_n col3_n 1.26f
+cext_sink_p ckv_p sinko_p 0.81f
+cext_sink_n ckv_n sinko_n 0.70f
+cext_sinko_p sinko_p 0 0.77f
+cext_sinko_n sinko_n 0 0.72f
+
+* ckv load
+* 100 um of wire at 0.17 fF/um, and the output buffer as in the DCO fixture
 cwire_ckv_p ckv_p 0 17f
 cwire_ckv_n ckv_n 0 17f
+xbuf ckv_p ckv_n clk_out_p clk_out_n vbn vcc_bias 0 out_buffer
+cclk_out_p clk_out_p 0 100f
+cclk_out_n clk_out_n 0 100f
 
 * reference clock, 125 MHz with rising edges at 2.4 ns, 10.4 ns and on
 vref ref_src 0 pulse(0 {vdd} 2.375n 50p 50p 3.95n 8n)
@@ -33,6 +60,11 @@ rref ref_src ref_clk 100
 * The 5.0 GHz part raises it at once and releases at 2.4 ns.
 vrun run_src 0 pwl(0 0 {run_at} 0 {run_at+50p} {vdd})
 rrun run_src run_in 100
+
+* start of the bench's ratio sequence, with run_in
+* The 5.0 GHz part starts it 0.2 ns before the release, together with the edge search, so that div_out
+* edges while the divider powers up cannot advance the sequence.
+varm arm 0 pwl(0 0 {run_at} 0 {run_at+50p} {vdd})
 
 * divider under test
 xdiv ckv_p ckv_n ref_clk p_in0 p_in1 p_in2 p_in3 run_in div_out vbn vcc_div vdd_div 0 divider
@@ -44,7 +76,7 @@ cwire_div_out div_out 0 34f
 * ratio sequence from the bench logic
 * A single threshold in the bridges keeps unknown states, and with them double clock edges, out of the flops.
 * Each flop holds one division, so the program word changes 1 ns after each rising edge of div_out, as the
-* modulator does. The register sits at its first position while run_in is low.
+* modulator does. The register sits at its first position while arm is low.
 .model edge_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model token_flop d_dff(clk_delay=1n set_delay=1p reset_delay=1p)
 .model token_or d_or(rise_delay=1p fall_delay=1p)
@@ -52,8 +84,8 @@ cwire_div_out div_out 0 34f
 .model low d_pulldown(load=1f)
 .model level_out dac_bridge(out_low=0 out_high={seq*vdd} t_rise=50p t_fall=50p)
 adiv [div_out] [div_d] edge_in
-arun [run_in] [run_d] edge_in
-ahold run_d hold_d invert
+aarm [arm] [arm_d] edge_in
+ahold arm_d hold_d invert
 azero zero low
 atoken0 zero div_d hold_d zero token0 token0_b token_flop
 atoken1 token0 div_d zero hold_d token1 token1_b token_flop
@@ -89,12 +121,44 @@ set num_threads=1
 save v(div_out) v(ref_clk) v(ckv_p) v(ckv_n) i(vvcc_div) i(vvdd_div)
 save v(xdiv.clock2_p) v(xdiv.clock2_n) v(xdiv.clock3_p) v(xdiv.clock3_n) v(xdiv.clock4_p) v(xdiv.clock4_n) v(xdiv.clock4)
 
+* look up the drive measured at this corner
+.include $ROOT/benches/divider_drive.inc
+let key = vector(7)
+let key[0] = $temp
+let key[1] = key_vcc
+let key[2] = key_vdd
+let key[3] = key_mos
+let key[4] = key_res
+let key[5] = key_cap
+let key[6] = key_hbt
+let row = -1
+let index = 0
+while index < drive_rows
+  let match = vector(7)
+  let match[0] = drive_temp[index]
+  let match[1] = drive_vcc[index]
+  let match[2] = drive_vdd[index]
+  let match[3] = drive_sg13g2_lv_pmos_ctl[index]
+  let match[4] = drive_rsh_rppd[index]
+  let match[5] = drive_cap_cpara[index]
+  let match[6] = drive_vbic_is[index]
+  if maximum(abs(match - key)) < 1e-6
+    let row = index
+  end
+  let index = index + 1
+end
+if row < 0
+  echo divider: no DCO drive measured at this corner, with temp, vcc, vdd and model parameters $&key
+  echo divider: run benches/gen/divider_drive.py at this corner
+  quit 1
+end
+
 compose ratios values 18 27 18 26 19 25 20 24 21 23 22
 let nratio = length(ratios)
 
 foreach part 1 2
 
-  * run the part
+  * set the part
   setplot const
   if $part = 1
     let fck = 3e9
@@ -102,69 +166,84 @@ foreach part 1 2
     let first = 1
     let ndiv = nratio + 1
     let span = 18 + nratio * mean(ratios) + 9
-    let steps = 50
+    let steps = 25
+    let col_swing = drive_middle_col_swing[row]
+    let col_drop = drive_middle_col_drop[row]
+    let sink_bias = drive_middle_tail_bias[row]
+    let ckv_swing = drive_middle_ckv_swing[row]
     echo "divider: ratio sequence at 3.0 GHz"
   else
-    alterparam fck=5e9
-    alterparam run_at=0.1n
-    reset
+    alter @vrun[pwl] = [ 0 0 0.1e-9 0 0.15e-9 $&key_vdd ]
+    alter @varm[pwl] = [ 0 0 2.2e-9 0 2.201e-9 $&key_vdd ]
     let fck = 5e9
     let release = 2.4e-9
     let first = 2
     let ndiv = 6
-    let span = 18 + 27 + 18 + 26 + 19 + 9
-    let steps = 100
+    let span = 18 + 18 + 27 + 18 + 26 + 19 + 9
+    let steps = 50
+    let col_swing = drive_middle_col_swing[row]
+    let col_drop = drive_middle_col_drop[row]
+    let sink_bias = drive_middle_tail_bias[row]
+    let ckv_swing = drive_middle_ckv_swing[row]
+    if drive_top_col_swing[row] < col_swing
+      let col_swing = drive_top_col_swing[row]
+      let col_drop = drive_top_col_drop[row]
+      let sink_bias = drive_top_tail_bias[row]
+      let ckv_swing = drive_top_ckv_swing[row]
+    end
     echo "divider: first five ratios at 5.0 GHz"
   end
-  * The fast part takes 100 steps a cycle. At 50, Newton diverged in a cell 1 latch at a ref_clk edge at
-  * the slow corner, where the latch inputs sit 0.3 V into saturation.
+
+  * set the DCO drive
+  let level = -col_drop
+  let amplitude = col_swing / 2
+  alter @vcol_p[sin] = [ $&level $&amplitude $&fck 0 0 0 ]
+  alter @vcol_n[sin] = [ $&level $&amplitude $&fck 0 0 180 ]
+  alter vtail_bias dc=$&sink_bias
+  echo "divider: stage 3 collectors $&col_swing V peak to peak, $&col_drop V below VCC, sink bias $&sink_bias V"
+
+  * run the part
+  * The 3.0 GHz part takes 25 steps a cycle, because the sine drive has no edge faster than the cycle and
+  * 50 steps moved no figure by more than a picosecond. The 5.0 GHz part takes 50, which is also where it
+  * converges. At 100 it stopped in the modulus shifter tail.
   let period = 1 / fck
   let step = period / steps
   let stop = release + span * period
   tran $&step $&stop 0 $&step
 
+  * check ckv against the DCO
+  let settle_at = release - 1e-9
+  let ckv_high = -1
+  let ckv_low = -1
+  meas tran ckv_high max v(ckv_p) from=$&settle_at to=$&release > /dev/null
+  meas tran ckv_low min v(ckv_p) from=$&settle_at to=$&release > /dev/null
+  let ckv_bench = ckv_high - ckv_low
+  echo "divider: ckv $&ckv_bench V peak to peak per side, $&ckv_swing V on the DCO"
+
   * find the rising edges of div_out after the release
-  let tt = time
-  let vd = v(div_out)
-  let vr = v(ref_clk)
-  let qvcc = integ(i(vvcc_div))
-  let qvdd = integ(i(vvdd_div))
-  let npts = length(tt)
-  let edge = vector(40)
-  let edge_at = vector(40)
-  let edge_qvcc = vector(40)
-  let edge_qvdd = vector(40)
+  let search_at = release - 0.2e-9
+  let ref_edge = -1
+  meas tran ref_edge when v(ref_clk)=0.6 rise=1 td=$&search_at > /dev/null
+  let edge = vector(ndiv) - 1
   let nedge = 0
-  let ref_edge = 0
-  let i = 1
-  while i < npts
-    if tt[i] > release - 1e-9
-      if vr[i-1] < 0.6
-        if vr[i] >= 0.6
-          if ref_edge = 0
-            let ref_edge = tt[i-1] + (0.6 - vr[i-1]) * (tt[i] - tt[i-1]) / (vr[i] - vr[i-1])
-          end
-        end
-      end
-      if vd[i-1] < 0.6
-        if vd[i] >= 0.6
-          if nedge < 40
-            let edge[nedge] = tt[i-1] + (0.6 - vd[i-1]) * (tt[i] - tt[i-1]) / (vd[i] - vd[i-1])
-            let edge_at[nedge] = i
-            let edge_qvcc[nedge] = qvcc[i]
-            let edge_qvdd[nedge] = qvdd[i]
-            let nedge = nedge + 1
-          end
-        end
-      end
+  let k = 0
+  while k < ndiv
+    let found = -1
+    let count = k + 1
+    meas tran found when v(div_out)=0.6 rise=$&count td=$&search_at > /dev/null
+    if found > 0
+      let edge[k] = found
+      let nedge = k + 1
+    else
+      break
     end
-    let i = i + 1
+    let k = k + 1
   end
   echo "divider: $&nedge rising edges of div_out after the release"
 
   * compare each division with the ratio asked for
-  * ckv is an ideal clock, so the ckv edges between two div_out edges are their spacing in periods, rounded.
-  * The 5.0 GHz part starts from a power-up state, so its first division is not judged.
+  * ckv has a fixed period, so the ckv edges between two div_out edges are their spacing in periods, rounded.
+  * The 5.0 GHz part starts from a power-up state, so its first division, the second 18, is not judged.
   let errors = 0
   let k = first
   while k < ndiv
@@ -187,15 +266,23 @@ foreach part 1 2
 
     * release error, in ckv periods
     if nedge > 0
-      let release_error = (edge[0] - ref_edge) / period - ratios[0]
-      echo "release_error_cycles = $&release_error"
+      if ref_edge > 0
+        let release_error = (edge[0] - ref_edge) / period - ratios[0]
+        echo "release_error_cycles = $&release_error"
+      end
     end
 
     * supply currents over the whole sequence
     if nedge > 1
       let last = nedge - 1
-      let vcc_ma = -1e3 * (edge_qvcc[last] - edge_qvcc[0]) / (edge[last] - edge[0])
-      let vdd_ma = -1e3 * (edge_qvdd[last] - edge_qvdd[0]) / (edge[last] - edge[0])
+      let from = edge[0]
+      let to = edge[last]
+      let qvcc = 0
+      let qvdd = 0
+      meas tran qvcc integ i(vvcc_div) from=$&from to=$&to > /dev/null
+      meas tran qvdd integ i(vvdd_div) from=$&from to=$&to > /dev/null
+      let vcc_ma = -1e3 * qvcc / (to - from)
+      let vdd_ma = -1e3 * qvdd / (to - from)
       echo "divider_vcc_ma = $&vcc_ma"
       echo "divider_vdd_ma = $&vdd_ma"
     end
@@ -204,13 +291,16 @@ foreach part 1 2
     * mo of the CMOS cell rises as its clock falls, its clock follows cell 3, and each CML cell output
     * moves on a rising edge of its clock.
     if nedge > 3
+      let tt = time
+      let cause = edge[3]
+      let after = tt gt cause
+      let i = length(tt) - floor(mean(after) * length(tt) + 0.5)
       let trace_4 = 0.6 - v(xdiv.clock4)
       let trace_3 = v(xdiv.clock4_n) - v(xdiv.clock4_p)
       let trace_2 = v(xdiv.clock3_p) - v(xdiv.clock3_n)
       let trace_1 = v(xdiv.clock2_p) - v(xdiv.clock2_n)
       let trace_0 = v(ckv_p) - v(ckv_n)
-      let i = edge_at[3]
-      let cause = edge[3]
+      let traced = 0
       foreach stage trace_4 trace_3 trace_2 trace_1 trace_0
         let trace = $stage
         let found = 0
@@ -224,17 +314,21 @@ foreach part 1 2
                 if tt[i] <= cause
                   let cause = tt[i-1] - trace[i-1] * (tt[i] - tt[i-1]) / (trace[i] - trace[i-1])
                   let found = 1
+                  let traced = traced + 1
                 end
               end
             end
           end
         end
       end
-      let delay_ps = 1e12 * (edge[3] - cause)
-      echo "div_delay_ps = $&delay_ps"
+      if traced = 5
+        let delay_ps = 1e12 * (edge[3] - cause)
+        echo "div_delay_ps = $&delay_ps"
+      end
     end
   end
 end
+rusage time
 .endc
 
 .end
