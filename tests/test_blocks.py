@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches.blocks import blocks
+from benches.loop import loop
 from benches.loop.loop import LoopError
 from benches.measure import MeasureError
 
@@ -291,3 +292,95 @@ def test_agreeing_delay_resolves_whole_periods():
     value, spread = blocks.agreeing_delay(runs)
     assert value == pytest.approx(delay)
     assert spread < 1e-15
+
+
+# Table decks and their sparse reruns
+
+class FakeCorner:
+    """Corner whose decks fail as told and whose runs are recorded."""
+
+    def __init__(self, folder, logs):
+        self.folder = folder
+        self.stopped = False
+        self.logs = list(logs)
+        self.runs = []
+
+    def run_deck(self, name, lines):
+        self.runs.append((name, lines))
+        text = self.logs.pop(0)
+        (self.folder / f"{name}.log").write_text(text)
+        if "Error" in text:
+            raise LoopError(f"{name}: Error")
+        return text
+
+
+def table_transients():
+    return [blocks.point_tran(index, 3e9, f"point_{index}") for index in range(3)]
+
+
+def test_point_tran_reports_its_stop():
+    name, stop, lines = blocks.point_tran(2, 3e9, "point_2")
+    assert stop == pytest.approx(0.3e-9 + 9 / 3e9 / 0.85, rel=1e-3)
+    assert f"tran 6.667e-12 {stop:.4g} 0 6.667e-12" in lines
+    assert "echo point_2 short by $&shortfall" in lines
+    assert f"let shortfall = {stop:.4g} - time[last]" in lines
+
+
+def test_reached_stop_needs_one_report_without_shortfall():
+    assert blocks.reached_stop("point_0 short by 0\n", "point_0", 3.8e-9)
+    assert blocks.reached_stop("point_0 short by -1.654E-24\n", "point_0", 3.8e-9)
+    assert not blocks.reached_stop("point_0 short by 7E-10\n", "point_0", 3.8e-9)
+    assert not blocks.reached_stop("point_0 short by 1E-14\n", "point_0", 3.8e-9)
+    assert not blocks.reached_stop("point_1 short by 0\n", "point_0", 3.8e-9)
+    assert not blocks.reached_stop("point_0 short by\n", "point_0", 3.8e-9)
+    assert not blocks.reached_stop("point_0 short by $&shortfall\n", "point_0", 3.8e-9)
+    assert not blocks.reached_stop("point_0 short by 0\npoint_0 short by 0\n", "point_0", 3.8e-9)
+
+
+def test_run_points_runs_only_the_failed_transient_again(tmp_path):
+    transients = table_transients()
+    stop = transients[0][1]
+    log = f"point_0 short by 0\nError: Transient op failed\npoint_2 short by 0\ndeck finished\n"
+    corner = FakeCorner(tmp_path, [log, f"point_1 short by 0\ndeck finished\n"])
+    lines = ["title", loop.DCO_SOLVER]
+    blocks.run_points(corner, "table", lines, ["dc vindex 0 2 0.25"], transients, lambda: True)
+    assert [name for name, _ in corner.runs] == ["table", "table_sparse"]
+    rerun = corner.runs[1][1]
+    assert loop.DCO_SOLVER not in rerun
+    assert "wrdata point_1.txt v(ckv_p) v(ckv_n)" in rerun
+    assert not any("point_0" in line or "point_2" in line or line.startswith("dc ") for line in rerun)
+
+
+@pytest.mark.parametrize("complete, reached", [(False, [0, 2]), (True, [0, 1, 2]), (True, [])])
+def test_run_points_runs_the_whole_deck_again(tmp_path, complete, reached):
+    transients = table_transients()
+    stop = transients[0][1]
+    log = "".join(f"point_{index} short by 0\n" for index in reached) + "Error: x\ndeck finished\n"
+    rerun_log = "".join(f"point_{index} short by 0\n" for index in range(3)) + "deck finished\n"
+    corner = FakeCorner(tmp_path, [log, rerun_log])
+    blocks.run_points(corner, "table", ["title", loop.DCO_SOLVER], ["dc vindex 0 2 0.25"], transients,
+                      lambda: complete)
+    rerun = corner.runs[1][1]
+    assert loop.DCO_SOLVER not in rerun
+    assert "dc vindex 0 2 0.25" in rerun
+    assert all(f"wrdata point_{index}.txt v(ckv_p) v(ckv_n)" in rerun for index in range(3))
+
+
+def test_run_points_fails_on_a_transient_that_stopped_short(tmp_path):
+    transients = table_transients()
+    stop = transients[0][1]
+    log = f"point_0 short by 0\npoint_1 short by {stop / 2:.6g}\npoint_2 short by 0\n"
+    corner = FakeCorner(tmp_path, [log + "deck finished\n", f"point_1 short by {stop / 2:.6g}\ndeck finished\n"])
+    with pytest.raises(LoopError, match="point_1"):
+        blocks.run_points(corner, "table", ["title", loop.DCO_SOLVER], [], transients, lambda: True)
+    assert [name for name, _ in corner.runs] == ["table", "table_sparse"]
+    corner = FakeCorner(tmp_path, [log + "deck finished\n"])
+    with pytest.raises(LoopError, match="point_1"):
+        blocks.run_points(corner, "table", ["title"], [], transients, lambda: True)
+
+
+def test_run_points_fails_when_the_rerun_fails(tmp_path):
+    transients = table_transients()
+    corner = FakeCorner(tmp_path, ["Error: a\ndeck finished\n", "Error: b\n"])
+    with pytest.raises(LoopError):
+        blocks.run_points(corner, "table", ["title", loop.DCO_SOLVER], [], transients, lambda: True)

@@ -15,7 +15,8 @@ FIGURES = ["jitter_int_ps", "jitter_frac_ps", "cold_lock_us", "cold_lock_int_us"
            "relock_int_us", "spur_dbc", "edge_case_failures"]
 
 # Each worker runs its decks one after another, so this is also the most ngspice runs at once
-WORKERS = 4
+# Set MODEL_BENCH_WORKERS to run fewer on a shared machine.
+WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "4"))
 
 
 def progress(text):
@@ -94,7 +95,7 @@ def measure_blocks(corner):
             raise
 
     band, code = point
-    deck = "model bench, schematic"
+    deck = "model bench (extracted DCO cells, schematic rest)"
     return {
         "corner": corner.name, "vdd": corner.vdd, "vcc": corner.vcc, "temp": corner_temperature(),
         "f_ref_hz": blocks.F_REF,
@@ -131,6 +132,18 @@ def measure_blocks(corner):
     }
 
 
+def timed_progress():
+    """Progress of the model with the Python CPU of each step since the line before it."""
+    last = [time.process_time()]
+
+    def say(text):
+        now = time.process_time()
+        progress(f"{text} ({now - last[0]:.1f} s)")
+        last[0] = now
+
+    return say
+
+
 def corner_temperature():
     return float(os.environ.get("SIGNOFF_TEMP", "27"))
 
@@ -158,7 +171,7 @@ def main():
         print(f"model: FAILED: the loop model cannot be imported ({error}), so no figure exists", file=sys.stderr)
         return 1
     try:
-        figures = run.figures(params, progress)
+        figures = run.figures(params, timed_progress())
     except ValueError as error:
         print(f"model: FAILED: the model rejected the measured parameters: {error}", file=sys.stderr)
         return 1

@@ -280,8 +280,11 @@ def noise_deck(corner, title):
     """DCO fixture without KLU, which breaks .noise."""
     if not loop.DCO_FIXTURE.is_file():
         raise LoopError(f"{loop.DCO_FIXTURE} does not exist")
-    return corner.deck_start(title) + [f".include {loop.DCO_FIXTURE}",
-                                       f"isense {SENSE_NODE} 0 dc 0 ac 1"]
+    return corner.deck_start(title) + [
+        f".include {loop.DCO_FIXTURE}", f"isense {SENSE_NODE} 0 dc 0 ac 1",
+        "* Newton from zero never reaches these operating points at any corner, and the",
+        "* failed iterations cost the sparse solver more than the gmin stepping after them.",
+        ".option noopiter"]
 
 
 def table_order():
@@ -346,11 +349,81 @@ def swept_currents(corner, name, points):
 
 
 def point_tran(index, frequency, name, periods=TABLE_PERIODS, steps=STEPS_PER_PERIOD):
+    """One table point's transient, which reports the time it reached, and its stop time."""
     period = 1 / frequency
     step = period / steps
-    stop = 0.3e-9 + periods * period / 0.85
-    return [f"alter vindex dc = {index}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            *count_steps(name, ["v(ckv_p)", "v(ckv_n)"]), "destroy all"]
+    stop = float(f"{0.3e-9 + periods * period / 0.85:.4g}")
+    lines = [f"alter vindex dc = {index}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+             *count_steps(name, ["v(ckv_p)", "v(ckv_n)"]),
+             "let last = length(time) - 1", f"let shortfall = {stop:.4g} - time[last]",
+             f"echo {name} short by $&shortfall", "destroy all"]
+    return name, stop, lines
+
+
+def reached_stop(text, name, stop):
+    """Whether a deck's log says that the named transient ran to its stop time.
+
+    echo prints four digits, so the transient reports how far it fell short of its stop.
+    """
+    shortfalls = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:3] != [name, "short", "by"]:
+            continue
+        try:
+            shortfalls.append(float(fields[3]) if len(fields) == 4 else math.nan)
+        except ValueError:
+            shortfalls.append(math.nan)
+    return len(shortfalls) == 1 and abs(shortfalls[0]) <= 1e-6 * stop
+
+
+def run_points(corner, name, lines, sweeps, transients, sweeps_complete):
+    """Run a DCO deck of sweeps and table transients, and on a failure only what failed without KLU.
+
+    KLU misses the operating point of some codes that the sparse solver finds
+    (doc/notes/dco-extracted-operating-point.md), and ngspice goes on with the next
+    transient. When every failure is a transient that did not reach its stop and the
+    sweeps are complete, only those transients run again with the sparse solver.
+    Otherwise the whole deck does.
+    """
+    analysis = list(sweeps)
+    for _, _, point in transients:
+        analysis += point
+    try:
+        text = corner.run_deck(name, lines + control(analysis))
+        check_reached(name, text, transients)
+        return
+    except LoopError as error:
+        if corner.stopped or loop.DCO_SOLVER not in lines:
+            raise
+        log = corner.folder / f"{name}.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        failed = [item for item in transients if not reached_stop(text, item[0], item[1])]
+        sparse = [line for line in lines if line != loop.DCO_SOLVER]
+        whole = "deck finished" not in text or not failed or len(failed) == len(transients)
+        if whole or not sweeps_complete():
+            progress(f"{name}: {error}; running it again with the sparse solver")
+            text = corner.run_deck(f"{name}_sparse", sparse + control(analysis))
+            check_reached(f"{name}_sparse", text, transients)
+            return
+        progress(f"{name}: {error}; running {', '.join(item[0] for item in failed)} again with the sparse solver")
+        rerun = [line for _, _, point in failed for line in point]
+        text = corner.run_deck(f"{name}_sparse", sparse + control(["set numdgt=10", *rerun]))
+        check_reached(f"{name}_sparse", text, failed)
+
+
+def check_reached(name, text, transients):
+    short = [item[0] for item in transients if not reached_stop(text, item[0], item[1])]
+    if short:
+        raise LoopError(f"{name}: {', '.join(short)} did not reach the stop time")
+
+
+def sweep_complete(corner, name, points):
+    try:
+        swept_currents(corner, name, points)
+    except (LoopError, MeasureError):
+        return False
+    return True
 
 
 def settled_frequency(corner, name, point, edges_needed=8):
@@ -383,10 +456,11 @@ def dco_tables(corner):
 
     # Currents of every table point, and rough frequencies to size the calibration
     lines = sweep_deck(corner, "arubang DCO table currents and rough calibration", points)
-    analysis = ["set numdgt=10", *sweep_lines("dco_currents", len(points))]
-    for index, point in enumerate(CALIBRATION):
-        analysis += point_tran(order[point], loop.guess_frequency(*point), f"dco_rough_{index}", ROUGH_PERIODS)
-    corner.ngspice("dco_table", lines + control(analysis))
+    sweeps = ["set numdgt=10", *sweep_lines("dco_currents", len(points))]
+    transients = [point_tran(order[point], loop.guess_frequency(*point), f"dco_rough_{index}", ROUGH_PERIODS)
+                  for index, point in enumerate(CALIBRATION)]
+    run_points(corner, "dco_table", lines, sweeps, transients,
+               lambda: sweep_complete(corner, "dco_currents", points))
     currents = swept_currents(corner, "dco_currents", points)
     sized = {point: settled_frequency(corner, f"dco_rough_{index}", point, 6)
              for index, point in enumerate(CALIBRATION)}
@@ -416,17 +490,18 @@ def dco_tables(corner):
     # Calibration and target transients sized from their rough frequencies
     second = sorted(set(CALIBRATION) | set(extra))
     lines = sweep_deck(corner, "arubang DCO calibration and points near the targets", second)
-    analysis = ["set numdgt=10", *sweep_lines("dco_target_currents", len(second))]
+    sweeps = ["set numdgt=10", *sweep_lines("dco_target_currents", len(second))]
 
     # Array current with and without the sense current at the noise point
     # Both dc sweeps run ahead of the transients, because a dc sweep after a transient in the
     # same session converges to a state that draws about 70 mA.
-    analysis += [f"alter vindex dc = {second.index(noise_point)}",
-                 f"dc isense 0 {SENSE_CURRENT:.4g} {SENSE_CURRENT:.4g}", "wrdata dco_sense.txt i(vdco)",
-                 "destroy all"]
-    for index, point in enumerate(second):
-        analysis += point_tran(index, sized[point], f"dco_target_{index}")
-    corner.ngspice("dco_target", lines + control(analysis))
+    sweeps += [f"alter vindex dc = {second.index(noise_point)}",
+               f"dc isense 0 {SENSE_CURRENT:.4g} {SENSE_CURRENT:.4g}", "wrdata dco_sense.txt i(vdco)",
+               "destroy all"]
+    transients = [point_tran(index, sized[point], f"dco_target_{index}") for index, point in enumerate(second)]
+    run_points(corner, "dco_target", lines, sweeps, transients,
+               lambda: sweep_complete(corner, "dco_target_currents", second)
+               and (corner.folder / "dco_sense.txt").is_file())
     second_currents = swept_currents(corner, "dco_target_currents", second)
     measured = {point: settled_frequency(corner, f"dco_target_{index}", point) for index, point in enumerate(second)}
     for point in extra:
