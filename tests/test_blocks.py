@@ -286,14 +286,6 @@ def test_swept_currents_take_whole_indices(tmp_path):
         blocks.swept_currents(corner, "sweep", [(0, 0), (0, 512), (0, 1023)])
 
 
-def test_agreeing_delay_resolves_whole_periods():
-    delay = 1.15e-9
-    runs = [(period, delay % period) for period in (1 / 2.5e9, 1 / 3.3e9)]
-    value, spread = blocks.agreeing_delay(runs)
-    assert value == pytest.approx(delay)
-    assert spread < 1e-15
-
-
 # Table decks and their sparse reruns
 
 class FakeCorner:

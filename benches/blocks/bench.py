@@ -114,7 +114,8 @@ def measure_blocks(corner):
             "dac_tau": f"{deck}, dac_step deck: fine code stepped by {blocks.PROPORTIONAL_STEP} LSB up and back "
                        f"at band {band} through the fixture's 1 kohm drivers with 30 ps edges, lag of each step: "
                        "phase lost against an instant step over the frequency change, negative after an overshoot",
-            "divider_delay": f"{deck}, divider_0 and divider_1 decks, ratio 24 at 2.5 and 3.3 GHz",
+            "divider_delay": f"{deck}, divider deck of the loop bench: ratio 24 with ckv stepped from 2.5 "
+                             "to 3.3 GHz in one transient on a settled bias",
             "release_error": f"{deck}, release deck: ratio 24 at {blocks.F_FRACTIONAL / 1e9:.4f} GHz, run_in "
                              "loaded at a ref_clk edge",
             "detector_offset": f"{deck}, detector deck: bisection of the div_out edge after an early and "

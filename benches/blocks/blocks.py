@@ -50,10 +50,6 @@ NOISE_STOP = 10e9
 NOISE_PER_DECADE = 5
 FIT_TOP = 300e6
 
-# Divider
-DIVIDER_RUNS = [(2.5e9, 25e-9), (3.3e9, 28e-9)]
-DIVIDER_SETTLED = 12e-9
-
 # Detector
 DETECTOR_SPAN = 60e-12
 BISECTIONS = 9
@@ -681,47 +677,14 @@ def ring_noise(corner, point, frequency, sense):
 # Divider delay
 
 def divider_delay(corner):
-    """Delay from the ckv edge that ends a division to div_out, from two ckv frequencies.
+    """Delay from the ckv edge that ends a division to div_out, from the loop bench's divider run.
 
-    A run at one frequency gives the delay only modulo its period, so the whole
-    number of periods is the one that makes both runs agree.
+    That run holds VCC and the bias at their operating point and steps ckv from 2.5 to 3.3 GHz
+    in one transient, and it takes the whole periods of the delay from the division across
+    the step, which two separate runs could alias by 1.2 ns.
     """
-    runs = []
-    for index, (frequency, stop) in enumerate(DIVIDER_RUNS):
-        period = 1 / frequency
-        name = f"divider_{index}"
-        vectors = ["v(ckv_p)", "v(ckv_n)", "v(div_out)"]
-        lines = loop.divider_deck(corner, frequency, f"arubang divider delay at {frequency / 1e9:.2f} GHz")
-        step = period / 30
-        lines += control([f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", *count_steps(name, vectors)])
-        corner.ngspice(name, lines)
-        wave = corner.waveform(name, vectors)
-        ckv = loop.ckv_edges(wave)
-        rises = loop.rising(wave, "v(div_out)", corner.vdd)
-        rises = rises[rises > DIVIDER_SETTLED]
-        if len(rises) < 2:
-            raise LoopError(f"divider gives {len(rises)} edges at {frequency / 1e9:.2f} GHz")
-        counts = measure.count_between(ckv, rises)
-        if np.any(counts != 24):
-            raise LoopError(f"divider counts {counts.tolist()} at ratio 24")
-        residue = float(np.mean([(rise - ckv[ckv <= rise][-1]) % period for rise in rises]))
-        runs.append((period, residue))
-    delay, spread = agreeing_delay(runs)
-    if spread > 0.1 * min(period for period, _ in runs):
-        raise LoopError(f"divider delays disagree by {spread * 1e12:.0f} ps")
-    progress(f"divider delay {delay * 1e12:.1f} ps, runs agree within {spread * 1e12:.1f} ps")
+    delay, _ = loop.measure_divider(corner)
     return delay
-
-
-def agreeing_delay(runs, most=8):
-    """Mean delay and spread for the whole periods that bring every run's residue closest together."""
-    best = None
-    for whole in np.ndindex(*([most] * len(runs))):
-        delays = [residue + count * period for (period, residue), count in zip(runs, whole)]
-        spread = max(delays) - min(delays)
-        if best is None or spread < best[0]:
-            best = (spread, float(np.mean(delays)))
-    return best[1], best[0]
 
 
 # Divider release
