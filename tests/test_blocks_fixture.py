@@ -18,10 +18,7 @@ def test_fixture_matches_generator():
         "benches/dco_fixture.inc differs from the output of benches/gen/dco_deck.py --fixture"
 
 
-def test_deck_and_loop_include_the_fixture():
-    deck = (ROOT / "benches" / "dco.sp").read_text()
-    assert ".include benches/dco_fixture.inc" in deck
-
+def test_loop_includes_the_fixture():
     class Corner:
         def deck_start(self, title):
             return [title]

@@ -55,3 +55,5 @@ The three runs took 44.5 core-minutes, against about 60 for the old deck in CI. 
 The fine-code monotonic check of the old deck moved to the dac bench (dco-fine-dac-check.md).
 
 The drawn deck (`benches/dco_drawn.sp`, `signoff/dco.toml`) still reads its two codes two periods after the kick, each from its own operating point with the sparse solver, and now prints its CPU record. It took 82 s at typ, 96 s at slow and 80 s at fast (`signoff sim signoff/dco.toml drawn --corner CORNER`). The same reads after 3.5 ns of settling over 6 periods gave 1.8054 and 3.7878 GHz at typ against 1.8105 and 3.7721 GHz, but took 176 s, which would put the drawn DCO's configuration over its 12 core-minutes.
+
+The four-transient deck has since been replaced by one DC sweep of the band ends' supply current and eight calibration reads of 20 periods (dco-bench-current-map.md).

@@ -24,11 +24,10 @@ The dco bench at the typical corner on the schematic (`signoff sim signoff/aruba
 | dco_vcc_ma | 2.6218 | 2.6218 |
 | start_ns | 1.9195 | 1.9689 |
 
-When you change the drivers, loads or kick, edit the generator and rewrite both the fixture and the deck:
+When you change the drivers, loads or kick, edit the generator and rewrite the fixture:
 
 ```
 python3 benches/gen/dco_deck.py --fixture > benches/dco_fixture.inc
-python3 benches/gen/dco_deck.py > benches/dco.sp
 ```
 
-`tests/test_blocks_fixture.py` fails when either file differs from the generator's output.
+`tests/test_blocks_fixture.py` fails when the fixture differs from the generator's output. The dco bench itself is now `benches/dco_table.py` (dco-bench-current-map.md).
