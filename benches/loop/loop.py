@@ -336,31 +336,6 @@ def measure_dco(corner, points, name):
     return table
 
 
-def divider_deck(corner, frequency, title):
-    """Divider at ratio 24 from a ckv source, loaded by the detector."""
-    period = 1 / frequency
-    lines = corner.deck_start(title)
-    lines += supplies() + [
-        "xbias vbn vcc_rail 0 bias_ptat",
-        "",
-        "* ckv at CML levels through 50 ohm with 30 ps edges",
-        f"vckp ckp_s 0 pulse({{vcc-1.2}} {{vcc-0.9}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",
-        f"vckn ckn_s 0 pulse({{vcc-0.9}} {{vcc-1.2}} 0 30p 30p {period / 2 - 30e-12:.5g} {period:.5g})",
-        "rckp ckp_s ckv_p 50",
-        "rckn ckn_s ckv_n 50",
-        "",
-        "* reference pulse that loads run",
-        "vref ref_s 0 pulse(0 {vdd} 4n 30p 30p 1n 1u)",
-        "rref ref_s ref_clk 100",
-        "",
-        "* divider at ratio 24, loaded by the detector and 100 um of wire",
-        "xdiv ckv_p ckv_n ref_clk 0 0 0 vdd_rail vdd_rail div_out vbn vcc_rail vdd_rail 0 divider",
-        "xdet 0 div_out ref_det early vdd_rail 0 detector",
-        "cwire_div_out div_out 0 17f",
-    ]
-    return lines
-
-
 def running_divider_deck(corner, ckv_lines, title):
     """Divider at ratio 24 from a ckv source, loaded by the detector, on a steady VCC."""
     lines = corner.deck_start(title)
