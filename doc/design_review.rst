@@ -135,3 +135,33 @@ The plan for the logic, the model, the corners, the DCO layout and the flow was 
      - medium
      - The model-moving circuit fault is a slip that every code sees: the fine DAC's reference diode at twice its size, which halves the fine step and range.
      - [[fault]] fine_diode_ratio in signoff/arubang.toml, run in every CI run. It patches the schematic and the layout script of dco_fine, rebuilds the extracted netlist and is judged by cold_start_integer (22.4 µs at typ with the fault, against 7.22 µs clean, model bench on the extracted DCO). With the logic fault search_keeps_fast_half, the layout fault coarse_gate_contact (signoff/dco.toml, caught by LVS) and the second circuit fault window_clear_on_rise (the window latch cleared on the rising edge of ref_clk, caught by detector_decisions at every corner: 12, 4 and 12 wrong decisions at typ, slow and fast against 0 clean, ``signoff sim signoff/arubang.toml detector``, schematic), the four faults of the specification exist.
+
+Review after the drawn DCO and the first flow run
+-------------------------------------------------
+
+The built design was read again at a design review, with one operating point of every analog netlist at the fast corner, one synthesis of the RTL and the loop model on its test parameters. The table holds the findings that the benches and CI have taken up so far. The findings on the ring's crossings and device limits, the logic's timing, the register port and the noise budget are taken up with the logic and the DCO work, and their figures stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - The dco bench's monotonic check compared codes 15 and 16 LSB apart (0.09% of 3 GHz) from two periods with about ±0.1% of start-up ripple, so it could pass a dead binary cell and flag a good one.
+     - medium
+     - Every fine MSB line and binary bit is checked by its DC weight into tail on the drawn fine DAC alone, at the two ends of the tail voltage, and frequency is read only where a row needs it, over 20 periods.
+     - dac bench (``benches/dac.sp``, row fine_dac_weights): 0 faulty lines at every corner, worst weight error 0.095 LSB, extracted fine DAC. A copy with lsb3 drawn and netlisted at 7 units (``tests/cases/fine_binary_weight.patch``, applied by hand) printed ``dac_faults = 1`` with lsb3 at 7.08 LSB (doc/notes/dco-fine-dac-check.md).
+   * - 27
+     - The divider bench drove cell 1 with an ideal 300 mV pulse with 30 ps edges, while the DCO gives 0.26 to 0.30 V per side of near-sinusoidal ckv through its followers.
+     - medium
+     - Cell 1 is driven through a copy of the DCO's output followers and sinks, fed with sines at the extracted ring's measured swing and common mode at each corner.
+     - divider bench (rows divider_ratio and divider_top): 0 wrong divisions at every corner in the clean-clone ``.ci/run`` of commit af68f8f, schematic divider (doc/notes/divider-dco-drive.md).
+   * - 29
+     - The plan's CI budget could not hold: the model decks, the dco bench and the buffer bench alone took most of 460 core-minutes, and a new lock rule adds runs.
+     - high
+     - Every bench run prints its CPU, the benches were cut with the same rows, corners, samples and faults, and CI prints the CPU of each bench.
+     - CPU report of the clean-clone ``.ci/run`` of commit af68f8f: 134.9 core-minutes without the flow bench, 55 minutes of wall time with it (doc/notes/attempts-ci-time.md, signoff/pending ci_time).

@@ -21,11 +21,12 @@ doc/datasheet.md gives every row of the specification at each corner with its li
 
 The rows that are not met, each with its best figure, its attempts and its reason, are listed in `signoff/pending`. The main ones are:
 
-- The fractional cold start takes 15.2 to 16.6 µs against 8 µs (model bench on the extracted DCO, CI run of commit 6a4954c). The lock-time rule reads the wander that the modulator's uncancelled quantization leaves after lock, which only a quantization canceller ahead of the detector would remove.
-- The logic does not yet close timing in the OpenROAD flow, and its detailed routing does not finish within the flow bench's 40 minutes.
-- The fractional spur, a stretch row, reaches -15.1 dBc against -35 dBc at fast (model bench on the extracted DCO, CI run of commit 6a4954c, estimate).
+- The fractional cold start takes 14.4 to 15.9 µs against 8 µs (model bench on the extracted DCO, clean-clone `.ci/run` of commit af68f8f). The lock-time rule reads the wander that the modulator's uncancelled quantization leaves after lock, which only a quantization canceller ahead of the detector would remove.
+- The logic does not yet close timing. The flow bench routed it for the first time in that run (0 violations, 33.8 minutes on 3 cores), with a worst setup slack of -5.27 ns at slow, but its script then stopped reading the power report, so the flow rows have no figure (doc/notes/flow-power-report.md).
+- The fractional spur, a stretch row, reaches -15.1 dBc against -35 dBc at fast (model bench on the extracted DCO, same run, estimate).
 - The ring does not oscillate normally at the slow-cold crossing (runs/crossings.md, extracted DCO) until its drawn core takes the fix found on the schematic.
-- The integer cold start reached 8.576 µs at fast in the CI run of commit 6a4954c. The integer low gear was changed afterwards to 13/40, which gives 7.296 µs on that run's parameters (model), and no CI run has been made with it.
+- The integer cold start reaches 8.000 µs at fast, exactly at its limit (model bench on the extracted DCO, same run), since the divider delay is measured on a settled bias (doc/notes/ci-cut-figures.md).
+- At the slow corner 3 of 20 mismatch samples reach 3.2 GHz only at range_trim 3, which the band search does not search yet (buffer bench, doc/notes/buffer-trim-reach.md).
 
 The whole transistor loop, a make target outside CI, locked, shifted gear and held lock at typ and slow on the extracted DCO. At fast it locked and shifted gear, but its time-out ended the run before the end of its tail (runs/whole.md, extracted DCO, schematic rest).
 
@@ -37,6 +38,27 @@ The project needs the machine's `signoff` command (read `signoff help`). It judg
 
 Other tools are used where they lie on the machine: ngspice 45 with its Icarus co-simulation library, Icarus Verilog 13, Yosys with read_slang, KLayout's Python module in `$PYTHON_EXE`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages are installed into `build/venv` from `requirements.txt`.
 
+## CI cost
+
+`.ci/run` prints the CPU of every bench run at its end, from ngspice's `rusage` in each deck and the total that each command bench prints, and it fails when a run has no record. The clean-clone `.ci/run` of commit af68f8f took 55 minutes on 8 cores:
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| model | 3 | 24.1 |
+| cycles | 3 | 20.5 |
+| buffer | 60 | 16.1 |
+| settle | 3 | 9.8 |
+| dco | 3 | 9.6 |
+| power | 1 | 8.5 |
+| divider | 3 | 8.2 |
+| detector, bias, dac, logic, modulator | 14 | 5.9 |
+| faults | 7 | 26.4 |
+| signoff/dco.toml (drawn deck) | 3 | 5.7 |
+| all but the flow bench | | 134.9 |
+| flow bench | 1 | 85.2 |
+
+The rows without the flow bench end about 15 minutes into the sign-off. The flow bench starts about 10 minutes in, because signoff starts the benches in the order of their rows, and the faults wait for it (doc/notes/attempts-ci-time.md).
+
 ## Use
 
 Run the settling loop at the typical corner:
@@ -45,7 +67,7 @@ Run the settling loop at the typical corner:
 make settle
 ```
 
-It prints a line for each stage as it runs and its rows at the end, and takes about 8 minutes on one core. The bench's log is kept in `build/sim/settle-typ/spec/settle/typ/command.log`, beside the decks and waveforms of the run. `make settle CORNER=slow` runs another corner of the limits file.
+It prints a line for each stage as it runs and its rows at the end, and takes about 4 minutes on one core. The bench's log is kept in `build/sim/settle-typ/spec/settle/typ/command.log`, beside the decks and waveforms of the run. `make settle CORNER=slow` runs another corner of the limits file.
 
 Run the tests:
 
@@ -53,7 +75,7 @@ Run the tests:
 make test
 ```
 
-Both commands set up the Python environment first. `make test` also runs the logic bench (`make logic`, about a minute), whose failed checks are printed and judged by the logic_bench row of `signoff run`. `make plant` runs the model bench at typ and writes the logic bench's plant file from it (about 10 minutes); run it whenever a block changes. `make crossings` runs the block benches at the crossings of the specification's ranges (runs/crossings.md). Other targets are `make cycles` (ten reference cycles on transistors, about 13 minutes), `make whole` (the whole transistor loop to 32 reference cycles after the gear shift, about two hours of wall time a corner), and `make signoff` (every bench at every corner). The cycles and whole targets take a corner and keep their logs in the same way.
+Both commands set up the Python environment first. `make test` also runs the logic bench (`make logic`, about a minute), whose failed checks are printed and judged by the logic_bench row of `signoff run`. `make plant` runs the model bench at typ and writes the logic bench's plant file from it (about 10 minutes); run it whenever a block changes. `make crossings` runs the block benches at the crossings of the specification's ranges (runs/crossings.md). Other targets are `make cycles` (ten reference cycles on transistors, about 7 minutes), `make whole` (the whole transistor loop to 32 reference cycles after the gear shift, about two hours of wall time a corner), and `make signoff` (every bench at every corner). The cycles and whole targets take a corner and keep their logs in the same way.
 
 `make all` draws the DCO cells into `build/gds/` (`make gds`) and extracts them (`make extracted`), which every bench of `signoff run` needs. `make layout-plot` draws `doc/plots/dco_layout.png`.
 

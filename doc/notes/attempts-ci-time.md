@@ -29,6 +29,26 @@ The faults took 22 minutes because the model-moving fault reruns the whole model
 2. The model bench runs its independent decks four at a time, each still on one thread (`model/bench.py`). Its figures and params.json are unchanged (byte for byte at typ), and at typ on a loaded machine its decks took 838 s of wall time for 983 s of CPU. This shortens the faults, where three model benches run side by side, but not the CPU of the rows.
 3. The dco bench's runs were profiled to see whether one long transient with stepped codes would pay. The operating point it saves is 60% of a run, but every code step then needs a few nanoseconds of settling in place of the 2 periods that a fresh start needs, which leaves a saving of about a third at most, with a risk to the range rows' accuracy. It was not built.
 
+4. The benches were cut one by one, with the same rows, corners, samples and faults (each note names its runs): the buffer finds a sample's code in two transients from a committed start table (buffer-search-cost.md), the dco bench maps every band end from its supply current through eight settled 20-period reads (dco-bench-current-map.md), the divider bench runs both parts in one session behind a copy of the DCO output stage (divider-dco-drive.md), the loop benches start their loop earlier and measure the divider in one run (loop-bench-cpu.md), and the model bench reruns only a failed transient (model-bench-cpu.md). Every deck and command bench now prints its CPU, and `.ci/run` fails its report on a run without a record.
+5. The flow bench was placed first among the benches of `signoff/arubang.toml`, and `signoff/dco.toml` now runs beside `signoff/arubang.toml`. The first had no effect, because signoff starts the benches in the order of their rows, and the flow's rows come last in the limits file.
+
 ## Status
 
-The aim needs the CPU of the rows about halved. The buffer bench's band search is the largest single share: a search that starts from the band that the first run predicts would save about a third of its runs. The flow bench adds up to 40 minutes on 3 cores, because its detailed routing does not finish in that time (doc/notes/flow-route-time.md). The CI run of commit 6a4954c took 110.4 min, 6,290 s of it in sign-off (4,937 s rows, 1,353 s faults), close to the 120-minute limit of CI. A low-priority sign-off run shared the machine for its first 50 minutes, and the flow bench started late in the rows and ran alone for their last 15 minutes until its time-out. The flow bench must be made to finish or be started first before the next CI run, and the row ci_time stays on the pending list.
+The clean-clone `.ci/run` of commit af68f8f (8 cores, empty HOME, nothing else running) took 55 minutes. Its CPU report, in core-minutes:
+
+| Bench | Core-minutes | Target |
+|---|---|---|
+| buffer (60 samples) | 16.1 | 25 |
+| dco | 9.6 | 20 |
+| model | 24.1 | 30 |
+| cycles | 20.5 | 30 |
+| divider | 8.2 | 10 |
+| settle | 9.8 | 12 |
+| power | 8.5 | 5 |
+| detector, bias, dac, logic, modulator | 5.9 | 12 |
+| faults | 26.4 | 25 |
+| signoff/dco.toml, drawn deck | 5.7 | 12 |
+| total without the flow bench | 134.9 | 180 |
+| flow bench | 85.2 | |
+
+The model bench's Python (about 35 s a corner) and the fault's rebuild of the extracted cells are not in these figures. The rows without the flow bench ended 14.5 minutes after the sign-off started and the faults took 9.2 minutes, so the sign-off without the flow bench fits in about 24 minutes. The whole run did not reach its 45-minute aim: the flow bench started 10.5 minutes into the rows and ran 33.8 minutes, the first time that it routed the logic, and the faults only start after it. The power deck and the faults stay over their targets (signoff/pending, power_cpu and model_bench_cpu), and ci_time stays listed until the flow bench is shorter.

@@ -1,0 +1,13 @@
+# Flow power report read from a timing section
+
+## Failure
+
+In the clean-clone `.ci/run` of commit af68f8f the flow bench ran the stock flow to its end for the first time: detailed routing ended with 0 violations after five iterations, 33.8 minutes after the bench started on 3 cores. `flow/run_flow.py` then timed the routed layout (worst setup slack -5.271 ns at slow and -0.466 ns at fast, worst hold slack +0.205 ns and +0.055 ns, 5% derate) and stopped on "no total power at slow found", so the bench printed no figure and the rows route_violations, setup_slack and hold_slack gave no value.
+
+## Cause
+
+The script looks for the power report by the first line "Corner: slow" in `6_finish.rpt`. That report holds many "Corner:" lines, because its timing sections name their corner too, and the first one after "Corner: slow" is a timing path, so no "Total" line is found there. The power report itself stands at the end of the file, for the slow corner only (67.8 mW in all, flow estimate with default activity), so the script's wish for a fast-corner figure would fail next.
+
+## Fix
+
+Not made in this change. The parser must find the power section by its own header and take the corners that the report holds. Until then the three flow rows stay on signoff/pending with the figures of that run.
