@@ -26,7 +26,7 @@ The rows that are not met, each with its best figure, its attempts and its reaso
 - The fractional spur, a stretch row, reaches -15.1 dBc against -35 dBc at fast (model bench on the extracted DCO, same run, estimate).
 - The ring does not oscillate normally at the slow-cold crossing (runs/crossings.md, extracted DCO) until its drawn core takes the fix found on the schematic.
 - The integer cold start reaches 8.000 µs at fast, exactly at its limit (model bench on the extracted DCO, same run), since the divider delay is measured on a settled bias (doc/notes/ci-cut-figures.md).
-- At the slow corner 3 of 20 mismatch samples reach 3.2 GHz only at range_trim 3, which the band search does not search yet (buffer bench, doc/notes/buffer-trim-reach.md).
+- At the slow corner 3 of 20 mismatch samples reach 3.2 GHz only at range_trim 3, which the band search does not search yet (`signoff sim` of the buffer bench at slow, 20 samples, extracted DCO, and the clean-clone `.ci/run` of commit af68f8f; doc/notes/buffer-trim-reach.md).
 
 The whole transistor loop, a make target outside CI, locked, shifted gear and held lock at typ and slow on the extracted DCO. At fast it locked and shifted gear, but its time-out ended the run before the end of its tail (runs/whole.md, extracted DCO, schematic rest).
 
