@@ -102,7 +102,7 @@ cycles: setup rtl extracted
 whole: setup rtl extracted
 	$(call follow_bench,runs/whole.toml,whole)
 
-# Logic-bench plant from the typical corner's model bench
+# Logic-bench plant from the typical corner's model bench, and the power deck's codes from it
 plant: setup rtl extracted
 	rm -rf build/plant
 	signoff sim signoff/arubang.toml model --corner typ --out build/plant \
@@ -111,6 +111,8 @@ plant: setup rtl extracted
 	count=$$(printf '%s\n' "$$found" | grep -c . || true); \
 	if [ "$$count" -ne 1 ]; then echo "plant: $$count params.json files under build/plant"; exit 1; fi; \
 	$(PY) -m model.plant "$$found" benches/logic/plant_typ.txt
+	$(PY) benches/gen/power_deck.py > benches/power.sp
+	@echo "plant: wrote benches/power.sp from the new plant file"
 
 signoff: setup rtl extracted
 	signoff run signoff/arubang.toml
@@ -126,10 +128,27 @@ crossings: setup extracted
 	    signoff sim runs/crossings.toml $$bench --corner $$corner --out build/corners/$$bench-$$corner || failed=1; \
 	  done; \
 	done; \
-	for corner in typ fast slow_cold; do \
-	  echo "crossings: ring VCE at $$corner"; \
-	  signoff sim runs/crossings.toml vce --corner $$corner --out build/corners/vce-$$corner || failed=1; \
+	for corner in typ fast slow_cold fast_hot_low; do \
+	  echo "crossings: band ends and device voltages at $$corner"; \
+	  signoff sim runs/crossings.toml crossing --corner $$corner --out build/corners/crossing-$$corner || failed=1; \
 	done; \
+	exit $$failed
+
+# Model bench at the two crossings of the specification's ranges, recorded in runs/crossings_model.md
+# The record is written also when a run fails, and then make fails.
+.PHONY: crossing-model
+crossing-model: setup extracted
+	@mkdir -p build/corners
+	failed=0; \
+	for corner in slow_cold fast_hot_low; do \
+	  echo "crossing-model: model bench at $$corner"; \
+	  rm -rf build/corners/model-$$corner; \
+	  signoff sim runs/crossings.toml model --corner $$corner --out build/corners/model-$$corner \
+	    > build/corners/model-$$corner.txt 2>&1 || failed=1; \
+	  tail -n 3 build/corners/model-$$corner.txt; \
+	done; \
+	$(PY) -m benches.blocks.record runs/crossings_model.md build/corners/model-slow_cold \
+	  build/corners/model-fast_hot_low || failed=1; \
 	exit $$failed
 
 clean:

@@ -1,4 +1,4 @@
-PTAT bias start-up, unit current and output impedance
+PTAT bias start-up, unit current, device stress and output impedance
 
 .param tramp=0.1u
 
@@ -71,12 +71,40 @@ set num_threads=1
 
 * The dc and ac analyses run ahead of the transients, because a dc sweep after a tran in the same session converges to an unphysical point.
 
-* supply sensitivity over vcc +-5%
+* second-stage split at the corner's supply
+echo "bias: second-stage split"
+save all @q.xbias.xq2p.qnpn13g2[ic] @q.xbias.xq2n.qnpn13g2[ic]
+op
+let drive_ic = @q.xbias.xq2p.qnpn13g2[ic]
+let ref_ic = @q.xbias.xq2n.qnpn13g2[ic]
+let stage2_split_pct = 100 * drive_ic / (drive_ic + ref_ic)
+echo "stage2_split_pct = $&stage2_split_pct"
+save all
+
+* supply sensitivity from 2.375 to 2.625 V
 echo "bias: unit current against supply"
 dc vsupply 2.375 2.625 0.125
 let unit = i(vunitmeter)
-let unit_supply_pct = 100 * (unit[2] - unit[0]) / unit[1]
-echo "unit_supply_pct = $&unit_supply_pct"
+let unit_supply_pct_per_v = 100 * (unit[2] - unit[0]) / (0.5 * (unit[0] + unit[2])) / 0.25
+echo "unit_supply_pct_per_v = $&unit_supply_pct_per_v"
+
+* device stress in steady state
+let vce = vector(12) * 0 + 99
+let vce[0] = vecmax(v(bias_vcc) - v(xbias.top))
+let vce[1] = vecmax(v(xbias.replica_c) - v(xbias.common_e))
+let vce[2] = vecmax(v(xbias.wide_c) - v(xbias.wide_e))
+let vce[3] = vecmax(v(xbias.amp1_out) - v(xbias.amp1_e))
+let vce[4] = vecmax(v(xbias.amp1_ref) - v(xbias.amp1_e))
+let vce[5] = vecmax(v(xbias.drive) - v(xbias.amp2_e))
+let vce[6] = vecmax(v(xbias.drive_ref) - v(xbias.amp2_e))
+let vce[7] = vecmax(v(xbias.amp2_e) - v(xbias.amp2_tail))
+let vce[8] = vecmax(v(bias_vcc) - v(xbias.follower_c))
+let vce[9] = vecmax(v(xbias.follower_c) - v(vbn))
+let vce[10] = vecmax(v(bias_vcc) - v(xbias.follow_ref))
+let vce[11] = vecmax(v(xbias.pullref_c) - v(xbias.pullref_e))
+let worst_vce = vecmax(vce)
+echo "bias: largest npn VCE $&worst_vce V"
+set steady_vce = "$&worst_vce"
 
 * output impedance of vbn
 echo "bias: vbn output impedance"
@@ -104,6 +132,24 @@ echo "vbn_v = $&vbn_v"
 echo "bias_vcc_ma = $&bias_vcc_ma"
 echo "start_fast_us = $&start_fast_us"
 
+* device stress during the fast ramp
+let vce = vector(12) * 0 + 99
+let vce[0] = vecmax(v(bias_vcc) - v(xbias.top))
+let vce[1] = vecmax(v(xbias.replica_c) - v(xbias.common_e))
+let vce[2] = vecmax(v(xbias.wide_c) - v(xbias.wide_e))
+let vce[3] = vecmax(v(xbias.amp1_out) - v(xbias.amp1_e))
+let vce[4] = vecmax(v(xbias.amp1_ref) - v(xbias.amp1_e))
+let vce[5] = vecmax(v(xbias.drive) - v(xbias.amp2_e))
+let vce[6] = vecmax(v(xbias.drive_ref) - v(xbias.amp2_e))
+let vce[7] = vecmax(v(xbias.amp2_e) - v(xbias.amp2_tail))
+let vce[8] = vecmax(v(bias_vcc) - v(xbias.follower_c))
+let vce[9] = vecmax(v(xbias.follower_c) - v(vbn))
+let vce[10] = vecmax(v(bias_vcc) - v(xbias.follow_ref))
+let vce[11] = vecmax(v(xbias.pullref_c) - v(xbias.pullref_e))
+let worst_vce = vecmax(vce)
+echo "bias: largest npn VCE $&worst_vce V"
+set fast_vce = "$&worst_vce"
+
 * slow ramp
 echo "bias: supply ramp of 10 us"
 alterparam tramp=10u
@@ -119,6 +165,30 @@ let outside = abs(unit - final) gt 0.02 * final
 let settled = vecmax(outside * time) - 10.01u
 let start_slow_us = 1e6 * settled * (settled gt 0) + 0
 echo "start_slow_us = $&start_slow_us"
+
+* device stress during the slow ramp, and the worst of the three runs
+let vce = vector(12) * 0 + 99
+let vce[0] = vecmax(v(bias_vcc) - v(xbias.top))
+let vce[1] = vecmax(v(xbias.replica_c) - v(xbias.common_e))
+let vce[2] = vecmax(v(xbias.wide_c) - v(xbias.wide_e))
+let vce[3] = vecmax(v(xbias.amp1_out) - v(xbias.amp1_e))
+let vce[4] = vecmax(v(xbias.amp1_ref) - v(xbias.amp1_e))
+let vce[5] = vecmax(v(xbias.drive) - v(xbias.amp2_e))
+let vce[6] = vecmax(v(xbias.drive_ref) - v(xbias.amp2_e))
+let vce[7] = vecmax(v(xbias.amp2_e) - v(xbias.amp2_tail))
+let vce[8] = vecmax(v(bias_vcc) - v(xbias.follower_c))
+let vce[9] = vecmax(v(xbias.follower_c) - v(vbn))
+let vce[10] = vecmax(v(bias_vcc) - v(xbias.follow_ref))
+let vce[11] = vecmax(v(xbias.pullref_c) - v(xbias.pullref_e))
+let worst_vce = vecmax(vce)
+echo "bias: largest npn VCE $&worst_vce V"
+set slow_vce = "$&worst_vce"
+let runs = vector(3) * 0
+let runs[0] = $steady_vce
+let runs[1] = $fast_vce
+let runs[2] = $slow_vce
+let npn_vce_max_v = vecmax(runs)
+echo "npn_vce_max_v = $&npn_vce_max_v"
 rusage time
 .endc
 

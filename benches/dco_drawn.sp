@@ -12,25 +12,29 @@ DCO range on the drawn cells
 .control
 set num_threads=1
 
-* Band and fine codes of the two ends
-let band_list = vector(2)
+* Search codes and fine codes of the two ends
+* Code 0 is trim 0, band 0, fine 0 and code 59 is trim 7, band 31, fine 1023, so every code
+* line is low in the first run and high in the second.
+let code_list = vector(2)
 let fine_list = vector(2)
-let band_list[0] = 0
+let code_list[0] = 0
 let fine_list[0] = 0
-let band_list[1] = 31
+let code_list[1] = 59
 let fine_list[1] = 1023
 let freq = vector(2) * 0
 
-* Set the nominal range trim
-alter vtrim1 dc=$&code_high
-
 let run = 0
 while run < 2
-  let band = band_list[run]
+  let code = code_list[run]
   let fine = fine_list[run]
 
-  * Set the band and fine lines, all low or all high
+  * Set the trim, band and fine lines, all low or all high
   let level = code_high * run
+  let line = 0
+  while line < 3
+    alter vtrim$&line dc=$&level
+    let line = line + 1
+  end
   let line = 0
   while line < 31
     alter vband$&line dc=$&level
@@ -47,8 +51,8 @@ while run < 2
     let line = line + 1
   end
 
-  * Size the run from the frequency guess
-  let period = 1 / (guess_base + guess_band * band + guess_fine * fine / 1023)
+  * Size the run from the frequency guess, which is written at range_trim 2
+  let period = 1 / (guess_base + guess_band * (code - 8) + guess_fine * fine / 1023)
   let step = period / 50
   let stop = 0.25e-9 + 5.5 * period
   tran $&step $&stop 0 $&step
@@ -64,7 +68,7 @@ while run < 2
   meas tran t_last when diff=0 rise=3 td=$&settle > /dev/null
   let freq[run] = 2 / (t_last - t_first) / 1e9
   let now = freq[run]
-  echo "band $&band fine $&fine ghz $&now"
+  echo "code $&code fine $&fine ghz $&now"
   let run = run + 1
 end
 

@@ -1,4 +1,4 @@
-"""DCO band table bench"""
+"""DCO code table bench"""
 
 import math
 import sys
@@ -7,30 +7,34 @@ import time
 import numpy as np
 
 from benches import measure
-from benches.blocks.blocks import frequency_map, index_drivers, read_columns
+from benches.blocks.blocks import frequency_map, level_drivers, read_columns
 from benches.loop import loop
-from benches.loop.loop import Corner, LoopError, control
+from benches.loop.loop import CODE_LINES, Corner, LoopError, control
 from benches.measure import MeasureError
 
-BANDS = 32
+CODES = 60
+TOP_CODE = CODES - 1
+TRIMS = 8
+BAND_TOP = 31
 FULL_FINE = 1023
-MIDDLE_BAND = 16
+MIDDLE_CODE = 24
 
 # Calibration codes
 # The ring's frequency follows its tail current whichever code sets it, so one map from the
-# DCO supply current to the frequency serves every band end within about 0.05% at typ.
-# These codes span that current, and the first one also starts from the operating point
-# alone for start_ns.
-CALIBRATION = [(0, 0), (3, 1023), (7, 1023), (MIDDLE_BAND, 0), (MIDDLE_BAND, FULL_FINE),
-               (22, 1023), (27, 1023), (31, FULL_FINE)]
+# DCO supply current to the frequency serves every code end. These codes span that current,
+# and the first one also starts from the operating point alone for start_ns. The middle
+# code is trim 2, band 16.
+CALIBRATION = [(0, 0), (4, FULL_FINE), (11, FULL_FINE), (18, FULL_FINE), (MIDDLE_CODE, 0),
+               (MIDDLE_CODE, FULL_FINE), (32, FULL_FINE), (41, FULL_FINE), (50, FULL_FINE),
+               (TOP_CODE, FULL_FINE)]
 
 # Reads
-# A read takes 20 whole periods after the settling. The stop time holds 21 periods at 0.85
-# of the fixture's guess (the slowest corner), and the time step gives 50 steps a period at
-# 1.18 of the guess (the fastest corner).
+# A read takes 20 whole periods after the settling. The stop time holds 21 periods at 0.72
+# of the fixture's guess (the cold slow crossing), and the time step gives 50 steps a period
+# at 1.35 of the guess (the hot fast crossing).
 PERIODS = 20
-SLOW_SHARE = 0.85
-FAST_SHARE = 1.18
+SLOW_SHARE = 0.72
+FAST_SHARE = 1.35
 STEPS_PER_PERIOD = 50
 KICK_SETTLE = 3.5e-9
 START_SETTLE = 4.5e-9
@@ -51,20 +55,48 @@ def progress(text):
     loop.report("dco", text)
 
 
-def band_ends():
-    """Every band end in an order where neighbours differ in one band line or in the fine code."""
+def split(code):
+    """Trim and band of a search code, as the band search splits it."""
+    if not 0 <= code <= TOP_CODE:
+        raise LoopError(f"search code {code} outside 0 to {TOP_CODE}")
+    trim = min(TRIMS - 1, max(0, (code - 14) // 4))
+    return trim, code - 4 * trim
+
+
+def guess_frequency(code, fine):
+    """Rough frequency of a search code from the fixture's guess, which is written at the loop's trim."""
+    split(code)
+    return loop.guess_frequency(code - 4 * loop.RANGE_TRIM, fine)
+
+
+def code_ends():
+    """Both fine ends of every search code, in an order where neighbours share a code or a fine end."""
     points = []
-    for band in range(BANDS):
-        fines = (0, FULL_FINE) if band % 2 == 0 else (FULL_FINE, 0)
-        points += [(band, fine) for fine in fines]
+    for code in range(CODES):
+        fines = (0, FULL_FINE) if code % 2 == 0 else (FULL_FINE, 0)
+        points += [(code, fine) for fine in fines]
     return points
+
+
+def code_drivers(corner, points):
+    """Fixture lines with every code driver following the point index on code_index.
+
+    Each driver ramps linearly from one point's level to the next one's, so that a dc
+    sweep of the index walks through the points and starts every one from the solution
+    before it.
+    """
+    levels = []
+    for code, fine in points:
+        trim, band = split(code)
+        levels.append(loop.code_levels(band, fine, trim))
+    return level_drivers(corner, levels)
 
 
 # Transients
 
 def transient(index, point, name):
     """Lines, stop time and kick of one calibration transient from its own operating point."""
-    guess = loop.guess_frequency(*point)
+    guess = guess_frequency(*point)
     step = 1 / (STEPS_PER_PERIOD * FAST_SHARE * guess)
     kicked = point != CALIBRATION[0]
     settle = KICK_SETTLE if kicked else START_ALLOWANCE + START_SETTLE
@@ -120,7 +152,7 @@ def read_transient(path, item):
             "resting": -float(wave["i(vdco)"][0])}
 
 
-# Sweep of every band end
+# Sweep of every code end
 
 def swept_currents(path, points):
     """DCO supply current at the operating point of every point of an index sweep."""
@@ -134,7 +166,7 @@ def swept_currents(path, points):
 
 
 def deck(corner, points, solver):
-    lines = corner.deck_start("arubang DCO band table") + index_drivers(corner, points)
+    lines = corner.deck_start("arubang DCO band table") + code_drivers(corner, points)
     return lines + ["vindex code_index 0 0"] + ([loop.DCO_SOLVER] if solver else [])
 
 
@@ -185,39 +217,39 @@ def run_table(corner, points, transients):
 # Figures
 
 def overlap_pct(low, high):
-    """Least overlap of adjacent bands as a share of the lower band's span, in %."""
-    shares = [100 * (high[band] - low[band + 1]) / (high[band] - low[band]) for band in range(len(low) - 1)]
+    """Least overlap of adjacent codes as a share of the lower code's span, in %."""
+    shares = [100 * (high[code] - low[code + 1]) / (high[code] - low[code]) for code in range(len(low) - 1)]
     return min(shares)
 
 
 def order_faults(low, high):
-    """Band steps whose frequency at either fine end does not rise."""
-    return sum(int(low[band + 1] <= low[band]) + int(high[band + 1] <= high[band]) for band in range(len(low) - 1))
+    """Code steps whose frequency at either fine end does not rise."""
+    return sum(int(low[code + 1] <= low[code]) + int(high[code + 1] <= high[code]) for code in range(len(low) - 1))
 
 
 def band_table(currents, measured):
-    """Frequency of every band end, measured at the calibration codes and mapped elsewhere."""
+    """Frequency of every code end, measured at the calibration codes and mapped elsewhere."""
     mapping = frequency_map([currents[point] for point in measured], list(measured.values()))
     table = {}
     for point, current in currents.items():
         value = measured[point] if point in measured else float(mapping(current))
         if not math.isfinite(value):
-            raise LoopError(f"band {point[0]}, fine {point[1]} draws {current * 1e3:.5f} mA, "
+            raise LoopError(f"code {point[0]}, fine {point[1]} draws {current * 1e3:.5f} mA, "
                             f"outside the calibrated currents")
         table[point] = value
     return table
 
 
 def figures(table, reads):
-    low = [table[(band, 0)] for band in range(BANDS)]
-    high = [table[(band, FULL_FINE)] for band in range(BANDS)]
-    middle = (reads[(MIDDLE_BAND, 0)], reads[(MIDDLE_BAND, FULL_FINE)])
+    low = [table[(code, 0)] for code in range(CODES)]
+    high = [table[(code, FULL_FINE)] for code in range(CODES)]
+    middle = (reads[(MIDDLE_CODE, 0)], reads[(MIDDLE_CODE, FULL_FINE)])
     return {
         "f_low_ghz": low[0] / 1e9,
         "f_high_ghz": high[-1] / 1e9,
         "overlap_pct": overlap_pct(low, high),
         "monotonic_faults": order_faults(low, high),
-        "band_step_mhz": (low[-1] - low[0]) / (BANDS - 1) / 1e6,
+        "band_step_mhz": (low[-1] - low[0]) / TOP_CODE / 1e6,
         "fine_lsb_khz": (middle[1]["frequency"] - middle[0]["frequency"]) / FULL_FINE / 1e3,
         "dco_vcc_ma": 1e3 * (middle[0]["supply"] + middle[1]["supply"]) / 2,
         "start_ns": 1e9 * reads[CALIBRATION[0]]["start"],
@@ -226,10 +258,10 @@ def figures(table, reads):
 
 
 def measure_table(corner):
-    points = band_ends()
+    points = code_ends()
     transients = [transient(points.index(point), point, f"dco_read_{number}")
                   for number, point in enumerate(CALIBRATION)]
-    progress(f"corner {corner.name}: sweep of {len(points)} band ends, {len(transients)} calibration reads")
+    progress(f"corner {corner.name}: sweep of {len(points)} code ends, {len(transients)} calibration reads")
     run_table(corner, points, transients)
     currents = swept_currents(corner.folder / "dco_sweep.txt", points)
 
@@ -237,20 +269,21 @@ def measure_table(corner):
     reads = {}
     for item in transients:
         read = read_transient(corner.folder / f"{item['name']}.txt", item)
-        band, fine = item["point"]
+        code, fine = item["point"]
         resting = currents[item["point"]]
         if abs(read["resting"] / resting - 1) > CURRENT_AGREEMENT:
-            raise LoopError(f"band {band}, fine {fine} draws {read['resting'] * 1e3:.5f} mA at the start of its "
+            raise LoopError(f"code {code}, fine {fine} draws {read['resting'] * 1e3:.5f} mA at the start of its "
                             f"transient and {resting * 1e3:.5f} mA in the sweep")
-        progress(f"band {band} fine {fine}: {read['frequency'] / 1e9:.5f} GHz at {resting * 1e3:.5f} mA, "
+        progress(f"code {code} fine {fine}: {read['frequency'] / 1e9:.5f} GHz at {resting * 1e3:.5f} mA, "
                  f"halves differ by {read['halves']:.3f}%")
         reads[item["point"]] = read
 
-    # Map every band end
+    # Map every code end
     table = band_table(currents, {point: read["frequency"] for point, read in reads.items()})
-    for band, fine in points:
-        progress(f"table band {band} fine {fine} ghz {table[(band, fine)] / 1e9:.6f} "
-                 f"ma {currents[(band, fine)] * 1e3:.6f}")
+    for code, fine in points:
+        trim, band = split(code)
+        progress(f"table code {code} trim {trim} band {band} fine {fine} ghz {table[(code, fine)] / 1e9:.6f} "
+                 f"ma {currents[(code, fine)] * 1e3:.6f}")
     return figures(table, reads)
 
 

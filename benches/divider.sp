@@ -26,31 +26,51 @@ xbias vbn vcc_bias 0 bias_ptat
 vcol_p col3_p vcc_dco sin(-0.15 0.15 {fck} 0 0 0)
 vcol_n col3_n vcc_dco sin(-0.15 0.15 {fck} 0 0 180)
 vtail_bias tail_bias 0 1
-xqop vcc_dco col3_p ckv_p 0 npn13G2 Nx=6
-xqon vcc_dco col3_n ckv_n 0 npn13G2 Nx=6
-xqsop ckv_p tail_bias sinko_p 0 npn13G2 Nx=2
+xqop1 vcc_dco col3_p ckv_p 0 npn13G2 Nx=2
+xqop2 vcc_dco col3_p ckv_p 0 npn13G2 Nx=2
+xqop3 vcc_dco col3_p ckv_p 0 npn13G2 Nx=2
+xqon1 vcc_dco col3_n ckv_n 0 npn13G2 Nx=2
+xqon2 vcc_dco col3_n ckv_n 0 npn13G2 Nx=2
+xqon3 vcc_dco col3_n ckv_n 0 npn13G2 Nx=2
+xrcsop ckv_p sinkoc_p 0 rppd w=2u l=15u
+xqsop sinkoc_p tail_bias sinko_p 0 npn13G2 Nx=2
 xrsop sinko_p 0 0 rppd w=2u l=9u
-xqson ckv_n tail_bias sinko_n 0 npn13G2 Nx=2
+xrcson ckv_n sinkoc_n 0 rppd w=2u l=15u
+xqson sinkoc_n tail_bias sinko_n 0 npn13G2 Nx=2
 xrson sinko_n 0 0 rppd w=2u l=9u
 
 * output stage wiring, from the extracted dco_core
-cext_ckv_p ckv_p 0 4.1f
-cext_ckv_n ckv_n 0 3.2f
-cext_ckv ckv_p ckv_n 0.31f
-cext_col_p ckv_p col3_p 1.0f
-cext_col_n ckv_n col3_n 1.26f
-cext_sink_p ckv_p sinko_p 0.81f
-cext_sink_n ckv_n sinko_n 0.70f
-cext_sinko_p sinko_p 0 0.77f
-cext_sinko_n sinko_n 0 0.72f
+cext_ckv_p ckv_p 0 5.8f
+cext_ckv_n ckv_n 0 5.86f
+cext_ckv ckv_p ckv_n 0.25f
+cext_col_p ckv_p col3_p 0.99f
+cext_col_n ckv_n col3_n 0.99f
+cext_sink_p ckv_p sinkoc_p 0.51f
+cext_sink_n ckv_n sinkoc_n 0.51f
+cext_sinkoc_p sinkoc_p 0 0.72f
+cext_sinkoc_n sinkoc_n 0 0.77f
+cext_sinko_p sinko_p 0 0.88f
+cext_sinko_n sinko_n 0 0.89f
 
 * ckv load
-* 100 um of wire at 0.17 fF/um, and the output buffer as in the DCO fixture
+* 100 um of wire at 0.17 fF/um, and the switching pair of spice/out_buffer.sp with its tail, loads and rail
+* The buffer's followers and 100 fF loads sit behind the pair and are left out to save CPU, so their bases
+* are a capacitance on drive_p and drive_n. Keep this copy in line with the buffer.
 cwire_ckv_p ckv_p 0 17f
 cwire_ckv_n ckv_n 0 17f
-xbuf ckv_p ckv_n clk_out_p clk_out_n vbn vcc_bias 0 out_buffer
-cclk_out_p clk_out_p 0 100f
-cclk_out_n clk_out_n 0 100f
+xrbuf_rail vcc_bias buf_rail 0 rppd w=10u l=8.3u
+xcbuf_rail buf_rail 0 cap_cmim w=26u l=26u
+xrbuf_loadp buf_rail buf_drive_p 0 rppd w=4u l=7.3u
+xrbuf_loadn buf_rail buf_drive_n 0 rppd w=4u l=7.3u
+xqbuf_pairp1 buf_drive_n ckv_p buf_tail 0 npn13G2 Nx=1
+xqbuf_pairp2 buf_drive_n ckv_p buf_tail 0 npn13G2 Nx=1
+xqbuf_pairn1 buf_drive_p ckv_n buf_tail 0 npn13G2 Nx=1
+xqbuf_pairn2 buf_drive_p ckv_n buf_tail 0 npn13G2 Nx=1
+xqbuf_tail buf_tail vbn buf_tail_e 0 npn13G2 Nx=8
+xrbuf_tail buf_tail_e 0 0 rppd w=8u l=7u
+* two follower bases per side, about 4 fF
+cbuf_follow_p buf_drive_p 0 4f
+cbuf_follow_n buf_drive_n 0 4f
 
 * reference clock, 125 MHz with rising edges at 2.4 ns, 10.4 ns and on
 vref ref_src 0 pulse(0 {vdd} 2.375n 50p 50p 3.95n 8n)
@@ -69,8 +89,19 @@ varm arm 0 pwl(0 0 {run_at} 0 {run_at+50p} {vdd})
 * divider under test
 xdiv ckv_p ckv_n ref_clk p_in0 p_in1 p_in2 p_in3 run_in div_out vbn vcc_div vdd_div 0 divider
 
-* div_out load, the window latch and 200 um to the detector and the logic
-xwindow div_out ref_clk div_win div_win_n vdd_load 0 window_latch
+* div_out load, the input devices of spice/window_latch.sp and 200 um to the detector and the logic
+* Only the first delay inverter and the set gate of the window latch see div_out, so the rest of the latch
+* is left out to save CPU. The set gate's series partner takes sd1 in place of sd5, the same polarity.
+* Keep this copy in line with the window latch.
+xnwin_sd1 win_sd1 div_out 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpwin_sd1 win_sd1 div_out vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnwin_sa win_set_n div_out win_set_mid 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnwin_sb win_set_mid win_sd1 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpwin_sa win_set_n div_out vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpwin_sb win_set_n win_sd1 vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the next inverter and the latch gates, as gate capacitance
+cwin_sd1 win_sd1 0 1.5f
+cwin_set_n win_set_n 0 2f
 cwire_div_out div_out 0 34f
 
 * ratio sequence from the bench logic
@@ -115,6 +146,9 @@ cwire_p_in2 p_in2 0 8.5f
 cwire_p_in3 p_in3 0 8.5f
 
 .option method=trap
+* A 1e12 ohm shunt on every node lets the first time point converge at the slow corner, where the
+* cascoded bias first stage otherwise stops the transient at its start (doc/notes/divider-bench-bias-start.md).
+.option rshunt=1e12
 
 .control
 set num_threads=1
@@ -166,7 +200,7 @@ foreach part 1 2
     let first = 1
     let ndiv = nratio + 1
     let span = 18 + nratio * mean(ratios) + 9
-    let steps = 25
+    let steps = 50
     let col_swing = drive_middle_col_swing[row]
     let col_drop = drive_middle_col_drop[row]
     let sink_bias = drive_middle_tail_bias[row]
@@ -203,9 +237,8 @@ foreach part 1 2
   echo "divider: stage 3 collectors $&col_swing V peak to peak, $&col_drop V below VCC, sink bias $&sink_bias V"
 
   * run the part
-  * The 3.0 GHz part takes 25 steps a cycle, because the sine drive has no edge faster than the cycle and
-  * 50 steps moved no figure by more than a picosecond. The 5.0 GHz part takes 50, which is also where it
-  * converges. At 100 it stopped in the modulus shifter tail.
+  * Both parts take 50 steps a cycle, the least that the ratio parts need. At 100 the 5.0 GHz part stopped
+  * in the modulus shifter tail.
   let period = 1 / fck
   let step = period / steps
   let stop = release + span * period

@@ -14,6 +14,7 @@ CORNERS = ("typ", "slow", "fast")
 # Run and view of each bench
 BENCHES = {
     "dco": ("dco bench", "extracted DCO"),
+    "crossing": ("crossing bench, search codes 0 and 59 and the trim and band ends", "extracted DCO, schematic rest"),
     "buffer": ("buffer bench, 20 mismatch samples a corner", "extracted DCO, schematic buffer"),
     "model": ("model bench", "model on block measurements (extracted DCO, schematic rest)"),
     "power": ("power bench", "extracted DCO, schematic rest"),

@@ -139,7 +139,7 @@ The plan for the logic, the model, the corners, the DCO layout and the flow was 
 Review after the drawn DCO and the first flow run
 -------------------------------------------------
 
-The built design was read again at a design review, with one operating point of every analog netlist at the fast corner, one synthesis of the RTL and the loop model on its test parameters. The table holds the findings that the benches and CI have taken up so far. The findings on the ring's crossings and device limits and the noise budget are taken up with the DCO work, and their figures stand in ``signoff/pending``.
+The built design was read again at a design review, with one operating point of every analog netlist at the fast corner, one synthesis of the RTL and the loop model on its test parameters. The table holds every finding with the test or run that covers it. What is still unmet stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,26 @@ The built design was read again at a design review, with one operating point of 
      - Severity
      - Fix
      - Test or run
+   * - 17
+     - At ss, -20 °C and both supplies low the load regulator's amplifier had 0.37 V left across its resistor tail, load_gate stopped at 1.70 V, the load pmos devices left triode and the ring relaxed instead of ringing (schematic and extracted).
+     - high
+     - A long pmos diode (w=1u l=1.2u) replaces the regulator's 40 kohm load, which compresses the amplifier's output span instead of widening it (doc/notes/dco-slow-cold.md).
+     - Rows crossing_range_low and crossing_range_high on the crossing bench (``benches/crossing``, extracted DCO) at every corner, and their _crossings rows at -20 and 105 °C with both supplies low. The dco bench at slow_cold gave 1.227 GHz at search code 0 and 3.524 GHz at code 59 on the redrawn DCO (``signoff sim runs/crossings.toml dco --corner slow_cold``, doc/notes/dco-trim-range.md).
+   * - 18
+     - The off device of a ring pair saw two Vbe plus half the swing (1.60 V at typ, 1.71 V at fast on the extracted DCO), the follower sinks reached 1.79 V at fast at the lowest code, and the Vce deck probed only the six pair devices.
+     - high
+     - An npn cascode over each pair device with its base on a node one unit current below VCC, a series rppd in each follower and output sink collector, and a collector drop on xqunit, xqhelp and the bias follower xqpullref (doc/notes/dco-ring-vce.md, dco-sink-headroom.md, bias-npn-vce.md).
+     - Rows crossing_vce and crossing_mos with their _crossings rows: the largest Vce of every npn and the largest terminal voltage of every lv MOS in the DCO, divider, output buffer and bias, found from the netlist, at trim 0 and 7 with band 0 and band 31, at every corner and both crossings. The core's largest Vce on the redrawn DCO is 1.571 V (sinks, fast, code 0, hand deck on the extracted core).
+   * - 19
+     - One range_trim code could not cover 3.2 GHz at the cold slow crossing and 2.4 GHz at the hot fast one, and a second search after a railed first one would cost 4 to 4.7 µs.
+     - high
+     - The search bisects the code 4·trim + band (60 codes) in six steps of 32, 32, 64, 64, 128 and 128 cycles, the same counted cycles as the five-step search, and splits the result into a trim and a band of 14 to 17. The base of the array grew from 16 to 24 units.
+     - Model bench cold_lock_us and cold_lock_int_us at every corner with the new search, and ``make crossing-model`` on the crossing tables (runs/crossings_model.md). Logic bench cases inside_code0, beyond_code0 and beyond_code59. ``tests/test_model_logic.py`` runs the RTL search against the model on 40 listed and 200 seeded searches (``tests/model/band_search_tb.sv``).
+   * - 20
+     - A bin relocked after another bin's search changed the trim would come back four band units off per trim step, beyond the fine range.
+     - high
+     - Every bin stores its trim with its band and integral codes, a relock loads all three, and a write to a bin's trim clears its valid flag.
+     - Logic bench case bin_trims: bins calibrated at trims 0 and 3, a relock back to the first bin at its own trim in 60 cycles, and a trim write that forces a new search.
    * - 21
      - The loop filter's whole chain (integral step, nudge, proportional step, saturation, decode) ran after the decision, about 9.4 ns at slow even from registers, against the 3 ns that early leaves before the falling edge. Two precomputed outcomes alone do not close it.
      - high
@@ -184,9 +204,19 @@ The built design was read again at a design review, with one operating point of 
      - The divider bench drove cell 1 with an ideal 300 mV pulse with 30 ps edges, while the DCO gives 0.26 to 0.30 V per side of near-sinusoidal ckv through its followers.
      - medium
      - Cell 1 is driven through a copy of the DCO's output followers and sinks, fed with sines at the extracted ring's measured swing and common mode at each corner.
-     - divider bench (rows divider_ratio and divider_top): 0 wrong divisions at every corner in the clean-clone ``.ci/run`` of commit af68f8f, schematic divider (doc/notes/divider-dco-drive.md).
+     - divider bench (rows divider_ratio and divider_top): 0 wrong divisions at every corner in the clean-clone ``.ci/run`` of commit af68f8f, schematic divider (doc/notes/divider-dco-drive.md). The rows divider_ratio_crossing and divider_top_crossing run the same bench at -20 and 105 °C with both supplies low at every corner, driven at the swing that the extracted DCO gives there.
+   * - 28
+     - The bias amplifier's second stage carries 97.6% of its tail on one side at the fast corner, so its loop gain falls to about 5 and the unit currents follow the supply.
+     - medium
+     - Not fixed. A pmos half-tail source balanced the stage at every corner (45.5 to 52.6%) but broke the operating point of the buffer bench, and four other forms failed on stability, start-up or device limits (doc/notes/bias-second-stage-split.md).
+     - Bias bench figures stage2_split_pct and unit_supply_pct_per_v at every corner (98.1% and 2.93 %/V at fast, -20 °C, schematic), printed and listed in ``signoff/pending`` (bias_split).
    * - 29
      - The plan's CI budget could not hold: the model decks, the dco bench and the buffer bench alone took most of 460 core-minutes, and a new lock rule adds runs.
      - high
      - Every bench run prints its CPU, the benches were cut with the same rows, corners, samples and faults, and CI prints the CPU of each bench.
      - CPU report of the clean-clone ``.ci/run`` of commit af68f8f: 134.9 core-minutes without the flow bench, 55 minutes of wall time with it (doc/notes/attempts-ci-time.md, signoff/pending ci_time).
+   * - 30
+     - The folded term rho_e²·σ²(ΔN)/f_ref was computed but left out of the jitter figures, and with the first drawn fine DAC (rho_e 0.44) it alone would take jitter_fractional over 36 ps.
+     - high
+     - The term is added in quadrature to the fractional jitter (doc/notes/noise-folded-term.md). The fine DAC steers each cell between two thick-oxide switches driven by the code and its inverse, so its mid node hardly moves at a code edge and the up and down steps settle alike (doc/notes/dco-fine-step-asymmetry.md).
+     - Model bench figures jitter_frac_ps (with the term), jitter_frac_time_ps, folded_ps and rho_e at every corner. rho_e on the redrawn DAC is 0.023 at typ, -0.044 at slow and 0.054 at fast (extracted DCO, the model bench's DAC step).

@@ -14,9 +14,9 @@ Modules
    * - arubang_ctrl
      - Top, reset synchronizer, global registers and status
    * - startup_seq
-     - Settle wait, search, hold, release and tracking, bin_go, cal_fail
+     - Settle wait, search, hold, release and tracking, bin_go, cal_fail, range_trim
    * - band_search
-     - Five-step binary search at modulus 16, choice of the nearer band, check count, recount at an end code and integral preset
+     - Six-step binary search of the code 4·trim + band at modulus 16, choice of the nearest counted code, its split into trim and band, check count, recount at an end code and integral preset
    * - freq_counter
      - Counter of ``div_out`` edges in Gray code, synchronized into the reference domain
    * - loop_filter
@@ -28,7 +28,7 @@ Modules
    * - decision_select
      - Select by ``early`` between the next state for an early and for a late decision, kept as its own hierarchy in synthesis
    * - bin_regs
-     - Register port boundary, eight speed bins with their settings, stored codes and valid flags, one gear set for each mode, and the running copy of one bin and its gears
+     - Register port boundary, eight speed bins with their settings, stored trim, band and integral codes and valid flags, one gear set for each mode, and the running copy of one bin and its gears
    * - clock_gate
      - Integrated clock gate of a bin, gear or running word, the kit's ``sg13g2_lgcp_1`` in synthesis and a latch model in simulation
 
@@ -69,7 +69,7 @@ Ports
    * - band, range_trim
      - out
      - 31, 3
-     - Thermometer band code, base-current trim
+     - Thermometer band code, and the binary base-current trim that the sequencer drives (reset value, then the trim of the search code, of the chosen code or of the stored codes)
    * - fine_msb, fine_lsb
      - out
      - 63, 4
@@ -102,7 +102,7 @@ The host drives the register port, ``bin_sel`` and ``bin_go`` from the rising ed
 
 A read that you drive at the rising edge after a write already returns the new value, and ``reg_rdata`` changes only at rising edges. The read data and the status ports are launched on the rising edge, because the host samples them on its rising edge, and a falling-edge register would leave the clock tree's latency (about 2 ns at slow) inside the host's half period (doc/notes/flow-host-outputs.md).
 
-The eight speed bins sit behind a bin pointer. Addresses 0x01 to 0x07 show the bin that ``bin_ptr`` selects. The gears are not part of a bin. There is one gear set for fractional mode at 0x18 to 0x1b and one for integer mode at 0x1c to 0x1f, and a bin runs on the set of its own mode. A write to a bin or to a gear set never reaches the running loop directly. The loop runs on a copy of one bin and of its mode's gears, which is taken on ``bin_go`` and, after reset, at the end of the settle wait. You can therefore program bin 0 with writes driven from the second to the 31st rising edge of clk_ref after the reset is released. A write driven at the first rising edge is lost in the reset synchronizer.
+The eight speed bins sit behind a bin pointer. Addresses 0x01 to 0x08 show the bin that ``bin_ptr`` selects. The gears are not part of a bin. There is one gear set for fractional mode at 0x18 to 0x1b and one for integer mode at 0x1c to 0x1f, and a bin runs on the set of its own mode. A write to a bin or to a gear set never reaches the running loop directly. The loop runs on a copy of one bin and of its mode's gears, which is taken on ``bin_go`` and, after reset, at the end of the settle wait. You can therefore program bin 0 with writes driven from the second to the 31st rising edge of clk_ref after the reset is released. A write driven at the first rising edge is lost in the reset synchronizer.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The eight speed bins sit behind a bin pointer. Addresses 0x01 to 0x07 show the b
      - bin_ptr
      - read, write
      - 0
-     - Bin shown at 0x01 to 0x07, 0 to 7
+     - Bin shown at 0x01 to 0x08, 0 to 7
    * - 0x01
      - n_int
      - read, write
@@ -147,21 +147,21 @@ The eight speed bins sit behind a bin pointer. Addresses 0x01 to 0x07 show the b
      - read
      - 0
      - Set when the bin's codes are stored after lock
-   * - 0x0c
-     - range_trim
+   * - 0x08
+     - trim
      - read, write
      - 2
-     - Base-current trim of the DCO, 0 to 7, applied at once
+     - Stored trim of the bin, 0 to 7. A write clears the bin's valid flag
    * - 0x10
      - status
      - read, a write clears bit 5
      - 
      - See the next table
-   * - 0x11 to 0x13
-     - integral, fine, band codes
+   * - 0x11 to 0x14
+     - integral, fine, band, trim codes
      - read
      - 
-     - Present codes of the loop
+     - Present codes of the loop, with the trim on ``range_trim``
    * - 0x18, 0x19
      - kp_high, ki_high
      - read, write
@@ -183,7 +183,7 @@ The eight speed bins sit behind a bin pointer. Addresses 0x01 to 0x07 show the b
      - 13, 40
      - Low gear of integer mode
 
-Every bin resets to the values above, which are the parameters ``RESET_N_INT``, ``RESET_NUM``, ``RESET_DEN``, ``RESET_FRAC``, ``RESET_BAND`` and ``RESET_INTEGRAL``. The fractional set resets to ``KP_HIGH``, ``KI_HIGH``, ``KP_LOW`` and ``KI_LOW``, and the integer set to ``KP_HIGH``, ``KI_HIGH``, ``KP_LOW_INT`` and ``KI_LOW_INT``.
+Every bin resets to the values above, which are the parameters ``RESET_N_INT``, ``RESET_NUM``, ``RESET_DEN``, ``RESET_FRAC``, ``RESET_TRIM``, ``RESET_BAND`` and ``RESET_INTEGRAL``. The fractional set resets to ``KP_HIGH``, ``KI_HIGH``, ``KP_LOW`` and ``KI_LOW``, and the integer set to ``KP_HIGH``, ``KI_HIGH``, ``KP_LOW_INT`` and ``KI_LOW_INT``.
 
 .. list-table::
    :header-rows: 1
@@ -214,18 +214,20 @@ A write that would leave a bin or a gear out of range is refused. The register k
 * ``n_int`` must lie within 17 to 29 in fractional mode and 16 to 31 in integer mode, because the divider reaches 16 to 31 and P = n_int + y with y from -1 to +2.
 * In fractional mode, ``den`` must not be 0 and ``num`` must be below ``den``. Writing ``mode`` to 1 is refused unless the bin already meets these rules.
 * A gear must satisfy 4·Kp + 3·ceil(Ki/64) ≤ 1022 - ``COARSE_UNIT`` (681). A Kp write is checked against the Ki of the same gear in the same set, and a Ki write against its Kp. With Ki = 96 the largest Kp is 168. A band nudge moves the integral code by one coarse unit and at most one Ki step, and this rule keeps it short of the opposite nudge threshold (see Loop filter). A larger Kp could nudge the band back on the next cycle.
-* A value above the field's range is refused (``bin_ptr``, ``ki`` above 4095, ``mode``, ``range_trim``), and so is a write to a read-only or unused address.
+* A value above the field's range is refused (``bin_ptr``, ``ki`` above 4095, ``mode``, ``trim``), and so is a write to a read-only or unused address. Address 0x0c, which held a global trim before the trim moved into the bins, is unused.
 
 Because of these rules the order of writes matters. To reprogram a bin freely, write ``mode`` to 0 first, then ``n_int``, ``num`` and ``den``, and ``mode`` to 1 last. To raise Kp beyond what the stored Ki allows, lower Ki first.
 
 Speed bins
 ----------
 
-Each bin holds N, the mode, a stored band code, a stored integral code and a valid flag. On the rising edge of ``lock`` the running bin stores the present band and integral codes and sets its flag, and while lock is held the stored codes follow the present ones. The flag is cleared by reset and by a write to the bin's ``n_int``, ``num``, ``den`` or ``mode``. Such a write to the running bin also stops the storing until the next ``bin_go``, so codes found for the old ratio are never marked valid for the new one.
+Each bin holds N, the mode, a stored trim, band and integral code, and a valid flag. On the rising edge of ``lock`` the running bin stores the present trim, band and integral codes and sets its flag, and while lock is held the stored codes follow the present ones. The flag is cleared by reset and by a write to the bin's ``n_int``, ``num``, ``den``, ``mode`` or ``trim``. Such a write to the running bin also stops the storing until the next ``bin_go``, so codes found for the old settings are never marked valid for the new ones.
+
+The trim must be stored with the band, because one trim step moves the DCO by four band units, beyond the fine range of three. A trim that you write is held and read back, and the next ``bin_go`` to that bin runs the search, which stores the trim it finds.
 
 ``bin_go`` makes ``bin_sel`` the running bin and its mode's gear set the running gears. If its flag is set, the logic relocks from the stored codes. If not, it runs the band search. A reset clears every flag, so the first visit to each bin after reset runs the search. A press is a rising edge of ``bin_go``, and after reset ``bin_go`` must have been low once. If you hold it high through reset, the cold start runs as usual, and nothing else starts until you drop and raise it again.
 
-The words of a bin (``n_int``, ``num``, ``den`` and the stored codes), the gear words and the running copy are clocked through integrated clock gates, so a word sees a clock edge only when it is written, stores its codes or is loaded. The gates take the inverted reference, so their enables have a whole period from the falling edge, and the gate of ``n_int``, ``num`` or ``den`` opens only on a write to that address in the pointed bin that passes its check.
+The words of a bin (``n_int``, ``num``, ``den``, the trim and the stored codes), the gear words and the running copy are clocked through integrated clock gates, so a word sees a clock edge only when it is written, stores its codes or is loaded. The trim takes a host write or the running trim, and a write at the edge of a store wins. The gates take the inverted reference, so their enables have a whole period from the falling edge, and the gate of ``n_int``, ``num`` or ``den`` opens only on a write to that address in the pointed bin that passes its check.
 
 Sequences
 ---------
@@ -242,23 +244,23 @@ Every sequence ends in tracking in the high gear. The counts below are reference
    * - Reset synchronizer
      - 2
      - held
-     - band 16, fine 512
+     - trim ``RESET_TRIM``, band 16, fine 512
    * - Settle wait (cold start only)
      - 32
      - held
-     - band 16, fine 512
-   * - Search, five steps
-     - 4 + 64 + 2, 4 + 64 + 2, 4 + 64 + 2, 4 + 128 + 2, 4 + 128 + 2 (478 in all)
+     - trim ``RESET_TRIM``, band 16, fine 512
+   * - Search, six steps
+     - 4 + 32 + 2 twice, 4 + 64 + 2 twice, 4 + 128 + 2 twice (484 in all)
      - modulus 16, modulator cleared
-     - band under test, fine 512
+     - trim and band of the code under test, fine 512
    * - Check count
      - 4 + 128 + 2
      - modulus 16, modulator cleared
-     - chosen band, fine 512
+     - trim and band of the chosen code, fine 512
    * - Hold
      - 16
      - held, ratio of the running bin loaded, modulator cleared
-     - chosen or stored band, integral and fine code at the preset
+     - chosen or stored trim and band, integral and fine code at the preset
    * - Release
      - 1
      - released at the next rising edge of the reference
@@ -268,29 +270,37 @@ Every sequence ends in tracking in the high gear. The counts below are reference
      - running
      - loop filter
 
-A cold start therefore reaches tracking 663 cycles (5.3 us) after the reset is released, and a relock from stored codes reaches it 18 cycles after ``bin_go``, one of them in the boundary register. A ``bin_go`` to a bin without stored codes runs the search, check, hold and release without the settle wait (630 cycles). It switches the divider to modulus 16 while it runs, so one division may be garbled, and the first wait of the search absorbs it.
+A cold start therefore reaches tracking 669 cycles (5.35 us) after the reset is released, 6 cycles later than a search of five steps, and a relock from stored codes reaches it 18 cycles after ``bin_go``, one of them in the boundary register. A ``bin_go`` to a bin without stored codes runs the search, check, hold and release without the settle wait, and reaches tracking 637 cycles after the rising edge at which you raise ``bin_go``. It switches the divider to modulus 16 while it runs, so one division may be garbled, and the first wait of the search absorbs it.
 
-With the parameter ``RESET_RUNNING`` set, the logic leaves reset in tracking in the high gear, with the divider running, the reset band and integral codes loaded and bin 0 valid. The co-simulated benches start this way.
+With the parameter ``RESET_RUNNING`` set, the logic leaves reset in tracking in the high gear, with the divider running, the reset trim, band and integral codes loaded and bin 0 valid. The co-simulated benches start this way.
 
 Band search
 ~~~~~~~~~~~
 
-Each step sets the band to ``sar | bit`` for bit = 16, 8, 4, 2 and 1, waits 4 cycles, and counts ``div_out`` edges over its window of W cycles (64 in the first three steps, 128 in the last two). The loop filter applies the band one cycle after the step starts, and both snapshots of the count pass the same two-flop synchronizer, so the count covers W cycles that start one cycle after the band is applied. The count is registered after its Gray decode, and the difference of the two snapshots is registered before it is judged, so a step ends 2 cycles after its window. The target of a window is
+The search works on one code c = 4·trim + band from 0 to 59. A trim step switches four band units on the same tail, so the DCO frequency rises with c over the whole range, and one search covers every trim. A code splits into
+
+   trim = min(7, max(0, floor((c - 14)/4))), band = c - 4·trim,
+
+so codes 14 to 45 land on bands 14 to 17 near the middle of the band range, codes below 14 keep trim 0 and codes above 45 keep trim 7. The choice of a band near the middle leaves the band nudge room on both sides.
+
+The search bisects a 6-bit code in six steps from bit 5 down. Step k probes p = ``sar | (32 >> k)`` and applies min(p, 59), split as above, with the fine code at 512. It waits 4 cycles and counts ``div_out`` edges over its window of W cycles (32 in steps 0 and 1, 64 in steps 2 and 3, 128 in steps 4 and 5). The six windows count the same 448 cycles as five windows of 64, 64, 64, 128 and 128, so the search is one step's wait and latency (6 cycles) longer. One count of a 32-cycle window is 62.5 MHz of DCO frequency, against probes 32 and 16 codes apart in the first two steps. The loop filter applies the band, and the sequencer the trim, one cycle after the step starts, and both snapshots of the count pass the same two-flop synchronizer, so the count covers W cycles that start one cycle after the band is applied. The count is registered after its Gray decode, and the difference of the two snapshots is registered before it is judged, so a step ends 2 cycles after its window. The target of a window is
 
    T(W) = (W/16)·n_int + round((W/16)·num/den), ties rounded up (fractional mode), or (W/16)·n_int (integer mode).
 
-The serial divider computes q = floor(16·num/den) once, in the first 5 cycles of the search, and both targets follow from it by a rounding shift: round(4·num/den) = floor((q + 2)/4) and round(8·num/den) = floor((q + 1)/2), with ties up as above. ``tests/test_search_target.py`` compares these with exact rounding and runs the RTL's targets against the model's.
+The serial divider computes q = floor(16·num/den) once, in the first 5 cycles of the search, and the three targets follow from it by a rounding shift: round(2·num/den) = floor((q + 4)/8), round(4·num/den) = floor((q + 2)/4) and round(8·num/den) = floor((q + 1)/2), with ties up as above. ``tests/test_search_target.py`` compares these with exact rounding and runs the RTL's targets against the model's.
 
-A count below T(W) means the DCO is slow, so the bit is kept. Every counted band's distance ``|count - T(W)|`` is kept on the scale of the 128-cycle windows, so the distance of a 64-cycle count is doubled, and the chosen band is the counted band with the least such distance (a tie goes to the later count). Without the scaling a band counted over 64 cycles looks twice as near as it is, and the logic bench case search_nearer shows the farther band that the raw distances kept. Band 0 is never counted, so a search that drops every bit chooses band 0 and leaves it to the check count.
+A count below T(W) means the DCO is slow, so sar takes the probe p, which can exceed 59. A probe above 59 is counted at code 59. Every counted code's distance ``|count - T(W)|`` is kept on the scale of the 128-cycle windows, so the distance of a 32-cycle count is taken four times and that of a 64-cycle count twice, and the chosen code is the counted code with the least such distance (a tie goes to the later count). Without the scaling a code counted over a short window looks nearer than it is, and the logic bench case search_nearer shows the farther code that the raw distances kept. Code 0 is never counted, so a search that drops every bit chooses code 0 and leaves it to the check count. The chosen code is split into its trim and band, and from here on the trim is held and the logic works in band space.
 
-The check count measures the chosen band once more over 128 cycles at fine code 512. Its residual r = T(128) - count gives the integral preset 512 + 92·r (``COUNT_GAIN``, fine LSBs a count), clamped to 1 to 1022. In band 0 the sequencer raises a preset below Kp_high + 1 to Kp_high + 1, and in band 31 it lowers a preset above 1022 - Kp_high to 1022 - Kp_high, with the running high gear's Kp. From a preset nearer the rail, the first decisions toward the rail saturate the proportional step at the end code, and the integral rails while the loop pulls in, although the target lies in the band. In the other bands such a preset is moved by the band nudge on the first tracking cycle.
+``model/logic.py`` repeats the search with the same integer arithmetic (``BandSearch``, ``split_code`` and ``target_count``). ``tests/test_model_logic.py`` runs the RTL's ``band_search`` in the harness ``tests/model/band_search_tb.sv`` on the searches of ``tests/cases/logic_search.txt`` and on 200 seeded random ones, and compares every step's code, trim, band, window, target and count, the chosen code with its split, the recount code and the preset with the model's. The case file reaches code 0 and code 59, probes above 59 and every window.
 
-``COUNT_GAIN`` fits a 125 MHz reference and the middle bands at typ. In band 0 at the fast corner one count is only about 67 LSB, so a preset below -92 or above 1023 + 92 does not by itself show that the target is out of reach. In that case the band is counted again over 128 cycles with the fine code at the end on the target's side (1 when the DCO was fast, 1022 when it was slow). If that recount still misses the target by more than one count, the target lies beyond the fine range plus the count error, so ``cal_fail`` is asserted and the sequencer stops in its fail state with the divider held and lock never asserted, until ``bin_go`` or reset. Otherwise the preset is the end code moved toward mid-scale by round(511·r'/s), where r' is the recount's residual and s is the difference between the check count and the recount, which is the band's own gain over 511 codes. The serial divider loads r' and s in a cycle of its own and takes one quotient bit a cycle, 11 cycles in all. The recount and the division add 145 cycles, and only a start whose check misses takes them.
+The check count measures the chosen code once more over 128 cycles at fine code 512. Its residual r = T(128) - count gives the integral preset 512 + 92·r (``COUNT_GAIN``, fine LSBs a count), clamped to 1 to 1022. In band 0 the sequencer raises a preset below Kp_high + 1 to Kp_high + 1, and in band 31 it lowers a preset above 1022 - Kp_high to 1022 - Kp_high, with the running high gear's Kp. After a search band 0 occurs only at code 0 (trim 0) and band 31 only at code 59 (trim 7). From a preset nearer the rail, the first decisions toward the rail saturate the proportional step at the end code, and the integral rails while the loop pulls in, although the target lies in the band. In the other bands such a preset is moved by the band nudge on the first tracking cycle.
+
+``COUNT_GAIN`` fits a 125 MHz reference and the middle bands at typ. In band 0 at the fast corner one count is only about 67 LSB, so a preset below -92 or above 1023 + 92 does not by itself show that the target is out of reach. In that case the band is counted again over 128 cycles with the fine code at the end on the target's side (1 when the DCO was fast, 1022 when it was slow). If that recount still misses the target by more than one count, the target lies beyond the fine range plus the count error, so ``cal_fail`` is asserted and the sequencer stops in its fail state with the divider held and lock never asserted, until ``bin_go`` or reset. Otherwise the preset is the end code moved toward mid-scale by round(511·r'/s), where r' is the recount's residual and s is the difference between the check count and the recount, which is the band's own gain over 511 codes. The serial divider loads r' and s in a cycle of its own and takes one quotient bit a cycle, 11 cycles in all. The recount and the division add 145 cycles, and only a start whose check misses takes them. With a reference far above 125 MHz one count is worth far more than 92 LSB, so a preset inside the range can still leave the loop a long pull-in from its code (doc/notes/logic-trim-top-code-preset.md).
 
 Relock
 ~~~~~~
 
-On ``bin_go`` to a bin with stored codes the divider is held, the ratio of the bin and the gears of its mode are copied, the modulator is cleared, the stored band and integral codes are loaded, and after 16 cycles for the DAC and the ring the divider is released. The loop acquires in the high gear.
+On ``bin_go`` to a bin with stored codes the divider is held, the ratio of the bin and the gears of its mode are copied, the modulator is cleared, the stored trim, band and integral codes are loaded, and after 16 cycles for the DAC and the ring the divider is released. The loop acquires in the high gear.
 
 The stored codes already hold the right frequency, and the error left is the phase of the first division, set by the divider's release error (up to 8 DCO cycles, 1.22 at typ and 0.51 at fast in the model bench). After such a release the integral takes no step, the proportional step is doubled and the lock count is held at zero during a capture, so the proportional path removes that phase at about 95 ps a cycle at typ without winding up the integral. In the first 16 tracking cycles the capture ends only at a change of decision that follows at least 4 equal decisions, because the first decision can come before the first divider edge, and a phase error near half a period flips the next few decisions with the wrap and the modulator's dither. After those 16 cycles any change of decision ends it, and a capture with no change ends after 128 cycles. With the single step the slow corner slewed about 33 ps a cycle, so half a period took about 120 cycles, and the earlier limit of 64 cycles released the integral while the phase was still being removed.
 
@@ -303,7 +313,7 @@ Loop filter
 
 The filter holds the band code, the integral I (16 bits, 6 of them fractional, so Ki is in 1/64 LSB) and the fine code. Every tracking cycle it works out their next values from its own registers and the decision, and all three are registered together at the falling edge.
 
-The band nudge is decided first, from the registered integral code c = I >> 6 before this cycle's integral step. Its threshold T = 2·Kp + ceil(Ki/64) is two proportional steps widened by one integral step, because the step that follows can move the code by up to ceil(Ki/64). A nudge re-centres the integral by one coarse unit (``COARSE_UNIT``, 341 LSB, which must match the band step of the DCO).
+The band nudge is decided first, from the registered integral code c = I >> 6 before this cycle's integral step. Its threshold T = 2·Kp + ceil(Ki/64) is two proportional steps widened by one integral step, because the step that follows can move the code by up to ceil(Ki/64). A nudge re-centres the integral by one coarse unit (``COARSE_UNIT``, 341 LSB, which must match the band step of the DCO). The trim does not change while the loop tracks, so a nudge moves the band alone, and band 0 and band 31 are the ends at the trim in use.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +358,23 @@ A railed fine code in any other band is not a loss of lock, because the band nud
 Logic bench
 -----------
 
-The logic bench is the self-checking testbench ``benches/logic/logic_tb.sv``. It closes the loop around a behavioural plant (``benches/logic/logic_plant.sv``) with the DCO's band and fine tables, the DAC settling (separate time constants up and down), the divider delay and release error, and the detector offset, all read from ``benches/logic/plant_typ.txt``. That file is written by ``make plant`` from the typical corner's block measurements (the model bench's params.json at typ), and it is committed with its generator ``model/plant.py``. Regenerate it whenever a block changes.
+The logic bench is the self-checking testbench ``benches/logic/logic_tb.sv``. It closes the loop around a behavioural plant (``benches/logic/logic_plant.sv``) with the DCO's table by search code, the DAC settling (separate time constants up and down), the divider delay and release error, and the detector offset, all read from ``benches/logic/plant_typ.txt``. The plant takes the search code as 4·``range_trim`` plus the number of band lines set. The file is written by ``make plant`` from the typical corner's block measurements (the model bench's params.json at typ), and it is committed with its generator ``model/plant.py``. Regenerate it whenever a block changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plant file line
+     - Contents
+   * - ``corner``, ``f_ref_hz``
+     - Corner name and the reference of the measurements
+   * - ``fine_codes N C0 ... C(N-1)``
+     - Number of fine codes in the table (2 to 8) and the codes
+   * - ``code C F0 ... F(N-1)``
+     - DCO frequency in Hz at search code C and each fine code, one line for every C from 0 to 59
+   * - ``dac_tau_up_ps``, ``dac_tau_down_ps``, ``divider_delay_ps``, ``release_error_cycles``, ``detector_offset_ps``
+     - One value each
+
+Lines that begin with ``#`` are skipped. A code that is missing or repeated, a ``code`` line before ``fine_codes``, a line with the wrong number of values and any other line (a ``band`` line of the earlier format among them) stop the bench, and so does a missing scalar.
 
 Run the bench with a progress line for each case:
 
@@ -356,14 +382,18 @@ Run the bench with a progress line for each case:
 
    make logic
 
-The runner ``benches/logic/run_logic.py`` compiles two builds (the normal start, and the running start that the co-simulated benches use), prints every check as PASS or FAIL, and ends with ``failures`` and ``unknown_outputs``. A failed compile, a missing plant file or a bench that stops early exits non-zero. ``--only GROUP`` runs one group and ``--plant FILE`` another plant. ``make test-rtl`` runs the same bench.
+The runner ``benches/logic/run_logic.py`` compiles two builds (the normal start, and the running start that the co-simulated benches use), prints every check as PASS or FAIL, and ends with ``failures`` and ``unknown_outputs``. A failed compile, a missing or unreadable plant file or a bench that stops early exits non-zero. ``--only GROUP`` runs one group and ``--plant FILE`` another plant. ``make test-rtl`` runs the same bench.
 
-The cases place their targets from the plant file. Targets just inside band 0 and band 31 sit at fine code 128 of band 0 and 895 of band 31, reached with N = 24 + 5/48 and a reference of target/N. Targets just beyond them sit 2% of the end band's fine span below code 0 of band 0 and above code 1023 of band 31, reached the same way. The references 20% low and high use the least integer N whose target at 125 MHz lies above fine code 128 of band 0, and the greatest whose target lies below fine code 895 of band 31.
+The cases place their targets from the plant file. Targets just inside code 0 and code 59 sit at fine code 128 of code 0 and 895 of code 59, reached with N = 24 + 5/48 and a reference of target/N, and they must lock at trim 0 band 0 and at trim 7 band 31. Targets just beyond them sit 2% of the end code's fine span below fine code 0 of code 0 and above fine code 1023 of code 59, reached the same way. The references 20% low and high use the least integer N whose target at 125 MHz lies above fine code 128 of code 0, and the greatest whose target lies below fine code 895 of code 59. These two cases and unreachable_200mhz first check that their target lies beyond the plant's reach. The fail state of the reset cases is reached with a target 10% above the top of code 59. The sweep places 12 targets across the fine range of code 24 (band 16 at the reset trim).
+
+Case bin_trims (group ``trims``) locks bin 0 at 19 + 1/5 and bin 1 at 25 + 3/5 and checks that their stored trims are at least two steps apart. ``bin_go`` back to bin 0 must then relock from its stored codes within 187 cycles and at its own trim. A write of bin 1's trim to bin 0 must clear bin 0's flag and read back without reaching the running loop, and the next ``bin_go`` to bin 0 must run the search and store bin 0's own trim again.
 
 Results
 ~~~~~~~
 
-The table comes from one run of the logic bench (``make test``, which runs ``benches/logic/run_logic.py``), logic view, on the plant generated from the model bench at typ on the schematic, with the low gears 37/64 and 14/32, the capture rule above and the preset kept within 1 to 1022. Cycle counts are reference cycles at the case's reference, from the release of reset or from ``bin_go``.
+The committed plant still has the earlier format with one line for each band at a single trim, so the bench stops on it at its first ``band`` line. Until ``model/plant.py`` writes the table by search code, the bench was run on a provisional plant converted by hand from the committed one. Band b at trim 2 was taken as code b + 8, and codes 0 to 7 and 40 to 59 were extended linearly by the step of the end band, which gives a reach of 1.276 to 4.832 GHz. That file is not part of the project, and every figure below must be taken again on the generated plant.
+
+The table comes from one run of ``python3 benches/logic/run_logic.py --plant`` on that plant, logic view, working tree with the six-step search. Cycle counts are reference cycles at the case's reference, from the release of reset or from ``bin_go``.
 
 .. list-table::
    :header-rows: 1
@@ -373,71 +403,62 @@ The table comes from one run of the logic bench (``make test``, which runs ``ben
      - Result
    * - Reset in every sequencer state (settle, search wait, search count, check count, hold, release, track, track locked, fail)
      - Every output known from the first clock on, restart in the first state
-     - 18 of 18 checks pass, no unknown output
+     - 18 of 18, no unknown output
    * - Cold start at N = 19 + 1/5, 24 + 5/48 and 25 + 3/5, four count phases each
      - Lock within 1,000 cycles (8 us), held 200 cycles with no slip, no cal_fail
-     - 12 of 12, lock at 691 to 913 cycles
-   * - Targets swept across band 16 in 12 steps, four count phases each
+     - 12 of 12, lock at 702 to 897 cycles
+   * - Targets swept across code 24 in 12 steps, four count phases each
      - As the cold start
-     - 48 of 48, lock at 691 to 903 cycles
+     - 48 of 48, lock at 702 to 937 cycles
    * - Integer mode, N = 24 (3.0 GHz)
      - Lock within 1,000 cycles, then 2,000 low-gear cycles with no loss of lock and no gear change
-     - 3 of 3, lock at 703 cycles
+     - 3 of 3, lock at 761 cycles
    * - DCO 30 MHz fast and 30 MHz slow after the search
      - Lock within 1,000 cycles, held
-     - 4 of 4, lock at 717 to 965 cycles
+     - 4 of 4, lock at 887 and 799 cycles
    * - References 20% low (N = 16) and 20% high (N = 31), N = 24 from 200 MHz
-     - cal_fail asserted, lock never asserted over 1,500 cycles
-     - 5 of 5
-   * - Targets just inside band 0 and band 31
-     - Lock in that band, held
-     - 4 of 4 on the plant from the extracted DCO: band 0 (75.84 MHz reference) is recounted at code 1, preset to 140 and locks at 826 cycles, and band 31 locks at 813 cycles
+     - Target beyond the reach, then cal_fail asserted and lock never asserted over 1,500 cycles
+     - 0 of 6, every target lies inside the provisional reach and locks (doc/notes/logic-trim-reach-cases.md)
+   * - Targets just inside code 0 and code 59, four count phases each
+     - Lock within 1,000 cycles at trim 0 band 0 and at trim 7 band 31, held 200 cycles
+     - 12 of 16. Code 0 (54.01 MHz reference) locks at 847 to 948 cycles. Code 59 (199.80 MHz reference) reaches trim 7 band 31 but does not lock within 1,000 cycles (doc/notes/logic-trim-top-code-preset.md)
+   * - Targets just beyond code 0 and code 59, two count phases each
+     - cal_fail asserted and lock never asserted over 4,000 cycles
+     - 4 of 4, cal_fail from a held rail at 921 and 937 cycles (code 0) and 860 and 960 cycles (code 59)
    * - bin 0 at N = 20, bin_go to bin 1 (N = 25), rewrite of N in bin 0 and bin_go to it
      - Writes to another bin leave lock held, search on a bin without codes, valid flag cleared by the write, lock held
-     - 7 of 7, lock at 664 to 739 cycles
+     - 7 of 7, lock at 763 to 801 cycles
+   * - bin_trims: bins at trims two or more steps apart, relock, trim write
+     - As described above
+     - 12 of 12, bin 0 stored at trim 0 and bin 1 at trim 3, relock of bin 0 at trim 0 in 60 cycles, search after the trim write back to trim 0
    * - Drift of 8 kHz a cycle, down and up, from a lock near each rail
      - Band nudged by one with no loss of lock, lock held after it
-     - 6 of 6, nudge after about 5,060 cycles
+     - 6 of 6
    * - Relock sequence 24 + 5/48, 25 + 3/5, 19 + 1/5, integer 20 and back, twice
      - Search on the first visit, stored-code relock within 187 cycles (1.5 us) after it, lock held, modulator output within -1 to +2
-     - 18 of 18, output -1 to +1
+     - 18 of 18, stored-code relocks at 56 to 67 cycles, output -1 to +1
    * - The same sequence with the release error moved to +8 and to -8 DCO cycles for the stored-code relocks
      - As the relock sequence
-     - 36 of 36, stored-code relocks of both sequences at 58 to 150 cycles
-   * - Refused writes (11 kinds) while bin 0 runs, then a legal gear write to bin 0
+     - 36 of 36, stored-code relocks at 57 to 91 cycles
+   * - Refused writes (12 kinds, a trim of 8 among them) while bin 0 runs, then a legal gear write to bin 0
      - Status bit set and cleared, every bin unchanged, loop locked throughout, running gear unchanged until bin_go
-     - 17 of 17
-   * - Reference stopped for 10 cycles, back 2.5 ns late
-     - Codes held, loss of lock, lock again, held
-     - 5 of 5, lock again 133 cycles after the return
+     - 18 of 18
+   * - Reference stopped for 10 cycles, back 2.5 ns late, and reference steps of +1% and -1% in fractional and integer mode
+     - Codes held, loss of lock, lock again, held, and loss of lock within 100 cycles of a step
+     - 13 of 13
+   * - search_nearer: 116.48 MHz reference with N = 25 + 3/50, four count phases
+     - The raw count distances keep a farther code, the search chooses the nearest counted code, lock held
+     - 12 of 12, codes 24 (64 cycles, 35.2 MHz below) and 25 (128 cycles, 22.5 MHz above), code 25 chosen, lock at 715 to 893 cycles
+   * - Host port latency, bin_go held through reset, gear writes and the per-mode sets
+     - As in the case names
+     - 29 of 29
+   * - search_clear
+     - Modulator error registers at zero in every search of the build
+     - 1 of 1, 119 searches
    * - Running start, divider 600 ps early and late
      - Lock within 250 cycles, low gear, held 300 cycles
-     - 6 of 6, lock at 35 to 47 cycles
+     - 6 of 6, lock at 47 and 67 cycles
 
-In all, 188 of 189 checks passed, ``failures = 1`` and ``unknown_outputs = 0``, in about 45 s of CPU. With the recount, on the plant generated from the extracted DCO at typ, 187 of 188 checks pass, ``failures = 1`` and ``unknown_outputs = 0``. The miss is relock_release_late, whose second stored-code relock to 24 + 5/48 does not lock within 187 cycles. It stays in the bench and on the pending list.
+In all, 259 of 269 checks passed, ``failures = 10`` and ``unknown_outputs = 0``, in 35.0 s of simulation CPU. On the band plant with the five-step search the bench had passed all of its 255 checks. The provisional plant has the same frequencies at codes 8 to 39 as the band plant at bands 0 to 31, so the cold starts compare directly. Of the 12 cold starts 8 lock exactly 6 cycles later, the added step's wait and latency, and the others between 24 cycles earlier and 66 cycles later, where the search counted other codes. Of the 48 sweep targets 32 lock 6 cycles later and the others between 54 cycles earlier and 104 cycles later. The stored-code relocks give the same cycles as before.
 
-The plant has since been generated from the model bench at typ on the extracted DCO. On that plant (``make test`` in the CI run of commit e859610) 186 of 188 checks pass, ``failures = 2`` and ``unknown_outputs = 0``. Besides inside_band0, case relock_release_late misses its second stored-code relock to 24 + 5/48, which does not lock within 187 cycles, as the model's relock rows miss 1.5 us on the extracted DCO, and the lock-held check that follows that relock is not reached. Both misses stay in the bench and on the pending list. The figures of the table above were not rerun case by case on the new plant.
-
-With the recount and with the capture and shift described under Relock, ``make logic`` on the same plant gives 189 checks, ``failures = 0`` and ``unknown_outputs = 0``. Case relock_release_late passes, with stored-code relocks at 58 to 113 cycles.
-
-Two checks came with the registered search. Case search_nearer (group ``search``) puts the target at a 116.5 MHz reference with N = 25 + 3/50 between band 16, counted over 64 cycles, and the nearer band 17, counted over 128 cycles. At each of four count phases it checks that the raw count distances keep band 16, that the search chooses band 17, and that the loop locks and holds. Check search_clear asserts that the modulator's error registers stay at zero at every divider edge of every search the build runs, from the search's second cycle on, because the SDC times the modulator's error loop for fractional divisions only. On the same plant, ``python3 benches/logic/run_logic.py`` on the working tree after the change passed search_nearer at all four phases (lock at 731 to 847 cycles) and search_clear over 102 searches, and the cold starts locked 12 cycles later than before.
-
-Each target just inside band 0 and band 31 runs at four count phases and each target just beyond them at two, and a reference step of +1% and -1% under a held low-gear lock runs in fractional mode (24 + 5/48) and in integer mode (24). With the cal_fail rule for a held rail, the preset kept off the end rails and the integer loss run, ``python3 benches/logic/run_logic.py`` (logic view, the committed plant from the extracted DCO at typ) gave 255 checks, ``failures = 0`` and ``unknown_outputs = 0``, and every check that the bench had before these cases gave the same line as before.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - What is checked
-     - Result
-   * - Targets just inside band 0 and band 31, four count phases each
-     - Lock within 1,000 cycles in that band, held 200 cycles
-     - 16 of 16 checks, band 0 at 904 to 974 cycles and band 31 at 755 to 979 cycles
-   * - Targets just beyond band 0 and band 31, two count phases each
-     - cal_fail asserted and lock never asserted over 4,000 cycles
-     - 4 of 4 checks, cal_fail from a held rail while tracking, at 916 and 942 cycles (band 0) and 791 and 907 cycles (band 31)
-   * - Reference step of +1% and -1% under a held lock, fractional and integer mode
-     - Loss of lock within 100 cycles of the step
-     - 8 of 8 checks, loss of lock 18 and 19 cycles after the step in fractional mode and 24 and 26 in integer mode
-
-The phase 8 targets inside band 0 and band 31 lock at 974 and 979 cycles against the limit of 1,000 both before and after these changes.
+The planted bug ``tests/faults/logic_search_keeps_fast_half.patch``, which keeps the probe when a count reads fast, was applied to a copy with the provisional plant in place of the committed one. ``python3 benches/logic/run_logic.py --strict --only cold`` then missed 12 of 12 cold starts, printed ``missed: cold_`` for each and exited 1. The search harness of ``tests/test_model_logic.py`` fails on the same copy.

@@ -144,7 +144,7 @@ def main():
     for band in range(31):
         offset = (band + 1) // 2 if band % 2 else -(band // 2)
         centre_out[15 + offset] = band
-    order = ([("trim2_0", group8), ("base0", group8), ("trim0", group4)]
+    order = ([("base2", group8), ("trim2_0", group8), ("base0", group8), ("trim0", group4)]
              + [(f"band{band}", unit) for band in centre_out]
              + [("trim1", group8), ("base1", group8), ("trim2_1", group8)])
     print("dco_coarse: order " + " ".join(name for name, _ in order))
@@ -165,11 +165,11 @@ def main():
     box(top, METAL3, 0, VBN_RAIL[0], right, VBN_RAIL[1])
     box(top, METAL1, 0, VSS_RAIL[0], right, VSS_RAIL[1])
 
-    # Join the two trim2 gates and the two base gates on Metal3 tracks
-    for track, names in ((TRIM2_TRACK, ("trim2_0", "trim2_1")), (VDD_TRACK, ("base0", "base1"))):
-        x1, x2 = gates[names[0]], gates[names[1]]
-        box(top, METAL3, x1 - 0.15, track[0], x2 + 0.15, track[1])
-        for gate in (x1, x2):
+    # Join the two trim2 gates and the three base gates on Metal3 tracks
+    for track, names in ((TRIM2_TRACK, ("trim2_0", "trim2_1")), (VDD_TRACK, ("base2", "base0", "base1"))):
+        xs = [gates[name] for name in names]
+        box(top, METAL3, min(xs) - 0.15, track[0], max(xs) + 0.15, track[1])
+        for gate in xs:
             square(top, VIA2, gate, sum(track) / 2, 0.19)
 
     # Label the pins

@@ -22,38 +22,59 @@ COLLECTOR_Y = 1.135
 EMITTER_PITCH = 1.85
 
 # Ring stage rows
-STAGE_WIDTH = 24.0
+# Row A holds the tail and both follower sinks, rows B and C the pair, row K the cascodes,
+# and rows D and E the three followers of each side.
+STAGE_WIDTH = 27.2
 ROW_PITCH = 7.6
 RESISTOR_Y = 0.7
 ROW_A = 11.0 + 3.33
 ROW_B = ROW_A + ROW_PITCH
 ROW_C = ROW_B + ROW_PITCH
-ROW_D = ROW_C + ROW_PITCH + 1.1
+ROW_K = ROW_C + ROW_PITCH
+ROW_D = ROW_K + ROW_PITCH + 1.1
 ROW_E = ROW_D + ROW_PITCH
 LOAD_Y = ROW_E + 3.78 + 1.1
 VCC_RAIL = (LOAD_Y + 2.6, LOAD_Y + 3.2)
 VSS_RAIL = (0.0, 0.6)
 TAIL_BIAS_Y = ROW_A + BASE_Y
+CASC_BASE_Y = ROW_K + BASE_Y
 LOAD_GATE_Y = LOAD_Y - 0.33
 
+# Device origins inside the stage
+TAIL_ORIGIN = 3.35
+SINK_P_ORIGIN = 16.1
+SINK_N_ORIGIN = 23.3
+CASC_N_ORIGIN = 3.35
+CASC_P_ORIGIN = 16.1
+FOLLOWER_ORIGINS = (3.35, 12.4, 21.45)
+
 # Stage taps (x inside the stage)
-TAIL_BIAS_X = 2.8
-SINK_P_X = 3.4
-SINK_N_X = 4.0
-SINK_COLLECTOR_X = 4.0
+PAIR_N_X = 4.0
+COL_N_X = 5.0
+TAIL_DEG_X = 6.1
 IN_P_X = 7.3
 IN_N_X = 8.5
 EMIT_X = 9.3
-COL_P_X = 10.4
-COL_N_X = 11.8
-FOLLOWER_VCC_X = 13.4
-OUT_P_X = 19.3
-OUT_N_X = 20.5
-OUT_DROP_X = 10.0
-TAIL_DEG_X = 6.1
+FOLLOWER_VCC_X = 13.0
+OUT_P_X = 14.0
+COL_P_X = 16.0
+SINKC_P_X = 16.0
+SINK_P_EMIT_X = 16.8
+PAIR_P_X = 18.0
+OUT_N_X = 20.8
+SINKC_N_X = 22.8
+SINK_N_EMIT_X = 23.6
 
-# Ring routes between rows C and D, ordered so that no route runs beside its own complement
-TRACKS = [ROW_C + 2.0 + 1.0 * i for i in range(6)]
+# Stage resistors: left edges, and the centres of the folded collector resistors
+TAIL_RESISTOR = 4.1
+SINK_P_RESISTOR = 17.5
+SINK_N_RESISTOR = 24.4
+FOLD_P_X = 16.5
+FOLD_N_X = 23.3
+FOLD_Y = 9.7
+
+# Ring routes between rows K and D, ordered so that no route runs beside its own complement
+TRACKS = [ROW_K + 2.0 + 1.0 * i for i in range(6)]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -118,17 +139,21 @@ def pcell(name, **params):
     return layout.create_cell(name, "SG13_dev", params)
 
 
-def npn_width(units):
-    return 6.7 + EMITTER_PITCH * (units - 1)
-
-
 # Devices
-npn = {units: pcell("npn13G2", Nx=units) for units in (1, 2, 4, 6, 10)}
+npn = {units: pcell("npn13G2", Nx=units) for units in (1, 2, 4, 10)}
 load_pmos = pcell("pmos", w="8u", l="0.13u", ng=4)
 unit_resistor = pcell("rppd", w="1u", l="9u")
 tail_resistor = pcell("rppd", w="4u", l="9u")
+output_resistor = pcell("rppd", w="2u", l="9u")
+fold_resistor = pcell("rppd", w="1u", l="7.5u", NumberOfSegments=2)
+output_collector_resistor = pcell("rppd", w="2u", l="15u")
 ptap = pcell("ptap1", w="1u", l="1u")
 ntap = pcell("ntap1", w="1u", l="1u")
+
+
+def place_turned(parent, child, x, y):
+    """Place a cell turned by 180 degrees, so a folded resistor has both ends on top."""
+    parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(2, False, um(x), um(y))))
 
 
 def gate_strap(cell, x, y, fingers, pitch, length, contacts):
@@ -141,35 +166,52 @@ def gate_strap(cell, x, y, fingers, pitch, length, contacts):
     rect(cell, "Metal1", min(contacts) - 0.13, y - 0.46, max(contacts) + 0.13, y - 0.20)
 
 
+def follower_row(cell, origins, row):
+    """Place Nx=2 followers in a row and join their bases, collectors and emitters."""
+    for origin in origins:
+        place(cell, npn[2], origin, row)
+    left, right = origins[0], origins[-1] + EMITTER_PITCH
+    rect(cell, "Metal1", left - 0.975, row - 1.26, right + 0.975, row - 1.02)
+    rect(cell, "Metal1", left - 0.925, row + 1.02, right + 0.925, row + 1.46)
+    rect(cell, "Metal2", left - 0.925, row - 0.3, right + 0.925, row + 0.3)
+
+
 # Ring stage
 print("drawing the ring stage")
 stage = layout.create_cell("dco_stage")
 
 # Place the stage devices
-place(stage, npn[4], 3.35, ROW_A)
+place(stage, npn[4], TAIL_ORIGIN, ROW_A)
+place(stage, npn[1], SINK_P_ORIGIN, ROW_A)
+place(stage, npn[1], SINK_N_ORIGIN, ROW_A)
 place(stage, npn[10], 3.35, ROW_B)
 place(stage, npn[10], 3.35, ROW_C)
-place(stage, npn[1], 3.35, ROW_D)
-place(stage, npn[6], 7.2 + 3.35, ROW_D)
-place(stage, npn[1], 3.35, ROW_E)
-place(stage, npn[6], 7.2 + 3.35, ROW_E)
-SINK_P_RESISTOR, SINK_N_RESISTOR, TAIL_RESISTOR = 2.9, 4.8, 6.8
+place(stage, npn[4], CASC_N_ORIGIN, ROW_K)
+place(stage, npn[4], CASC_P_ORIGIN, ROW_K)
+follower_row(stage, FOLLOWER_ORIGINS, ROW_D)
+follower_row(stage, FOLLOWER_ORIGINS, ROW_E)
+place(stage, tail_resistor, TAIL_RESISTOR, RESISTOR_Y)
 place(stage, unit_resistor, SINK_P_RESISTOR, RESISTOR_Y)
 place(stage, unit_resistor, SINK_N_RESISTOR, RESISTOR_Y)
-place(stage, tail_resistor, TAIL_RESISTOR, RESISTOR_Y)
-place(stage, ptap, 12.5, -0.2)
-LOAD_P_X, LOAD_N_X = 8.0, 12.5
-place(stage, load_pmos, LOAD_P_X, LOAD_Y)
+place_turned(stage, fold_resistor, FOLD_P_X, FOLD_Y)
+place_turned(stage, fold_resistor, FOLD_N_X, FOLD_Y)
+place(stage, ptap, 10.5, -0.2)
+LOAD_N_X, LOAD_P_X = 8.0, 12.5
 place(stage, load_pmos, LOAD_N_X, LOAD_Y)
+place(stage, load_pmos, LOAD_P_X, LOAD_Y)
 place(stage, ntap, 16.0, LOAD_Y + 0.5)
 
 # Draw the rails and buses that run through every stage
+# tail_bias and casc_base run on Metal1 along the base strips of rows A and K.
 rect(stage, "Metal1", 0, VSS_RAIL[0], STAGE_WIDTH, VSS_RAIL[1])
 rect(stage, "Metal1", 0, VCC_RAIL[0], STAGE_WIDTH, VCC_RAIL[1])
+rect(stage, "Metal1", 0, TAIL_BIAS_Y - 0.12, STAGE_WIDTH, TAIL_BIAS_Y + 0.12)
 rect(stage, "Metal2", 0, TAIL_BIAS_Y - 0.1, STAGE_WIDTH, TAIL_BIAS_Y + 0.1)
+via1(stage, 1.0, TAIL_BIAS_Y)
+rect(stage, "Metal1", 0, CASC_BASE_Y - 0.12, STAGE_WIDTH, CASC_BASE_Y + 0.12)
 rect(stage, "Metal2", 0, LOAD_GATE_Y - 0.13, STAGE_WIDTH, LOAD_GATE_Y + 0.13)
 
-# Connect the tail and its degeneration
+# Connect the tail and the sinks to their degeneration
 RESISTOR_TOP = RESISTOR_Y + 9.28
 
 
@@ -182,23 +224,26 @@ def drop_to_resistor(x, row, resistor_x):
     via1(stage, resistor_x + 0.5, RESISTOR_TOP)
 
 
-tap(stage, EMIT_X, ROW_A + COLLECTOR_Y)
-drop_to_resistor(TAIL_DEG_X, ROW_A, TAIL_RESISTOR)
+via2(stage, TAIL_DEG_X, ROW_A)
+vline(stage, "Metal3", TAIL_DEG_X, RESISTOR_TOP, ROW_A)
+tap(stage, TAIL_DEG_X, RESISTOR_TOP, upright=True)
+drop_to_resistor(SINK_P_EMIT_X, ROW_A, SINK_P_RESISTOR)
+drop_to_resistor(SINK_N_EMIT_X, ROW_A, SINK_N_RESISTOR)
 
-# Tie every tail_bias base to the bus
-via1(stage, TAIL_BIAS_X, TAIL_BIAS_Y)
-via2(stage, TAIL_BIAS_X, TAIL_BIAS_Y)
-vline(stage, "Metal3", TAIL_BIAS_X, TAIL_BIAS_Y, ROW_E + BASE_Y)
-tap(stage, TAIL_BIAS_X, ROW_D + BASE_Y)
-tap(stage, TAIL_BIAS_X, ROW_E + BASE_Y)
+# Join the sink collectors to their folded resistors
+for sink_x in (SINKC_P_X, SINKC_N_X):
+    tap(stage, sink_x, RESISTOR_TOP, upright=True)
+    vline(stage, "Metal3", sink_x, RESISTOR_TOP, ROW_A + COLLECTOR_Y)
+    tap(stage, sink_x, ROW_A + COLLECTOR_Y)
 
-# Connect the follower sinks to their resistors
-via2(stage, SINK_P_X, ROW_E)
-vline(stage, "Metal3", SINK_P_X, RESISTOR_TOP, ROW_E)
-tap(stage, SINK_P_X, RESISTOR_TOP, upright=True)
-drop_to_resistor(SINK_N_X, ROW_D, SINK_N_RESISTOR)
+# Join each output to its folded resistor
+for out_x, row in ((OUT_P_X, ROW_E), (OUT_N_X, ROW_D)):
+    tap(stage, out_x, RESISTOR_TOP, upright=True)
+    vline(stage, "Metal3", out_x, RESISTOR_TOP, row)
+    via2(stage, out_x, row)
 
 # Join the pair emitters to the tail
+tap(stage, EMIT_X, ROW_A + COLLECTOR_Y)
 via2(stage, EMIT_X, ROW_B)
 via2(stage, EMIT_X, ROW_C)
 vline(stage, "Metal3", EMIT_X, ROW_A + COLLECTOR_Y, ROW_C)
@@ -207,21 +252,18 @@ vline(stage, "Metal3", EMIT_X, ROW_A + COLLECTOR_Y, ROW_C)
 tap(stage, IN_P_X, ROW_C + BASE_Y)
 tap(stage, IN_N_X, ROW_B + BASE_Y)
 
-# Join each output to its sink collector
-for row, out_x in ((ROW_E, OUT_P_X), (ROW_D, OUT_N_X)):
-    via1(stage, SINK_COLLECTOR_X, row + COLLECTOR_Y)
-    rect(stage, "Metal2", SINK_COLLECTOR_X - 0.145, row + COLLECTOR_Y - 0.125, OUT_DROP_X + 0.15, row + COLLECTOR_Y + 0.125)
-    rect(stage, "Metal2", OUT_DROP_X - 0.15, row + 0.5, OUT_DROP_X + 0.15, row + COLLECTOR_Y + 0.125)
-    via2(stage, out_x, row)
+# Join each pair collector to its cascode emitter
+for pair_x, row in ((PAIR_N_X, ROW_B), (PAIR_P_X, ROW_C)):
+    tap(stage, pair_x, row + COLLECTOR_Y)
+    vline(stage, "Metal3", pair_x, row + COLLECTOR_Y, ROW_K)
+    via2(stage, pair_x, ROW_K)
 
-# Run the collector nets from the loads to the followers and the pair
+# Run the collector nets from the cascodes to the followers and the loads
 LOAD_DRAIN_Y = LOAD_Y + 1.0
-vline(stage, "Metal3", COL_P_X, ROW_C + COLLECTOR_Y, LOAD_DRAIN_Y)
-tap(stage, COL_P_X, ROW_C + COLLECTOR_Y)
-tap(stage, COL_P_X, ROW_E + BASE_Y)
-vline(stage, "Metal3", COL_N_X, ROW_B + COLLECTOR_Y, LOAD_DRAIN_Y)
-tap(stage, COL_N_X, ROW_B + COLLECTOR_Y)
-tap(stage, COL_N_X, ROW_D + BASE_Y)
+for column_x, follower_row_y in ((COL_N_X, ROW_D), (COL_P_X, ROW_E)):
+    tap(stage, column_x, ROW_K + COLLECTOR_Y)
+    tap(stage, column_x, follower_row_y + BASE_Y)
+    vline(stage, "Metal3", column_x, ROW_K + COLLECTOR_Y, LOAD_DRAIN_Y)
 
 # Feed the follower collectors from the VCC rail
 RAIL_MID = (VCC_RAIL[0] + VCC_RAIL[1]) / 2
@@ -252,11 +294,12 @@ for load_x, column_x in ((LOAD_P_X, COL_P_X), (LOAD_N_X, COL_N_X)):
 
 # Tie the well to VCC
 rect(stage, "Metal1", 16.08, LOAD_Y + 1.3, 16.92, VCC_RAIL[0] + 0.1)
-rect(stage, "NWell", LOAD_P_X - 0.31, LOAD_Y - 0.31, 17.24, LOAD_Y + 2.31)
+rect(stage, "NWell", LOAD_N_X - 0.31, LOAD_Y - 0.31, 17.24, LOAD_Y + 2.31)
 
 # Core
 print("placing the ring and the output followers")
 core = layout.create_cell("dco_core")
+RIGHT = 3 * STAGE_WIDTH
 
 # Place the stages right to left, so every ring route spans one and a half stages
 STAGE_X = {3: 0.0, 2: STAGE_WIDTH, 1: 2 * STAGE_WIDTH}
@@ -278,67 +321,51 @@ for number, (track_p, track_n) in zip((1, 2, 3), ((TRACKS[0], TRACKS[3]), (TRACK
         vline(core, "Metal3", target_x + in_x, in_y, track)
 
 # Output followers beside stage 3
-OUTPUT_LEFT = -18.25
-OUTPUT_ORIGIN = -0.65 - npn_width(6) + 3.35
-SINK_P_ORIGIN = OUTPUT_LEFT + 3.35
-SINK_N_ORIGIN = OUTPUT_LEFT + 9.05 + 3.35
-place(core, npn[6], OUTPUT_ORIGIN, ROW_C)
-place(core, npn[6], OUTPUT_ORIGIN, ROW_B)
-place(core, npn[2], SINK_P_ORIGIN, ROW_A)
-place(core, npn[2], SINK_N_ORIGIN, ROW_A)
-output_resistor = pcell("rppd", w="2u", l="9u")
-CKV_P_X = SINK_P_ORIGIN + 1.3
-CKV_N_X = SINK_N_ORIGIN - 0.2
-OUTPUT_SINK_P_X = SINK_P_ORIGIN + 2.3
-OUTPUT_SINK_N_X = SINK_N_ORIGIN + 1.3
-place(core, output_resistor, OUTPUT_SINK_P_X - 0.7, RESISTOR_Y)
-place(core, output_resistor, OUTPUT_SINK_N_X - 0.7, RESISTOR_Y)
-place(core, ptap, OUTPUT_LEFT + 0.3 + 8.0, -0.2)
+# The ckv_n followers share row D and the ckv_p followers row E with stage 3's own
+# followers, so the base and collector strips of those rows run on into the column.
+OUTPUT_LEFT = -27.2
+OUTPUT_ORIGINS = (-23.85, -14.8, -5.75)
+OUTPUT_SINK_P_ORIGIN = -23.0
+OUTPUT_SINK_N_ORIGIN = -13.95
+for row in (ROW_D, ROW_E):
+    for origin in OUTPUT_ORIGINS:
+        place(core, npn[2], origin, row)
+    rect(core, "Metal1", OUTPUT_ORIGINS[0] - 0.975, row - 1.26, FOLLOWER_ORIGINS[0], row - 1.02)
+    rect(core, "Metal1", OUTPUT_ORIGINS[0] - 0.925, row + 1.02, FOLLOWER_ORIGINS[0], row + 1.46)
+    rect(core, "Metal2", OUTPUT_ORIGINS[0] - 0.925, row - 0.3, OUTPUT_ORIGINS[-1] + EMITTER_PITCH + 0.925, row + 0.3)
+place(core, npn[2], OUTPUT_SINK_P_ORIGIN, ROW_A)
+place(core, npn[2], OUTPUT_SINK_N_ORIGIN, ROW_A)
+place(core, ptap, -9.0, -0.2)
 
-# Extend the rails and buses over the output column
+# Extend the rails and the tail_bias strip over the output column
 rect(core, "Metal1", OUTPUT_LEFT, VSS_RAIL[0], 0, VSS_RAIL[1])
 rect(core, "Metal1", OUTPUT_LEFT, VCC_RAIL[0], 0, VCC_RAIL[1])
-rect(core, "Metal2", OUTPUT_LEFT, TAIL_BIAS_Y - 0.1, 0, TAIL_BIAS_Y + 0.1)
-via1(core, SINK_P_ORIGIN + 1.0, TAIL_BIAS_Y)
-via1(core, SINK_N_ORIGIN + 1.0, TAIL_BIAS_Y)
+rect(core, "Metal1", OUTPUT_SINK_P_ORIGIN - 0.975, TAIL_BIAS_Y - 0.12, 0, TAIL_BIAS_Y + 0.12)
 
-# Take the stage 3 collectors to the follower bases
-COL3_P_Y = ROW_B + 4.2
-COL3_N_Y = ROW_B + 2.0
-BASE_P_X = OUTPUT_ORIGIN + 9.6
-BASE_N_X = OUTPUT_ORIGIN + 9.0
-vline(core, "Metal3", COL_P_X, COL3_P_Y, ROW_C + COLLECTOR_Y)
-via2(core, COL_P_X, COL3_P_Y)
-via2(core, COL_N_X, COL3_N_Y)
-hline(core, "Metal2", COL3_P_Y, BASE_P_X, COL_P_X)
-hline(core, "Metal2", COL3_N_Y, BASE_N_X, COL_N_X)
-via2(core, BASE_P_X, COL3_P_Y)
-via2(core, BASE_N_X, COL3_N_Y)
-vline(core, "Metal3", BASE_P_X, COL3_P_Y, ROW_C + BASE_Y)
-vline(core, "Metal3", BASE_N_X, COL3_N_Y, ROW_B + BASE_Y)
-tap(core, BASE_P_X, ROW_C + BASE_Y)
-tap(core, BASE_N_X, ROW_B + BASE_Y)
+# Sink degeneration, straight under each sink
+OUTPUT_EMIT_P_X, OUTPUT_EMIT_N_X = -22.5, -13.5
+for emit_x in (OUTPUT_EMIT_P_X, OUTPUT_EMIT_N_X):
+    place(core, output_resistor, emit_x - 1.0, RESISTOR_Y)
+    via2(core, emit_x, ROW_A)
+    vline(core, "Metal3", emit_x, RESISTOR_TOP, ROW_A)
+    tap(core, emit_x, RESISTOR_TOP)
 
-# Feed the follower collectors from the VCC rail
-OUTPUT_VCC_X = OUTPUT_ORIGIN + 0.5
-vline(core, "Metal3", OUTPUT_VCC_X, ROW_B + COLLECTOR_Y, RAIL_MID)
-tap(core, OUTPUT_VCC_X, RAIL_MID)
-tap(core, OUTPUT_VCC_X, ROW_C + COLLECTOR_Y)
-tap(core, OUTPUT_VCC_X, ROW_B + COLLECTOR_Y)
-
-# Run ckv_p and ckv_n down to the bottom edge through their sinks
-for ckv_x, row in ((CKV_P_X, ROW_C), (CKV_N_X, ROW_B)):
+# Collector resistors stand in the free rows of the column, ckv runs down over them to the
+# bottom edge and taps the top head, and the bottom head feeds the sink collector.
+COLLECTOR_RESISTOR_Y = ROW_B - 1.9
+CKV_P_X, CKV_N_X = -20.0, -11.0
+SINKC_OUTPUT_P_X, SINKC_OUTPUT_N_X = -20.7, -11.7
+for ckv_x, sinkc_x, row, name in ((CKV_P_X, SINKC_OUTPUT_P_X, ROW_E, "ckv_p"), (CKV_N_X, SINKC_OUTPUT_N_X, ROW_D, "ckv_n")):
+    place(core, output_collector_resistor, ckv_x - 1.0, COLLECTOR_RESISTOR_Y)
+    top_head = COLLECTOR_RESISTOR_Y + 15.28
+    bottom_head = COLLECTOR_RESISTOR_Y - 0.28
     via2(core, ckv_x, row)
     vline(core, "Metal3", ckv_x, 0.3, row)
-    tap(core, ckv_x, ROW_A + COLLECTOR_Y)
-label(core, "Metal3", CKV_P_X, 0.3, "ckv_p")
-label(core, "Metal3", CKV_N_X, 0.3, "ckv_n")
-
-# Tie the sink emitters to their resistors
-for sink_x in (OUTPUT_SINK_P_X, OUTPUT_SINK_N_X):
-    via2(core, sink_x, ROW_A)
-    vline(core, "Metal3", sink_x, RESISTOR_TOP, ROW_A)
-    tap(core, sink_x, RESISTOR_TOP)
+    tap(core, ckv_x, top_head)
+    tap(core, sinkc_x, bottom_head)
+    vline(core, "Metal3", sinkc_x, ROW_A + COLLECTOR_Y, bottom_head)
+    tap(core, sinkc_x, ROW_A + COLLECTOR_Y)
+    label(core, "Metal3", ckv_x, 0.3, name)
 
 
 # Bias block above the ring
@@ -348,10 +375,11 @@ PMOS_Y = TOP + 1.3
 SHIFT_Y = TOP + 0.7 + 3.33
 TRACKS_A = [PMOS_Y + 6.4 + 0.6 * i for i in range(3)]
 NPN_Y = PMOS_Y + 10.4
-TRACKS_B = [NPN_Y + 1.8 + 0.6 * i for i in range(8)]
-RESISTOR_ROW = NPN_Y + 7.0
+TRACKS_B = [NPN_Y + 1.8 + 0.6 * i for i in range(9)]
+RESISTOR_ROW = NPN_Y + 7.6
 RESISTOR_PAD = RESISTOR_ROW - 0.28
-TAIL_BIAS_DROP, VCC_DROP, LOAD_GATE_DROP, VSS_DROP, TAIL_DROP = 72.6, 70.5, 73.2, 73.8, -19.0
+VCC_DROP, TAIL_BIAS_DROP, LOAD_GATE_DROP, VSS_DROP, CASC_BASE_DROP = (RIGHT + 2.8 + 0.6 * i for i in range(5))
+TAIL_DROP = OUTPUT_LEFT - 0.8
 
 # Channel tracks for every bias net
 TRACK = {
@@ -363,6 +391,8 @@ TRACK = {
     "shift_deg_r": TRACKS_B[5], "shift_deg_t": TRACKS_B[5],
     "amp_tail": TRACKS_B[6], "ref_diode": TRACKS_B[6],
     "load_gate": TRACKS_B[7],
+    "unit_col": TRACKS_B[6], "casc_mid": TRACKS_B[6], "casc_deg": TRACKS_B[5],
+    "casc_base": TRACKS_B[8],
 }
 pins = {net: [] for net in TRACK}
 
@@ -380,7 +410,7 @@ def pin(net, x, y, kind):
 
 # Place the npn row: (Nx, left edge, base, emitter, collector)
 NPN_ROW = [
-    (1, -18.25, "tail_bias", "unit_deg", "helper_base"),  # xqunit
+    (1, -18.25, "tail_bias", "unit_deg", "unit_col"),  # xqunit
     (1, -11.05, "helper_base", "tail_bias", "helper_col"),  # xqhelp
     (2, -3.85, "helper_base", "replica_emit", "replica"),  # xqrep
     (1, 5.2, "tail_bias", "replica_deg", "replica_emit"),  # xqtrep
@@ -392,6 +422,8 @@ NPN_ROW = [
     (1, 48.4, "tail_bias", "shift_deg_t", "ref_shift"),  # xqlst
     (1, 55.6, "swing_ref", "ref_shift", "VCC"),  # xqlt
     (1, 62.8, "VCC", "ref_diode", "VCC"),  # xqdiode
+    (1, 70.0, "replica", "casc_mid", "casc_base"),  # xqcasc
+    (1, 77.2, "tail_bias", "casc_deg", "casc_mid"),  # xqcasct
 ]
 for units, left, base, emitter, collector in NPN_ROW:
     origin = left + 3.35
@@ -405,11 +437,10 @@ for units, left, base, emitter, collector in NPN_ROW:
 # The PCell's l is the length of one segment, so the segments of each resistor add up to its
 # schematic length. An even count puts both ends at the bottom, next to the channel.
 RESISTOR_ROW_LIST = [
-    (0.5, 2, 15.0, -16.0, "VCC", "helper_col"),  # xrhelp
+    (0.5, 2, 18.0, -16.0, "VCC", "helper_col"),  # xrhelp
     (0.5, 8, 25.0, -12.5, "tail_bias", "VSS"),  # xrbleed
     (1.0, 4, 22.5, 5.0, "shift_deg_r", "VSS"),  # xrlsr
     (0.5, 2, 21.0, 12.9, "amp_tail", "VSS"),  # xramp
-    (0.5, 4, 18.75, 17.0, "VCC", "load_gate"),  # xrload
     (1.0, 4, 22.5, 25.0, "shift_deg_t", "VSS"),  # xrlst
     (0.5, 4, 18.5, 33.0, "VCC", "swing_ref"),  # xrtop
     (0.5, 4, 15.25, 40.5, "swing_ref", "ref_diode"),  # xrbottom
@@ -421,11 +452,17 @@ for width, segments, length, left, first, second in RESISTOR_ROW_LIST:
     pin(first, left + width / 2, RESISTOR_PAD, "metal1")
     pin(second, left + 2.0 * (segments - 1) + width / 2, RESISTOR_PAD, "metal1")
 
-# Unit resistors stay straight, like the ones in the ring
-for left, net in ((-18.0, "unit_deg"), (3.0, "replica_deg")):
-    place(core, unit_resistor, left, RESISTOR_ROW)
-    pin(net, left + 0.8, RESISTOR_PAD, "metal1")
-    pin("VSS", left + 0.2, RESISTOR_ROW + 9.28, "metal1")
+# Unit resistors stay straight, like the ones in the ring: (left edge, bottom net, top net)
+cascode_resistor = pcell("rppd", w="1u", l="5u")
+for resistor, length, left, bottom_net, top_net in (
+        (unit_resistor, 9.0, -21.0, "unit_col", "helper_base"),  # xrunitc
+        (unit_resistor, 9.0, -18.0, "unit_deg", "VSS"),  # xrunit
+        (unit_resistor, 9.0, 3.0, "replica_deg", "VSS"),  # xrtrep
+        (cascode_resistor, 5.0, 16.8, "casc_base", "VCC"),  # xrcasc
+        (unit_resistor, 9.0, RIGHT + 6.9, "casc_deg", "VSS")):  # xrcasct
+    place(core, resistor, left, RESISTOR_ROW)
+    pin(bottom_net, left + 0.8, RESISTOR_PAD, "metal1")
+    pin(top_net, left + 0.2, RESISTOR_ROW + length + 0.28, "metal1")
 
 # Place the capacitors over the resistors: (side, left edge, plate via x, top via x, top net, plate net)
 top_stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal3", "t_layer": "TopMetal1"})
@@ -434,6 +471,7 @@ CAPACITORS = [
     (10.0, -11.0, -12.9, -6.0, "tail_bias", "VSS"),  # xcbias
     (7.0, 17.0, 26.5, 20.5, "load_gate", "VCC"),  # xcgate
     (5.0, 34.0, 32.2, 36.5, "swing_ref", "VCC"),  # xcref
+    (10.0, 45.0, 43.2, 50.0, "casc_base", "VCC"),  # xccasc
 ]
 for side, left, plate_x, top_x, top_net, plate_net in CAPACITORS:
     bottom = RESISTOR_ROW + 8.0
@@ -461,17 +499,20 @@ for side, left, plate_x, top_x, top_net, plate_net in CAPACITORS:
 # Sense mirror and the replica load
 SENSE_X, COPY_X, REPLICA_X = -8.0, 10.8, 24.0
 sense_pmos = pcell("pmos", w="60u", l="1u", ng=12)
-copy_pmos = pcell("pmos", w="20u", l="1u", ng=4)
+copy_pmos = pcell("pmos", w="19u", l="1u", ng=4)
 replica_pmos = pcell("pmos", w="2u", l="0.13u", ng=1)
 place(core, sense_pmos, SENSE_X, PMOS_Y)
 place(core, copy_pmos, COPY_X, PMOS_Y)
 place(core, replica_pmos, REPLICA_X, PMOS_Y)
 place(core, ntap, 9.3, PMOS_Y + 1.0)
-rect(core, "NWell", SENSE_X - 0.31, PMOS_Y - 0.31, REPLICA_X + 1.2, PMOS_Y + 5.31)
+DIODE_X = REPLICA_X + 2.0
+diode_pmos = pcell("pmos", w="1u", l="1.2u", ng=1)
+place(core, diode_pmos, DIODE_X, PMOS_Y)
+rect(core, "NWell", SENSE_X - 0.31, PMOS_Y - 0.31, DIODE_X + 2.19, PMOS_Y + 5.31)
 rect(core, "Metal1", 9.38, TOP - 0.1, 10.22, PMOS_Y + 1.5)
 
 
-def mirror_pmos(x, fingers, drain_net, drain_x, gate_x):
+def mirror_pmos(x, fingers, finger_width, drain_net, drain_x, gate_x):
     # Sources down to the VCC rail
     for finger in range(0, fingers + 1, 2):
         finger_x = x + 0.07 + 1.38 * finger
@@ -486,7 +527,7 @@ def mirror_pmos(x, fingers, drain_net, drain_x, gate_x):
     via2(core, drain_x, PMOS_Y + 2.5)
 
     # Gates joined above the active area
-    top = PMOS_Y + 5.0
+    top = PMOS_Y + finger_width
     rect(core, "GatPoly", x + 0.34, top + 0.18, x + 0.34 + 1.38 * (fingers - 1) + 1.0, top + 0.48)
     contacts = [x + 0.84 + 1.38 * finger for finger in range(fingers)]
     for contact_x in contacts:
@@ -498,8 +539,8 @@ def mirror_pmos(x, fingers, drain_net, drain_x, gate_x):
         pin("mirror_gate", gate_x, top + 0.33, "none")
 
 
-mirror_pmos(SENSE_X, 12, "mirror_gate", -2.0, -2.0)
-mirror_pmos(COPY_X, 4, "helper_base", 13.7, 12.3)
+mirror_pmos(SENSE_X, 12, 5.0, "mirror_gate", -2.0, -2.0)
+mirror_pmos(COPY_X, 4, 4.75, "helper_base", 13.7, 12.3)
 
 # Replica load: source to the rail, drain to replica, gate to load_gate
 rect(core, "Metal1", REPLICA_X + 0.07, TOP - 0.1, REPLICA_X + 0.23, PMOS_Y + 0.1)
@@ -511,6 +552,16 @@ rect(core, "GatPoly", REPLICA_X + 0.2, PMOS_Y + 2.18, REPLICA_X + 0.6, PMOS_Y + 
 rect(core, "Cont", REPLICA_X + 0.32, PMOS_Y + 2.25, REPLICA_X + 0.48, PMOS_Y + 2.41)
 rect(core, "Metal1", REPLICA_X + 0.25, PMOS_Y + 2.2, REPLICA_X + 0.55, PMOS_Y + 2.7)
 pin("load_gate", REPLICA_X + 0.4, PMOS_Y + 2.45, "metal1")
+
+# Regulator diode load: source to the rail, gate contacted above the channel and tied to
+# the drain, and both strapped across to the replica gate on Metal1
+rect(core, "Metal1", DIODE_X + 0.07, TOP - 0.1, DIODE_X + 0.23, PMOS_Y + 0.1)
+rect(core, "GatPoly", DIODE_X + 0.74, PMOS_Y + 1.1, DIODE_X + 1.14, PMOS_Y + 1.75)
+rect(core, "Cont", DIODE_X + 0.86, PMOS_Y + 1.47, DIODE_X + 1.02, PMOS_Y + 1.63)
+rect(core, "Metal1", DIODE_X + 0.79, PMOS_Y + 1.42, DIODE_X + 1.81, PMOS_Y + 1.68)
+rect(core, "Metal1", DIODE_X + 1.65, PMOS_Y + 0.9, DIODE_X + 1.81, PMOS_Y + 1.68)
+rect(core, "Metal1", DIODE_X + 0.79, PMOS_Y + 1.42, DIODE_X + 1.05, PMOS_Y + 2.5)
+rect(core, "Metal1", REPLICA_X + 0.25, PMOS_Y + 2.2, DIODE_X + 1.05, PMOS_Y + 2.5)
 
 # Array current sense: diode npn under the pmos diode
 SHIFT_ORIGIN = -18.25 + 3.35
@@ -529,24 +580,31 @@ pins["tail_bias"].append(TAIL_BIAS_DROP)
 vline(core, "Metal3", TAIL_BIAS_DROP, TAIL_BIAS_Y, TRACK["tail_bias"])
 via2(core, TAIL_BIAS_DROP, TRACK["tail_bias"])
 via2(core, TAIL_BIAS_DROP, TAIL_BIAS_Y)
-rect(core, "Metal2", 3 * STAGE_WIDTH, TAIL_BIAS_Y - 0.1, TAIL_BIAS_DROP + 0.15, TAIL_BIAS_Y + 0.1)
+rect(core, "Metal2", RIGHT, TAIL_BIAS_Y - 0.1, TAIL_BIAS_DROP + 0.15, TAIL_BIAS_Y + 0.1)
 
 pins["load_gate"].append(LOAD_GATE_DROP)
 vline(core, "Metal3", LOAD_GATE_DROP, LOAD_GATE_Y, TRACK["load_gate"])
 via2(core, LOAD_GATE_DROP, TRACK["load_gate"])
 via2(core, LOAD_GATE_DROP, LOAD_GATE_Y)
-rect(core, "Metal2", 3 * STAGE_WIDTH, LOAD_GATE_Y - 0.13, LOAD_GATE_DROP + 0.15, LOAD_GATE_Y + 0.13)
+rect(core, "Metal2", RIGHT, LOAD_GATE_Y - 0.13, LOAD_GATE_DROP + 0.15, LOAD_GATE_Y + 0.13)
 
 pins["VSS"].append(VSS_DROP)
 vline(core, "Metal3", VSS_DROP, 0.3, TRACK["VSS"])
 via2(core, VSS_DROP, TRACK["VSS"])
 tap(core, VSS_DROP, 0.3)
-rect(core, "Metal1", 3 * STAGE_WIDTH, VSS_RAIL[0], VSS_DROP + 0.3, VSS_RAIL[1])
+rect(core, "Metal1", RIGHT, VSS_RAIL[0], VSS_DROP + 0.3, VSS_RAIL[1])
 
 pins["VCC"].append(VCC_DROP)
 vline(core, "Metal3", VCC_DROP, RAIL_MID, TRACK["VCC"])
 via2(core, VCC_DROP, TRACK["VCC"])
 tap(core, VCC_DROP, RAIL_MID)
+rect(core, "Metal1", RIGHT, VCC_RAIL[0], VCC_DROP + 0.3, VCC_RAIL[1])
+
+pins["casc_base"].append(CASC_BASE_DROP)
+vline(core, "Metal3", CASC_BASE_DROP, CASC_BASE_Y, TRACK["casc_base"])
+via2(core, CASC_BASE_DROP, TRACK["casc_base"])
+tap(core, CASC_BASE_DROP, CASC_BASE_Y)
+rect(core, "Metal1", RIGHT, CASC_BASE_Y - 0.12, CASC_BASE_DROP + 0.3, CASC_BASE_Y + 0.12)
 
 # Draw each net's track across its pins
 for net, xs in pins.items():

@@ -11,6 +11,7 @@ import sg13g2_pycell_lib
 GATPOLY = (5, 0)
 CONT = (6, 0)
 NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
 METALS = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
 VIAS = [None, (19, 0), (29, 0), (49, 0), (66, 0)]
 TOPVIA1 = (125, 0)
@@ -26,6 +27,11 @@ DIODE_ROWS = 16
 ROWS_PER_TAP = 8
 
 # Spine edges along the array in um
+CODE_EDGE = -5.8
+INVERTER_VDD_SPINE = (-5.0, -4.7)
+INVERTER_VSS_SPINE = (-2.73, -2.43)
+INVERTER_WELL = (-5.5, -3.88)
+THICK_COLUMN = (0.73, 4.33)
 TAIL_SPINE = (0.95, 1.35)
 VBN_SPINE = (2.785, 3.085)
 VDD_SPINE = (3.7, 4.1)
@@ -61,6 +67,19 @@ def device(name, **parameters):
     return layout.create_cell(name, "SG13_dev", parameters)
 
 
+# Copy a device without its labels
+# The kit's ntap carries the label "well", which would join every tap so labelled into one
+# net, here the VDD well of the inverters and the VCC well of the mirror.
+def unlabelled(name, **parameters):
+    source = device(name, **parameters)
+    cell = layout.create_cell(f"{name}_unlabelled")
+    for index in layout.layer_indexes():
+        for shape in source.each_shape(index):
+            if not shape.is_text():
+                cell.shapes(index).insert(shape)
+    return cell
+
+
 # Draw a source strip, one finger for each source unit
 def make_strip(fingers, drain_top):
     cell = layout.create_cell(f"fine_source{fingers}_{um(drain_top)}")
@@ -90,86 +109,122 @@ def make_strip(fingers, drain_top):
     return cell
 
 
-# Draw the steering pair at the code edge
+# Draw the steering pair and its inverter at the code edge
 def make_switch():
     cell = layout.create_cell("fine_switch")
-    switch = device("nmos", w="0.15u", l="0.13u", ng=1)
+
+    # Abut the thick-oxide pair on their shared mid diffusion
+    switch = device("nmosHV", w="0.3u", l="1u", ng=1)
     place(cell, switch, 1.0, 0)
-    place(cell, switch, 2.5, 0)
+    place(cell, switch, 2.38, 0)
 
-    # Bring the code gate out to the edge
-    box(cell, GATPOLY, 1.37, 0.3, 1.5, 0.5)
-    box(cell, GATPOLY, 1.285, 0.5, 1.585, 0.8)
-    box(cell, CONT, 1.355, 0.57, 1.515, 0.73)
-    box(cell, METALS[1], 0, 0.5, 1.585, 0.8)
+    # Place the inverter left of the pair
+    place(cell, device("pmos", w="0.3u", l="0.13u", ng=1), -5.0, 0)
+    place(cell, device("nmos", w="0.15u", l="0.13u", ng=1), -3.3, 0)
+    box(cell, GATPOLY, -2.93, 0.3, -2.8, 0.5)
+    box(cell, GATPOLY, -4.66, 0.45, -2.8, 0.8)
+    box(cell, CONT, -3.73, 0.57, -3.57, 0.73)
 
-    # Contact the dump gate under the vbn spine
-    box(cell, GATPOLY, 2.87, 0.3, 3.0, 0.5)
-    box(cell, GATPOLY, 2.785, 0.5, 3.085, 0.8)
-    box(cell, CONT, 2.855, 0.57, 3.015, 0.73)
-    box(cell, METALS[1], 2.785, 0.5, 3.085, 0.8)
-    box(cell, VIAS[1], 2.84, 0.555, 3.03, 0.745)
+    # Run the code from the edge to the inverter and the tail switch gate
+    box(cell, GATPOLY, 1.69, 0.45, 1.99, 0.8)
+    box(cell, CONT, 1.76, 0.57, 1.92, 0.73)
+    box(cell, METALS[1], CODE_EDGE, 0.5, 1.99, 0.8)
 
-    # Join the mid node
-    box(cell, METALS[1], 1.64, 0.02, 2.73, 0.28)
+    # Couple the code into mid as much as the inverse code's riser does, so that their
+    # opposite edges cancel there
+    box(cell, VIAS[1], 1.745, 0.555, 1.935, 0.745)
+    box(cell, METALS[2], 1.64, 0.45, 2.04, 0.82)
+    box(cell, VIAS[2], 1.745, 0.555, 1.935, 0.745)
+    box(cell, METALS[3], 1.69, 0.51, 2.55, 0.78)
+
+    # Tie the inverter to its supply spines
+    box(cell, METALS[1], -5.0, -0.6, -4.7, 0.3)
+    box(cell, VIAS[1], -4.945, -0.545, -4.755, -0.355)
+    box(cell, METALS[1], -2.73, -0.6, -2.43, 0.28)
+    box(cell, VIAS[1], -2.675, -0.545, -2.485, -0.355)
+
+    # Take the inverse code over Metal3 to the dump switch gate
+    # Keep its track 0.75 um clear of the mid strap, because its edge couples into mid and
+    # the tail switch that restores mid after a rising code draws that charge from tail.
+    box(cell, METALS[1], -4.42, 0.02, -3.07, 0.28)
+    box(cell, VIAS[1], -3.745, 0.055, -3.555, 0.245)
+    box(cell, METALS[2], -3.8, 0.0, -3.5, 1.3)
+    box(cell, VIAS[2], -3.745, 1.055, -3.555, 1.245)
+    box(cell, METALS[3], -3.8, 1.0, 3.37, 1.3)
+    box(cell, GATPOLY, 3.07, 0.45, 3.37, 0.8)
+    box(cell, CONT, 3.14, 0.57, 3.3, 0.73)
+    box(cell, METALS[1], 3.07, 0.5, 3.37, 0.8)
+    box(cell, VIAS[1], 3.125, 0.555, 3.315, 0.745)
+    box(cell, METALS[2], 3.07, 0.5, 3.37, 1.3)
+    box(cell, VIAS[2], 3.125, 1.055, 3.315, 1.245)
 
     # Take the drains to the tail and VDD spines
-    box(cell, METALS[1], 1.0, -0.6, 1.3, 0.28)
+    box(cell, METALS[1], 1.0, -0.6, 1.3, 0.3)
     box(cell, VIAS[1], 1.055, -0.545, 1.245, -0.355)
-    box(cell, METALS[1], 3.14, -0.6, 3.3, 0.28)
-    box(cell, METALS[1], 3.14, -0.6, 4.1, -0.3)
-    box(cell, VIAS[1], 3.805, -0.545, 3.995, -0.355)
+    box(cell, METALS[1], 3.76, -0.6, 4.06, 0.3)
+    box(cell, VIAS[1], 3.815, -0.545, 4.005, -0.355)
     return cell
 
 
-def drain_end(fingers):
-    return STRIP_X + 0.23 + FINGER_PITCH * (fingers - 1 if fingers % 2 == 0 else fingers)
-
-
 # Combine the pair and a strip into a source cell
-def make_source_cell(fingers, switch):
-    cell = layout.create_cell(f"fine_cell{fingers}")
+def make_source_cell(fingers, switch, name=None):
+    cell = layout.create_cell(name or f"fine_cell{fingers}")
     place(cell, switch, 0, 0)
     place(cell, make_strip(fingers, 0.28), STRIP_X, 0)
 
     # Collect the mid node on a minimum Metal3 strap over the strip
-    # Keep it off Metal1 and away from the next row's VSS bus, because tail charges the mid
-    # node at every code step and the ring's phase kicks with it. Metal4 and Metal5 straps
-    # extract higher, as they couple more to the straps of the neighbouring rows.
+    # Keep it off Metal1, away from the next row's VSS bus and clear of the gate lines, because
+    # any charge that mid takes from tail at a code edge kicks the ring's phase. Metal4 and
+    # Metal5 straps extract higher, as they couple more to the straps of the neighbouring rows.
     drains = [STRIP_X + 0.15 + FINGER_PITCH * k for k in range(1, fingers + 1, 2)]
-    for x in [2.15] + drains:
+    for x in [2.53] + drains:
         via(cell, x, MID_Y, 1, 3, pad=0.3)
         box(cell, METALS[2], x - 0.25, MID_Y - 0.15, x + 0.25, MID_Y + 0.15)
-    box(cell, METALS[3], 2.15, MID_Y - 0.1, drains[-1], MID_Y + 0.1)
+    box(cell, METALS[3], 2.53, MID_Y - 0.1, drains[-1], MID_Y + 0.1)
     return cell
 
 
-# Tie a diode row to the drain spine
-def make_diode_row(strip):
-    cell = layout.create_cell("fine_diode_row")
-    place(cell, strip, STRIP_X, 0)
-    box(cell, METALS[1], DRAIN_SPINE[0], 1.0, drain_end(MSB_UNITS), 1.3)
-    box(cell, VIAS[1], 4.605, 1.055, 4.795, 1.245)
+# Draw the diode's tail switch, held on, at the drain spine
+def make_diode_switch():
+    cell = layout.create_cell("fine_diode_switch")
+    place(cell, device("nmosHV", w="0.3u", l="1u", ng=1), 2.38, 0)
+
+    # Tie the gate to the VDD spine
+    box(cell, GATPOLY, 3.07, 0.45, 3.37, 0.8)
+    box(cell, CONT, 3.14, 0.57, 3.3, 0.73)
+    box(cell, METALS[1], 3.07, 0.5, 4.06, 0.8)
+    box(cell, VIAS[1], 3.815, 0.555, 4.005, 0.745)
+
+    # Take the drain to the drain spine
+    box(cell, METALS[1], 3.76, -0.6, 4.06, 0.3)
+    box(cell, METALS[1], 3.76, -0.6, 4.9, -0.3)
+    box(cell, VIAS[1], 4.605, -0.545, 4.795, -0.355)
     return cell
 
 
-# Draw a substrate tap row
+# Draw a tap row
+# The substrate tap is split around the thick-oxide column, and the inverter well gets
+# its own tie, so that every inverter device is within 20 um of a tap.
 def make_tap_row():
     cell = layout.create_cell("fine_tap_row")
-    place(cell, device("ptap1", w="44.3u", l="0.5u"), 0.5, 0)
+    place(cell, device("ptap1", w="3.6u", l="0.5u"), -3.3, 0)
+    place(cell, device("ptap1", w="40.1u", l="0.5u"), 4.7, 0)
+    box(cell, METALS[1], -3.3, 0.05, 44.8, 0.45)
     for k in VSS_FINGERS:
         x = STRIP_X + 0.15 + FINGER_PITCH * k
         box(cell, METALS[1], x - 0.2, 0.05, x + 0.2, 0.45)
         box(cell, VIAS[1], x - 0.095, 0.155, x + 0.095, 0.345)
+    box(cell, VIAS[1], -2.675, 0.155, -2.485, 0.345)
+    place(cell, unlabelled("ntap1", w="1u", l="1u"), -5.2, 0)
+    box(cell, VIAS[1], -4.945, 0.405, -4.755, 0.595)
     return cell
 
 
 # Draw the unit cells
 print("drawing the unit cells")
-strip16 = make_strip(MSB_UNITS, 1.3)
 switch = make_switch()
 msb_cell = make_source_cell(MSB_UNITS, switch)
-diode_row = make_diode_row(strip16)
+diode_cell = make_source_cell(MSB_UNITS, make_diode_switch(), "fine_diode_cell")
 tap_row = make_tap_row()
 
 body = layout.create_cell("fine_body")
@@ -199,14 +254,14 @@ for index, row in enumerate(rows):
     if row == "tap":
         place(body, tap_row, 0, y)
     elif row[0] == "diode":
-        place(body, diode_row, 0, y)
+        place(body, diode_cell, 0, y)
     elif row[0] == "msb":
         place(body, msb_cell, 0, y)
-        labels.append((f"msb{row[1]}", 1, 0.1, y + 0.65))
+        labels.append((f"msb{row[1]}", 1, CODE_EDGE + 0.1, y + 0.65))
     else:
         fingers = 2 ** row[1]
         place(body, make_source_cell(fingers, switch), 0, y)
-        labels.append((f"lsb{row[1]}", 1, 0.1, y + 0.65))
+        labels.append((f"lsb{row[1]}", 1, CODE_EDGE + 0.1, y + 0.65))
 array_top = ROW_PITCH * (len(rows) - 1) + 1.3
 
 # Draw the spines
@@ -215,9 +270,14 @@ for k in VSS_FINGERS:
     spines.append((STRIP_X + FINGER_PITCH * k, STRIP_X + FINGER_PITCH * k + 0.3))
 for j in GATE_FINGERS:
     spines.append((STRIP_X + 1.22 + FINGER_PITCH * j, STRIP_X + 1.52 + FINGER_PITCH * j))
-for left, right in spines:
+for left, right in spines + [INVERTER_VSS_SPINE]:
     box(body, METALS[2], left, 0, right, array_top)
-box(body, METALS[2], VBN_SPINE[0], -8.9, VBN_SPINE[1], array_top)
+box(body, METALS[2], INVERTER_VDD_SPINE[0], -1.15, INVERTER_VDD_SPINE[1], array_top)
+box(body, METALS[2], VBN_SPINE[0], -8.9, VBN_SPINE[1], -6.0)
+
+# Cover the switch pairs and hold the inverter pmos in one well
+box(body, THICK_OXIDE, THICK_COLUMN[0], 0, THICK_COLUMN[1], array_top)
+box(body, NWELL, INVERTER_WELL[0], -0.5, INVERTER_WELL[1], array_top)
 
 # Extend the spines to the reference tracks
 vss_right = spines[5]
@@ -294,8 +354,9 @@ box(body, METALS[3], VDD_SPINE[0], gate_y - 0.15, 46.755, gate_y + 0.15)
 box(body, VIAS[2], 3.805, gate_y - 0.095, 3.995, gate_y + 0.095)
 
 # Run VDD, diode_drain and fine_gate tracks from the spines
-box(body, METALS[3], VDD_SPINE[0], -1.15, 36.5, -0.85)
+box(body, METALS[3], INVERTER_VDD_SPINE[0], -1.15, 36.5, -0.85)
 box(body, VIAS[2], 3.805, -1.095, 3.995, -0.905)
+box(body, VIAS[2], -4.945, -1.095, -4.755, -0.905)
 box(body, METALS[3], DRAIN_SPINE[0], -1.75, 38.85, -1.45)
 box(body, VIAS[2], 4.605, -1.695, 4.795, -1.505)
 box(body, METALS[3], gate_left[0], -2.35, 37.85, -2.05)
@@ -322,8 +383,8 @@ box(body, VIAS[2], 28.655, -1.695, 28.845, -1.505)
 
 # Place the mirror pmos in one well
 mirror_y = -16.0
-place(body, device("pmos", w="12u", l="2u", ng=6), 12.0, mirror_y)
-place(body, device("pmos", w="10u", l="2u", ng=5), 27.3, mirror_y)
+place(body, device("pmos", w="8u", l="2u", ng=4), 12.0, mirror_y)
+place(body, device("pmos", w="6u", l="2u", ng=3), 27.3, mirror_y)
 
 # Tie the well at both ends, so that every pmos finger is within 20 um of a tie
 well_tie = device("ntap1", w="1u", l="1u")
@@ -332,7 +393,7 @@ place(body, well_tie, 40.2, mirror_y - 0.9)
 box(body, NWELL, 9.7, -17.5, 41.7, -12.5)
 
 # Tie sources to VCC and drains up to their buses
-for origin, fingers in ((12.0, 6), (27.3, 5)):
+for origin, fingers in ((12.0, 4), (27.3, 3)):
     for k in range(fingers + 1):
         x = origin + 0.07 + 2.38 * k
         if k % 2 == 0:
@@ -343,18 +404,18 @@ box(body, METALS[1], 10.2, mirror_y - 0.9, 41.2, mirror_y - 0.6)
 labels.append(("VCC", 1, 10.7, mirror_y - 0.75))
 
 # Join the mirror gates to ref_col
-box(body, GATPOLY, 12.34, mirror_y + 2.18, 27.64 + 2.38 * 4 + 2.0, mirror_y + 2.5)
+box(body, GATPOLY, 12.34, mirror_y + 2.18, 27.64 + 2.38 * 2 + 2.0, mirror_y + 2.5)
 box(body, CONT, 13.26, mirror_y + 2.26, 13.42, mirror_y + 2.42)
 box(body, METALS[1], 13.19, mirror_y + 2.19, 13.49, mirror_y + 3.1)
-box(body, METALS[1], 13.19, mirror_y + 2.8, 24.13, mirror_y + 3.1)
-box(body, METALS[1], 29.2, mirror_y + 2.8, 39.43, mirror_y + 3.1)
+box(body, METALS[1], 13.19, mirror_y + 2.8, 20.5, mirror_y + 3.1)
+box(body, METALS[1], 29.2, mirror_y + 2.8, 34.67, mirror_y + 3.1)
 
 # Place the gate resistor
-place(body, device("rppd", w="2u", l="6.5u"), 34.0, -30.0)
+place(body, device("rppd", w="0.5u", l="6.5u"), 34.0, -30.0)
 box(body, METALS[1], 34.02, -23.37, 37.85, -23.07)
 box(body, VIAS[1], 37.605, -23.315, 37.795, -23.125)
-box(body, METALS[2], 35.0, -30.43, vss_right[1], -30.13)
-box(body, VIAS[1], 35.405, -30.375, 35.595, -30.185)
+box(body, METALS[2], 34.05, -30.43, vss_right[1], -30.13)
+box(body, VIAS[1], 34.155, -30.375, 34.345, -30.185)
 
 # Place the compensation capacitor and take its top plate to diode_drain
 place(body, device("cmim", w="18u", l="18u"), 12.0, -38.6)

@@ -10,6 +10,9 @@ from model.logic import BandSearch, LockDetect, LoopFilter, Modulator
 # Sequencer states
 SETTLE, SEARCH, CHECK, HOLD, RELEASE, TRACK, FAIL, RECOUNT, DIVIDE = range(9)
 
+# Trim after reset, before any search
+RESET_TRIM = 2
+
 
 class Ratio:
     """A speed bin's division ratio and mode."""
@@ -78,7 +81,7 @@ class Loop:
     def __init__(self, params, ratio, gears=None, f_ref=None, release_error=None, tau=None,
                  noise=None, count_phase=0.0, record=False):
         parameters.check(params)
-        self.table = parameters.band_table(params)
+        self.table = parameters.code_table(params)
         self.f_table = self.table.tolist()
         self.f_ref = float(f_ref if f_ref is not None else params["f_ref_hz"])
         self.period = 1 / self.f_ref
@@ -100,6 +103,7 @@ class Loop:
         self.capture_age = 0
         self.relocked = False
         self.stored_codes = None
+        self.trim = RESET_TRIM
 
         # Logic
         self.filter = LoopFilter()
@@ -123,7 +127,7 @@ class Loop:
         self.time = 0.0
         self.cycle = 0
         self.theta = 0.0
-        self.f_now = self.table[16][512]
+        self.f_now = self.table[4 * RESET_TRIM + 16][512]
         self.f_goal = self.f_now
         self.f_noise = 0.0
         self.owed = 0.0
@@ -154,14 +158,15 @@ class Loop:
     # DCO phase and frequency
 
     def set_code(self, band, code):
-        """Step to the code's frequency, owing the excess phase of the step's settling.
+        """Step to the frequency of the band and fine code at the present trim, owing the
+        excess phase of the step's settling.
 
         A step of delta_f with the signed lag of its direction owes -delta_f * lag cycles,
         paid out exponentially with a time constant of |lag|. A positive lag loses what
         first-order settling with that time constant loses, and a negative lag gains it,
         as the ring does after its overshoot on a rising code.
         """
-        goal = self.f_table[band][code]
+        goal = self.f_table[4 * self.trim + band][code]
         if goal != self.f_goal:
             lag = self.tau_up if goal > self.f_goal else self.tau_down
             self.owed -= (goal - self.f_goal) * lag
@@ -251,11 +256,12 @@ class Loop:
     # Sequencer
 
     def store_codes(self):
-        self.stored = (self.filter.band, self.filter.integral_code)
+        self.stored = (self.trim, self.filter.band, self.filter.integral_code)
 
     def cold_start(self):
         self.state = SETTLE
         self.counter = logic.SETTLE
+        self.trim = RESET_TRIM
         self.filter.load(16, logic.MID_SCALE)
         self.set_code(16, logic.MID_SCALE)
 
@@ -286,7 +292,11 @@ class Loop:
         self.search = BandSearch(self.ratio.n_int, self.ratio.num, self.ratio.den, self.ratio.fractional)
         self.stop_divider()
         self.start_divider(True, -16 * self.count_phase)
-        self.step_band(self.search.band())
+        self.step_search_code(self.search.code())
+
+    def step_search_code(self, search_code):
+        self.trim, band = logic.split_code(search_code)
+        self.step_band(band)
 
     def step_band(self, band, code=logic.MID_SCALE):
         self.filter.load(band, code)
@@ -294,16 +304,17 @@ class Loop:
         self.counter = logic.STEP_SETTLE
         self.window = None
 
-    def begin_hold(self, band, integral_code, stored=False):
+    def begin_hold(self, trim, band, integral_code, stored=False):
         self.capturing = stored
         self.last_decision = None
         self.capture_run = 0
         self.capture_age = 0
         self.relocked = stored
-        self.stored_codes = (band, integral_code) if stored else None
+        self.stored_codes = (trim, band, integral_code) if stored else None
         self.rail_run = 0
         self.state = HOLD
         self.stop_divider()
+        self.trim = trim
         self.filter.load(band, integral_code)
         self.set_code(band, integral_code)
         self.counter = logic.HOLD
@@ -351,8 +362,8 @@ class Loop:
                 # settling gains at each turn, and the low gear turns with a smaller step. A later
                 # shift takes the mean code, so stale stored codes cannot bring back a lost lock.
                 self.filter.integral = self.detect.shift_integral
-                if self.relocked and self.stored_codes[0] == band:
-                    self.filter.integral = self.stored_codes[1] << logic.FRACTION
+                if self.relocked and self.stored_codes[1] == band:
+                    self.filter.integral = self.stored_codes[2] << logic.FRACTION
                 self.lock = True
                 self.relocked = False
                 self.store_codes()
@@ -387,9 +398,9 @@ class Loop:
                 self.search.record(count)
                 if self.search.done:
                     self.state = CHECK
-                    self.step_band(self.search.chosen)
+                    self.step_search_code(self.search.chosen)
                 else:
-                    self.step_band(self.search.band())
+                    self.step_search_code(self.search.code())
                 return
             target = logic.target_count(logic.CHECK_WINDOW, self.ratio.n_int, self.ratio.num,
                                         self.ratio.den, self.ratio.fractional)
@@ -417,14 +428,14 @@ class Loop:
                 self.stop_divider()
                 self.events.append((self.cycle, "cal_fail"))
             else:
-                self.begin_hold(self.filter.band, logic.preset_off_rail(self.filter.band, preset,
-                                                                        self.gears.kp_high))
+                self.begin_hold(self.trim, self.filter.band,
+                                logic.preset_off_rail(self.filter.band, preset, self.gears.kp_high))
         elif state == DIVIDE:
             self.counter -= 1
             if self.counter == 0:
                 self.events.append((self.cycle, f"preset {self.divided}"))
-                self.begin_hold(self.filter.band, logic.preset_off_rail(self.filter.band, self.divided,
-                                                                        self.gears.kp_high))
+                self.begin_hold(self.trim, self.filter.band,
+                                logic.preset_off_rail(self.filter.band, self.divided, self.gears.kp_high))
         elif state == HOLD:
             self.counter -= 1
             if self.counter == 0:
@@ -527,8 +538,9 @@ class Loop:
 
     # Starting states
 
-    def start_locked(self, band, integral_code, gear_low=True):
+    def start_locked(self, trim, band, integral_code, gear_low=True):
         """Running in TRACK with the divider released at the present cycle, lock asserted if gear_low."""
+        self.trim = trim
         self.filter.load(band, integral_code)
         self.set_code(band, integral_code)
         self.owed = 0.0
@@ -572,14 +584,14 @@ class Loop:
 
 
 def preset_for(table, f_target):
-    """Band that puts the target nearest mid-scale, and the nearest integral code."""
+    """Trim and band of the search code that puts the target nearest mid-scale, and the nearest fine code."""
     best = None
-    for band in range(32):
-        row = table[band]
+    for search_code in range(len(table)):
+        row = table[search_code]
         if row[0] <= f_target <= row[-1]:
             code = int(round(float(np.interp(f_target, row, np.arange(1024)))))
             if best is None or abs(code - 512) < abs(best[1] - 512):
-                best = (band, code)
+                best = (search_code, code)
     if best is None:
-        raise parameters.ParameterError(f"no band reaches {f_target / 1e9:.4f} GHz")
-    return best
+        raise parameters.ParameterError(f"no search code reaches {f_target / 1e9:.4f} GHz")
+    return (*logic.split_code(best[0]), best[1])

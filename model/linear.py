@@ -68,9 +68,9 @@ def gear_bandwidths(params, ratio_value, num, den, gears, f_out=None):
     detector gain set by the modulator's timing spread alone."""
     f_ref = params["f_ref_hz"]
     f_out = f_out or ratio_value * f_ref
-    table = parameters.band_table(params)
-    band = int(np.argmin(np.abs(table[:, 512] - f_out)))
-    fine_hz = float((table[band, 767] - table[band, 256]) / 511)
+    table = parameters.code_table(params)
+    code = int(np.argmin(np.abs(table[:, 512] - f_out)))
+    fine_hz = float((table[code, 767] - table[code, 256]) / 511)
     sigma_t = modulator_sigma(num, den) / f_out
     return {
         "sigma_t_s": sigma_t,
@@ -80,3 +80,17 @@ def gear_bandwidths(params, ratio_value, num, den, gears, f_out=None):
         "high_crossover_hz": crossover(f_ref, f_out, fine_hz, gears.kp_high, gears.ki_high, sigma_t),
         "low_crossover_hz": crossover(f_ref, f_out, fine_hz, gears.kp_low, gears.ki_low, sigma_t),
     }
+
+
+def in_band_power(f_ref, f_out, fine_hz, kp, ki, sigma_t, low, high, points=4000):
+    """Integral of |H|^2 in Hz from low to high, H the closed loop from the detector input to the output.
+
+    H is L/(1 + L) of the linearised loop on the unit circle, which is 1 in band.
+    """
+    if not 0 < low < high <= f_ref / 2:
+        raise parameters.ParameterError(f"band {low:g} to {high:g} Hz is not inside 0 to {f_ref / 2:g} Hz")
+    loop = open_loop(f_ref, f_out, fine_hz, kp, ki, detector_gain(sigma_t))
+    frequencies = np.logspace(math.log10(low), math.log10(high), points)
+    gain = loop(np.exp(2j * np.pi * frequencies / f_ref))
+    response = np.abs(gain / (1 + gain)) ** 2
+    return float(np.trapezoid(response, frequencies))

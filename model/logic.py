@@ -27,7 +27,12 @@ CAPTURE_RUN = 4
 CAPTURE_CYCLES = 128
 CAPTURE_TURN_AGE = 16
 CAPTURE_GAIN = 2
-SEARCH_WINDOWS = (64, 64, 64, 128, 128)
+SEARCH_WINDOWS = (32, 32, 64, 64, 128, 128)
+SEARCH_CODE_MAX = 59
+SEARCH_BITS = 6
+TRIM_MAX = 7
+# Codes 14 to 45 split into bands 14 to 17, near the middle of the band range
+TRIM_FLOOR = 14
 CHECK_WINDOW = 128
 DIVIDE_CYCLES = 11
 COUNT_LATENCY = 2
@@ -176,19 +181,28 @@ def program_word(n_int, output):
 
 
 def target_count(window, n_int, num, den, fractional):
-    """Divider edges at modulus 16 expected in a window of 64 or 128 reference cycles.
+    """Divider edges at modulus 16 expected in a window of 32, 64 or 128 reference cycles.
 
     The fraction is round((W/16)*num/den) with ties up, which the logic takes from
-    q = floor(16*num/den) as floor((q + 2)/4) for W = 64 and floor((q + 1)/2) for W = 128.
+    q = floor(16*num/den) as floor((q + 4)/8), floor((q + 2)/4) and floor((q + 1)/2)
+    for W = 32, 64 and 128.
     """
-    if window not in (64, 128):
-        raise LogicError(f"window {window} is neither 64 nor 128")
+    if window not in (32, 64, 128):
+        raise LogicError(f"window {window} is not 32, 64 or 128")
     whole = (window // 16) * n_int
     if not fractional:
         return whole
-    shift = 2 if window == 64 else 1
+    shift = {32: 3, 64: 2, 128: 1}[window]
     sixteenths = 16 * num // den
     return whole + ((sixteenths + (1 << (shift - 1))) >> shift)
+
+
+def split_code(code):
+    """Trim and band of a search code c = 4*trim + band."""
+    if not isinstance(code, int) or not 0 <= code <= SEARCH_CODE_MAX:
+        raise LogicError(f"search code {code!r} is not an integer from 0 to {SEARCH_CODE_MAX}")
+    trim = saturate((code - TRIM_FLOOR) // 4, 0, TRIM_MAX)
+    return trim, code - 4 * trim
 
 
 def check_preset(target, count):
@@ -236,11 +250,13 @@ def recount_preset(target, count, code, check_count):
 
 
 class BandSearch:
-    """Five-step binary search at modulus 16, keeping the nearest counted band.
+    """Six-step binary search of the search code at modulus 16, keeping the nearest counted code.
 
-    Distances are compared on the scale of the 128-cycle windows, so a distance counted
-    over 64 cycles counts twice. The steps never count band 0, so a search whose every
-    step reads fast takes band 0 and leaves it to the check count.
+    Each step probes sar with its bit set and applies the probe limited to
+    SEARCH_CODE_MAX. Distances are compared on the scale of the 128-cycle windows, so a
+    distance counted over 32 cycles counts four times and over 64 cycles twice. The steps
+    never count code 0, so a search whose every step reads fast takes code 0 and leaves it
+    to the check count.
     """
 
     def __init__(self, n_int, num, den, fractional):
@@ -253,21 +269,26 @@ class BandSearch:
     def done(self):
         return self.step_index == len(SEARCH_WINDOWS)
 
-    def band(self):
-        return self.sar | (1 << (4 - self.step_index))
+    def probe(self):
+        if self.done:
+            raise LogicError("the search has finished")
+        return self.sar | (1 << (SEARCH_BITS - 1 - self.step_index))
+
+    def code(self):
+        return min(self.probe(), SEARCH_CODE_MAX)
 
     def window(self):
         return SEARCH_WINDOWS[self.step_index]
 
     def record(self, count):
-        """Take the count of the present step's band."""
-        band = self.band()
+        """Take the count of the present step's code."""
+        probe, code = self.probe(), self.code()
         target = target_count(self.window(), *self.ratio)
         distance = abs(count - target) * (SEARCH_WINDOWS[-1] // self.window())
         if self.best is None or distance <= self.best[0]:
-            self.best = (distance, band)
+            self.best = (distance, code)
         if count < target:
-            self.sar = band
+            self.sar = probe
         self.step_index += 1
 
     @property

@@ -5,10 +5,11 @@ import math
 import numpy as np
 from scipy import signal
 
-from model import logic, params as parameters
+from model import linear, logic, params as parameters
 from model.dtloop import Loop, Noise, preset_for
 
 JITTER_LOW = 100e3
+JITTER_HIGH = 62.5e6
 SEGMENT = 8192
 SETTLE_CYCLES = 3000
 RECORD_CYCLES = 96 * 683
@@ -62,11 +63,31 @@ def spur_dbc(phase_cycles, period):
 
 
 def folded_analytic(params, ratio):
-    """In-band output phase noise folded by the up/down asymmetry, rad^2/Hz (one-sided)."""
+    """In-band output phase noise folded by the up/down asymmetry, rad^2/Hz, two-sided.
+
+    The level is that of a white sequence of rho_e * dN(k) DCO periods a reference cycle,
+    with dN(k) the first difference of the modulator's output and 2*pi rad a DCO period,
+    so the one-sided density and the single-sideband L(f) in band are twice and once it.
+    """
     rho = parameters.rho_e(params)
     outputs = modulator_outputs(ratio)
     sigma_dn = float(np.std(np.diff(outputs)))
     return (2 * math.pi) ** 2 * rho ** 2 * sigma_dn ** 2 / params["f_ref_hz"], rho, sigma_dn
+
+
+def folded_jitter(params, ratio, gears, level, low=JITTER_LOW, high=JITTER_HIGH):
+    """rms jitter in seconds of a one-sided in-band density in rad^2/Hz through the low gear's closed loop.
+
+    The loop is linearised with the detector gain of the modulator's timing spread alone,
+    which is the widest the low gear gets, and |H|^2 is integrated from low to high.
+    Returns the jitter and the integral of |H|^2 in Hz.
+    """
+    f_ref = params["f_ref_hz"]
+    f_out = ratio.value * f_ref
+    shape = linear.gear_bandwidths(params, ratio.value, ratio.num, ratio.den, gears)
+    power = linear.in_band_power(f_ref, f_out, shape["fine_hz"], gears.kp_low, gears.ki_low, shape["sigma_t_s"],
+                                 low, high)
+    return math.sqrt(level * power) / (2 * math.pi * f_out), power
 
 
 def modulator_outputs(ratio, count=None):
@@ -82,8 +103,8 @@ def locked_run(params, ratio, gears, sources, tau=None, seed=SEED, record=RECORD
     total = SETTLE_CYCLES + record
     noise = Noise(params, f_out, total, sources, seed) if sources else None
     loop = Loop(params, ratio, gears=gears, noise=noise, tau=tau, record=True)
-    band, code = preset_for(loop.table, f_out)
-    loop.start_locked(band, code)
+    trim, band, code = preset_for(loop.table, f_out)
+    loop.start_locked(trim, band, code)
     loop.run(total)
     losses = sum(1 for _, event in loop.events if event == "lol")
     return np.array(loop.phases[SETTLE_CYCLES:]), losses
@@ -120,8 +141,11 @@ def budget(params, ratio, gears, progress=None, seed=SEED):
     if ratio.fractional:
         analytic, rho, sigma_dn = folded_analytic(params, ratio)
         band = (frequencies >= JITTER_LOW) & (frequencies <= 1e6)
+        folded_s, power = folded_jitter(params, ratio, gears, 2 * analytic)
+        # One-sided, as the run densities beside it
         result["folded"] = {
-            "rho_e": rho, "sigma_dn": sigma_dn, "analytic_rad2_hz": analytic,
+            "rho_e": rho, "sigma_dn": sigma_dn, "analytic_rad2_hz": 2 * analytic,
+            "jitter_s": folded_s, "in_band_hz": power,
             "run_rad2_hz": float(np.mean(result["psd"]["loop, no noise"][band])),
             "run_equal_rad2_hz": float(np.mean(result["psd"]["loop, no noise, equal settling"][band])),
         }

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import logic
+
 NOISE_KEYS = ("f_osc_hz", "dco_thermal_c2", "dco_flicker_c3", "current_thermal_c2", "current_flicker_c3")
 SCALAR_KEYS = ("f_ref_hz", "dac_tau_up_s", "dac_tau_down_s", "divider_delay_s", "release_error_cycles",
                "detector_offset_s", "detector_noise_s", "ref_jitter_s")
@@ -61,33 +63,37 @@ def check(params):
     number(noise, "f_osc_hz", 1e9, 6e9)
     for key in NOISE_KEYS[1:]:
         number(noise, key, 0, 1e15)
-    band_table(params)
+    code_table(params)
 
 
-def band_table(params):
-    """Frequency of every band at every fine code, as a 32 by 1024 array."""
-    bands = params.get("bands")
-    if not isinstance(bands, dict):
-        raise ParameterError("parameter bands is missing")
-    table = np.zeros((32, 1024))
-    codes = np.arange(1024)
-    for band in range(32):
-        points = bands.get(str(band))
+def code_table(params):
+    """Frequency of every search code 4*trim + band at every fine code, as a 60 by 1024 array."""
+    codes = params.get("codes")
+    if not isinstance(codes, dict):
+        raise ParameterError("parameter codes is missing")
+    count = logic.SEARCH_CODE_MAX + 1
+    table = np.zeros((count, 1024))
+    fine = np.arange(1024)
+    for code in range(count):
+        points = codes.get(str(code))
         if not isinstance(points, list) or len(points) < 2:
-            raise ParameterError(f"band {band} has fewer than two points")
+            raise ParameterError(f"code {code} has fewer than two points")
         try:
-            pairs = sorted((int(code), float(hz)) for code, hz in points)
-        except (TypeError, ValueError):
-            raise ParameterError(f"band {band} has a garbled point") from None
+            pairs = sorted((int(point[0]), float(point[1])) for point in points)
+        except (TypeError, ValueError, IndexError):
+            raise ParameterError(f"code {code} has a garbled point") from None
         point_codes = np.array([pair[0] for pair in pairs])
         point_hz = np.array([pair[1] for pair in pairs])
         if point_codes[0] != 0 or point_codes[-1] != 1023 or np.any(np.diff(point_codes) <= 0):
-            raise ParameterError(f"band {band} must have distinct points from code 0 to 1023")
+            raise ParameterError(f"code {code} must have distinct points from fine code 0 to 1023")
         if not np.all(np.isfinite(point_hz)) or np.any(np.diff(point_hz) <= 0) or point_hz[0] < 1e8:
-            raise ParameterError(f"band {band} frequency does not rise with the fine code")
-        table[band] = np.interp(codes, point_codes, point_hz)
+            raise ParameterError(f"code {code} frequency does not rise with the fine code")
+        table[code] = np.interp(fine, point_codes, point_hz)
+    extra = sorted(set(codes) - {str(code) for code in range(count)})
+    if extra:
+        raise ParameterError(f"codes {', '.join(extra)} lie outside 0 to {count - 1}")
     if np.any(np.diff(table[:, 512]) <= 0):
-        raise ParameterError("the band frequencies do not rise with the band")
+        raise ParameterError("the frequencies do not rise with the search code")
     return table
 
 

@@ -12,7 +12,7 @@ CORNER_NAMES = {"typ": "typical"}
 def lines(params):
     """Lines of the plant file for a corner's parameters."""
     parameters.check(params)
-    table = parameters.band_table(params)
+    table = parameters.code_table(params)
     corner = params.get("corner")
     if not isinstance(corner, str) or not corner:
         raise parameters.ParameterError("parameter corner is missing")
@@ -24,8 +24,8 @@ def lines(params):
         f"f_ref_hz {params['f_ref_hz']:.0f}",
         f"fine_codes {len(FINE_CODES)} " + " ".join(str(code) for code in FINE_CODES),
     ]
-    for band in range(32):
-        text.append(f"band {band} " + " ".join(f"{table[band, code]:.1f}" for code in FINE_CODES))
+    for code in range(len(table)):
+        text.append(f"code {code} " + " ".join(f"{table[code, fine]:.1f}" for fine in FINE_CODES))
     text += [
         f"dac_tau_up_ps {params['dac_tau_up_s'] * 1e12:.3f}",
         f"dac_tau_down_ps {params['dac_tau_down_s'] * 1e12:.3f}",

@@ -37,6 +37,9 @@ INTEGER_SEQUENCE = (Ratio(24, 0, 1, False), Ratio(20, 0, 1, False), Ratio(25, 0,
 EDGE_INSIDE = 0.1
 EDGE_BEYOND = 0.02
 
+# Up/down asymmetry that the fine DAC is designed to stay under
+RHO_E_TARGET = 0.1
+
 # Every noisy lock run carries every noise source from one of these seeds
 LOCK_SEEDS = (4099, 4100, 4101)
 LOCK_WORKERS = 4
@@ -125,8 +128,7 @@ def band_window(ratio):
 
 def low_gear_step(loop):
     """Divider phase moved in one cycle by the low gear's proportional step, in seconds."""
-    band = loop.filter.band
-    row = loop.table[band]
+    row = loop.table[4 * loop.trim + loop.filter.band]
     fine_hz = (row[767] - row[256]) / 511
     f_out = loop.ratio.value * loop.f_ref
     return loop.gears.kp_low * fine_hz * loop.period / f_out
@@ -365,11 +367,11 @@ def worst_relock(cases, fractional, period, say, label):
 
 
 def band_sweep(params, f_out_center):
-    """Fractional ratios that sweep the target across the band holding f_out_center at mid-scale."""
-    table = parameters.band_table(params)
+    """Fractional ratios that sweep the target across the code step from the code holding f_out_center at mid-scale."""
+    table = parameters.code_table(params)
     f_ref = params["f_ref_hz"]
-    band = int(np.argmin(np.abs(table[:, 512] - f_out_center)))
-    low, high = table[band, 512], table[min(band + 1, 31), 512]
+    code = int(np.argmin(np.abs(table[:, 512] - f_out_center)))
+    low, high = table[code, 512], table[min(code + 1, logic.SEARCH_CODE_MAX), 512]
     ratios = []
     for index in range(SWEEP_POINTS):
         target = low + (high - low) * (index + 0.5) / SWEEP_POINTS
@@ -382,23 +384,24 @@ def band_sweep(params, f_out_center):
 
 
 def edge_cases(params, gears, say, workers=1):
-    """Targets out of reach must end in cal_fail, targets just inside the end bands must lock.
+    """Targets out of reach must end in cal_fail, targets just inside the end codes must lock.
 
-    The end bands lie outside the frequency plan at 125 MHz, so their targets take the
-    divider's lowest and highest integer parts (17 and 29, with 5/48) and a reference moved
-    as little as that allows. The check count's gain assumes 125 MHz, and the count is
-    coarser or finer by the reference's ratio to it.
+    The end codes 0 and 59 lie outside the frequency plan at 125 MHz, so their targets
+    take the divider's lowest and highest integer parts (17 and 29, with 5/48) and a
+    reference moved as little as that allows. The check count's gain assumes 125 MHz, and
+    the count is coarser or finer by the reference's ratio to it.
     """
-    table = parameters.band_table(params)
+    table = parameters.code_table(params)
+    top = logic.SEARCH_CODE_MAX
     low, high = Ratio(17, 5, 48), Ratio(29, 5, 48)
-    span_0 = table[0, -1] - table[0, 0]
-    span_31 = table[31, -1] - table[31, 0]
+    span_low = table[0, -1] - table[0, 0]
+    span_top = table[top, -1] - table[top, 0]
     cases = [
         ("N = 24 from 200 MHz", Ratio(24, 0, 1, False), 200e6, False),
-        ("just beyond band 0", low, (table[0, 0] - EDGE_BEYOND * span_0) / low.value, False),
-        ("just beyond band 31", high, (table[31, -1] + EDGE_BEYOND * span_31) / high.value, False),
-        ("just inside band 0", low, (table[0, 0] + EDGE_INSIDE * span_0) / low.value, True),
-        ("just inside band 31", high, (table[31, -1] - EDGE_INSIDE * span_31) / high.value, True),
+        ("just beyond code 0", low, (table[0, 0] - EDGE_BEYOND * span_low) / low.value, False),
+        (f"just beyond code {top}", high, (table[top, -1] + EDGE_BEYOND * span_top) / high.value, False),
+        ("just inside code 0", low, (table[0, 0] + EDGE_INSIDE * span_low) / low.value, True),
+        (f"just inside code {top}", high, (table[top, -1] - EDGE_INSIDE * span_top) / high.value, True),
     ]
     tasks = [("cold", (params, ratio, gears, 0.0, seed, f_ref, EDGE_CYCLES))
              for _, ratio, f_ref, _ in cases for seed in (None,) + LOCK_SEEDS]
@@ -421,6 +424,16 @@ def edge_cases(params, gears, say, workers=1):
 def dbc(psd_rad2_hz):
     """Single-sideband level in dBc/Hz of a one-sided phase PSD, minus infinity for none."""
     return 10 * math.log10(psd_rad2_hz / 2) if psd_rad2_hz > 0 else -math.inf
+
+
+def folded_figures(fractional):
+    """Fractional jitter of the time-domain run, the folded term, both in quadrature, and the
+    term at RHO_E_TARGET, in ps."""
+    folded = fractional["folded"]
+    time_ps = fractional["jitter_s"] * 1e12
+    folded_ps = folded["jitter_s"] * 1e12
+    target_ps = folded_ps * RHO_E_TARGET / abs(folded["rho_e"]) if folded["rho_e"] else 0.0
+    return time_ps, folded_ps, math.hypot(time_ps, folded_ps), target_ps
 
 
 def figures(params, progress, gears=None, workers=LOCK_WORKERS):
@@ -449,6 +462,11 @@ def figures(params, progress, gears=None, workers=LOCK_WORKERS):
         f"analytic {dbc(folded['analytic_rad2_hz']):.1f} dBc/Hz; noiseless runs from 100 kHz to 1 MHz "
         f"{dbc(folded['run_rad2_hz']):.1f} dBc/Hz with the measured settling and "
         f"{dbc(folded['run_equal_rad2_hz']):.1f} dBc/Hz with equal settling")
+    time_ps, folded_ps, total_ps, folded_target_ps = folded_figures(fractional)
+    say(f"folded term, estimate: {folded_ps:.2f} ps through the low gear's |H|^2 ({folded['in_band_hz'] / 1e6:.3f} MHz "
+        f"from 100 kHz to 62.5 MHz); fractional jitter {time_ps:.2f} ps from the time-domain run alone, "
+        f"{total_ps:.2f} ps with the term; at rho_e {RHO_E_TARGET} the term is {folded_target_ps:.2f} ps and the "
+        f"jitter {math.hypot(time_ps, folded_target_ps):.2f} ps")
 
     # Cold start, with the CPU of the workers counted apart
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -471,7 +489,10 @@ def figures(params, progress, gears=None, workers=LOCK_WORKERS):
         f"in worker processes ({workers} at most)")
     return {
         "jitter_int_ps": integer["jitter_s"] * 1e12,
-        "jitter_frac_ps": fractional["jitter_s"] * 1e12,
+        "jitter_frac_ps": total_ps,
+        "jitter_frac_time_ps": time_ps,
+        "folded_ps": folded_ps,
+        "rho_e": folded["rho_e"],
         "cold_lock_us": cold,
         "cold_lock_int_us": cold_int,
         "relock_us": relock,
@@ -486,10 +507,10 @@ def step_settling(params, start):
 
     params: the corner's model parameters (params.json).
     start: the cycles bench's start, a dict with
-      band, integral: preset band and integral code (required);
-      f_hz, slope_hz: DCO frequency at the preset code and fine slope of that band in Hz
-        a code (optional, both or neither); when given, that band's table is replaced by
-        this line, as the cycles bench measured it;
+      trim, band, integral: preset trim, band and integral code (required);
+      f_hz, slope_hz: DCO frequency at the preset code and fine slope of that trim and band
+        in Hz a code (optional, both or neither); when given, that code's row of the table
+        is replaced by this line, as the cycles bench measured it;
       step_s: reference step, negative for a late reference (default -600e-12);
       cycles: reference cycles to run (default 60).
     The loop starts in lock in the high gear at N = 24 + 5/48, the first divider edge on
@@ -497,9 +518,11 @@ def step_settling(params, start):
     model.settling.settling_time on the modulator-corrected timing errors.
     """
     parameters.check(params)
-    if not isinstance(start, dict) or "band" not in start or "integral" not in start:
-        raise FigureError("start needs band and integral")
-    band, integral = int(start["band"]), int(start["integral"])
+    if not isinstance(start, dict) or any(key not in start for key in ("trim", "band", "integral")):
+        raise FigureError("start needs trim, band and integral")
+    trim, band, integral = int(start["trim"]), int(start["band"]), int(start["integral"])
+    if not 0 <= 4 * trim + band <= logic.SEARCH_CODE_MAX or not 0 <= band <= logic.BAND_MAX:
+        raise FigureError(f"trim {trim}, band {band} is no search code")
     if ("f_hz" in start) != ("slope_hz" in start):
         raise FigureError("start needs both f_hz and slope_hz, or neither")
     step = float(start.get("step_s", -600e-12))
@@ -513,9 +536,9 @@ def step_settling(params, start):
         line = float(start["f_hz"]) + float(start["slope_hz"]) * (codes - integral)
         if float(start["slope_hz"]) <= 0 or line[0] <= 0:
             raise FigureError("the fine slope must be positive")
-        loop.table[band] = line
-        loop.f_table[band] = line.tolist()
-    loop.start_locked(band, integral, gear_low=False)
+        loop.table[4 * trim + band] = line
+        loop.f_table[4 * trim + band] = line.tolist()
+    loop.start_locked(trim, band, integral, gear_low=False)
     loop.step_cycle = 1
     loop.step_delay = -step
     loop.run(cycles)
@@ -538,9 +561,10 @@ def gear_shift_tail(params, offset_hz=0.0, gears=None, tau=None, limit=2000):
     ratio = Ratio(24, 5, 48)
     loop = Loop(params, ratio, gears=gears, tau=tau, record=True)
     f_out = ratio.value * loop.f_ref
-    band, code = preset_for(loop.table, f_out)
-    slope = (loop.table[band, 767] - loop.table[band, 256]) / 511
-    loop.start_locked(band, int(round(code + offset_hz / slope)), gear_low=False)
+    trim, band, code = preset_for(loop.table, f_out)
+    row = loop.table[4 * trim + band]
+    slope = (row[767] - row[256]) / 511
+    loop.start_locked(trim, band, int(round(code + offset_hz / slope)), gear_low=False)
     loop.step_cycle = 1
     loop.step_delay = 600e-12
     for _ in range(limit):

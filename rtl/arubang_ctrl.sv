@@ -45,11 +45,11 @@ module arubang_ctrl #(
     output logic        gear_high
 );
 
-    localparam logic [5:0] ADDR_TRIM      = 6'h0c;
     localparam logic [5:0] ADDR_STATUS    = 6'h10;
     localparam logic [5:0] ADDR_INT_CODE  = 6'h11;
     localparam logic [5:0] ADDR_FINE_CODE = 6'h12;
     localparam logic [5:0] ADDR_BAND_CODE = 6'h13;
+    localparam logic [5:0] ADDR_TRIM_CODE = 6'h14;
 
     logic        rst_meta_n, rst_sync_n;
     logic        refused_sticky;
@@ -63,6 +63,7 @@ module arubang_ctrl #(
     logic        bin_hit, bin_refused;
     logic        select_valid;
     logic [4:0]  select_band;
+    logic [2:0]  select_trim;
     logic [9:0]  select_integral;
     logic [2:0]  running;
     logic        running_valid;
@@ -79,6 +80,7 @@ module arubang_ctrl #(
     logic [9:0]  load_integral;
     logic        search_busy, search_done, search_fail;
     logic [4:0]  search_band;
+    logic [2:0]  search_trim;
     logic [9:0]  search_code, search_preset;
     logic [9:0]  count_value;
 
@@ -123,6 +125,7 @@ module arubang_ctrl #(
         .RESET_FRAC     (RESET_FRAC),
         .RESET_BAND     (RESET_BAND),
         .RESET_INTEGRAL (RESET_INTEGRAL),
+        .RESET_TRIM     (RESET_TRIM),
         .RESET_RUNNING  (RESET_RUNNING),
         .KP_HIGH        (KP_HIGH),
         .KI_HIGH        (KI_HIGH),
@@ -146,10 +149,12 @@ module arubang_ctrl #(
         .select          (go ? port_sel : running),
         .select_valid    (select_valid),
         .select_band     (select_band),
+        .select_trim     (select_trim),
         .select_integral (select_integral),
         .load            (load_bin),
         .store           (locked),
         .band_code       (band_code),
+        .trim_code       (range_trim),
         .integral_code   (integral_code),
         .running         (running),
         .running_valid   (running_valid),
@@ -163,38 +168,29 @@ module arubang_ctrl #(
         .run_ki_low      (run_ki_low)
     );
 
-    // Global registers
+    // Flag refused writes
     // A refused write sets a sticky status bit, and any write to the status
     // address clears it.
     always_ff @(negedge clk_ref or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            range_trim     <= 3'(RESET_TRIM);
+        if (!rst_sync_n)
             refused_sticky <= 1'b0;
-        end else if (port_we) begin
-            case (port_addr)
-                ADDR_TRIM:
-                    if (port_wdata <= 16'd7)
-                        range_trim <= port_wdata[2:0];
-                    else
-                        refused_sticky <= 1'b1;
-                ADDR_STATUS:
-                    refused_sticky <= 1'b0;
-                default:
-                    if (bin_refused || !bin_hit)
-                        refused_sticky <= 1'b1;
-            endcase
+        else if (port_we) begin
+            if (port_addr == ADDR_STATUS)
+                refused_sticky <= 1'b0;
+            else if (bin_refused || !bin_hit)
+                refused_sticky <= 1'b1;
         end
     end
 
     // Read back from a register
     always_comb begin
         case (port_addr)
-            ADDR_TRIM:      read_data = {13'b0, range_trim};
             ADDR_STATUS:    read_data = {1'b0, state, 1'b0, running, 1'b0, running_valid, refused_sticky,
                                          locked, lost, failed, high_gear, div_run};
             ADDR_INT_CODE:  read_data = {6'b0, integral_code};
             ADDR_FINE_CODE: read_data = {6'b0, fine_code};
             ADDR_BAND_CODE: read_data = {11'b0, band_code};
+            ADDR_TRIM_CODE: read_data = {13'b0, range_trim};
             default:        read_data = bin_rdata;
         endcase
     end
@@ -222,7 +218,8 @@ module arubang_ctrl #(
     startup_seq #(
         .RESET_RUNNING  (RESET_RUNNING),
         .RESET_BAND     (RESET_BAND),
-        .RESET_INTEGRAL (RESET_INTEGRAL)
+        .RESET_INTEGRAL (RESET_INTEGRAL),
+        .RESET_TRIM     (RESET_TRIM)
     ) u_startup_seq (
         .clk_ref          (clk_ref),
         .rst_n            (rst_sync_n),
@@ -230,6 +227,7 @@ module arubang_ctrl #(
         .early            (early),
         .select_valid     (select_valid),
         .select_band      (select_band),
+        .select_trim      (select_trim),
         .select_integral  (select_integral),
         .lock             (locked),
         .railed_end       (railed_end),
@@ -237,6 +235,7 @@ module arubang_ctrl #(
         .search_done      (search_done),
         .search_fail      (search_fail),
         .search_band      (search_band),
+        .search_trim      (search_trim),
         .search_code      (search_code),
         .search_preset    (search_preset),
         .state            (state),
@@ -247,6 +246,7 @@ module arubang_ctrl #(
         .load             (load),
         .load_band        (load_band),
         .load_integral    (load_integral),
+        .range_trim       (range_trim),
         .track            (track),
         .capture_if_early (capture_if_early),
         .capture_if_late  (capture_if_late),
@@ -272,6 +272,7 @@ module arubang_ctrl #(
         .done        (search_done),
         .fail        (search_fail),
         .band_code   (search_band),
+        .trim_code   (search_trim),
         .search_code (search_code),
         .preset_code (search_preset)
     );

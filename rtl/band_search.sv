@@ -16,34 +16,42 @@ module band_search #(
     output logic        done,
     output logic        fail,
     output logic [4:0]  band_code,
+    output logic [2:0]  trim_code,
     output logic [9:0]  search_code,
     output logic [9:0]  preset_code
 );
 
-    localparam int CHECK_STEP   = 5;
-    localparam int RECOUNT_STEP = 6;
-    localparam int DIVIDE_STEP  = 7;
+    localparam int LAST_STEP    = 5;
+    localparam int CHECK_STEP   = 6;
+    localparam int RECOUNT_STEP = 7;
+    localparam int DIVIDE_STEP  = 8;
+
+    localparam logic [5:0] CODE_MAX = 6'd59;
 
     // A residual of this size fails the check at either sign
     localparam int PRESET_LIMIT = (512 + COUNT_GAIN) / COUNT_GAIN + 1;
     localparam int NEAR_WIDTH   = $clog2(PRESET_LIMIT + 1) + 1;
     localparam int PRESET_WIDTH = $clog2(1024 + PRESET_LIMIT * COUNT_GAIN) + 1;
 
-    logic [2:0]          step;
+    logic [3:0]          step;
     logic [7:0]          cycle;
-    logic [4:0]          sar, sar_next, bit_next;
-    logic [4:0]          best_band, chosen_band;
-    logic [10:0]         best_distance;
+    logic [5:0]          sar, sar_next, probe, probe_next;
+    logic [5:0]          code, best_code, chosen_code, code_next;
+    logic [4:0]          band_next;
+    logic [2:0]          trim_next;
+    logic [11:0]         best_distance;
     logic [9:0]          count, snapshot, measured, check_measured;
+    logic                short_window, middle_window;
     logic [7:0]          window_end;
     logic [3:0]          fraction;
+    logic [1:0]          round_32;
     logic [2:0]          round_64;
     logic [3:0]          round_128;
-    logic [8:0]          target_64, target_128, target;
+    logic [8:0]          target_32, target_64, target_128, target;
     logic signed [10:0]  residual, residual_negated;
     logic                slow;
     logic [9:0]          error;
-    logic [10:0]         distance;
+    logic [11:0]         distance;
     logic                nearer;
     logic signed [NEAR_WIDTH-1:0]   residual_near;
     logic signed [PRESET_WIDTH-1:0] preset_raw;
@@ -65,31 +73,56 @@ module band_search #(
     logic                take;
     logic [9:0]          offset;
 
-    // Round 4·num/den and 8·num/den from q = floor(16·num/den), ties up
+    // Split a search code into its trim and band
+    // A trim step is four band units, so codes 14 to 45 land on bands 14 to 17.
+    function automatic logic [7:0] split(input logic [5:0] value);
+        logic [2:0] trim;
+        if (value < 6'd14)
+            trim = 3'd0;
+        else if (value > 6'd45)
+            trim = 3'd7;
+        else
+            trim = 3'((value - 6'd14) >> 2);
+        return {trim, 5'(value - {1'b0, trim, 2'b00})};
+    endfunction
+
+    // Round 2·num/den, 4·num/den and 8·num/den from q = floor(16·num/den), ties up
     // The first quotient bit is num >= den, which saturates q at 15.
     assign fraction  = quotient[4] ? 4'd15 : quotient[3:0];
+    assign round_32  = 2'((5'(fraction) + 5'd4) >> 3);
     assign round_64  = 3'((5'(fraction) + 5'd2) >> 2);
     assign round_128 = 4'((5'(fraction) + 5'd1) >> 1);
 
-    assign window_end = (step < 3) ? 8'(STEP_SETTLE + 64) : 8'(STEP_SETTLE + 128);
-    assign target     = (step < 3) ? target_64 : target_128;
+    // Count 32 cycles in steps 0 and 1, 64 in steps 2 and 3, and 128 from step 4 on
+    assign short_window  = (step < 4'd2);
+    assign middle_window = (step == 4'd2 || step == 4'd3);
+    assign window_end    = short_window  ? 8'(STEP_SETTLE + 32) :
+                           middle_window ? 8'(STEP_SETTLE + 64) : 8'(STEP_SETTLE + 128);
+    assign target        = short_window  ? target_32 :
+                           middle_window ? target_64 : target_128;
 
     // Judge a count by its residual, target minus count
-    // A distance in a 64-cycle window counts twice, so that every step is compared on the
-    // scale of the 128-cycle windows.
+    // Distances are compared on the scale of the 128-cycle windows, so a 32-cycle
+    // distance counts four times and a 64-cycle distance twice.
     assign residual_negated = -residual;
     assign slow             = (residual > 11'sd0);
     assign error            = slow ? 10'(residual) : 10'(residual_negated);
-    assign distance         = (step < 3) ? {error, 1'b0} : {1'b0, error};
+    assign distance         = short_window  ? {error, 2'b00} :
+                              middle_window ? {1'b0, error, 1'b0} : {2'b00, error};
     assign nearer           = (distance <= best_distance);
 
-    assign sar_next = slow ? band_code : sar;
-    assign bit_next = 5'd8 >> step;
+    // Bisect the code from bit 5 down, applying the probe limited to the last code
+    assign probe      = sar | (6'd32 >> step);
+    assign sar_next   = slow ? probe : sar;
+    assign probe_next = sar_next | (6'd16 >> step);
 
-    // Keep the nearer band. Band 0 is never counted, so a search that drops
+    // Keep the nearest counted code. Code 0 is never counted, so a search that drops
     // every bit takes it.
-    assign chosen_band = (sar_next == 5'd0) ? 5'd0 :
-                         nearer ? band_code : best_band;
+    assign chosen_code = (sar_next == 6'd0) ? 6'd0 :
+                         nearer ? code : best_code;
+    assign code_next   = (step == 4'(LAST_STEP)) ? chosen_code :
+                         (probe_next > CODE_MAX) ? CODE_MAX : probe_next;
+    assign {trim_next, band_next} = split(code_next);
 
     // Preset the integral code from the check count
     // Only a residual within the limit can give a preset in range, so the product
@@ -126,7 +159,7 @@ module band_search #(
     // recount, cycles 1 to 9 of the division step take the preset offset
     // floor((1022·reach + span) / (2·span)). The low dividend bits shift out of the
     // quotient register as the quotient bits shift in.
-    assign first      = (step == 3'd0 && cycle == 8'd0);
+    assign first      = (step == 4'd0 && cycle == 8'd0);
     assign dividend   = 20'({recount_reach, divisor[10:1]}) - 20'({recount_reach, 1'b0});
     assign partial    = first ? {1'b0, num} : {remainder, quotient[8]};
     assign subtrahend = first ? den : divisor;
@@ -141,13 +174,13 @@ module band_search #(
         end else if (busy && !start) begin
             if (first)
                 divisor <= den;
-            else if (step == 3'(RECOUNT_STEP) && cycle == window_end + 8'd1)
+            else if (step == 4'(RECOUNT_STEP) && cycle == window_end + 8'd1)
                 divisor <= 16'({span, 1'b0});
 
-            if (step == 3'(DIVIDE_STEP) && cycle == 8'd0) begin
+            if (step == 4'(DIVIDE_STEP) && cycle == 8'd0) begin
                 remainder <= 16'(dividend[19:9]);
                 quotient  <= dividend[8:0];
-            end else if ((step == 3'd0 && cycle <= 8'd4) || (step == 3'(DIVIDE_STEP) && cycle <= 8'd9)) begin
+            end else if ((step == 4'd0 && cycle <= 8'd4) || (step == 4'(DIVIDE_STEP) && cycle <= 8'd9)) begin
                 remainder <= take ? difference[15:0] : partial[15:0];
                 quotient  <= first ? {8'd0, take} : {quotient[7:0], take};
             end
@@ -166,13 +199,16 @@ module band_search #(
             step           <= '0;
             cycle          <= '0;
             sar            <= '0;
+            code           <= 6'd32;
             band_code      <= 5'd16;
-            best_band      <= 5'd16;
+            trim_code      <= 3'd4;
+            best_code      <= 6'd32;
             best_distance  <= '1;
             count          <= '0;
             snapshot       <= '0;
             measured       <= '0;
             residual       <= '0;
+            target_32      <= '0;
             target_64      <= '0;
             target_128     <= '0;
             search_code    <= 10'd512;
@@ -189,13 +225,15 @@ module band_search #(
                 step          <= '0;
                 cycle         <= '0;
                 sar           <= '0;
+                code          <= 6'd32;
                 band_code     <= 5'd16;
-                best_band     <= 5'd16;
+                trim_code     <= 3'd4;
+                best_code     <= 6'd32;
                 best_distance <= '1;
                 search_code   <= 10'd512;
             end else if (!busy) begin
                 done <= 1'b0;
-            end else if (step == 3'(DIVIDE_STEP)) begin
+            end else if (step == 4'(DIVIDE_STEP)) begin
                 cycle <= cycle + 8'd1;
 
                 // Hand over the preset after the last quotient bit
@@ -209,8 +247,9 @@ module band_search #(
             end else begin
                 cycle <= cycle + 8'd1;
 
-                // Form both targets once q is in
-                if (step == 3'd0 && cycle == 8'd5) begin
+                // Form the targets once q is in
+                if (step == 4'd0 && cycle == 8'd5) begin
+                    target_32  <= {3'b0, n_int, 1'b0} + (frac ? 9'(round_32) : 9'd0);
                     target_64  <= {2'b0, n_int, 2'b0} + (frac ? 9'(round_64) : 9'd0);
                     target_128 <= {1'b0, n_int, 3'b0} + (frac ? 9'(round_128) : 9'd0);
                 end
@@ -226,20 +265,20 @@ module band_search #(
 
                 if (cycle == window_end + 8'd1) begin
                     cycle <= '0;
-                    if (step == 3'(CHECK_STEP) && preset_fails) begin
+                    if (step == 4'(CHECK_STEP) && preset_fails) begin
                         // Count again at the end code on the target's side
-                        step           <= 3'(RECOUNT_STEP);
+                        step           <= 4'(RECOUNT_STEP);
                         check_measured <= measured;
                         search_code    <= (residual < 0) ? 10'd1 : 10'd1022;
-                    end else if (step == 3'(RECOUNT_STEP) && recount_fails) begin
+                    end else if (step == 4'(RECOUNT_STEP) && recount_fails) begin
                         busy        <= 1'b0;
                         done        <= 1'b1;
                         fail        <= 1'b1;
                         search_code <= 10'd512;
-                    end else if (step == 3'(RECOUNT_STEP)) begin
-                        step          <= 3'(DIVIDE_STEP);
+                    end else if (step == 4'(RECOUNT_STEP)) begin
+                        step          <= 4'(DIVIDE_STEP);
                         recount_reach <= reach;
-                    end else if (step == 3'(CHECK_STEP)) begin
+                    end else if (step == 4'(CHECK_STEP)) begin
                         busy <= 1'b0;
                         done <= 1'b1;
                         fail <= 1'b0;
@@ -248,13 +287,15 @@ module band_search #(
                                        (preset_raw > PRESET_WIDTH'(1022)) ? 10'd1022 :
                                        preset_raw[9:0];
                     end else begin
-                        step <= step + 3'd1;
-                        sar  <= sar_next;
+                        step      <= step + 4'd1;
+                        sar       <= sar_next;
+                        code      <= code_next;
+                        band_code <= band_next;
+                        trim_code <= trim_next;
                         if (nearer) begin
                             best_distance <= distance;
-                            best_band     <= band_code;
+                            best_code     <= code;
                         end
-                        band_code <= (step == 3'd4) ? chosen_band : (sar_next | bit_next);
                     end
                 end
             end

@@ -7,6 +7,7 @@ module bin_regs #(
     parameter int RESET_FRAC     = 1,
     parameter int RESET_BAND     = 16,
     parameter int RESET_INTEGRAL = 512,
+    parameter int RESET_TRIM     = 2,
     parameter int RESET_RUNNING  = 0,
     parameter int KP_HIGH        = 110,
     parameter int KI_HIGH        = 96,
@@ -32,11 +33,13 @@ module bin_regs #(
     input  logic [2:0]  select,
     output logic        select_valid,
     output logic [4:0]  select_band,
+    output logic [2:0]  select_trim,
     output logic [9:0]  select_integral,
     // running bin
     input  logic        load,
     input  logic        store,
     input  logic [4:0]  band_code,
+    input  logic [2:0]  trim_code,
     input  logic [9:0]  integral_code,
     output logic [2:0]  running,
     output logic        running_valid,
@@ -58,6 +61,7 @@ module bin_regs #(
     localparam logic [5:0] ADDR_BAND     = 6'h05;
     localparam logic [5:0] ADDR_INTEGRAL = 6'h06;
     localparam logic [5:0] ADDR_VALID    = 6'h07;
+    localparam logic [5:0] ADDR_TRIM     = 6'h08;
 
     // Gear sets at 0x18 (fractional) and 0x1c (integer), in the order kp_high, ki_high, kp_low, ki_low
     localparam logic [2:0] GEAR_PAGE = 3'b011;
@@ -76,6 +80,7 @@ module bin_regs #(
     logic [15:0] den      [8];
     logic [7:0]  frac;
     logic [4:0]  band     [8];
+    logic [2:0]  trim     [8];
     logic [9:0]  integral [8];
     logic [7:0]  valid;
     logic        stale;
@@ -91,10 +96,10 @@ module bin_regs #(
     logic [15:0] pointed_num, pointed_den;
     logic [15:0] order_low, order_high;
     logic        in_order;
-    logic        take_pointer, take_n_int, take_num, take_den, take_mode, take_gear;
-    logic        accept, ratio_write, ratio_taken, store_codes;
+    logic        take_pointer, take_n_int, take_num, take_den, take_mode, take_trim, take_gear;
+    logic        accept, setting_write, setting_taken, store_codes;
     logic        write_pointer, write_mode, write_gear;
-    logic        write_n_int, write_num, write_den;
+    logic        write_n_int, write_num, write_den, write_trim;
 
     logic [9:0]  gear_kp_value, check_kp;
     logic [11:0] gear_ki_value, check_ki;
@@ -146,6 +151,7 @@ module bin_regs #(
     assign take_den     = !pointed_frac || in_order;
     assign take_mode    = (port_wdata == 16'd0) ||
                           (port_wdata == 16'd1 && pointed_n_int >= 5'd17 && pointed_n_int <= 5'd29 && in_order);
+    assign take_trim    = (port_wdata <= 16'd7);
 
     // Check a gear write against its partner in the same gear
     // A Kp write pairs with the stored Ki, and a Ki write with the stored Kp.
@@ -162,30 +168,35 @@ module bin_regs #(
     assign take_gear = (gear_ki ? (port_wdata[15:12] == 4'd0) : (port_wdata[15:8] == 8'd0)) &&
                        (gear_sum <= 13'(GEAR_REACH));
 
+    // A write to N, the mode or the trim clears the bin's valid flag
     always_comb begin
-        bin_hit     = 1'b1;
-        accept      = 1'b0;
-        ratio_write = 1'b0;
+        bin_hit       = 1'b1;
+        accept        = 1'b0;
+        setting_write = 1'b0;
         if (gear_address)
             accept = take_gear;
         else
             case (port_addr)
                 ADDR_POINTER: accept = take_pointer;
                 ADDR_N_INT: begin
-                    accept      = take_n_int;
-                    ratio_write = 1'b1;
+                    accept        = take_n_int;
+                    setting_write = 1'b1;
                 end
                 ADDR_NUM: begin
-                    accept      = take_num;
-                    ratio_write = 1'b1;
+                    accept        = take_num;
+                    setting_write = 1'b1;
                 end
                 ADDR_DEN: begin
-                    accept      = take_den;
-                    ratio_write = 1'b1;
+                    accept        = take_den;
+                    setting_write = 1'b1;
                 end
                 ADDR_MODE: begin
-                    accept      = take_mode;
-                    ratio_write = 1'b1;
+                    accept        = take_mode;
+                    setting_write = 1'b1;
+                end
+                ADDR_TRIM: begin
+                    accept        = take_trim;
+                    setting_write = 1'b1;
                 end
                 ADDR_BAND, ADDR_INTEGRAL, ADDR_VALID: ;
                 default: bin_hit = 1'b0;
@@ -198,18 +209,20 @@ module bin_regs #(
     assign write_num     = port_we && port_addr == ADDR_NUM && take_num;
     assign write_den     = port_we && port_addr == ADDR_DEN && take_den;
     assign write_mode    = port_we && port_addr == ADDR_MODE && take_mode;
+    assign write_trim    = port_we && port_addr == ADDR_TRIM && take_trim;
     assign write_gear    = port_we && gear_address && take_gear;
-    assign ratio_taken   = port_we && ratio_write && accept;
+    assign setting_taken = port_we && setting_write && accept;
 
     // Store the codes of the running bin while it is locked
-    // A write to a ratio field of the running bin marks its codes stale, so the
-    // lock that follows stores nothing until the next load.
+    // A write to a ratio field or the trim of the running bin marks its codes stale,
+    // so the lock that follows stores nothing until the next load.
     assign store_codes = store && !stale && !load;
 
     // Gate the clock of each bin word
     // A word whose gate is shut sees no edge, so it needs no hold multiplexer.
     for (genvar b = 0; b < 8; b++) begin : g_bin
-        logic n_int_clock, num_clock, den_clock, codes_clock;
+        logic n_int_clock, num_clock, den_clock, codes_clock, trim_clock;
+        logic trim_written;
 
         // The genvar is sized in every compare, because Icarus 13 leaves the genvar of
         // the whole block unknown when a port expression compares it unsized.
@@ -217,6 +230,13 @@ module bin_regs #(
         clock_gate u_num_gate   (.clock(clk_ref_n), .enable(write_num && pointer == 3'(b)),   .gated(num_clock));
         clock_gate u_den_gate   (.clock(clk_ref_n), .enable(write_den && pointer == 3'(b)),   .gated(den_clock));
         clock_gate u_codes_gate (.clock(clk_ref_n), .enable(store_codes && running == 3'(b)), .gated(codes_clock));
+
+        // The trim takes a host write or the running trim when the codes are stored,
+        // and a write wins, because it clears the flag at the same edge.
+        assign trim_written = write_trim && pointer == 3'(b);
+
+        clock_gate u_trim_gate (.clock(clk_ref_n), .enable(trim_written || (store_codes && running == 3'(b))),
+                                .gated(trim_clock));
 
         always_ff @(posedge n_int_clock or negedge rst_n)
             if (!rst_n)
@@ -244,6 +264,12 @@ module bin_regs #(
                 band[b]     <= band_code;
                 integral[b] <= integral_code;
             end
+
+        always_ff @(posedge trim_clock or negedge rst_n)
+            if (!rst_n)
+                trim[b] <= 3'(RESET_TRIM);
+            else
+                trim[b] <= trim_written ? port_wdata[2:0] : trim_code;
     end
 
     // Gate the clock of each gear word
@@ -293,7 +319,7 @@ module bin_regs #(
         end else begin
             if (load)
                 stale <= 1'b0;
-            else if (ratio_taken && pointer == running)
+            else if (setting_taken && pointer == running)
                 stale <= 1'b1;
 
             if (write_pointer)
@@ -301,9 +327,9 @@ module bin_regs #(
             if (write_mode)
                 frac[pointer] <= port_wdata[0];
 
-            // A ratio write clears the flag even if the bin stores at the same edge
+            // A setting write clears the flag even if the bin stores at the same edge
             for (int k = 0; k < 8; k++)
-                if (ratio_taken && pointer == 3'(k))
+                if (setting_taken && pointer == 3'(k))
                     valid[k] <= 1'b0;
                 else if (store_codes && running == 3'(k))
                     valid[k] <= 1'b1;
@@ -339,6 +365,7 @@ module bin_regs #(
 
     assign select_valid    = valid[select];
     assign select_band     = band[select];
+    assign select_trim     = trim[select];
     assign select_integral = integral[select];
     assign running_valid   = valid[running];
 
@@ -357,6 +384,7 @@ module bin_regs #(
                 ADDR_BAND:     bin_rdata = {11'b0, band[pointer]};
                 ADDR_INTEGRAL: bin_rdata = {6'b0, integral[pointer]};
                 ADDR_VALID:    bin_rdata = {15'b0, valid[pointer]};
+                ADDR_TRIM:     bin_rdata = {13'b0, trim[pointer]};
                 default: ;
             endcase
     end

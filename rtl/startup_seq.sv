@@ -4,6 +4,7 @@ module startup_seq #(
     parameter int RESET_RUNNING  = 0,
     parameter int RESET_BAND     = 16,
     parameter int RESET_INTEGRAL = 512,
+    parameter int RESET_TRIM     = 2,
     parameter int SETTLE_CYCLES  = 32,
     parameter int HOLD_CYCLES    = 16,
     // The integral of a target inside an end band can rail for a few cycles while
@@ -15,6 +16,7 @@ module startup_seq #(
     input  logic       bin_go,
     input  logic       select_valid,
     input  logic [4:0] select_band,
+    input  logic [2:0] select_trim,
     input  logic [9:0] select_integral,
     input  logic       early,
     input  logic       lock,
@@ -23,6 +25,7 @@ module startup_seq #(
     input  logic       search_done,
     input  logic       search_fail,
     input  logic [4:0] search_band,
+    input  logic [2:0] search_trim,
     input  logic [9:0] search_code,
     input  logic [9:0] search_preset,
     output logic [2:0] state,
@@ -33,6 +36,7 @@ module startup_seq #(
     output logic       load,
     output logic [4:0] load_band,
     output logic [9:0] load_integral,
+    output logic [2:0] range_trim,
     output logic       track,
     output logic       capture_if_early,
     output logic       capture_if_late,
@@ -57,6 +61,7 @@ module startup_seq #(
     logic       go_last;
     logic [5:0] count;
     logic [4:0] hold_band;
+    logic [2:0] hold_trim, load_trim;
     logic [9:0] hold_integral;
     logic       stored, last_early;
     logic [2:0] same_run;
@@ -94,6 +99,7 @@ module startup_seq #(
             count         <= '0;
             div_run       <= (RESET_RUNNING != 0);
             hold_band     <= 5'(RESET_BAND);
+            hold_trim     <= 3'(RESET_TRIM);
             hold_integral <= 10'(RESET_INTEGRAL);
         end else begin
             go_last <= bin_go;
@@ -103,6 +109,7 @@ module startup_seq #(
                 count         <= '0;
                 div_run       <= 1'b0;
                 hold_band     <= select_band;
+                hold_trim     <= select_trim;
                 hold_integral <= select_integral;
             end else if (search_start) begin
                 state   <= SEARCH;
@@ -117,6 +124,7 @@ module startup_seq #(
                             count         <= '0;
                             div_run       <= 1'b0;
                             hold_band     <= search_band;
+                            hold_trim     <= search_trim;
                             hold_integral <= preset_kept;
                             state         <= search_fail ? FAIL : HOLD;
                         end
@@ -203,20 +211,30 @@ module startup_seq #(
     always_comb begin
         load          = 1'b1;
         load_band     = hold_band;
+        load_trim     = hold_trim;
         load_integral = hold_integral;
         case (state)
             SETTLE: begin
                 load_band     = 5'd16;
+                load_trim     = 3'(RESET_TRIM);
                 load_integral = 10'd512;
             end
             SEARCH: begin
                 load_band     = search_band;
+                load_trim     = search_trim;
                 load_integral = search_code;
             end
             HOLD: ;
             default: load = 1'b0;
         endcase
     end
+
+    // Drive the trim with every load, so that it reaches the DCO with the band
+    always_ff @(negedge clk_ref or negedge rst_n)
+        if (!rst_n)
+            range_trim <= 3'(RESET_TRIM);
+        else if (load)
+            range_trim <= load_trim;
 
     // Count tracking cycles with the integral railed at the end of the band range
     always_ff @(negedge clk_ref or negedge rst_n) begin

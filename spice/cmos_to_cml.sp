@@ -15,16 +15,22 @@ xnsteerp cascode_n in tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 xnsteern cascode_p in_b tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bleeders
-* An idle cascode would let its emitter drift up to the bias. About 1.7 uA holds it one VBE below the bias
-* and lowers both output levels by about 30 mV.
-xnbleedp cascode_p VDD VSS VSS sg13_lv_nmos w=0.15u l=14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnbleedn cascode_n VDD VSS VSS sg13_lv_nmos w=0.15u l=14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* An idle cascode would let its emitter drift up to the bias, so a small current holds it one VBE below.
+* The gates sit on vbn, which is steady while VDD ramps. With the gates on VDD the ramp coupled both
+* emitters up to 3.1 V, far over the 1.3 V allowed across the steering drain.
+* 0.15/8 um on vbn carries 1.8 uA at typ and 1.2 to 2.7 uA over the corners, as the 0.15/14 um did on VDD
+xnbleedp cascode_p vbn VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnbleedn cascode_n vbn VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * tail source
 * unit device at a fifth of a unit, enough for a level that changes once a division
 xqtail tail vbn tail_e VSS npn13G2 Nx=1 selft=0
 * 11.7 kohm sets about 20 uA from vbn
 xrtail tail_e VSS VSS rppd w=0.5u l=22u
+* Both steering gates are low for an inverter delay after in falls, and the tail then pulled its own
+* collector down into deep saturation (0.73 V base-collector at the fast_hot_low crossing).
+* 37 fF holds the tail node through that gap.
+xctail tail VSS cap_cmim w=5u l=5u
 
 * cascodes
 * They take the 2.5 V domain off the steering drains and hold every VCE under 1.6 V. Unit devices.

@@ -30,10 +30,11 @@ xm drain gate VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; four unit switches
 + trim0 trim1 trim2 vbn tail VCC VDD VSS
 
 * Base current
-* Sixteen units are always on. Their switches are tied to VDD so that they see the same
-* drop as a switched unit.
+* Twenty-four units are always on, so the lowest code keeps tail under 1.25 V at the fast
+* corner. Their switches are tied to VDD so that they see the same drop as a switched unit.
 xbase0 tail vbn VDD VSS dco_coarse_group8
 xbase1 tail vbn VDD VSS dco_coarse_group8
+xbase2 tail vbn VDD VSS dco_coarse_group8
 
 * Range trim
 * Binary steps of four, eight and sixteen units re-centre the range without a redesign.

@@ -75,8 +75,11 @@ xr4e s_e VSS VSS rppd w=1u l={7u/scale}
 * unit devices on unit sources, the same current as a tail
 xqfp vref q_p out_p VSS npn13G2 Nx=1 selft=0
 xqfn vref q_n out_n VSS npn13G2 Nx=1 selft=0
-xqfpt out_p vbn fp_e VSS npn13G2 Nx=1 selft=0
-xqfnt out_n vbn fn_e VSS npn13G2 Nx=1 selft=0
+xqfpt fp_c vbn fp_e VSS npn13G2 Nx=1 selft=0
+xqfnt fn_c vbn fn_e VSS npn13G2 Nx=1 selft=0
+* 1.5 kohm in each sink collector takes about 0.15 V off its VCE, which reached 1.66 V at the fast corner
+xrfpc out_p fp_c VSS rppd w=1u l={5.8u/scale}
+xrfnc out_n fn_c VSS rppd w=1u l={5.8u/scale}
 xrfp fp_e VSS VSS rppd w=1u l={7u/scale}
 xrfn fn_e VSS VSS rppd w=1u l={7u/scale}
 

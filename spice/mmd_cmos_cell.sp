@@ -66,10 +66,14 @@ xnm3fb x3 ck_t f3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 xpm3fb x3 ck_b f3 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * swallow latch input, not (mo and p)
-* series pull-downs at 0.6 um, pull-ups to match
-xnd4m d4_mid mo_int VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnd4p d4_b p d4_mid VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpd4m d4_b mo_int VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* A high p passes mo_b and a low p pulls d4_b up. A series pull-down left its middle node floating,
+* and mo_int falling with p low pulled that node below VSS, up to 1.39 V across the upper device at typ.
+* minimum inverter, p_b drives one gate
+xnpb p_b p VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xppb p_b p VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.6 um pass gate and pull-up, the width of the gate it replaces
+xnd4t d4_b p mo_b VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpd4t d4_b p_b mo_b VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpd4p d4_b p VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * swallow latch, transparent while ck is high, output s preset low
@@ -91,7 +95,7 @@ xpoutb out_b q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 xnout out out_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpout out out_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * mo drives the detector and the logic, about 50 fF, so taper by four
-* mo_b at 1/2 um, since it also drives the modulus shifter and mo_early
+* mo_b at 1/2 um, since it also drives the modulus shifter, mo_early and the swallow input
 xnmob mo_b mo_int VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpmob mo_b mo_int VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnmo mo mo_b VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -235,13 +235,17 @@ def test_printed_values_reads_and_rejects():
 
 def test_code_step_sources_touch_only_changing_lines():
     corner = SimpleNamespace(vdd=1.2)
-    lines = blocks.code_step_sources(corner, (16, 457), (16, 567), [3e-9, 9e-9])
+    lines = blocks.code_step_sources(corner, (3, 16, 457), (3, 16, 567), [3e-9, 9e-9])
     steps = [line for line in lines if "[pwl]" in line]
     changed = {line.split("@v")[1].split("[")[0] for line in steps}
     assert changed == {"lsb1", "lsb2", "lsb3", "msb28", "msb29", "msb30", "msb31", "msb32", "msb33", "msb34"}
     rising = next(line for line in steps if "@vmsb28[" in line)
     values = [float(value) for value in rising.split("[ ")[1].split(" ]")[0].split()]
     assert values[:6] == pytest.approx([0, 0, 3e-9, 0, 3.03e-9, 1.2])
+    trims = {line.split()[1]: float(line.split()[-1]) for line in lines if line.startswith("alter vtrim")}
+    assert trims == {"vtrim0": 1.2, "vtrim1": 1.2, "vtrim2": 0.0}
+    with pytest.raises(LoopError):
+        blocks.code_step_sources(corner, (3, 16, 457), (2, 16, 567), [3e-9, 9e-9])
 
 
 def test_read_columns_rejects_garbled_file():
@@ -257,16 +261,52 @@ def test_read_columns_rejects_garbled_file():
 
 def test_table_order_changes_one_code_group_at_a_time():
     points = blocks.table_order()
-    assert len(points) == 32 * len(blocks.TABLE_CODES)
-    assert sorted(points) == sorted((band, code) for band in range(32) for code in blocks.TABLE_CODES)
-    for (band_a, code_a), (band_b, code_b) in zip(points, points[1:]):
-        assert (band_a == band_b) != (code_a == code_b)
+    assert len(points) == 60 * len(blocks.TABLE_CODES)
+    assert sorted(blocks.search_code(point) for point in points) == sorted(
+        code for code in range(60) for _ in blocks.TABLE_CODES)
+    for (trim_a, band_a, fine_a), (trim_b, band_b, fine_b) in zip(points, points[1:]):
+        assert (4 * trim_a + band_a == 4 * trim_b + band_b) != (fine_a == fine_b)
+    print("table splits:", sorted({point[:2] for point in points})[:6], "...")
+    assert (0, 0, 0) in points and (7, 31, 1023) in points and (4, 14, 512) in points
+
+
+def test_calibration_spans_every_code():
+    codes = [blocks.search_code(point) for point in blocks.CALIBRATION]
+    assert codes[0] == 0 and codes[-1] == 59 and codes == sorted(codes)
+    assert blocks.CALIBRATION[0][2] == 0 and blocks.CALIBRATION[-1][2] == 1023
+    assert set(blocks.CALIBRATION) <= set(blocks.table_order())
+
+
+def test_same_code_points_are_second_splits():
+    checks = blocks.same_code_points()
+    assert [blocks.search_code(point) for point in checks] == [code for code, _ in blocks.SAME_CODE_TRIMS]
+    table = set(blocks.table_order())
+    for point in checks:
+        assert point not in table
+        assert blocks.code_point(blocks.search_code(point), point[2]) in table
+
+
+def test_same_code_differences_read_the_map():
+    # Frequency 1 GHz a milliamp, so a point that draws 1 uA more is 1 MHz higher
+    mapping = blocks.frequency_map([0.0, 10e-3, 20e-3], [0.0, 10e9, 20e9])
+    checks = [(2, 8, 512)]
+    currents = {(0, 16, 512): 3.0e-3, (0, 17, 512): 3.06e-3, (0, 15, 512): 2.94e-3, (2, 8, 512): 3.001e-3}
+    rows = blocks.same_code_differences(currents, mapping, checks)
+    code, trim, own, current, frequency, steps = rows[0]
+    assert (code, trim, own) == (16, 2, 0)
+    assert current == pytest.approx(1 / 3000)
+    assert frequency == pytest.approx(1e6, rel=1e-6)
+    assert steps == pytest.approx(1 / 60, rel=1e-6)
+    currents[(2, 8, 512)] = 2.999e-3
+    assert blocks.same_code_differences(currents, mapping, checks)[0][4] == pytest.approx(-1e6, rel=1e-6)
 
 
 def test_index_drivers_follow_the_point_levels():
     corner = SimpleNamespace(vdd=1.2)
     points = [(3, 0), (3, 17), (4, 17)]
     lines = blocks.index_drivers(corner, points)
+    with_trim = blocks.index_drivers(corner, [(2, 3, 0), (2, 3, 17), (2, 4, 17)])
+    assert with_trim == lines
     drivers = {line.split()[0]: line for line in lines if line.startswith("b")}
     assert len(drivers) == len(blocks.CODE_LINES)
     assert not any(line.startswith("vband0 ") for line in lines)
@@ -275,6 +315,11 @@ def test_index_drivers_follow_the_point_levels():
     assert drivers["bmsb0"].endswith("pwl(v(code_index), 0, 0, 1, 1.2, 2, 1.2)")
     assert drivers["blsb0"].endswith("pwl(v(code_index), 0, 0, 1, 1.2, 2, 1.2)")
     assert drivers["blsb1"].endswith("pwl(v(code_index), 0, 0, 2, 0)")
+    assert drivers["btrim1"].endswith("pwl(v(code_index), 0, 1.2, 2, 1.2)")
+    lines = blocks.index_drivers(corner, [(0, 16, 512), (2, 8, 512)])
+    drivers = {line.split()[0]: line for line in lines if line.startswith("b")}
+    assert drivers["btrim1"].endswith("pwl(v(code_index), 0, 0, 1, 1.2)")
+    assert drivers["bband8"].endswith("pwl(v(code_index), 0, 1.2, 1, 0)")
 
 
 def test_swept_currents_take_whole_indices(tmp_path):
@@ -376,3 +421,59 @@ def test_run_points_fails_when_the_rerun_fails(tmp_path):
     corner = FakeCorner(tmp_path, ["Error: a\ndeck finished\n", "Error: b\n"])
     with pytest.raises(LoopError):
         blocks.run_points(corner, "table", ["title", loop.DCO_SOLVER], [], transients, lambda: True)
+
+
+# Crossing record
+
+def run_folder(root, corner, case):
+    folder = root / corner
+    log = folder / "spec" / "model" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text((CASES / case).read_text())
+    return folder
+
+
+def test_record_reads_figures_and_failures(tmp_path):
+    from benches.blocks import record
+
+    done = run_folder(tmp_path, "fast_hot_low", "model_bench_done.log")
+    failed = run_folder(tmp_path, "slow_cold", "model_bench_failed.log")
+    corner, figures, failure = record.read_run(done)
+    assert corner == "fast_hot_low" and failure is None
+    assert figures["cold_lock_us"] == 7.125 and figures["folded_ps"] == 29.375 and figures["rho_e"] == 0.4375
+    corner, figures, failure = record.read_run(failed)
+    assert corner == "slow_cold" and "gives 0 edges" in failure
+    out = tmp_path / "record.md"
+    assert record.main(["record", str(out), str(failed), str(done)]) == 0
+    text = out.read_text()
+    print(text)
+    assert "| cold start, fractional | failed | 7.125 us |" in text
+    assert "At slow_cold the bench failed" in text
+
+
+def test_record_fails_on_a_missing_or_garbled_log(tmp_path):
+    from benches.blocks import record
+
+    with pytest.raises(record.RecordError):
+        record.read_run(tmp_path / "nothing")
+    folder = run_folder(tmp_path, "typ", "model_bench_done.log")
+    log = folder / "spec" / "model" / "typ" / "command.log"
+    log.write_text(log.read_text().replace("relock_us = 1.25", "relock_us = 1.2.5"))
+    with pytest.raises(record.RecordError):
+        record.read_run(folder)
+    log.write_text("\n".join(line for line in (CASES / "model_bench_done.log").read_text().splitlines()
+                             if not line.startswith("relock_us")))
+    corner, figures, failure = record.read_run(folder)
+    assert "relock_us" in failure
+    assert record.main(["record", str(tmp_path / "out.md"), str(tmp_path / "nothing")]) == 1
+
+
+def test_frequency_map_reads_equal_currents_as_one_point():
+    print("two codes at the same current with reads 2.6 kHz apart, in both orders")
+    for first, second in ((3.016104e9, 3.016102e9), (3.016102e9, 3.016104e9)):
+        mapping = blocks.frequency_map([3.0756004e-3, 3.0756010e-3, 2e-3, 4e-3], [first, second, 2.3e9, 3.8e9])
+        assert float(mapping(3.0756007e-3)) == pytest.approx(3.016103e9, rel=1e-9)
+    with pytest.raises(blocks.LoopError):
+        blocks.frequency_map([3.0756e-3, 3.0766e-3], [3.0e9, 2.9e9])
+    with pytest.raises(blocks.LoopError):
+        blocks.frequency_map([3.0756004e-3, 3.0756010e-3], [3.0e9, 3.0e9])

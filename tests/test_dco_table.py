@@ -1,6 +1,5 @@
-"""DCO band table measurements"""
+"""DCO code table measurements"""
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -103,10 +102,10 @@ def test_transient_file_is_read_and_checked(tmp_path):
 
 def test_transients_hold_their_periods_and_steps():
     print("checking the calibration transients' steps and stop times")
-    points = dco_table.band_ends()
+    points = dco_table.code_ends()
     for number, point in enumerate(dco_table.CALIBRATION):
         item = dco_table.transient(points.index(point), point, f"dco_read_{number}")
-        guess = dco_table.loop.guess_frequency(*point)
+        guess = dco_table.guess_frequency(*point)
         tran = next(line for line in item["lines"] if line.startswith("tran "))
         step = float(tran.split()[1])
         assert step * dco_table.STEPS_PER_PERIOD * dco_table.FAST_SHARE * guess == pytest.approx(1, rel=1e-3)
@@ -117,12 +116,59 @@ def test_transients_hold_their_periods_and_steps():
         assert item["kicked"] == (number != 0)
 
 
-def test_band_ends_walk_one_line_at_a_time():
-    points = dco_table.band_ends()
-    assert len(set(points)) == 64
+def test_code_ends_walk_one_step_at_a_time():
+    print("walking the 120 code ends")
+    points = dco_table.code_ends()
+    assert len(set(points)) == 120
     assert points[:4] == [(0, 0), (0, 1023), (1, 1023), (1, 0)]
+    assert points[-1] == (59, 0)
     for before, after in zip(points, points[1:]):
         assert (before[0] == after[0]) != (before[1] == after[1])
+        assert after[0] - before[0] in (0, 1)
+
+
+def test_codes_split_as_the_search_splits_them():
+    print("splitting search codes into trim and band")
+    assert dco_table.split(0) == (0, 0)
+    assert dco_table.split(13) == (0, 13)
+    assert dco_table.split(17) == (0, 17)
+    assert dco_table.split(18) == (1, 14)
+    assert dco_table.split(24) == (2, 16)
+    assert dco_table.split(45) == (7, 17)
+    assert dco_table.split(59) == (7, 31)
+    for code in range(60):
+        trim, band = dco_table.split(code)
+        assert 4 * trim + band == code and 0 <= band <= 31 and 0 <= trim <= 7
+        if 14 <= code <= 45:
+            assert 14 <= band <= 17
+    for code in (-1, 60):
+        with pytest.raises(LoopError):
+            dco_table.split(code)
+
+
+def test_drivers_set_trim_band_and_fine_lines():
+    print("checking the code drivers at the two range ends and at code 18")
+
+    class Plain:
+        vdd = 1.2
+
+    points = [(0, 0), (18, 1023), (59, 1023)]
+    lines = dco_table.code_drivers(Plain(), points)
+    drivers = {line.split()[0]: line for line in lines if line.startswith("b")}
+    assert drivers["btrim0"].endswith("pwl(v(code_index), 0, 0, 1, 1.2, 2, 1.2)")
+    assert drivers["btrim1"].endswith("pwl(v(code_index), 0, 0, 1, 0, 2, 1.2)")
+    assert drivers["btrim2"].endswith("pwl(v(code_index), 0, 0, 1, 0, 2, 1.2)")
+    assert drivers["bband13"].endswith("pwl(v(code_index), 0, 0, 1, 1.2, 2, 1.2)")
+    assert drivers["bband14"].endswith("pwl(v(code_index), 0, 0, 1, 0, 2, 1.2)")
+    assert drivers["bmsb62"].endswith("pwl(v(code_index), 0, 0, 1, 1.2, 2, 1.2)")
+    assert len(drivers) == 101
+
+
+def test_guess_counts_codes_from_the_fixture_trim():
+    guess = dco_table.guess_frequency
+    assert guess(8, 512) == pytest.approx(dco_table.loop.guess_frequency(0, 512))
+    assert guess(24, 0) == pytest.approx(dco_table.loop.guess_frequency(16, 0))
+    assert guess(0, 0) < guess(1, 0) < guess(59, 1023)
 
 
 # Sweep
@@ -150,12 +196,12 @@ def test_swept_currents_fail_on_bad_input():
 # Table and figures
 
 def curve(current):
-    return 1e9 + 8e11 * math.sqrt(current)
+    return 2.05e9 * (current / 1.6e-3) ** 0.84
 
 
 def test_band_table_follows_a_smooth_curve():
-    print("mapping currents through a square-root curve")
-    currents = {(band, fine): 1.5e-3 + 60e-6 * band + 180e-6 * fine / 1023 for band in range(32) for fine in (0, 1023)}
+    print("mapping currents through a power-law curve")
+    currents = {(code, fine): 1.6e-3 + 61e-6 * code + 183e-6 * fine / 1023 for code in range(60) for fine in (0, 1023)}
     measured = {point: curve(currents[point]) for point in dco_table.CALIBRATION}
     table = dco_table.band_table(currents, measured)
     for point, current in currents.items():
@@ -194,14 +240,14 @@ def test_order_faults_count_falling_steps():
 
 def test_figures_from_a_table():
     print("computing the figures of a linear table")
-    table = {(band, fine): 1.8e9 + 60e6 * band + 170e6 * fine / 1023 for band in range(32) for fine in (0, 1023)}
+    table = {(code, fine): 1.8e9 + 60e6 * code + 170e6 * fine / 1023 for code in range(60) for fine in (0, 1023)}
     reads = {point: {"frequency": table[point], "halves": 0.01, "start": 1.6e-9, "supply": 2.6e-3}
              for point in dco_table.CALIBRATION}
-    reads[(16, 0)]["supply"] = 2.5e-3
+    reads[(24, 0)]["supply"] = 2.5e-3
     reads[(5, 0)] = {"frequency": 2.1e9, "halves": 0.03, "start": 0.0, "supply": 2e-3}
     values = dco_table.figures(table, reads)
     assert values["f_low_ghz"] == pytest.approx(1.8)
-    assert values["f_high_ghz"] == pytest.approx(1.8 + 31 * 0.06 + 0.17)
+    assert values["f_high_ghz"] == pytest.approx(1.8 + 59 * 0.06 + 0.17)
     assert values["overlap_pct"] == pytest.approx(100 * 110 / 170)
     assert values["monotonic_faults"] == 0
     assert values["band_step_mhz"] == pytest.approx(60)
@@ -228,7 +274,7 @@ class FakeCorner:
 
     def run_deck(self, name, lines):
         self.decks.append((name, lines))
-        points = dco_table.band_ends()
+        points = dco_table.code_ends()
         for line in lines:
             if line.startswith("dc vindex") and "dco_sweep" not in self.skip[len(self.decks) - 1]:
                 rows = [" v-sweep i(vdco)"]
@@ -240,7 +286,7 @@ class FakeCorner:
                     continue
                 number = int(name_written.split("_")[-1])
                 item = dco_table.transient(0, dco_table.CALIBRATION[number], name_written)
-                guess = dco_table.loop.guess_frequency(*item["point"])
+                guess = dco_table.guess_frequency(*item["point"])
                 time, difference = ring(guess, item["stop"])
                 time, difference = np.append(time, item["stop"]), np.append(difference, 0.0)
                 write_wave(self.folder / f"{name_written}.txt", time, difference, -2e-3 + 0 * time)
@@ -250,7 +296,7 @@ class FakeCorner:
 
 
 def calibration_items():
-    points = dco_table.band_ends()
+    points = dco_table.code_ends()
     return [dco_table.transient(points.index(point), point, f"dco_read_{number}")
             for number, point in enumerate(dco_table.CALIBRATION)]
 
@@ -258,7 +304,7 @@ def calibration_items():
 def test_only_what_failed_runs_again_without_klu(tmp_path):
     print("failing one transient with KLU and running it again")
     corner = FakeCorner(tmp_path, [{"dco_read_2"}, set()])
-    dco_table.run_table(corner, dco_table.band_ends(), calibration_items())
+    dco_table.run_table(corner, dco_table.code_ends(), calibration_items())
     assert [name for name, _ in corner.decks] == ["dco_table", "dco_table_sparse"]
     first, again = corner.decks[0][1], corner.decks[1][1]
     assert dco_table.loop.DCO_SOLVER in first and dco_table.loop.DCO_SOLVER not in again
@@ -268,7 +314,7 @@ def test_only_what_failed_runs_again_without_klu(tmp_path):
 
 def test_a_failed_sweep_runs_again(tmp_path):
     corner = FakeCorner(tmp_path, [{"dco_sweep"}, set()])
-    dco_table.run_table(corner, dco_table.band_ends(), calibration_items())
+    dco_table.run_table(corner, dco_table.code_ends(), calibration_items())
     again = corner.decks[1][1]
     assert any(line.startswith("dc vindex") for line in again)
     assert not any(line.startswith("wrdata dco_read_") for line in again)
@@ -277,5 +323,5 @@ def test_a_failed_sweep_runs_again(tmp_path):
 def test_a_failure_with_every_output_is_not_hidden(tmp_path):
     corner = FakeCorner(tmp_path, [set()])
     with pytest.raises(LoopError):
-        dco_table.run_table(corner, dco_table.band_ends(), calibration_items())
+        dco_table.run_table(corner, dco_table.code_ends(), calibration_items())
     assert len(corner.decks) == 1

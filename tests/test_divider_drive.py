@@ -96,7 +96,7 @@ def test_next_code_secant_lands_on_a_straight_line():
 
 
 def test_next_code_stays_in_range():
-    assert drive.next_code(31, 1000, 1e9) == (31, 1023)
+    assert drive.next_code(59, 1000, 1e9) == (59, 1023)
     assert drive.next_code(0, 10, 9e9) == (0, 0)
 
 
@@ -114,6 +114,22 @@ def test_every_corner_has_its_own_key():
     corners = drive.read_corners()
     keys = {tuple(drive.corner_key(corner)) for corner in corners.values()}
     assert len(keys) == len(corners)
+
+
+def test_crossing_points_cover_every_signoff_corner():
+    print("checking the crossing rows' points against the corners")
+    corners = drive.read_corners()
+    conditions = {drive.condition(corner) for corner in corners.values()}
+    for name in ("typ", "slow", "fast"):
+        corner = corners[name]
+        for temp in (-20.0, 105.0):
+            point = (corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"),
+                     corner.get("hbt", "typ"), temp, 1.14, 2.375)
+            assert point in conditions, f"no corner at {name}, {temp} C, low supplies"
+    cold = corners["typ_cold_low"]
+    assert (cold["process"], cold["temp"], cold["vdd"], cold["params"]["vcc"]) == ("tt", -20, 1.14, 2.375)
+    assert corners["fast_cold_low"]["hbt"] == "bcs"
+    assert "slow_hot_low" not in corners and "fast_hot_low" in corners
 
 
 def test_table_round_trip():
@@ -172,3 +188,15 @@ def parse_table(text):
         else:
             values[match.group(1)][int(match.group(2))] = float(match.group(3))
     return values
+
+
+def test_code_lines_split_the_search_code():
+    print("code lines of search codes 0, 26 and 59")
+    lines = drive.code_lines(26, 0, 1.2)
+    assert "alter vtrim0 dc=1.2" in lines and "alter vtrim1 dc=1.2" in lines and "alter vtrim2 dc=0" in lines
+    assert "alter vband13 dc=1.2" in lines and "alter vband14 dc=0" in lines
+    top = drive.code_lines(59, 1023, 1.2)
+    assert all(f"alter vtrim{bit} dc=1.2" in top for bit in range(3))
+    assert "alter vband30 dc=1.2" in top
+    bottom = drive.code_lines(0, 0, 1.2)
+    assert not any(line.endswith("dc=1.2") for line in bottom)

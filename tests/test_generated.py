@@ -62,3 +62,35 @@ def test_decks_end_with_their_cpu_record(generator):
                             capture_output=True, text=True, check=True)
     lines = [line for line in result.stdout.splitlines() if line.strip()]
     assert lines[-3:] == ["rusage time", ".endc", ".end"], generator
+
+
+# Power deck codes
+
+def test_power_deck_codes_come_from_the_plant():
+    sys.path.insert(0, str(ROOT))
+    import power_deck
+    from model.logic import split_code
+
+    code, trim, band, fine = power_deck.preset()
+    fines, rows = power_deck.plant_codes()
+    print(f"power deck at search code {code} (trim {trim}, band {band}), fine {fine}")
+    assert (trim, band) == split_code(code)
+    assert rows[code][0] <= power_deck.TARGET_HZ <= rows[code][-1]
+    found = power_deck.interpolate(power_deck.TARGET_HZ, rows[code], fines)
+    assert abs(found - fine) <= 0.5
+    deck = (ROOT / "benches" / "power.sp").read_text().splitlines()
+    levels = {line.split()[0][1:]: line.split()[1] == "code_hi" for line in deck
+              if line.startswith(("rband", "rtrim", "rmsb", "rlsb"))}
+    assert sum(levels[f"band{index}"] for index in range(31)) == band
+    assert sum(levels[f"trim{index}"] << index for index in range(3)) == trim
+    assert 16 * sum(levels[f"msb{index}"] for index in range(63)) \
+        + sum(levels[f"lsb{index}"] << index for index in range(4)) == fine
+
+
+def test_power_deck_refuses_a_plant_of_bands(tmp_path):
+    import power_deck
+
+    plant = tmp_path / "plant.txt"
+    plant.write_text("fine_codes 5 0 256 512 768 1023\nband 0 1 2 3 4 5\n")
+    with pytest.raises(SystemExit):
+        power_deck.plant_codes(plant)

@@ -26,7 +26,8 @@ class RecordedLoop:
     def __init__(self, typical, errors):
         self.errors = np.asarray(errors, dtype=float)
         self.cycle = len(errors)
-        self.table = parameters.band_table(typical)
+        self.table = parameters.code_table(typical)
+        self.trim = 2
         self.filter = logic.LoopFilter(15, 600)
         self.gears = logic.default_gears(True)
         self.ratio = RATIO

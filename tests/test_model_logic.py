@@ -1,5 +1,6 @@
 """Model logic against the RTL"""
 
+import random
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,6 +12,8 @@ from model import logic
 ROOT = Path(__file__).absolute().parent.parent
 CASES = Path(__file__).parent / "cases"
 HARNESS = ROOT / "tests" / "model" / "logic_tb.sv"
+SEARCH_HARNESS = ROOT / "tests" / "model" / "band_search_tb.sv"
+SEARCH_CASES = CASES / "logic_search.txt"
 
 
 def model_codes(stimulus):
@@ -161,3 +164,162 @@ def test_gears_refuse_a_nudge_past_the_opposite_threshold():
     for fractional in (True, False):
         gears = logic.default_gears(fractional)
         assert max(logic.gear_reach(*gears.select(high)) for high in (True, False)) <= logic.GEAR_REACH
+
+
+def read_searches(path):
+    """Searches of a stimulus file: the ratio, the recount's count shift and 60 counts."""
+    searches = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] != "search" or len(words) != 1 + 5 + 60:
+            raise ValueError(f"{path}:{number}: not a search line with a ratio, a shift and 60 counts")
+        values = [int(word) for word in words[1:]]
+        if not all(0 <= count <= 1023 for count in values[5:]):
+            raise ValueError(f"{path}:{number}: a count outside 0 to 1023")
+        searches.append((tuple(values[:4]), values[4], values[5:]))
+    if not searches:
+        raise ValueError(f"{path}: no search")
+    return searches
+
+
+def model_search(ratio, shift, counts):
+    """Lines the search harness should write, from the model's search and presets."""
+    n_int, num, den, fractional = ratio
+    ratio = (n_int, num, den, bool(fractional))
+    search = logic.BandSearch(*ratio)
+    lines = []
+    while not search.done:
+        code, window = search.code(), search.window()
+        count = counts[code] * window // logic.CHECK_WINDOW
+        lines.append(f"step {search.step_index} {code} {' '.join(map(str, logic.split_code(code)))} {window} "
+                     f"{logic.target_count(window, *ratio)} {count}")
+        search.record(count)
+    chosen = search.chosen
+    lines.append(f"chosen {chosen} {' '.join(map(str, logic.split_code(chosen)))}")
+
+    # Check count, then the recount at the end code on the target's side
+    target = logic.target_count(logic.CHECK_WINDOW, *ratio)
+    check = counts[chosen]
+    preset = logic.check_preset(target, check)
+    if preset is None:
+        code = logic.recount_code(target, check)
+        lines.append(f"recount {code}")
+        preset = logic.recount_preset(target, check + shift, code, check)
+    lines.append("done 1" if preset is None else f"done 0 {preset}")
+    return lines
+
+
+def rtl_search(stimulus, work):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing, so the RTL cannot be compared")
+    vvp = work / "band_search_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "band_search_tb", "-o", str(vvp), str(SEARCH_HARNESS),
+                    str(ROOT / "rtl" / "band_search.sv")], check=True, capture_output=True, text=True)
+    out = work / "search.txt"
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+stimulus={stimulus}", f"+out={out}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout or not out.is_file():
+        raise RuntimeError(f"the search harness failed: {result.stdout}{result.stderr}")
+    return out.read_text().split("\n")[:-1]
+
+
+def compare_searches(stimulus, work):
+    searches = read_searches(stimulus)
+    wanted = [line for search in searches for line in model_search(*search)] + ["done"]
+    seen = rtl_search(stimulus, work)
+    assert seen[-1] == "done", "the harness output is cut short"
+    for index, (rtl, model) in enumerate(zip(seen, wanted)):
+        assert rtl == model, f"line {index + 1}: RTL '{rtl}', model '{model}'"
+    assert len(seen) == len(wanted)
+    return wanted
+
+
+def test_split_code():
+    print("every search code splits into 4*trim + band, bands 14 to 17 from code 14 to 45")
+    assert logic.SEARCH_CODE_MAX == 59
+    pairs = [logic.split_code(code) for code in range(60)]
+    assert all(4 * trim + band == code for code, (trim, band) in enumerate(pairs))
+    assert all(0 <= trim <= 7 and 0 <= band <= 31 for trim, band in pairs)
+    assert all(trim == 0 for trim, _ in pairs[:14]) and all(trim == 7 for trim, _ in pairs[46:])
+    assert all(14 <= band <= 17 for _, band in pairs[14:46])
+    assert [logic.split_code(code) for code in (0, 13, 14, 17, 18, 45, 46, 59)] == \
+        [(0, 0), (0, 13), (0, 14), (0, 17), (1, 14), (7, 17), (7, 18), (7, 31)]
+    for code in (-1, 60, 63, 16.0):
+        with pytest.raises(logic.LogicError):
+            logic.split_code(code)
+
+
+def test_search_probes_and_choice():
+    print("every step reads slow: probes 32, 48, 56, 60, 62 and 63, counted at 59 from the fourth step")
+    search = logic.BandSearch(24, 5, 48, True)
+    codes, windows = [], []
+    while not search.done:
+        codes.append(search.code())
+        windows.append(search.window())
+        search.record(0)
+    assert codes == [32, 48, 56, 59, 59, 59] and search.sar == 63 and search.chosen == 59
+    assert windows == [32, 32, 64, 64, 128, 128] and sum(windows) == 448
+
+    print("every step reads fast: code 0, never counted")
+    search = logic.BandSearch(24, 5, 48, True)
+    while not search.done:
+        search.record(1000)
+    assert search.sar == 0 and search.chosen == 0
+
+    print("a 32-cycle distance of 1 weighs as 4 on the 128-cycle scale, and a tie goes to the later step")
+    search = logic.BandSearch(24, 0, 48, False)
+    for count in (48 - 1, 48 + 2, 96 + 3, 96 - 4, 192 + 4, 192 - 5):
+        search.record(count)
+    assert search.best == (4, 38) and search.chosen == 38
+    with pytest.raises(logic.LogicError):
+        search.code()
+
+
+def test_model_search_matches_rtl(tmp_path):
+    print(f"comparing model and RTL searches on {SEARCH_CASES.name}")
+    wanted = compare_searches(SEARCH_CASES, tmp_path)
+
+    # The cases must reach both ends, probes above 59 and every window
+    steps = [line.split() for line in wanted if line.startswith("step ")]
+    chosen = [int(line.split()[1]) for line in wanted if line.startswith("chosen ")]
+    probes_above = [int(words[2]) for words in steps if int(words[1]) >= 3 and int(words[2]) == 59]
+    assert 0 in chosen and 59 in chosen and probes_above
+    assert {int(words[5]) for words in steps} == {32, 64, 128}
+    assert any(line.startswith("recount 1") for line in wanted) and any(line == "recount 1022" for line in wanted)
+    assert "done 1" in wanted and any(line.startswith("done 0") for line in wanted)
+    print(f"{len(chosen)} searches agree")
+
+
+def test_random_searches_match_rtl(tmp_path):
+    generator = random.Random(5)
+    lines = []
+    for _ in range(200):
+        n_int = generator.randrange(16, 32)
+        den = generator.choice([1, 2, 3, 48, 1000, generator.randrange(1, 65536)])
+        ratio = (n_int, generator.randrange(den), den, generator.randrange(2))
+        target = logic.target_count(128, n_int, ratio[1], den, bool(ratio[3]))
+        if generator.random() < 0.5:
+            counts = [min(1023, max(0, target + generator.randint(-6, 6))) for _ in range(60)]
+        else:
+            start, gain = generator.uniform(-250, 30), generator.uniform(1.0, 8.0)
+            counts = [min(1023, max(0, int(target + start + gain * code))) for code in range(60)]
+        lines.append("search " + " ".join(map(str, (*ratio, generator.randint(-3, 3), *counts))))
+    stimulus = tmp_path / "searches.txt"
+    stimulus.write_text("\n".join(lines) + "\n")
+    print(f"comparing {len(lines)} random searches")
+    compare_searches(stimulus, tmp_path)
+
+
+def test_garbled_search_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("search 24 5 48 1 0 " + " ".join(["200"] * 59) + "\n")
+    with pytest.raises(ValueError):
+        read_searches(path)
+    with pytest.raises(RuntimeError):
+        rtl_search(path, tmp_path)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        read_searches(path)

@@ -21,7 +21,7 @@ def typical():
 # Parameters
 
 @pytest.mark.parametrize("key", ["f_ref_hz", "dac_tau_up_s", "divider_delay_s", "release_error_cycles",
-                                 "detector_offset_s", "bands"])
+                                 "detector_offset_s", "codes"])
 def test_missing_parameter_fails(typical, key):
     params = copy.deepcopy(typical)
     del params[key]
@@ -37,13 +37,25 @@ def test_garbled_parameters_fail(typical, tmp_path):
     with pytest.raises(parameters.ParameterError):
         Loop(params, Ratio(24, 5, 48))
     params = copy.deepcopy(typical)
-    params["bands"]["7"][2] = [512, "fast"]
+    params["codes"]["7"][2] = [512, "fast"]
     with pytest.raises(parameters.ParameterError):
-        parameters.band_table(params)
+        parameters.code_table(params)
     params = copy.deepcopy(typical)
-    params["bands"]["7"] = list(reversed(params["bands"]["8"]))
+    params["codes"]["7"] = list(reversed(params["codes"]["8"]))
     with pytest.raises(parameters.ParameterError):
-        parameters.band_table(params)
+        parameters.code_table(params)
+    params = copy.deepcopy(typical)
+    del params["codes"]["59"]
+    with pytest.raises(parameters.ParameterError):
+        parameters.code_table(params)
+    params = copy.deepcopy(typical)
+    params["codes"]["60"] = params["codes"]["59"]
+    with pytest.raises(parameters.ParameterError):
+        parameters.code_table(params)
+    params = copy.deepcopy(typical)
+    params["codes"]["30"], params["codes"]["31"] = params["codes"]["31"], params["codes"]["30"]
+    with pytest.raises(parameters.ParameterError):
+        parameters.code_table(params)
     path = tmp_path / "cut.json"
     path.write_text(json.dumps(typical)[:-40])
     with pytest.raises(parameters.ParameterError):
@@ -134,8 +146,8 @@ def test_detector_sign_follows_the_phase(typical):
     ratio = Ratio(24, 0, 1, False)
     for delay, wanted in ((-100e-12, True), (100e-12, False)):
         loop = Loop(typical, ratio, record=True)
-        band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
-        loop.start_locked(band, code, gear_low=False)
+        trim, band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
+        loop.start_locked(trim, band, code, gear_low=False)
         loop.step_cycle = 1
         loop.step_delay = -delay
         loop.run(3)
@@ -143,15 +155,15 @@ def test_detector_sign_follows_the_phase(typical):
 
 
 @pytest.mark.parametrize("count_phase", [index / 10 for index in range(10)])
-def test_search_takes_band_0(typical, count_phase):
-    print(f"a target just inside band 0 locks in band 0, which the search steps never count, "
+def test_search_takes_code_0(typical, count_phase):
+    print(f"a target just inside code 0 locks at trim 0 and band 0, which the search steps never count, "
           f"count phase {count_phase:.1f}")
-    table = parameters.band_table(typical)
+    table = parameters.code_table(typical)
     ratio = Ratio(24, 5, 48)
     f_ref = (table[0, 0] + 0.1 * (table[0, -1] - table[0, 0])) / ratio.value
     loop = run.cold_loop(typical, ratio, run.default_gear_set(), count_phase, run.LOCK_SEEDS[0], f_ref=f_ref)
     result = run.judge(loop, 0, 2000, run.band_window(ratio), False)
-    assert not loop.cal_fail and result.flag is not None and loop.filter.band == 0
+    assert not loop.cal_fail and result.flag is not None and (loop.trim, loop.filter.band) == (0, 0)
 
 
 def test_preset_stays_off_the_end_rails():
@@ -165,7 +177,7 @@ def test_preset_stays_off_the_end_rails():
 
 def railed_start(typical):
     loop = Loop(typical, Ratio(24, 5, 48))
-    loop.start_locked(0, 0, gear_low=False)
+    loop.start_locked(0, 0, 0, gear_low=False)
     return loop
 
 
@@ -202,13 +214,13 @@ def test_unreachable_target_fails(typical):
 
 
 
-@pytest.mark.parametrize("band_end", [0, 31])
-def test_no_lock_beside_cal_fail(typical, band_end):
-    print(f"a target just beyond band {band_end} rails the integral, asserts cal_fail and never lock")
-    table = parameters.band_table(typical)
-    ratio = Ratio(17, 5, 48) if band_end == 0 else Ratio(29, 5, 48)
-    span = table[band_end, -1] - table[band_end, 0]
-    edge = table[0, 0] - 0.02 * span if band_end == 0 else table[31, -1] + 0.02 * span
+@pytest.mark.parametrize("code_end", [0, logic.SEARCH_CODE_MAX])
+def test_no_lock_beside_cal_fail(typical, code_end):
+    print(f"a target just beyond code {code_end} rails the integral, asserts cal_fail and never lock")
+    table = parameters.code_table(typical)
+    ratio = Ratio(17, 5, 48) if code_end == 0 else Ratio(29, 5, 48)
+    span = table[code_end, -1] - table[code_end, 0]
+    edge = table[0, 0] - 0.02 * span if code_end == 0 else table[code_end, -1] + 0.02 * span
     loop = run.cold_loop(typical, ratio, run.default_gear_set(), 0.0, run.LOCK_SEEDS[0], f_ref=edge / ratio.value)
     loop.run(3000)
     fails = [cycle for cycle, event in loop.events if event == "cal_fail"]
@@ -221,8 +233,8 @@ def test_no_lock_beside_cal_fail(typical, band_end):
 def stored_release(typical):
     ratio = Ratio(24, 5, 48)
     loop = Loop(typical, ratio)
-    band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
-    loop.begin_hold(band, code, stored=True)
+    trim, band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
+    loop.begin_hold(trim, band, code, stored=True)
     loop.state = dtloop.TRACK
     return loop, code
 
@@ -284,8 +296,8 @@ def test_shift_takes_the_stored_integral(typical, stored):
     print(f"the shift {'after a stored-code relock loads the stored integral' if stored else 'after a search loads the mean code'}")
     ratio = Ratio(24, 5, 48)
     loop = Loop(typical, ratio)
-    band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
-    loop.begin_hold(band, code, stored=stored)
+    trim, band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
+    loop.begin_hold(trim, band, code, stored=stored)
     loop.state = dtloop.TRACK
     loop.falling_edge(False)
     loop.falling_edge(True)
@@ -341,9 +353,9 @@ def test_a_run_without_lock_gives_a_lower_bound(typical):
 def test_step_settling_slews_at_the_high_gear_step(typical):
     print("settling of a 600 ps step in the high gear")
     loop = Loop(typical, Ratio(24, 5, 48))
-    band, code = dtloop.preset_for(loop.table, (24 + 5 / 48) * typical["f_ref_hz"])
-    late = run.step_settling(typical, {"band": band, "integral": code})
-    early = run.step_settling(typical, {"band": band, "integral": code, "step_s": 600e-12})
+    trim, band, code = dtloop.preset_for(loop.table, (24 + 5 / 48) * typical["f_ref_hz"])
+    late = run.step_settling(typical, {"trim": trim, "band": band, "integral": code})
+    early = run.step_settling(typical, {"trim": trim, "band": band, "integral": code, "step_s": 600e-12})
     # 240 ps at about 50 ps a cycle
     assert 30e-9 < late < 46e-9
     assert early == pytest.approx(late, rel=0.25)
@@ -351,9 +363,9 @@ def test_step_settling_slews_at_the_high_gear_step(typical):
 
 def test_step_settling_needs_its_start(typical):
     with pytest.raises(run.FigureError):
-        run.step_settling(typical, {"band": 15})
+        run.step_settling(typical, {"trim": 2, "band": 15})
     with pytest.raises(run.FigureError):
-        run.step_settling(typical, {"band": 15, "integral": 600, "f_hz": 3.01e9})
+        run.step_settling(typical, {"trim": 2, "band": 15, "integral": 600, "f_hz": 3.01e9})
 
 
 # Linearised loop and plant file
@@ -370,7 +382,10 @@ def test_plant_file(typical, tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# ") and lines[2] == "corner typ"
     assert lines[4] == "fine_codes 5 0 256 512 768 1023"
-    assert lines[5].split()[:3] == ["band", "0", "1968000000.0"]
+    assert lines[5].split()[:3] == ["code", "0", "1464000000.0"]
+    assert lines[5 + 8].split()[:3] == ["code", "8", "1968000000.0"]
+    assert lines[5 + 59].split()[:2] == ["code", "59"] and len(lines[5 + 59].split()) == 7
+    assert not lines[5 + 60].startswith("code")
     assert lines[-2:] == ["release_error_cycles -4.650", "detector_offset_ps 2.000"]
     params = copy.deepcopy(typical)
     del params["divider_delay_s"]
@@ -506,24 +521,184 @@ def test_next_division_edge_fails_without_dco_edges():
         loop.next_division_edge(ckv, 1e-9, 24, 2.8e-9)
 
 
-def test_guess_band_takes_the_nearest_band():
+def test_guess_code_takes_the_nearest_code():
     from benches.loop import loop
 
-    spacing = loop.guess_frequency(18, 512) - loop.guess_frequency(17, 512)
-    assert loop.guess_band(loop.guess_frequency(17, 512) + 0.4 * spacing) == 17
-    assert loop.guess_band(loop.guess_frequency(17, 512) + 0.6 * spacing) == 18
-    assert loop.guess_band(loop.guess_frequency(17, 512) - 0.6 * spacing) == 16
+    # Code 30 splits into trim 4 and band 14, code 29 into trim 3 and band 17
+    spacing = loop.guess_frequency(14, 512, 4) - loop.guess_frequency(17, 512, 3)
+    assert spacing == pytest.approx(loop.guess_frequency(18, 512) - loop.guess_frequency(17, 512))
+    assert loop.guess_code(loop.guess_frequency(17, 512, 3) + 0.4 * spacing) == 29
+    assert loop.guess_code(loop.guess_frequency(17, 512, 3) + 0.6 * spacing) == 30
+    assert loop.guess_code(loop.guess_frequency(17, 512, 3) - 0.6 * spacing) == 28
+
+
+def test_trim_and_band_units_add_in_the_guess():
+    from benches.loop import loop
+
+    assert loop.guess_frequency(8, 300, 2) == pytest.approx(loop.guess_frequency(16, 300, 0))
+    assert loop.guess_frequency(0, 300, 4) == pytest.approx(loop.guess_frequency(16, 300, 0))
+    assert loop.guess_frequency(9, 300, 2) > loop.guess_frequency(16, 300, 0)
 
 
 def test_relock_waits_a_cycle_for_the_registered_port(typical):
     print("bin_go is taken one falling edge after the press, and the loop tracks the old bin meanwhile")
     ratio = Ratio(24, 5, 48)
     loop = Loop(typical, ratio)
-    band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
-    loop.start_locked(band, code)
+    trim, band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
+    loop.start_locked(trim, band, code)
     loop.run(8)
     other = Ratio(25, 3, 5)
-    loop.relock(other, (band, code))
+    loop.relock(other, (trim, band, code))
     assert loop.state == dtloop.TRACK and loop.ratio is ratio
     loop.run(1)
     assert loop.state == dtloop.HOLD and loop.ratio is other and not loop.lock
+
+
+# Band search with the trim
+
+@pytest.mark.parametrize("code,split", [(0, (0, 0)), (13, (0, 13)), (14, (0, 14)), (17, (0, 17)), (18, (1, 14)),
+                                        (29, (3, 17)), (30, (4, 14)), (45, (7, 17)), (46, (7, 18)), (59, (7, 31))])
+def test_split_code(code, split):
+    assert logic.split_code(code) == split
+
+
+def test_split_code_refuses_codes_outside_the_range():
+    for code in (-1, 60):
+        with pytest.raises(logic.LogicError):
+            logic.split_code(code)
+
+
+@pytest.mark.parametrize("window,fraction", [(32, 2), (64, 4), (128, 8)])
+def test_target_count_takes_the_window(window, fraction):
+    print(f"target over {window} cycles at N = 24 + 1/2")
+    assert logic.target_count(window, 24, 1, 2, True) == window * 24 // 16 + fraction // 2
+    assert logic.target_count(window, 24, 1, 2, False) == window * 24 // 16
+    # 16 * 3/16 = 3 sixteenths round to 0, 1 and 2 counts with ties up
+    assert logic.target_count(window, 24, 3, 16, True) - window * 24 // 16 == {32: 0, 64: 1, 128: 2}[window]
+    with pytest.raises(logic.LogicError):
+        logic.target_count(48, 24, 1, 2, True)
+
+
+def search_with(table, f_ref, ratio):
+    """Six-step search against a table of frequencies by search code, counting exactly.
+
+    Returns the chosen code and the probes with their distances on the 128-cycle scale.
+    """
+    search = logic.BandSearch(ratio.n_int, ratio.num, ratio.den, ratio.fractional)
+    probes = []
+    while not search.done:
+        code, window = search.code(), search.window()
+        count = int(table[code] * window / (16 * f_ref))
+        target = logic.target_count(window, ratio.n_int, ratio.num, ratio.den, ratio.fractional)
+        probes.append((code, abs(count - target) * 128 // window))
+        search.record(count)
+    return search.chosen, probes
+
+
+def test_search_takes_six_steps_and_the_nearest_code():
+    table = 2.0e9 + 30e6 * np.arange(60)
+    f_ref = 125e6
+    for target_code in (3, 14, 30, 31, 45, 58):
+        value = (table[target_code] + 7e6) / f_ref
+        n_int = int(value)
+        num = int(round((value - n_int) * 1000))
+        ratio = Ratio(n_int, num, 1000) if num else Ratio(n_int, 0, 1, False)
+        chosen, probes = search_with(table, f_ref, ratio)
+        print(f"target at code {target_code}: probes and distances {probes}, chosen {chosen}")
+        assert len(probes) == 6 and probes[0][0] == 32 and probes[1][0] in (16, 48)
+        least = min(distance for _, distance in probes)
+        assert chosen == [code for code, distance in probes if distance == least][-1]
+        # One count of a 32-cycle window is 62.5 MHz
+        assert abs(table[chosen] - ratio.value * f_ref) < 62.5e6 + 30e6
+
+
+def test_search_clamps_its_probes_to_code_59():
+    table = 2.0e9 + 50e6 * np.arange(60)
+    chosen, probes = search_with(table, 200e6, Ratio(30, 0, 1, False))
+    codes = [code for code, _ in probes]
+    print(f"target above code 59: probes {codes}, chosen {chosen}")
+    assert max(codes) == 59 and codes[-1] == 59 and chosen == 59
+
+
+def test_search_ends_at_code_0_when_every_step_reads_fast():
+    table = 2.0e9 + 50e6 * np.arange(60)
+    chosen, probes = search_with(table, 125e6, Ratio(16, 0, 1, False))
+    codes = [code for code, _ in probes]
+    print(f"target below code 1: probes {codes}, chosen {chosen}")
+    assert codes == [32, 16, 8, 4, 2, 1] and chosen == 0
+
+
+def test_relock_loads_the_stored_trim(typical):
+    print("a relock loads the stored trim with the band and the integral code")
+    ratio = Ratio(24, 5, 48)
+    loop = Loop(typical, ratio)
+    trim, band, code = dtloop.preset_for(loop.table, ratio.value * typical["f_ref_hz"])
+    loop.start_locked(trim, band, code)
+    loop.run(4)
+    other = (trim + 1, band - 4, code)
+    loop.relock(Ratio(25, 3, 5), other)
+    loop.run(2)
+    assert loop.state == dtloop.HOLD and (loop.trim, loop.filter.band, loop.filter.integral_code) == other
+    f_want = loop.table[4 * other[0] + other[1], other[2]]
+    assert loop.f_goal == pytest.approx(f_want)
+
+
+def test_cold_start_stores_the_chosen_trim(typical):
+    print("a cold start at N = 24 + 5/48 stores the trim of the code it chose")
+    ratio = Ratio(24, 5, 48)
+    loop = Loop(typical, ratio)
+    loop.cold_start()
+    loop.run(1400)
+    assert loop.lock and loop.stored is not None
+    trim, band, integral = loop.stored
+    table = parameters.code_table(typical)
+    assert (trim, band) == logic.split_code(4 * trim + band)
+    assert table[4 * trim + band, 0] < ratio.value * 125e6 < table[4 * trim + band, -1]
+
+
+# Loop bench start codes
+
+def fake_dco(monkeypatch, frequency):
+    from benches.loop import loop
+
+    measured = []
+
+    def measure_dco(corner, points, name):
+        measured.extend(points)
+        return {point: frequency(*point) for point in points}
+
+    monkeypatch.setattr(loop, "measure_dco", measure_dco)
+    return measured
+
+
+def test_find_code_takes_the_code_nearest_the_target(monkeypatch):
+    from benches.loop import loop
+
+    # 60 MHz a code from 1.4 GHz, so 3.0130 GHz lies between codes 26 and 27, nearer 27
+    measured = fake_dco(monkeypatch, lambda code, fine: 1.4e9 + 60e6 * code + 0.17e6 * (fine - 512))
+    code, table = loop.find_code(None, "search")
+    print(f"searched codes {sorted(point[0] for point in measured)}, chose {code}")
+    assert code == 27 and all(fine == 512 for _, fine in measured)
+    assert len(measured) <= 6 and table[(27, 512)] == pytest.approx(1.4e9 + 60e6 * 27)
+
+
+def test_transistor_preset_splits_the_code(monkeypatch):
+    from benches.loop import loop
+
+    fake_dco(monkeypatch, lambda code, fine: 1.4e9 + 60e6 * code + 0.17e6 * (fine - 512))
+    trim, band, integral, start = loop.transistor_preset(None)
+    print(f"preset trim {trim}, band {band}, integral {integral}")
+    assert (trim, band) == logic.split_code(27) == (3, 15)
+    assert integral == round(512 + (loop.F_TARGET - 1.4e9 - 60e6 * 27) / 0.17e6)
+    assert start["trim"] == 3 and start["band"] == 15
+    assert start["code_spacing_hz"] == pytest.approx(60e6)
+    settling = loop.model_settling(start)
+    print(f"model settling of the start: {settling * 1e9:.2f} ns")
+    assert 20e-9 < settling < 60e-9
+
+
+def test_logic_presets_carry_the_trim():
+    from benches.loop import loop
+
+    assert loop.logic_parameters(3, 15, 400)["RESET_TRIM"] == 3
+    assert loop.logic_parameters(6, 14, 400)["RESET_BAND"] == 14

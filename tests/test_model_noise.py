@@ -1,12 +1,15 @@
 """Tests of the jitter and spur measurements"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import noise
-from model.dtloop import shaped_noise
+from model import linear, logic, noise, params as parameters, run
+from model.dtloop import Ratio, shaped_noise
+
+CASES = Path(__file__).parent / "cases"
 
 F_REF = 125e6
 F_OUT = 3e9
@@ -119,3 +122,53 @@ def test_folded_term_from_the_settling_asymmetry():
     assert parameters.rho_e(params) == pytest.approx(0.25)
     params["dac_tau_up_s"], params["dac_tau_down_s"] = 1e-9, -1e-9
     assert parameters.rho_e(params) == pytest.approx(-0.25)
+
+
+# Folded term
+
+@pytest.fixture(scope="module")
+def typical():
+    return parameters.load(CASES / "params_typ.json")
+
+
+def test_folded_jitter_integrates_the_level_through_the_loop(typical):
+    ratio = Ratio(24, 5, 48)
+    gears = logic.default_gears(True)
+    f_out = ratio.value * typical["f_ref_hz"]
+    value, power = noise.folded_jitter(typical, ratio, gears, 1e-7)
+    print(f"folded jitter {value * 1e12:.2f} ps for 1e-7 rad^2/Hz over {power / 1e6:.3f} MHz of |H|^2")
+    assert 2e6 < power < 8e6
+    assert value == pytest.approx(math.sqrt(1e-7 * power) / (2 * math.pi * f_out), rel=1e-9)
+    assert noise.folded_jitter(typical, ratio, gears, 4e-7)[0] == pytest.approx(2 * value, rel=1e-9)
+
+    # In band |H| is one, so 100 to 200 kHz gives about 100 kHz
+    shape = linear.gear_bandwidths(typical, ratio.value, 5, 48, gears)
+    low = linear.in_band_power(125e6, f_out, shape["fine_hz"], gears.kp_low, gears.ki_low, shape["sigma_t_s"],
+                               100e3, 200e3)
+    assert low == pytest.approx(100e3, rel=0.1)
+    with pytest.raises(parameters.ParameterError):
+        linear.in_band_power(125e6, f_out, shape["fine_hz"], gears.kp_low, gears.ki_low, shape["sigma_t_s"],
+                             100e3, 80e6)
+
+
+def test_folded_term_follows_rho_squared(typical):
+    ratio = Ratio(24, 5, 48)
+    levels = []
+    for lag in (0.5e-9, 1.0e-9):
+        params = dict(typical, dac_tau_up_s=-lag, dac_tau_down_s=lag)
+        level, rho, sigma_dn = noise.folded_analytic(params, ratio)
+        print(f"lags -{lag * 1e9:.1f} and +{lag * 1e9:.1f} ns: rho_e {rho:.4f}, sigma(dN) {sigma_dn:.3f}")
+        assert rho == pytest.approx(2 * lag * 125e6)
+        assert level == pytest.approx((2 * math.pi * rho * sigma_dn) ** 2 / 125e6)
+        levels.append(level)
+    assert levels[1] == pytest.approx(4 * levels[0])
+    swapped = dict(typical, dac_tau_up_s=1e-9, dac_tau_down_s=-1e-9)
+    assert noise.folded_analytic(swapped, ratio)[1] == pytest.approx(-0.25)
+
+
+def test_folded_figures_add_in_quadrature():
+    fractional = {"jitter_s": 30e-12, "folded": {"jitter_s": 40e-12, "rho_e": -0.4}}
+    time_ps, folded_ps, total_ps, target_ps = run.folded_figures(fractional)
+    assert (time_ps, folded_ps) == pytest.approx((30, 40))
+    assert total_ps == pytest.approx(50)
+    assert target_ps == pytest.approx(10)

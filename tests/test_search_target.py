@@ -39,10 +39,10 @@ def ratios(small_den, large_dens, seed=1):
 
 
 def test_rounding_shifts_match_exact_rounding():
-    print("comparing floor((q + 2)/4) and floor((q + 1)/2) with exact rounding")
+    print("comparing floor((q + 4)/8), floor((q + 2)/4) and floor((q + 1)/2) with exact rounding")
     checked = 0
     for num, den in ratios(1024, 4000):
-        for window in (64, 128):
+        for window in (32, 64, 128):
             fraction = logic.target_count(window, 0, num, den, True)
             assert fraction == rounded(window, num, den), f"W = {window}, num/den = {num}/{den}"
             checked += 1
@@ -50,10 +50,20 @@ def test_rounding_shifts_match_exact_rounding():
 
 
 def test_integer_mode_has_no_fraction():
+    assert logic.target_count(32, 24, 5, 48, False) == 48
     assert logic.target_count(64, 24, 5, 48, False) == 96
     assert logic.target_count(128, 31, 1, 2, False) == 248
-    with pytest.raises(logic.LogicError):
-        logic.target_count(256, 24, 5, 48, True)
+    for window in (16, 48, 256):
+        with pytest.raises(logic.LogicError):
+            logic.target_count(window, 24, 5, 48, True)
+
+
+def test_short_window_ties_round_up():
+    print("2*num/den rounds 1/4 to 1 and just under 1/4 to 0")
+    assert logic.target_count(32, 24, 1, 4, True) == 48 + 1
+    assert logic.target_count(32, 24, 24, 100, True) == 48
+    assert logic.target_count(32, 24, 3, 4, True) == 48 + 2
+    assert logic.target_count(32, 24, 5, 48, True) == 48
 
 
 def test_rtl_targets_match_model(tmp_path):
@@ -80,5 +90,5 @@ def test_rtl_targets_match_model(tmp_path):
     assert len(lines) == len(cases) + 1
 
     for (n_int, num, den, frac), line in zip(cases, lines):
-        wanted = [logic.target_count(window, n_int, num, den, bool(frac)) for window in (64, 128)]
+        wanted = [logic.target_count(window, n_int, num, den, bool(frac)) for window in (32, 64, 128)]
         assert [int(word) for word in line.split()] == wanted, f"{n_int} + {num}/{den}, frac {frac}"

@@ -11,11 +11,12 @@ from benches.loop import loop
 from benches.loop.loop import Corner, LoopError
 from benches.measure import MeasureError
 
-FIGURES = ["jitter_int_ps", "jitter_frac_ps", "cold_lock_us", "cold_lock_int_us", "relock_us",
-           "relock_int_us", "spur_dbc", "edge_case_failures"]
+FIGURES = ["jitter_int_ps", "jitter_frac_ps", "jitter_frac_time_ps", "folded_ps", "rho_e", "cold_lock_us",
+           "cold_lock_int_us", "relock_us", "relock_int_us", "spur_dbc", "edge_case_failures"]
 
-# Each worker runs its decks one after another, so this is also the most ngspice runs at once
-# Set MODEL_BENCH_WORKERS to run fewer on a shared machine.
+# Each worker runs its decks one after another, so this is also the most ngspice runs at once,
+# and the model's lock runs take no more worker processes. Set MODEL_BENCH_WORKERS to run
+# fewer on a shared machine.
 WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "4"))
 
 
@@ -94,23 +95,27 @@ def measure_blocks(corner):
             measurements.fail()
             raise
 
-    band, code = point
+    trim, band, code = point
     deck = "model bench (extracted DCO cells, schematic rest)"
     return {
         "corner": corner.name, "vdd": corner.vdd, "vcc": corner.vcc, "temp": corner_temperature(),
         "f_ref_hz": blocks.F_REF,
-        "bands": tables["bands"],
+        "codes": tables["codes"],
+        "same_code": tables["same_code"],
         "dac_tau_up_s": tau_up, "dac_tau_down_s": tau_down,
         "divider_delay_s": delay, "release_error_cycles": release,
         "detector_offset_s": offset, "detector_noise_s": detector_noise,
         "ref_jitter_s": reference_jitter,
         "noise": noise,
         "sources": {
-            "bands": f"{deck}, dco_table and dco_target decks on benches/dco_fixture.inc: each code's "
-                     "frequency from its operating-point DCO supply current (one dc sweep through every "
-                     "code) through a monotonic map of "
+            "codes": f"{deck}, dco_table and dco_target decks on benches/dco_fixture.inc: the frequency of "
+                     "every search code 4*trim + band, split as the logic splits it, from its operating-point "
+                     "DCO supply current (one dc sweep through every code) through a monotonic map of "
                      f"{len(tables['measured'])} transient points, each run at 50 steps of its own cycle from a "
                      "rough transient, the points near 3.0 and 3.013 GHz as measured",
+            "same_code": "rows of search code, trim, its own split's trim, relative supply current difference, "
+                         "frequency difference in Hz through the map and that difference in code steps, "
+                         "from the same dc sweep",
             "dac_tau": f"{deck}, dac_step deck: fine code stepped by {blocks.PROPORTIONAL_STEP} LSB up and back "
                        f"at band {band} through the fixture's 1 kohm drivers with 30 ps edges, lag of each step: "
                        "phase lost against an instant step over the frequency change, negative after an overshoot",
@@ -125,7 +130,7 @@ def measure_blocks(corner):
                               "divided by the div_win slope",
             "ref_jitter": f"{deck}, reference_noise deck: estimate from .noise of the input buffer at its "
                           "trip point divided by the ref_clk slew",
-            "noise": f"{deck}, isf and bias_noise decks at band {band}, fine {code}: estimate from "
+            "noise": f"{deck}, isf and bias_noise decks at trim {trim}, band {band}, fine {code}: estimate from "
                      f"{blocks.KICKS} charge kicks into a stage 1 collector and .noise of the collector "
                      f"current at {blocks.BIAS_POINTS} frozen bias points; current path from .noise of "
                      "the sense mirror node times the measured frequency gain (dco_target deck)",
@@ -172,7 +177,7 @@ def main():
         print(f"model: FAILED: the loop model cannot be imported ({error}), so no figure exists", file=sys.stderr)
         return 1
     try:
-        figures = run.figures(params, timed_progress())
+        figures = run.figures(params, timed_progress(), workers=max(1, min(WORKERS, run.LOCK_WORKERS)))
     except ValueError as error:
         print(f"model: FAILED: the model rejected the measured parameters: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,7 @@ from benches import measure
 from benches.loop import loop
 from benches.loop.loop import CODE_LINES, LoopError, control, count_steps, set_codes
 from benches.measure import MeasureError
+from model.logic import SEARCH_CODE_MAX, split_code
 
 F_REF = loop.F_REF
 F_INTEGER = 24 * F_REF
@@ -17,12 +18,16 @@ F_FRACTIONAL = loop.F_TARGET
 
 # DCO tables
 TABLE_CODES = [0, 512, 1023]
-CALIBRATION = [(0, 0), (6, 512), (12, 512), (18, 512), (24, 512), (31, 1023)]
+CALIBRATION_CODES = [(0, 0), (10, 512), (20, 512), (30, 512), (40, 512), (50, 512), (59, 1023)]
+# Search codes read once more at other trims, as (search code, trim), at mid-scale
+SAME_CODE_TRIMS = [(16, 2), (16, 4), (30, 2), (44, 4)]
 STEPS_PER_PERIOD = 50
 TABLE_PERIODS = 9
 ROUGH_PERIODS = 6
 SWEEP_STEP = 0.25
 CURRENT_AGREEMENT = 1e-4
+# Currents this close are one point of the frequency map: 1e-6 of 3 mA is 3 nA, under the 20 nA of a fine LSB
+SAME_CURRENT = 1e-6
 SENSE_NODE = "xdco.xcore.mirror_gate"
 SENSE_CURRENT = 10e-6
 
@@ -283,13 +288,49 @@ def noise_deck(corner, title):
         ".option noopiter"]
 
 
+def code_point(search_code, fine):
+    """Table point (trim, band, fine) of a search code split as the logic splits it."""
+    return (*split_code(search_code), fine)
+
+
+def search_code(point):
+    trim, band, _ = point
+    return 4 * trim + band
+
+
+def point_name(point):
+    trim, band, fine = point
+    return f"code {search_code(point)} (trim {trim}, band {band}), fine {fine}"
+
+
+CALIBRATION = [code_point(code, fine) for code, fine in CALIBRATION_CODES]
+
+
 def table_order():
-    """Table points in an order where neighbours differ in the band or the fine code only."""
+    """Table points of every search code, each next to the one before it in its code or fine code."""
     points = []
-    for band in range(32):
-        codes = TABLE_CODES if band % 2 == 0 else TABLE_CODES[::-1]
-        points += [(band, code) for code in codes]
+    for code in range(SEARCH_CODE_MAX + 1):
+        fines = TABLE_CODES if code % 2 == 0 else TABLE_CODES[::-1]
+        points += [code_point(code, fine) for fine in fines]
     return points
+
+
+def same_code_points():
+    """Mid-scale points of a few search codes at a trim other than their own split."""
+    points = []
+    for code, trim in SAME_CODE_TRIMS:
+        if split_code(code)[0] == trim or not 0 <= code - 4 * trim <= 31:
+            raise LoopError(f"code {code} at trim {trim} is not a second split of that code")
+        points.append((trim, code - 4 * trim, 512))
+    return points
+
+
+def point_levels(point):
+    """Code line levels of a (trim, band, fine) point, or of a (band, fine) point at the reset trim."""
+    if len(point) == 3:
+        trim, band, fine = point
+        return loop.code_levels(band, fine, trim)
+    return loop.code_levels(*point)
 
 
 def index_drivers(corner, points):
@@ -299,12 +340,16 @@ def index_drivers(corner, points):
     dc sweep of the index walks through the points and starts every one from the
     solution before it.
     """
-    levels = [loop.code_levels(band, code) for band, code in points]
-    last = len(points) - 1
+    return level_drivers(corner, [point_levels(point) for point in points])
+
+
+def level_drivers(corner, levels):
+    """Fixture lines whose code drivers step through the given code levels on code_index."""
+    last = len(levels) - 1
     replaced = {}
     for line in CODE_LINES:
         corners = [(0, levels[0][line])]
-        for index in range(1, len(points)):
+        for index in range(1, len(levels)):
             if levels[index][line] != levels[index - 1][line]:
                 corners += [(index - 1, levels[index - 1][line]), (index, levels[index][line])]
         corners.append((max(last, 1), levels[-1][line]))
@@ -425,63 +470,78 @@ def sweep_complete(corner, name, points):
 def settled_frequency(corner, name, point, edges_needed=8):
     edges = loop.ckv_edges(corner.waveform(name, ["v(ckv_p)", "v(ckv_n)"]))
     if len(edges) < edges_needed:
-        raise LoopError(f"DCO at band {point[0]}, fine {point[1]} gives {len(edges)} edges")
+        raise LoopError(f"DCO at {point_name(point)} gives {len(edges)} edges")
     return measure.frequency(edges[-5:])
 
 
 def frequency_map(currents, frequencies):
-    """Monotonic map from the DCO supply current to its frequency."""
+    """Monotonic map from the DCO supply current to its frequency.
+
+    Two codes one coarse unit apart in band and 341 LSB apart in fine code draw the same
+    current to within a few nA, and their frequencies then differ only by the read's own
+    error, so points whose currents agree within SAME_CURRENT are read as one point.
+    """
     pairs = sorted(zip(currents, frequencies))
-    current = np.array([pair[0] for pair in pairs])
-    frequency = np.array([pair[1] for pair in pairs])
-    if np.any(np.diff(current) <= 0) or np.any(np.diff(frequency) <= 0):
+    groups = []
+    for current, frequency in pairs:
+        if groups and abs(current - groups[-1][-1][0]) <= SAME_CURRENT * abs(current):
+            groups[-1].append((current, frequency))
+        else:
+            groups.append([(current, frequency)])
+    current = np.array([np.mean([pair[0] for pair in group]) for group in groups])
+    frequency = np.array([np.mean([pair[1] for pair in group]) for group in groups])
+    if len(current) < 2 or np.any(np.diff(current) <= 0) or np.any(np.diff(frequency) <= 0):
         raise LoopError("DCO frequency does not rise with its supply current")
     return PchipInterpolator(current, frequency, extrapolate=False)
 
 
 def dco_tables(corner):
-    """Frequency of every band at the table codes and near the two targets.
+    """Frequency of every search code at the table codes and near the two targets.
 
     Every point's frequency is read from its operating-point supply current through
     a map of transient points, because a transient a point costs 8 to 12 s of CPU.
-    The ring sees the codes only through the array current, so the map holds for
-    every code. The points near the targets are transients of their own.
+    The ring sees the codes only through the array current, and the trim and band
+    units are the same cells on the same tail, so the map holds for every code. The
+    points near the targets are transients of their own.
     """
     points = table_order()
-    order = {point: index for index, point in enumerate(points)}
+    checks = same_code_points()
+    swept = points + checks
+    order = {point: index for index, point in enumerate(swept)}
 
     # Currents of every table point, and rough frequencies to size the calibration
-    lines = sweep_deck(corner, "arubang DCO table currents and rough calibration", points)
-    sweeps = ["set numdgt=10", *sweep_lines("dco_currents", len(points))]
-    transients = [point_tran(order[point], loop.guess_frequency(*point), f"dco_rough_{index}", ROUGH_PERIODS)
+    lines = sweep_deck(corner, "arubang DCO table currents and rough calibration", swept)
+    sweeps = ["set numdgt=10", *sweep_lines("dco_currents", len(swept))]
+    transients = [point_tran(order[point], loop.guess_frequency(point[1], point[2], point[0]),
+                             f"dco_rough_{index}", ROUGH_PERIODS)
                   for index, point in enumerate(CALIBRATION)]
     run_points(corner, "dco_table", lines, sweeps, transients,
-               lambda: sweep_complete(corner, "dco_currents", points))
-    currents = swept_currents(corner, "dco_currents", points)
+               lambda: sweep_complete(corner, "dco_currents", swept))
+    currents = swept_currents(corner, "dco_currents", swept)
     sized = {point: settled_frequency(corner, f"dco_rough_{index}", point, 6)
              for index, point in enumerate(CALIBRATION)}
     mapping = frequency_map([currents[point] for point in CALIBRATION], list(sized.values()))
-    progress(f"{len(points)} operating points, {len(CALIBRATION)} rough transients from "
+    progress(f"{len(swept)} operating points, {len(CALIBRATION)} rough transients from "
              f"{sized[CALIBRATION[0]] / 1e9:.4f} to {sized[CALIBRATION[-1]] / 1e9:.4f} GHz")
 
-    # Codes near the targets in the two bands nearest mid-scale
+    # Codes near the targets, the two nearest mid-scale
     rough = {point: float(mapping(currents[point])) for point in points}
     near = {}
     for target in (F_INTEGER, F_FRACTIONAL):
         found = []
-        for band in range(32):
-            codes = [rough[(band, code)] for code in TABLE_CODES]
-            if codes[0] < target < codes[-1]:
-                code = int(round(np.interp(target, codes, TABLE_CODES)))
-                found.append((abs(code - 512), band, code))
+        for code in range(SEARCH_CODE_MAX + 1):
+            values = [rough[code_point(code, fine)] for fine in TABLE_CODES]
+            if values[0] < target < values[-1]:
+                fine = int(round(np.interp(target, values, TABLE_CODES)))
+                found.append((abs(fine - 512), code, fine))
         if not found:
-            raise LoopError(f"no band reaches {target / 1e9:.4f} GHz")
-        near[target] = [(band, code) for _, band, code in sorted(found)[:2]]
+            raise LoopError(f"no search code reaches {target / 1e9:.4f} GHz")
+        near[target] = [code_point(code, fine) for _, code, fine in sorted(found)[:2]]
     extra = sorted({point for target in near for point in near[target]})
     noise_point = near[F_FRACTIONAL][0]
     for point in extra:
-        band, code = point
-        sized[point] = float(np.interp(code, TABLE_CODES, [rough[(band, value)] for value in TABLE_CODES]))
+        row = [rough[code_point(search_code(point), fine)] for fine in TABLE_CODES]
+        sized[point] = float(np.interp(point[2], TABLE_CODES, row))
 
     # Calibration and target transients sized from their rough frequencies
     second = sorted(set(CALIBRATION) | set(extra))
@@ -504,7 +564,7 @@ def dco_tables(corner):
         currents[point] = second_currents[point]
     for point in CALIBRATION:
         if abs(second_currents[point] / currents[point] - 1) > CURRENT_AGREEMENT:
-            raise LoopError(f"band {point[0]}, fine {point[1]} draws {second_currents[point]:.6g} A in one "
+            raise LoopError(f"{point_name(point)} draws {second_currents[point]:.6g} A in one "
                             f"sweep and {currents[point]:.6g} A in the other")
     calibration_map = frequency_map([currents[point] for point in CALIBRATION],
                                     [measured[point] for point in CALIBRATION])
@@ -512,30 +572,34 @@ def dco_tables(corner):
     progress(f"{len(CALIBRATION)} calibration transients from {measured[CALIBRATION[0]] / 1e9:.5f} to "
              f"{measured[CALIBRATION[-1]] / 1e9:.5f} GHz, each sized from its rough frequency")
     for point in extra:
-        progress(f"band {point[0]} at fine code {point[1]}: {measured[point] / 1e9:.5f} GHz, "
+        progress(f"{point_name(point)}: {measured[point] / 1e9:.5f} GHz, "
                  f"{(float(calibration_map(currents[point])) / measured[point] - 1) * 1e6:.0f} ppm from the map")
+    same_code = same_code_differences(currents, mapping, checks)
 
     # Noise of the array current at the noise point
-    analysis = set_codes(corner, *noise_point)
+    trim, band, fine = noise_point
+    analysis = set_codes(corner, band, fine, trim)
     analysis += [f"noise v({SENSE_NODE}) isense dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
                  "setplot noise1", "wrdata dco_sense_noise.txt inoise_spectrum", "destroy all"]
     corner.ngspice("dco_sense_noise", noise_deck(corner, "arubang DCO array current noise") + control(analysis))
 
     # Table from the map, with every transient point as measured
-    bands = {}
-    for band in range(32):
-        codes = sorted({code for point_band, code in currents if point_band == band})
+    codes = {}
+    for code in range(SEARCH_CODE_MAX + 1):
+        trim, band = split_code(code)
+        fines = sorted({point[2] for point in currents if point[:2] == (trim, band)})
         row = []
-        for code in codes:
-            value = measured.get((band, code))
+        for fine in fines:
+            point = (trim, band, fine)
+            value = measured.get(point)
             if value is None:
-                value = float(mapping(currents[(band, code)]))
+                value = float(mapping(currents[point]))
             if not math.isfinite(value):
-                raise LoopError(f"band {band}, fine {code} lies outside the calibrated currents")
-            row.append([code, value])
+                raise LoopError(f"{point_name(point)} lies outside the calibrated currents")
+            row.append([fine, value])
         if np.any(np.diff([value for _, value in row]) <= 0):
-            raise LoopError(f"band {band} does not rise with the fine code")
-        bands[str(band)] = row
+            raise LoopError(f"code {code} does not rise with the fine code")
+        codes[str(code)] = row
 
     # Frequency gain of the array current at the noise point
     sense = read_columns(corner.folder / "dco_sense.txt", ["i-sweep", "i(vdco)"])
@@ -548,10 +612,35 @@ def dco_tables(corner):
     gain = slope * (sense_on - sense_off) / SENSE_CURRENT
     spectrum = read_columns(corner.folder / "dco_sense_noise.txt", ["frequency", "inoise_spectrum"])
     return {
-        "bands": bands, "measured": measured, "noise_point": noise_point,
+        "codes": codes, "measured": measured, "noise_point": noise_point, "same_code": same_code,
         "frequency_gain": gain,
         "sense_noise": fit_white_flicker(spectrum["frequency"], spectrum["inoise_spectrum"] ** 2),
     }
+
+
+def same_code_differences(currents, mapping, checks):
+    """Current and frequency of each check point against the same search code at its own split.
+
+    Returns rows of (search code, trim, own trim, relative current difference, frequency
+    difference in Hz, that difference over the code's step to the next code).
+    """
+    rows = []
+    for point in checks:
+        code = search_code(point)
+        own = code_point(code, point[2])
+        neighbour = code_point(min(code + 1, SEARCH_CODE_MAX), point[2])
+        lower = code_point(max(code - 1, 0), point[2])
+        current, reference = currents[point], currents[own]
+        f_point, f_own = float(mapping(current)), float(mapping(reference))
+        step = (float(mapping(currents[neighbour])) - float(mapping(currents[lower]))) \
+            / max(search_code(neighbour) - search_code(lower), 1)
+        if not all(math.isfinite(value) for value in (f_point, f_own, step)) or step <= 0:
+            raise LoopError(f"{point_name(point)} lies outside the calibrated currents")
+        rows.append((code, point[0], own[0], current / reference - 1, f_point - f_own, (f_point - f_own) / step))
+        progress(f"same code {code} at trim {point[0]} against trim {own[0]}: current "
+                 f"{(current / reference - 1) * 1e6:+.0f} ppm, frequency {(f_point - f_own) / 1e6:+.3f} MHz, "
+                 f"{(f_point - f_own) / step:+.3f} of a code step")
+    return rows
 
 
 def printed(text, name):
@@ -563,9 +652,11 @@ def printed(text, name):
 
 def code_step_sources(corner, start, end, times):
     """alter lines that move the code lines from start to end and back at the given times."""
-    band = start[0]
-    levels = [loop.code_levels(band, code) for code in (start[1], end[1])]
-    lines = set_codes(corner, *start)
+    trim, band, _ = start
+    if end[:2] != (trim, band):
+        raise LoopError("a fine-code step keeps its trim and band")
+    levels = [loop.code_levels(band, code, trim) for code in (start[2], end[2])]
+    lines = set_codes(corner, band, start[2], trim)
     for line in CODE_LINES:
         if levels[0][line] == levels[1][line]:
             continue
@@ -580,13 +671,13 @@ def code_step_sources(corner, start, end, times):
 
 def dac_settling(corner, point, frequency):
     """Time constants of the ring frequency after a proportional step up and down."""
-    band, code = point
+    trim, band, code = point
     low = max(0, code - PROPORTIONAL_STEP // 2)
     high = low + PROPORTIONAL_STEP
     turns = [STEP_START, STEP_START + STEP_HOLD]
     stop = STEP_START + 2 * STEP_HOLD
     step = 1 / frequency / STEPS_PER_PERIOD
-    analysis = code_step_sources(corner, (band, low), (band, high), turns)
+    analysis = code_step_sources(corner, (trim, band, low), (trim, band, high), turns)
     analysis += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", *count_steps("dac_step", ["v(ckv_p)", "v(ckv_n)"])]
     corner.ngspice("dac_step", loop.dco_deck(corner, "arubang fine-code step") + control(analysis))
     edges = loop.ckv_edges(corner.waveform("dac_step", ["v(ckv_p)", "v(ckv_n)"]))
@@ -596,7 +687,7 @@ def dac_settling(corner, point, frequency):
     f_back = frequency_between(edges, stop - STEP_WINDOW, stop)
     tau_up = step_tau(edges, turns[0], turns[1] - STEP_WINDOW, turns[1], f_low, f_high)
     tau_down = step_tau(edges, turns[1], stop - STEP_WINDOW, stop, f_high, f_back)
-    progress(f"fine {low} to {high} at band {band}: {f_low / 1e9:.5f} to {f_high / 1e9:.5f} GHz and back to "
+    progress(f"fine {low} to {high} at trim {trim}, band {band}: {f_low / 1e9:.5f} to {f_high / 1e9:.5f} GHz and back to "
              f"{f_back / 1e9:.5f} GHz, lag up {tau_up * 1e12:.0f} ps, down {tau_down * 1e12:.0f} ps")
     return tau_up, tau_down
 
@@ -614,7 +705,7 @@ def kick_source(times, charge):
 
 def ring_noise(corner, point, frequency, sense):
     """Phase noise of the ring from kicks and noise at frozen bias points, and of the array current."""
-    band, code = point
+    trim, band, code = point
     period = 1 / frequency
     step = period / STEPS_PER_PERIOD
     start = KICK_SETTLE_PERIODS * period
@@ -625,7 +716,7 @@ def ring_noise(corner, point, frequency, sense):
     # Reference and kicked transients
     lines = loop.dco_deck(corner, "arubang DCO impulse sensitivity")
     lines += [f"ikickisf {KICK_NODE} 0 pwl({kick_source(kick_times, 0.0)})"]
-    analysis = set_codes(corner, band, code)
+    analysis = set_codes(corner, band, code, trim)
     analysis += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                  *count_steps("isf_reference", ["v(ckv_p)", "v(ckv_n)", *inputs]), "destroy all",
                  f"alter @ikickisf[pwl] = [ {kick_source(kick_times, KICK_CHARGE)} ]",
@@ -650,7 +741,7 @@ def ring_noise(corner, point, frequency, sense):
     lines = noise_deck(corner, "arubang DCO noise at frozen bias points")
     lines += [f"iprobe {KICK_NODE} 0 dc 0 ac 1"]
     lines += [f"vhold_{node} xdco.xcore.{node} 0 dc {states[node][0]:.6g}" for node in STAGE_INPUTS]
-    analysis = set_codes(corner, band, code)
+    analysis = set_codes(corner, band, code, trim)
     for index in range(BIAS_POINTS):
         analysis += [f"alter vhold_{node} dc = {states[node][index]:.6g}" for node in STAGE_INPUTS]
         analysis += [f"noise v({KICK_NODE}) iprobe dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",

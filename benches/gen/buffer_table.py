@@ -4,28 +4,30 @@
 TARGET_GHZ = 3.2
 FINE_MIDDLE = 512
 
-# Nominal ckv frequencies of the buffer deck at each corner of the limits file, on the extracted DCO
-# with the corner's models and no mismatch (hand runs of the deck's netlist, build/sim/buffer-table).
-# Every point is a fresh transient at 6 ps steps, measured as the deck's full run measures it, over
-# 2 ns from 0.5 ns. The early figure is the short run's window (0.3 ns to 1.2 ns) of one of them.
+# Nominal ckv frequencies at range_trim 2 on the extracted DCO at each corner of the limits file, with the
+# corner's models and no mismatch. They come from the code tables of the dco bench (signoff sim of the dco
+# bench at typ, slow and fast), whose fixture loads ckv as the buffer deck does: band b at trim 2 is taken
+# as search code 8 + b, and a fine code as the linear share between the code's two fine ends. The early
+# figures keep the ratio of the short run's window to the full window that hand runs of the buffer deck
+# measured on the earlier drawing (1.000045 at typ, 1.001713 at slow, 0.997440 at fast).
 NOMINAL = {
     "typ": {
         "temp": 27,
-        "bands": {17: 2.94222, 20: 3.11215, 23: 3.27830},
-        "fines": {256: 3.07164, 768: 3.15301},
-        "early": (20, 3.11229),
+        "bands": {17: 3.06839, 20: 3.21669, 23: 3.36158},
+        "fines": {256: 3.18032, 768: 3.25305},
+        "early": (20, 3.21683),
     },
     "slow": {
         "temp": 105,
-        "bands": {23: 2.95093, 26: 3.09475, 29: 3.23553},
-        "fines": {256: 3.06300, 768: 3.12638},
-        "early": (26, 3.10005),
+        "bands": {25: 3.08496, 28: 3.20240, 31: 3.31487},
+        "fines": {256: 3.17635, 768: 3.22845},
+        "early": (28, 3.20788),
     },
     "fast": {
         "temp": -20,
-        "bands": {10: 2.90829, 13: 3.11726, 16: 3.32135},
-        "fines": {256: 3.06311, 768: 3.16987},
-        "early": (13, 3.10928),
+        "bands": {9: 3.03461, 12: 3.21479, 15: 3.39100},
+        "fines": {256: 3.16726, 768: 3.26231},
+        "early": (12, 3.20656),
     },
 }
 

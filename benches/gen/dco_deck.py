@@ -8,7 +8,7 @@ TRIMS = 3
 MSB_LINES = 63
 LSB_LINES = 4
 DRIVER_OHMS = "1k"
-GUESS = {"guess_base": "1.81e9", "guess_band": "59e6", "guess_fine": "165e6"}
+GUESS = {"guess_base": "2.13e9", "guess_band": "49.4e6", "guess_fine": "148e6"}
 
 FIXTURE_HEADER = """\
 * DCO test fixture
@@ -64,7 +64,8 @@ cclk_out_n clk_out_n 0 100f
 ikick xdco.xcore.col1_p 0 pulse(0 300u 5p 10p 10p 1p 1)
 
 * Frequency guess
-* Decks size their transients from this rough line in band and fine code.
+* Decks size their transients from this rough line in band and fine code at range_trim 2.
+* Search code c = 4*trim + band lies c - 8 bands along the same line.
 .param """ + " ".join(f"{name}={value}" for name, value in GUESS.items()) + "\n"
 
 

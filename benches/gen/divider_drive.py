@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, read_wrdata  # noqa: E402
+from model.logic import split_code  # noqa: E402
 
 TABLE = ROOT / "benches" / "divider_drive.inc"
 CORNER_FILES = ["signoff/arubang.limits.toml", "runs/crossings.toml"]
@@ -33,9 +34,17 @@ CELLS = ["spice/bias_ptat.sp", "spice/mmd_cml_cell.sp", "spice/out_buffer.sp",
 
 # Model parameters that tell the corners apart, as the bench reads them
 KEYS = ["temp", "vcc", "vdd", "sg13g2_lv_pmos_ctl", "rsh_rppd", "cap_cpara", "vbic_is"]
+# Points of the crossing rows, at = {temp = [-20, 105], vdd = 1.14, vcc = 2.375} at every sign-off corner
+CROSSING_TEMPS = (-20, 105)
+CROSSING_VDD = 1.14
+CROSSING_VCC = 2.375
 TARGET_HZ = 3.0e9
 TARGET_TOLERANCE_HZ = 30e6
-TOP_CODE = (31, 1023)
+TOP_CODE = (59, 1023)
+CODE_MAX = 59
+# Slopes of the frequency guess: one search code, and the fine range of three codes
+CODE_STEP_HZ = 52e6
+LSB_PER_CODE = 341
 STEPS = 100
 SETTLE_S = 2e-9
 MEASURED_PERIODS = 6
@@ -59,15 +68,35 @@ def source_digest():
 
 
 def read_corners():
-    """Every corner of the sign-off and the crossings, by name."""
+    """Every corner of the sign-off and the crossings, by name, with the crossing rows' points."""
     corners = {}
+    signoff = []
     for name in CORNER_FILES:
         with open(ROOT / name, "rb") as handle:
             for corner in tomllib.load(handle).get("corner", []):
                 if corner["name"] in corners and corners[corner["name"]] != corner:
                     raise DriveError(f"corner {corner['name']} differs between the configurations")
                 corners[corner["name"]] = corner
+                if name == CORNER_FILES[0]:
+                    signoff.append(corner)
+
+    # add the crossing rows' points that no named corner covers
+    known = {condition(corner) for corner in corners.values()}
+    for corner in signoff:
+        for temp in CROSSING_TEMPS:
+            point = dict(corner, temp=temp, vdd=CROSSING_VDD,
+                         params=dict(corner.get("params", {}), vcc=CROSSING_VCC))
+            point["name"] = f"{corner['name']}_{'cold' if temp < 27 else 'hot'}_low"
+            if condition(point) not in known:
+                known.add(condition(point))
+                corners[point["name"]] = point
     return corners
+
+
+def condition(corner):
+    """Process, passives, temperature and supplies of a corner."""
+    return (corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"), corner.get("hbt", "typ"),
+            float(corner["temp"]), float(corner["vdd"]), float(corner["params"]["vcc"]))
 
 
 def header(corner):
@@ -115,9 +144,10 @@ def library_params(path, section):
     return values
 
 
-def code_lines(band, fine, vdd):
-    """alter lines that set the nominal trim, a band and a fine code."""
-    lines = [f"alter vtrim1 dc={vdd}"]
+def code_lines(code, fine, vdd):
+    """alter lines that set a search code, split into trim and band as the logic does, and a fine code."""
+    trim, band = split_code(code)
+    lines = [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(3)]
     lines += [f"alter vband{line} dc={vdd if line < band else 0}" for line in range(31)]
     msb, lsb = divmod(fine, 16)
     lines += [f"alter vmsb{line} dc={vdd if line < msb else 0}" for line in range(63)]
@@ -125,17 +155,17 @@ def code_lines(band, fine, vdd):
     return lines
 
 
-def guess_hz(band, fine):
-    return 1.81e9 + 59e6 * band + 165e6 * fine / 1023
+def guess_hz(code, fine):
+    return 1.6e9 + CODE_STEP_HZ * (code + fine / LSB_PER_CODE)
 
 
 def run_code(corner, band, fine, folder):
     """Run the extracted DCO at one code and return its waveform."""
-    name = f"{corner['name']}_b{band}_f{fine}"
+    name = f"{corner['name']}_c{band}_f{fine}"
     period = 1 / guess_hz(band, fine)
     step = period / STEPS
     stop = SETTLE_S + (MEASURED_PERIODS + 3) * period
-    lines = [f"arubang divider drive, {corner['name']}, band {band}, fine {fine}", *header(corner)]
+    lines = [f"arubang divider drive, {corner['name']}, code {band}, fine {fine}", *header(corner)]
     lines += [f".include {ROOT / cell}" for cell in CELLS]
     lines += [".option method=trap klu pivrel=0.1", ".control", "set num_threads=1",
               f"save {' '.join(NODES)}", *code_lines(band, fine, corner["vdd"]),
@@ -204,25 +234,25 @@ def measure(wave, vcc):
     return result
 
 
-def position(band, fine):
-    """Band and fine code on one scale of fine steps, from the slopes of the frequency guess."""
-    return band * 1023 * 59e6 / 165e6 + fine
+def position(code, fine):
+    """Search code and fine code on one scale of fine steps, from the slopes of the frequency guess."""
+    return code * LSB_PER_CODE + fine
 
 
 def next_code(band, fine, frequency, tried=None):
-    """Band and fine code nearer TARGET_HZ.
+    """Search code and fine code nearer TARGET_HZ.
 
     The first steps follow the slopes of the frequency guess. Given the codes tried so far, the step
     is a secant through the two tried codes that lie closest to the target.
     """
-    total = position(band, fine) + (TARGET_HZ - frequency) / (165e6 / 1023)
+    total = position(band, fine) + (TARGET_HZ - frequency) / (CODE_STEP_HZ / LSB_PER_CODE)
     if tried and len(tried) >= 2:
         (x0, f0), (x1, f1) = sorted(tried, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
         if f1 != f0:
             total = x0 + (TARGET_HZ - f0) * (x1 - x0) / (f1 - f0)
-    band = min(max(band, 0), 31)
+    band = min(max(band, 0), CODE_MAX)
     fine = round(total - position(band, 0))
-    while fine > 1023 and band < 31:
+    while fine > 1023 and band < CODE_MAX:
         band += 1
         fine = round(total - position(band, 0))
     while fine < 0 and band > 0:
@@ -234,11 +264,11 @@ def next_code(band, fine, frequency, tried=None):
 def measure_corner(corner, folder):
     """Drive figures at the code nearest 3.0 GHz and at the top code."""
     vcc = float(corner["params"]["vcc"])
-    band, fine = 18, 512
+    band, fine = 26, 512
     tried = []
     for attempt in range(6):
         found = measure(run_code(corner, band, fine, folder), vcc)
-        progress(f"{corner['name']} band {band} fine {fine}: {found['hz'] / 1e9:.4f} GHz")
+        progress(f"{corner['name']} code {band} fine {fine}: {found['hz'] / 1e9:.4f} GHz")
         if abs(found["hz"] - TARGET_HZ) <= TARGET_TOLERANCE_HZ:
             break
         tried.append((position(band, fine), found["hz"]))
@@ -258,7 +288,7 @@ def table_text(rows, failed, digest):
         "* rerun that script, do not edit this file.",
         f"* DCO and fixture sources {digest}",
         "*",
-        "* corner, then per part: band, fine, GHz, collector swing and drop below VCC, tail_bias,",
+        "* corner, then per part: search code, fine, GHz, collector swing and drop below VCC, tail_bias,",
         "* ckv swing and drop below VCC, all in volts",
     ]
     for name, reason in failed:
@@ -266,7 +296,7 @@ def table_text(rows, failed, digest):
     for name, key, parts in rows:
         for part in ("middle", "top"):
             band, fine, found = parts[part]
-            lines.append(f"* {name} {part}: band {band} fine {fine} {found['hz'] / 1e9:.4f} GHz, "
+            lines.append(f"* {name} {part}: code {band} fine {fine} {found['hz'] / 1e9:.4f} GHz, "
                          f"col {found['col_swing']:.4f} {found['col_drop']:.4f}, "
                          f"tail_bias {found['tail_bias']:.4f}, "
                          f"ckv {found['ckv_swing']:.4f} {found['ckv_drop']:.4f}")

@@ -2,13 +2,62 @@
 """Power deck writer"""
 
 import sys
+from pathlib import Path
 
-BAND = 18
-FINE = 560
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model.logic import split_code  # noqa: E402
+
+PLANT = ROOT / "benches" / "logic" / "plant_typ.txt"
+TARGET_HZ = 3.0e9
+
+
+def plant_codes(path=PLANT):
+    """Fine codes and the frequency rows by search code of the typical plant file."""
+    fines, rows = None, {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "fine_codes":
+            fines = [int(word) for word in words[2:]]
+            if len(fines) != int(words[1]):
+                raise SystemExit(f"power_deck: {path}: garbled fine_codes line")
+        elif words[0] == "code":
+            rows[int(words[1])] = [float(word) for word in words[2:]]
+        elif words[0] == "band":
+            raise SystemExit(f"power_deck: {path} holds band lines, not the table by search code")
+    if fines is None or sorted(rows) != list(range(60)) or any(len(row) != len(fines) for row in rows.values()):
+        raise SystemExit(f"power_deck: {path} lacks the fine codes or a code line of 0 to 59")
+    return fines, rows
+
+
+def preset(target=TARGET_HZ):
+    """Search code whose fine range puts the target nearest mid-scale, split, and the fine code there."""
+    fines, rows = plant_codes()
+    best = None
+    for code, row in sorted(rows.items()):
+        if row[0] <= target <= row[-1]:
+            fine = int(round(interpolate(target, row, fines)))
+            if best is None or abs(fine - 512) < abs(best[1] - 512):
+                best = (code, fine)
+    if best is None:
+        raise SystemExit(f"power_deck: no search code of {PLANT} reaches {target / 1e9:.3f} GHz")
+    code, fine = best
+    return (code, *split_code(code), fine)
+
+
+def interpolate(value, xs, ys):
+    for index in range(len(xs) - 1):
+        if xs[index] <= value <= xs[index + 1]:
+            return ys[index] + (ys[index + 1] - ys[index]) * (value - xs[index]) / (xs[index + 1] - xs[index])
+    raise SystemExit("power_deck: the target lies outside the row")
 
 
 def main():
-    msb, lsb = FINE >> 4, FINE & 15
+    code, trim, band, fine = preset()
+    msb, lsb = fine >> 4, fine & 15
     out = []
     w = out.append
 
@@ -32,7 +81,8 @@ def main():
 
     # Static codes behind the logic's drivers
     w("* Codes from the logic's drivers, 200 ohm each")
-    w(f"* Band {BAND} and fine code {FINE} put the DCO near 3.0 GHz at the typical corner, trim 2.")
+    w(f"* Search code {code} (trim {trim}, band {band}) and fine code {fine} put the DCO near 3.0 GHz in the")
+    w("* typical plant file (benches/logic/plant_typ.txt).")
     w("vcode_hi code_hi 0 {vdd}")
     w("vcode_lo code_lo 0 0")
 
@@ -40,9 +90,9 @@ def main():
         w(f"r{name} {'code_hi' if on else 'code_lo'} {name} 200")
 
     for i in range(31):
-        line(f"band{i}", i < BAND)
+        line(f"band{i}", i < band)
     for i in range(3):
-        line(f"trim{i}", i == 1)
+        line(f"trim{i}", (trim >> i) & 1)
     for i in range(63):
         line(f"msb{i}", i < msb)
     for i in range(4):

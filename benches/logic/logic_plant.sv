@@ -4,6 +4,7 @@
 
 module logic_plant (
     input  logic [30:0] band,
+    input  logic [2:0]  range_trim,
     input  logic [62:0] fine_msb,
     input  logic [3:0]  fine_lsb,
     input  logic [3:0]  p,
@@ -13,14 +14,15 @@ module logic_plant (
     output logic        div_out
 );
 
-    localparam int MAX_CODES = 8;
+    localparam int MAX_CODES   = 8;
+    localparam int SEARCH_CODES = 60;
 
     // Plant file contents
     real    file_ref_hz;
     int     code_count;
     int     table_code [MAX_CODES];
-    real    table_freq [32][MAX_CODES];
-    bit     band_seen  [32];
+    real    table_freq [SEARCH_CODES][MAX_CODES];
+    bit     code_seen  [SEARCH_CODES];
     real    tau_up_ps, tau_down_ps, delay_ps, release_error, detector_offset_ps;
     bit     loaded = 0;
 
@@ -42,16 +44,18 @@ module logic_plant (
     event code_change, run_change;
 
     // Read the plant file
-    // Lines in order: corner, f_ref_hz, fine_codes, 32 band lines, then the
-    // five scalar lines. Lines starting with # are skipped.
+    // Lines in order: corner, f_ref_hz, fine_codes, a code line for each search code
+    // 4*trim + band from 0 to 59, then the five scalar lines. Lines starting with # are
+    // skipped.
     task automatic load(input string path, output bit ok);
         int     file, fields, number, scalars;
         string  line, key;
         real    values [MAX_CODES];
         ok = 0;
         scalars = 0;
-        for (int b = 0; b < 32; b++)
-            band_seen[b] = 0;
+        code_count = 0;
+        for (int c = 0; c < SEARCH_CODES; c++)
+            code_seen[c] = 0;
         file = $fopen(path, "r");
         if (file == 0) begin
             $display("logic_plant: cannot open plant file %0s", path);
@@ -75,18 +79,19 @@ module logic_plant (
                     $fclose(file);
                     return;
                 end
-            end else if (key == "band") begin
+            end else if (key == "code") begin
                 fields = $sscanf(line, "%s %d %f %f %f %f %f %f %f %f", key, number,
                                  values[0], values[1], values[2], values[3],
                                  values[4], values[5], values[6], values[7]);
-                if (number < 0 || number > 31 || fields != code_count + 2) begin
-                    $display("logic_plant: bad band line: %0s", line);
+                if (code_count == 0 || number < 0 || number >= SEARCH_CODES || fields != code_count + 2
+                    || code_seen[number]) begin
+                    $display("logic_plant: bad code line: %0s", line);
                     $fclose(file);
                     return;
                 end
                 for (int i = 0; i < code_count; i++)
                     table_freq[number][i] = values[i];
-                band_seen[number] = 1;
+                code_seen[number] = 1;
             end else if (key == "dac_tau_up_ps") begin
                 fields = $sscanf(line, "%s %f", key, tau_up_ps);
                 scalars++;
@@ -109,9 +114,9 @@ module logic_plant (
             end
         end
         $fclose(file);
-        for (int b = 0; b < 32; b++)
-            if (!band_seen[b]) begin
-                $display("logic_plant: band %0d missing from the plant file", b);
+        for (int c = 0; c < SEARCH_CODES; c++)
+            if (!code_seen[c]) begin
+                $display("logic_plant: code %0d missing from the plant file", c);
                 return;
             end
         if (scalars != 5) begin
@@ -122,25 +127,26 @@ module logic_plant (
         ok = 1;
     endtask
 
-    // Look up a code, linear between the table's fine codes
-    function automatic real table_hz(input int band_code, input real fine_code);
+    // Look up a search code, linear between the table's fine codes
+    function automatic real table_hz(input int search_code, input real fine_code);
         int index = 0;
         while (index < code_count - 2 && fine_code > table_code[index + 1])
             index++;
-        return table_freq[band_code][index] + (fine_code - table_code[index]) /
+        return table_freq[search_code][index] + (fine_code - table_code[index]) /
                (table_code[index + 1] - table_code[index]) *
-               (table_freq[band_code][index + 1] - table_freq[band_code][index]);
+               (table_freq[search_code][index + 1] - table_freq[search_code][index]);
     endfunction
 
-    // Fine code of a frequency within a band, unclamped
-    function automatic real code_of(input int band_code, input real hz);
-        real low = table_hz(band_code, 0.0);
-        real high = table_hz(band_code, 1023.0);
+    // Fine code of a frequency within a search code, unclamped
+    function automatic real code_of(input int search_code, input real hz);
+        real low = table_hz(search_code, 0.0);
+        real high = table_hz(search_code, 1023.0);
         return (hz - low) / (high - low) * 1023.0;
     endfunction
 
-    function automatic int present_band();
-        return $countones(band);
+    // A trim step switches four band units, so the search code is 4*trim + band
+    function automatic int present_code();
+        return 4 * int'(range_trim) + $countones(band);
     endfunction
 
     function automatic int present_fine();
@@ -148,10 +154,10 @@ module logic_plant (
     endfunction
 
     function automatic real present_hz();
-        return table_hz(present_band(), present_fine()) + offset_hz;
+        return table_hz(present_code(), present_fine()) + offset_hz;
     endfunction
 
-    always @(band, fine_msb, fine_lsb) -> code_change;
+    always @(band, range_trim, fine_msb, fine_lsb) -> code_change;
 
     task automatic set_offset(input real hz);
         offset_hz = hz;

@@ -28,8 +28,13 @@ module logic_tb #(
     localparam logic [5:0] ADDR_MODE    = 6'h04;
     localparam logic [5:0] ADDR_BAND    = 6'h05;
     localparam logic [5:0] ADDR_VALID   = 6'h07;
+    localparam logic [5:0] ADDR_TRIM    = 6'h08;
     localparam logic [5:0] ADDR_STATUS  = 6'h10;
-    localparam int         BIN_FIELDS   = 7;
+    localparam int         BIN_FIELDS   = 8;
+
+    localparam int SEARCH_STEPS = 6;
+    localparam int CHECK_STEP   = 6;
+    localparam int CODE_MAX     = 59;
 
     // Fractional gear set, and the integer set 4 addresses above
     localparam logic [5:0] ADDR_KP_HIGH = 6'h18;
@@ -80,14 +85,15 @@ module logic_tb #(
     );
 
     logic_plant plant (
-        .band     (band),
-        .fine_msb (fine_msb),
-        .fine_lsb (fine_lsb),
-        .p        (p),
-        .div_run  (div_run),
-        .clk_ref  (clk_ref),
-        .early    (early),
-        .div_out  (div_out)
+        .band       (band),
+        .range_trim (range_trim),
+        .fine_msb   (fine_msb),
+        .fine_lsb   (fine_lsb),
+        .p          (p),
+        .div_run    (div_run),
+        .clk_ref    (clk_ref),
+        .early      (early),
+        .div_out    (div_out)
     );
 
     // Results
@@ -164,6 +170,15 @@ module logic_tb #(
 
     function automatic int band_code();
         return $countones(band);
+    endfunction
+
+    function automatic int trim_code();
+        return int'(range_trim);
+    endfunction
+
+    // Search code of the present trim and band
+    function automatic int search_code();
+        return 4 * trim_code() + band_code();
     endfunction
 
     function automatic int fine_code();
@@ -252,25 +267,26 @@ module logic_tb #(
         end
     end
 
-    // Counted bands of the present search and their counts
-    int counted_bands [5];
-    int counted_counts [5];
+    // Counted codes of the present search and their counts
+    int counted_codes [SEARCH_STEPS];
+    int counted_counts [SEARCH_STEPS];
     int counted_steps    = 0;
     int search_step_last = -1;
-    int search_band_last = 0;
+    int search_code_last = 0;
 
     always @(negedge clk_ref) begin
         #2;
         if (rst_n === 1'b1 && sequencer_state() == STATE_SEARCH) begin
             if (search_step_last < 0)
                 counted_steps = 0;
-            else if (search_step_last < 5 && int'(dut.u_band_search.step) != search_step_last && counted_steps < 5) begin
-                counted_bands[counted_steps]  = search_band_last;
+            else if (search_step_last < SEARCH_STEPS && int'(dut.u_band_search.step) != search_step_last
+                     && counted_steps < SEARCH_STEPS) begin
+                counted_codes[counted_steps]  = search_code_last;
                 counted_counts[counted_steps] = int'(dut.u_band_search.measured);
                 counted_steps++;
             end
             search_step_last = int'(dut.u_band_search.step);
-            search_band_last = int'(dut.u_band_search.band_code);
+            search_code_last = 4 * int'(dut.u_band_search.trim_code) + int'(dut.u_band_search.band_code);
         end else begin
             search_step_last = -1;
         end
@@ -417,18 +433,18 @@ module logic_tb #(
         program_bin(0, n_int, num, den, frac);
         wait_lock(COLD_LIMIT, lock_cycle);
         if (lock_cycle < 0) begin
-            check(0, "lock within 8 us", $sformatf("no lock in %0d cycles, band %0d, fine %0d, cal_fail %0b",
-                                                   COLD_LIMIT, band_code(), fine_code(), cal_fail));
+            check(0, "lock within 8 us", $sformatf("no lock in %0d cycles, trim %0d, band %0d, fine %0d, cal_fail %0b",
+                                                   COLD_LIMIT, trim_code(), band_code(), fine_code(), cal_fail));
             return;
         end
         hold_lock(HOLD_CYCLES, n_int + (frac ? real'(num) / den : 0.0), held, detail);
         check(held && !cal_fail_seen, $sformatf("lock at cycle %0d, held", lock_cycle),
-              $sformatf("band %0d, fine %0d, %0s", band_code(), fine_code(), detail));
+              $sformatf("trim %0d, band %0d, fine %0d, %0s", trim_code(), band_code(), fine_code(), detail));
     endtask
 
-    // Plant figures used to place the edge cases
-    function automatic real plant_hz(input int band_index, input real code);
-        return plant.table_hz(band_index, code);
+    // Plant figures used to place the edge cases, by search code and fine code
+    function automatic real plant_hz(input int code, input real fine);
+        return plant.table_hz(code, fine);
     endfunction
 
     // Cases
@@ -449,16 +465,19 @@ module logic_tb #(
                            NOMINAL_REF_HZ, phases[k], n_ints[r], nums[r], dens[r], 1);
     endtask
 
+    // Targets across search code 24, band 16 at the reset trim of 2
+    localparam int SWEEP_CODE = 24;
+
     task automatic cases_sweep();
         real target, ratio;
         int  n_int, num;
         for (int k = 0; k < 12; k++) begin
-            target = plant_hz(16, 1023.0 * k / 11.0);
+            target = plant_hz(SWEEP_CODE, 1023.0 * k / 11.0);
             ratio  = target / NOMINAL_REF_HZ;
             n_int  = int'($floor(ratio));
             num    = int'((ratio - n_int) * 1000.0);
             for (int phase = 0; phase < 16; phase += 4)
-                cold_start($sformatf("sweep_band16_code%0d_phase%0d", int'(1023.0 * k / 11.0), phase),
+                cold_start($sformatf("sweep_code%0d_fine%0d_phase%0d", SWEEP_CODE, int'(1023.0 * k / 11.0), phase),
                            NOMINAL_REF_HZ, phase, n_int, num, 1000, 1);
         end
     endtask
@@ -502,56 +521,61 @@ module logic_tb #(
         while (since_start() < 1500)
             @(negedge clk_ref);
         check(cal_fail === 1'b1 && !lock_seen, {"cal_fail asserted and lock never asserted, ", why},
-              $sformatf("state %0d, band %0d, preset %0d", sequencer_state(), band_code(), dut.u_band_search.preset_code));
+              $sformatf("state %0d, trim %0d, band %0d, preset %0d", sequencer_state(), trim_code(), band_code(),
+                        dut.u_band_search.preset_code));
     endtask
 
     task automatic cases_edges();
         real low, high, nominal;
         int  n_low, n_high;
         low  = plant_hz(0, 0.0);
-        high = plant_hz(31, 1023.0);
+        high = plant_hz(CODE_MAX, 1023.0);
         $display("logic_tb: plant reach %0.4f to %0.4f GHz", low / 1.0e9, high / 1.0e9);
 
         // Nominal targets at the edges of the reach, references 20% off
         n_low = 16;
         while (n_low < 31 && n_low * NOMINAL_REF_HZ < plant_hz(0, 128.0)) n_low++;
         n_high = 31;
-        while (n_high > 16 && n_high * NOMINAL_REF_HZ > plant_hz(31, 895.0)) n_high--;
+        while (n_high > 16 && n_high * NOMINAL_REF_HZ > plant_hz(CODE_MAX, 895.0)) n_high--;
         case_name = "ref_low_20";
-        check(n_low * 0.8 * NOMINAL_REF_HZ < low, "the shifted target lies below band 0",
+        check(n_low * 0.8 * NOMINAL_REF_HZ < low, "the shifted target lies below code 0",
               $sformatf("N = %0d, %0.4f GHz", n_low, n_low * 0.8 * NOMINAL_REF_HZ / 1.0e9));
         case_cal_fail("ref_low_20", 0.8 * NOMINAL_REF_HZ, n_low, "reference 20% low");
         case_name = "ref_high_20";
-        check(n_high * 1.2 * NOMINAL_REF_HZ > high, "the shifted target lies above band 31",
+        check(n_high * 1.2 * NOMINAL_REF_HZ > high, "the shifted target lies above code 59",
               $sformatf("N = %0d, %0.4f GHz", n_high, n_high * 1.2 * NOMINAL_REF_HZ / 1.0e9));
         case_cal_fail("ref_high_20", 1.2 * NOMINAL_REF_HZ, n_high, "reference 20% high");
+        case_name = "unreachable_200mhz";
+        check(24 * 200.0e6 > high, "the target lies above code 59", $sformatf("%0.4f GHz", 24 * 200.0e6 / 1.0e9));
         case_cal_fail("unreachable_200mhz", 200.0e6, 24, "N = 24 from 200 MHz");
 
-        // Targets just inside band 0 and band 31, four count phases each
+        // Targets just inside code 0 and code 59, four count phases each
         for (int phase = 0; phase < 16; phase += 4) begin
             nominal = plant_hz(0, 128.0);
-            cold_start($sformatf("inside_band0_phase%0d", phase), nominal / (24.0 + 5.0 / 48.0), phase,
+            cold_start($sformatf("inside_code0_phase%0d", phase), nominal / (24.0 + 5.0 / 48.0), phase,
                        24, 5, 48, 1);
-            check(band_code() == 0, "locked in band 0", $sformatf("band %0d", band_code()));
-            nominal = plant_hz(31, 895.0);
-            cold_start($sformatf("inside_band31_phase%0d", phase), nominal / (24.0 + 5.0 / 48.0), phase,
+            check(trim_code() == 0 && band_code() == 0, "locked at code 0, trim 0 and band 0",
+                  $sformatf("trim %0d, band %0d", trim_code(), band_code()));
+            nominal = plant_hz(CODE_MAX, 895.0);
+            cold_start($sformatf("inside_code59_phase%0d", phase), nominal / (24.0 + 5.0 / 48.0), phase,
                        24, 5, 48, 1);
-            check(band_code() == 31, "locked in band 31", $sformatf("band %0d", band_code()));
+            check(trim_code() == 7 && band_code() == 31, "locked at code 59, trim 7 and band 31",
+                  $sformatf("trim %0d, band %0d", trim_code(), band_code()));
         end
 
-        // Targets just beyond band 0 and band 31, which rail the integral after the check
+        // Targets just beyond code 0 and code 59, which rail the integral after the check
         for (int phase = 0; phase < 16; phase += 8) begin
-            case_beyond($sformatf("beyond_band0_phase%0d", phase), 0, phase);
-            case_beyond($sformatf("beyond_band31_phase%0d", phase), 31, phase);
+            case_beyond($sformatf("beyond_code0_phase%0d", phase), 0, phase);
+            case_beyond($sformatf("beyond_code59_phase%0d", phase), CODE_MAX, phase);
         end
     endtask
 
-    // Target beyond an end band by 2% of the band's fine span
-    task automatic case_beyond(input string name, input int band_end, input real extra);
+    // Target beyond an end code by 2% of the code's fine span
+    task automatic case_beyond(input string name, input int code_end, input real extra);
         real    span, target;
         longint fail_cycle;
-        span   = plant_hz(band_end, 1023.0) - plant_hz(band_end, 0.0);
-        target = (band_end == 0) ? plant_hz(0, 0.0) - 0.02 * span : plant_hz(31, 1023.0) + 0.02 * span;
+        span   = plant_hz(code_end, 1023.0) - plant_hz(code_end, 0.0);
+        target = (code_end == 0) ? plant_hz(0, 0.0) - 0.02 * span : plant_hz(CODE_MAX, 1023.0) + 0.02 * span;
         start_case(name, target / (24.0 + 5.0 / 48.0), extra);
         program_bin(0, 24, 5, 48, 1);
         fail_cycle = -1;
@@ -563,8 +587,8 @@ module logic_tb #(
         end
         check(cal_fail === 1'b1 && !lock_seen, $sformatf("cal_fail asserted and lock never asserted over %0d cycles",
                                                          BEYOND_CYCLES),
-              $sformatf("cal_fail at cycle %0d, state %0d, band %0d, integral %0d", fail_cycle, sequencer_state(),
-                        band_code(), integral_code()));
+              $sformatf("cal_fail at cycle %0d, state %0d, trim %0d, band %0d, integral %0d", fail_cycle,
+                        sequencer_state(), trim_code(), band_code(), integral_code()));
     endtask
 
     task automatic relock(input int bin, input real ratio, input bit stored, input int limit);
@@ -596,6 +620,44 @@ module logic_tb #(
         read_register(ADDR_VALID, value);
         check(value == 0, "a write to N of bin 0 clears its valid flag");
         relock(0, 21.0, 0, COLD_LIMIT);
+    endtask
+
+    // Relock across bins calibrated at trims two or more steps apart
+    task automatic case_bin_trims();
+        int trim_a, trim_b, value, searches;
+        cold_start("bin_trims", NOMINAL_REF_HZ, 0.0, 19, 1, 5, 1);
+        write_register(ADDR_POINTER, 0);
+        read_register(ADDR_TRIM, trim_a);
+        program_bin(1, 25, 3, 5, 1);
+        relock(1, 25.6, 0, COLD_LIMIT);
+        write_register(ADDR_POINTER, 1);
+        read_register(ADDR_TRIM, trim_b);
+        read_register(ADDR_VALID, value);
+        check(value == 1 && trim_b - trim_a >= 2 && trim_b == trim_code(),
+              "bins 0 and 1 stored at trims two or more steps apart",
+              $sformatf("bin 0 trim %0d, bin 1 trim %0d, valid %0d, running trim %0d", trim_a, trim_b, value,
+                        trim_code()));
+
+        // Back to bin 0, which must relock from its own trim
+        relock(0, 19.2, 1, RELOCK_LIMIT);
+        check(trim_code() == trim_a, "bin_go back to bin 0 relocks at its stored trim",
+              $sformatf("trim %0d, band %0d", trim_code(), band_code()));
+
+        // A trim write clears the flag, and the next bin_go searches back to the trim
+        write_register(ADDR_POINTER, 0);
+        write_register(ADDR_TRIM, trim_b);
+        read_register(ADDR_VALID, value);
+        check(value == 0 && !write_refused() && lock === 1'b1, "a trim write to bin 0 clears its valid flag",
+              $sformatf("valid %0d", value));
+        read_register(ADDR_TRIM, value);
+        check(value == trim_b && trim_code() == trim_a, "the written trim reads back and waits for bin_go",
+              $sformatf("bin 0 trim %0d, running trim %0d", value, trim_code()));
+        searches = search_entries;
+        relock(0, 19.2, 0, COLD_LIMIT);
+        read_register(ADDR_TRIM, value);
+        check(search_entries == searches + 1 && trim_code() == trim_a && value == trim_a,
+              "the search finds the trim of bin 0 again and stores it",
+              $sformatf("running trim %0d, stored %0d", trim_code(), value));
     endtask
 
     task automatic case_relock_sequence(input string name, input bit move_release, input real release_total);
@@ -630,7 +692,8 @@ module logic_tb #(
             @(negedge clk_ref);
         #3;
         target = (24.0 + 5.0 / 48.0) * NOMINAL_REF_HZ;
-        offset = target - plant_hz(int'(dut.u_startup_seq.hold_band), rate_hz > 0.0 ? 300.0 : 723.0);
+        offset = target - plant_hz(4 * int'(dut.u_startup_seq.hold_trim) + int'(dut.u_startup_seq.hold_band),
+                                   rate_hz > 0.0 ? 300.0 : 723.0);
         plant.set_offset(offset);
         wait_lock(2 * COLD_LIMIT, lock_cycle);
         check(lock_cycle > 0, "lock near the rail", $sformatf("lock at cycle %0d, fine %0d, offset %0.1f MHz",
@@ -660,15 +723,19 @@ module logic_tb #(
 
     int         first_read [8][BIN_FIELDS];
     int         second_read [8][BIN_FIELDS];
-    int         refused_bin [11]      = '{3, 3, 3, 3, 3, 3, 2, 2, 2, 0, 0};
-    logic [5:0] refused_address [11]  = '{ADDR_N_INT, ADDR_N_INT, ADDR_N_INT, ADDR_NUM, ADDR_DEN, ADDR_DEN,
-                                          ADDR_N_INT, ADDR_MODE, ADDR_MODE, ADDR_N_INT, ADDR_KP_HIGH};
-    int         refused_value [11]    = '{30, 16, 40, 5, 0, 3, 15, 1, 2, 12, 2000};
-    string      refused_what [11]     = '{"n_int 30 in fractional mode", "n_int 16 in fractional mode",
-                                          "n_int 40", "num equal to den", "den 0 in fractional mode",
-                                          "den equal to num", "n_int 15 in integer mode",
-                                          "fractional mode with den 0", "mode 2",
-                                          "n_int 12 in the running bin", "kp_high 2000"};
+    localparam int REFUSED_KINDS = 12;
+
+    int         refused_bin [REFUSED_KINDS]     = '{3, 3, 3, 3, 3, 3, 2, 2, 2, 0, 0, 0};
+    logic [5:0] refused_address [REFUSED_KINDS] = '{ADDR_N_INT, ADDR_N_INT, ADDR_N_INT, ADDR_NUM, ADDR_DEN, ADDR_DEN,
+                                                    ADDR_N_INT, ADDR_MODE, ADDR_MODE, ADDR_N_INT, ADDR_KP_HIGH,
+                                                    ADDR_TRIM};
+    int         refused_value [REFUSED_KINDS]   = '{30, 16, 40, 5, 0, 3, 15, 1, 2, 12, 2000, 8};
+    string      refused_what [REFUSED_KINDS]    = '{"n_int 30 in fractional mode", "n_int 16 in fractional mode",
+                                                    "n_int 40", "num equal to den", "den 0 in fractional mode",
+                                                    "den equal to num", "n_int 15 in integer mode",
+                                                    "fractional mode with den 0", "mode 2",
+                                                    "n_int 12 in the running bin", "kp_high 2000",
+                                                    "trim 8 in the running bin"};
 
     task automatic read_bins(input bit second);
         int value;
@@ -696,7 +763,7 @@ module logic_tb #(
         read_bins(0);
 
         // Each refused write sets the status bit, which a write to status clears
-        for (int k = 0; k < 11; k++) begin
+        for (int k = 0; k < REFUSED_KINDS; k++) begin
             write_register(ADDR_POINTER, refused_bin[k]);
             write_register(refused_address[k], refused_value[k]);
             read_register(ADDR_STATUS, value);
@@ -731,38 +798,45 @@ module logic_tb #(
               $sformatf("running kp_low %0d", dut.u_bin_regs.run_kp_low));
     endtask
 
-    // Band choice by distance on the 128-cycle scale
-    // At this reference and ratio the target lies between a band counted over 64 cycles
-    // and a nearer band counted over 128 cycles, whose raw count distance is the larger.
-    localparam real NEARER_REF_HZ = 116.5e6;
+    // Code choice by distance on the 128-cycle scale
+    // At this reference and ratio the target lies between a code counted over a shorter
+    // window and a nearer code counted over 128 cycles, whose raw count distance is the
+    // larger.
+    localparam real NEARER_REF_HZ = 116.48e6;
     localparam int  NEARER_N_INT  = 25;
     localparam int  NEARER_NUM    = 3;
     localparam int  NEARER_DEN    = 50;
+
+    function automatic int search_window(input int step);
+        return (step < 2) ? 32 : (step < 4) ? 64 : 128;
+    endfunction
 
     function automatic int window_target(input int window, input int n_int, input int num, input int den);
         return (window / 16) * n_int + (2 * window * num + 16 * den) / (32 * den);
     endfunction
 
     // Repeat the choice from the recorded counts, with raw or scaled distances
+    // A probe above code 59 is counted at code 59, and a slow count keeps the probe.
     function automatic int search_choice(input int n_int, input int num, input int den, input bit scaled);
-        int sar, best_band, best_distance, window, target, distance;
+        int sar, probe, best_code, best_distance, window, target, distance;
         sar           = 0;
-        best_band     = 16;
+        best_code     = 32;
         best_distance = 1 << 30;
         for (int k = 0; k < counted_steps; k++) begin
-            window   = (k < 3) ? 64 : 128;
+            probe    = sar | (32 >> k);
+            window   = search_window(k);
             target   = window_target(window, n_int, num, den);
             distance = (counted_counts[k] > target) ? counted_counts[k] - target : target - counted_counts[k];
             if (scaled)
                 distance = distance * (128 / window);
             if (distance <= best_distance) begin
                 best_distance = distance;
-                best_band     = counted_bands[k];
+                best_code     = counted_codes[k];
             end
             if (counted_counts[k] < target)
-                sar = counted_bands[k];
+                sar = probe;
         end
-        return (sar == 0) ? 0 : best_band;
+        return (sar == 0) ? 0 : best_code;
     endfunction
 
     task automatic case_search_nearer(input string name, input real extra);
@@ -774,39 +848,40 @@ module logic_tb #(
         start_case(name, NEARER_REF_HZ, extra);
         program_bin(0, NEARER_N_INT, NEARER_NUM, NEARER_DEN, 1);
 
-        // Wait for the check count, which counts the chosen band
-        while (!(sequencer_state() == STATE_SEARCH && int'(dut.u_band_search.step) == 5) && since_start() < COLD_LIMIT)
+        // Wait for the check count, which counts the chosen code
+        while (!(sequencer_state() == STATE_SEARCH && int'(dut.u_band_search.step) == CHECK_STEP)
+               && since_start() < COLD_LIMIT)
             @(negedge clk_ref);
         #3;
-        chosen = int'(dut.u_band_search.band_code);
+        chosen = 4 * int'(dut.u_band_search.trim_code) + int'(dut.u_band_search.band_code);
 
-        // Find the counted band nearest the target on the plant
+        // Find the counted code nearest the target on the plant
         nearest  = -1;
         best_gap = 1.0e30;
         counted  = "";
         for (int k = 0; k < counted_steps; k++) begin
-            gap = plant_hz(counted_bands[k], 512.0) - target_hz;
-            counted = {counted, $sformatf(" %0d:%0d(%0.1f MHz)", counted_bands[k], counted_counts[k], gap / 1.0e6)};
+            gap = plant_hz(counted_codes[k], 512.0) - target_hz;
+            counted = {counted, $sformatf(" %0d:%0d(%0.1f MHz)", counted_codes[k], counted_counts[k], gap / 1.0e6)};
             if (gap < 0.0)
                 gap = -gap;
             if (gap < best_gap) begin
                 best_gap = gap;
-                nearest  = counted_bands[k];
+                nearest  = counted_codes[k];
             end
         end
         raw_choice    = search_choice(NEARER_N_INT, NEARER_NUM, NEARER_DEN, 0);
         scaled_choice = search_choice(NEARER_N_INT, NEARER_NUM, NEARER_DEN, 1);
-        check(counted_steps == 5 && raw_choice != nearest && scaled_choice == nearest,
-              "the raw count distances keep a farther band",
-              $sformatf("band:count(offset)%0s, raw choice %0d, scaled choice %0d", counted, raw_choice, scaled_choice));
-        check(chosen == nearest, "the search chooses the nearest counted band",
+        check(counted_steps == SEARCH_STEPS && raw_choice != nearest && scaled_choice == nearest,
+              "the raw count distances keep a farther code",
+              $sformatf("code:count(offset)%0s, raw choice %0d, scaled choice %0d", counted, raw_choice, scaled_choice));
+        check(chosen == nearest, "the search chooses the nearest counted code",
               $sformatf("chosen %0d, nearest %0d", chosen, nearest));
 
         // Lock as after any cold start
         wait_lock(COLD_LIMIT, lock_cycle);
         if (lock_cycle < 0) begin
-            check(0, "lock within 8 us", $sformatf("no lock in %0d cycles, band %0d, fine %0d", COLD_LIMIT,
-                                                   band_code(), fine_code()));
+            check(0, "lock within 8 us", $sformatf("no lock in %0d cycles, code %0d, fine %0d", COLD_LIMIT,
+                                                   search_code(), fine_code()));
             return;
         end
         hold_lock(HOLD_CYCLES, NEARER_N_INT + real'(NEARER_NUM) / NEARER_DEN, held, detail);
@@ -1018,9 +1093,11 @@ module logic_tb #(
     endtask
 
     // Reset in every state of the sequencer
+    // The fail state is reached with a target 10% above code 59 at the reset ratio
     task automatic reset_in(input string name, input int state, input int search_step, input bit counting, input bit locked);
         int unknown_before;
-        start_case({"reset_in_", name}, state == STATE_FAIL ? 200.0e6 : NOMINAL_REF_HZ, 0.0);
+        start_case({"reset_in_", name},
+                   state == STATE_FAIL ? 1.1 * plant_hz(CODE_MAX, 1023.0) / (24.0 + 5.0 / 48.0) : NOMINAL_REF_HZ, 0.0);
         while (since_start() < 2000) begin
             @(negedge clk_ref);
             #3;
@@ -1051,7 +1128,7 @@ module logic_tb #(
         reset_in("settle", STATE_SETTLE, -1, 0, 0);
         reset_in("search_wait", STATE_SEARCH, 0, 0, 0);
         reset_in("search_count", STATE_SEARCH, 2, 1, 0);
-        reset_in("check_count", STATE_SEARCH, 5, 1, 0);
+        reset_in("check_count", STATE_SEARCH, CHECK_STEP, 1, 0);
         reset_in("hold", STATE_HOLD, -1, 0, 0);
         reset_in("release", STATE_RELEASE, -1, 0, 0);
         reset_in("track", STATE_TRACK, -1, 0, 0);
@@ -1065,7 +1142,7 @@ module logic_tb #(
         bit    held;
         string detail;
         real   ref_hz, dco_hz, extra;
-        dco_hz = plant_hz(16, 512.0);
+        dco_hz = plant_hz(4 * dut.RESET_TRIM + dut.RESET_BAND, 512.0);
         ref_hz = (dco_hz + 2.0e6) / (24.0 + 5.0 / 48.0);
         extra  = -(lead_ps + plant.delay_ps) * 1.0e-12 * dco_hz - plant.release_error + (24.0 + 5.0 / 48.0 - 24.0);
         start_case(name, ref_hz, extra);
@@ -1107,6 +1184,7 @@ module logic_tb #(
             end
             if (selected("edges"))    cases_edges();
             if (selected("bins"))     case_bins();
+            if (selected("trims"))    case_bin_trims();
             if (selected("drift")) begin
                 case_drift("drift_down", 8.0e3);
                 case_drift("drift_up", -8.0e3);

@@ -32,6 +32,7 @@ module power_tb #(
     logic [3:0]  p;
     logic        div_run, lock, lol, cal_fail, gear_high;
     logic [30:0] band_settled;
+    logic [2:0]  range_trim_settled;
     logic [62:0] fine_msb_settled;
     logic [3:0]  fine_lsb_settled;
 
@@ -63,19 +64,21 @@ module power_tb #(
     // charges every step it sees with the DAC's lag, so it must see settled codes only.
     // An RTL run takes the netlist's register delay on top, so that both runs see the
     // same code edges.
-    assign #(CODE_DELAY_PS) band_settled     = band;
-    assign #(CODE_DELAY_PS) fine_msb_settled = fine_msb;
-    assign #(CODE_DELAY_PS) fine_lsb_settled = fine_lsb;
+    assign #(CODE_DELAY_PS) band_settled       = band;
+    assign #(CODE_DELAY_PS) range_trim_settled = range_trim;
+    assign #(CODE_DELAY_PS) fine_msb_settled   = fine_msb;
+    assign #(CODE_DELAY_PS) fine_lsb_settled   = fine_lsb;
 
     logic_plant plant (
-        .band     (band_settled),
-        .fine_msb (fine_msb_settled),
-        .fine_lsb (fine_lsb_settled),
-        .p        (p),
-        .div_run  (div_run),
-        .clk_ref  (clk_ref),
-        .early    (early),
-        .div_out  (div_out)
+        .band       (band_settled),
+        .range_trim (range_trim_settled),
+        .fine_msb   (fine_msb_settled),
+        .fine_lsb   (fine_lsb_settled),
+        .p          (p),
+        .div_run    (div_run),
+        .clk_ref    (clk_ref),
+        .early      (early),
+        .div_out    (div_out)
     );
 
     longint cycle = 0;
@@ -90,8 +93,8 @@ module power_tb #(
     // Trace the codes after every falling edge, to compare the netlist with the RTL
     always @(negedge clk_ref) if (trace != 0) begin
         #100;
-        $fdisplay(trace, "%0d %0d %0d %b %b %b %b", cycle, $countones(band), fine_code(), early, lock, lol,
-                  gear_high);
+        $fdisplay(trace, "%0d %0d %0d %0d %b %b %b %b", cycle, range_trim, $countones(band), fine_code(), early,
+                  lock, lol, gear_high);
     end
 
     // Write a register as the logic bench does
@@ -149,12 +152,13 @@ module power_tb #(
         while (cycle - start < LOCK_LIMIT && lock !== 1'b1)
             @(negedge clk_ref);
         if (lock !== 1'b1) begin
-            $display("power_tb: FATAL no lock within %0d cycles (band %0d, fine %0d, cal_fail %b)",
-                     LOCK_LIMIT, $countones(band), fine_code(), cal_fail);
+            $display("power_tb: FATAL no lock within %0d cycles (trim %0d, band %0d, fine %0d, cal_fail %b)",
+                     LOCK_LIMIT, range_trim, $countones(band), fine_code(), cal_fail);
             $finish(1);
         end
         lock_cycle = cycle - start;
-        $display("power_tb: lock at cycle %0d, band %0d, fine %0d", lock_cycle, $countones(band), fine_code());
+        $display("power_tb: lock at cycle %0d, trim %0d, band %0d, fine %0d", lock_cycle, range_trim, $countones(band),
+                 fine_code());
 
         // Dump a window of tracking in the low gear
         repeat (SETTLE_CYCLES) @(posedge clk_ref);
@@ -175,8 +179,8 @@ module power_tb #(
             $display("power_tb: FATAL out of lock in %0d cycles of the window", lost);
             $finish(1);
         end
-        $display("power_tb: lock held over the window, band %0d, fine %0d, gear_high %b",
-                 $countones(band), fine_code(), gear_high);
+        $display("power_tb: lock held over the window, trim %0d, band %0d, fine %0d, gear_high %b",
+                 range_trim, $countones(band), fine_code(), gear_high);
         if (trace != 0)
             $fclose(trace);
         $display("power_tb: done");

@@ -15,6 +15,7 @@ import numpy as np
 
 from benches import measure
 from benches.measure import MeasureError
+from model.logic import SEARCH_CODE_MAX, split_code
 
 ROOT = Path(__file__).absolute().parent.parent.parent
 PARENTS = ["dco", "divider", "detector", "pll_analog"]
@@ -28,6 +29,8 @@ F_TARGET = N_RATIO * F_REF
 DCO_PERIOD = 1 / F_TARGET
 MODULATOR_PERIOD = 2 * DEN
 STEP = -600e-12
+
+# Trim after the logic's reset, which the dco bench's tables keep
 RANGE_TRIM = 2
 
 BAND = [f"band{index}" for index in range(31)]
@@ -283,8 +286,11 @@ DCO_FIXTURE = ROOT / "benches" / "dco_fixture.inc"
 DCO_SOLVER = ".option klu pivrel=0.1"
 
 
-def guess_frequency(band, fine):
-    """Rough DCO frequency of a code from the fixture's guess, only to size a transient."""
+def guess_frequency(band, fine, trim=RANGE_TRIM):
+    """Rough DCO frequency of a code from the fixture's guess, only to size a transient.
+
+    The guess is for the reset trim, and a trim step adds four band units.
+    """
     guess = {}
     for line in DCO_FIXTURE.read_text().splitlines():
         if line.startswith(".param guess_"):
@@ -293,7 +299,8 @@ def guess_frequency(band, fine):
                 guess[key] = float(value)
     if set(guess) != {"guess_base", "guess_band", "guess_fine"}:
         raise LoopError(f"{DCO_FIXTURE} has no frequency guess")
-    return guess["guess_base"] + guess["guess_band"] * band + guess["guess_fine"] * fine / 1023
+    units = band + 4 * (trim - RANGE_TRIM)
+    return guess["guess_base"] + guess["guess_band"] * units + guess["guess_fine"] * fine / 1023
 
 
 def dco_deck(corner, title):
@@ -305,18 +312,22 @@ def dco_deck(corner, title):
     return lines
 
 
-def set_codes(corner, band, fine):
-    levels = code_levels(band, fine)
+def set_codes(corner, band, fine, trim=RANGE_TRIM):
+    levels = code_levels(band, fine, trim)
     return [f"alter v{line} dc = {corner.vdd * levels[line]:.4g}" for line in CODE_LINES]
 
 
 def measure_dco(corner, points, name):
-    """DCO frequency at each (band, fine) point, one transient each in one session."""
+    """DCO frequency at each (search code, fine) point, one transient each in one session.
+
+    A search code is split into its trim and band as the logic splits it.
+    """
     lines = dco_deck(corner, f"arubang DCO frequency table, {len(points)} points")
     analysis = []
-    for index, (band, fine) in enumerate(points):
-        analysis += set_codes(corner, band, fine)
-        period = 1 / guess_frequency(band, fine)
+    for index, (code, fine) in enumerate(points):
+        trim, band = split_code(code)
+        analysis += set_codes(corner, band, fine, trim)
+        period = 1 / guess_frequency(band, fine, trim)
         stop = 0.3e-9 + (DCO_SETTLE_PERIODS + DCO_MEASURE_PERIODS + 1) * period / 0.85
         step = period / 50
         analysis += [
@@ -331,7 +342,7 @@ def measure_dco(corner, points, name):
     for index, point in enumerate(points):
         edges = ckv_edges(corner.waveform(f"{name}_{index}", ["v(ckv_p)", "v(ckv_n)"]))
         if len(edges) < DCO_SETTLE_PERIODS + DCO_MEASURE_PERIODS:
-            raise LoopError(f"DCO at band {point[0]}, fine {point[1]} gives {len(edges)} edges")
+            raise LoopError(f"DCO at code {point[0]}, fine {point[1]} gives {len(edges)} edges")
         table[point] = measure.frequency(edges[-DCO_MEASURE_PERIODS - 1:])
     return table
 
@@ -542,10 +553,10 @@ def circuit_nodes(state, instances):
             if "." in node and node.rsplit(".", 1)[0] in paths}
 
 
-def dco_state(corner, band, fine):
+def dco_state(corner, trim, band, fine):
     """Operating point of the bias, DCO and output buffer at a code."""
-    lines = dco_deck(corner, f"arubang DCO operating point at band {band}, fine code {fine}")
-    lines += control([*set_codes(corner, band, fine), "op", "set filetype=ascii", "write dco_state.raw"])
+    lines = dco_deck(corner, f"arubang DCO operating point at trim {trim}, band {band}, fine code {fine}")
+    lines += control([*set_codes(corner, band, fine, trim), "op", "set filetype=ascii", "write dco_state.raw"])
     corner.ngspice("dco_state", lines)
     state = measure.read_raw_state(corner.folder / "dco_state.raw")
     nodes = circuit_nodes(state, {"xbias": "bias_ptat", "xdco": "dco", "xbuf": "out_buffer"})
@@ -573,37 +584,37 @@ def divider_state(corner):
 
 
 def choose_preset(table, target):
-    """Band whose fine range puts the target nearest mid-scale, and the fine code there."""
+    """Search code whose fine range puts the target nearest mid-scale, and the fine code there."""
     choice = None
-    for band in range(32):
-        codes = sorted(code for point_band, code in table if point_band == band)
-        if len(codes) < 2:
+    for code in range(SEARCH_CODE_MAX + 1):
+        fines = sorted(fine for point_code, fine in table if point_code == code)
+        if len(fines) < 2:
             continue
-        frequencies = [table[(band, code)] for code in codes]
+        frequencies = [table[(code, fine)] for fine in fines]
         if np.any(np.diff(frequencies) <= 0):
-            raise LoopError(f"band {band} frequency does not rise with the fine code")
+            raise LoopError(f"code {code} frequency does not rise with the fine code")
         if frequencies[0] <= target <= frequencies[-1]:
-            code = float(np.interp(target, frequencies, codes))
-            if choice is None or abs(code - 512) < abs(choice[1] - 512):
-                choice = (band, code)
+            fine = float(np.interp(target, frequencies, fines))
+            if choice is None or abs(fine - 512) < abs(choice[1] - 512):
+                choice = (code, fine)
     if choice is None:
-        raise LoopError(f"no band reaches {target / 1e9:.4f} GHz")
+        raise LoopError(f"no search code reaches {target / 1e9:.4f} GHz")
     return choice
 
 
 def refine_preset(corner, table, name):
-    """Preset band and fine code, with the table refined by a point at the interpolated code."""
-    band, code = choose_preset(table, F_TARGET)
-    point = (band, int(round(code)))
+    """Preset search code and fine code, with the table refined by a point at the interpolated code."""
+    code, fine = choose_preset(table, F_TARGET)
+    point = (code, int(round(fine)))
     if point not in table:
         table.update(measure_dco(corner, [point], name))
-        progress(f"band {band} at fine code {point[1]}: {table[point] / 1e9:.5f} GHz")
+        progress(f"code {code} at fine code {point[1]}: {table[point] / 1e9:.5f} GHz")
     return choose_preset(table, F_TARGET)
 
 
-def fine_slope(table, band):
-    codes = sorted(code for point_band, code in table if point_band == band)
-    return (table[(band, codes[-1])] - table[(band, codes[0])]) / (codes[-1] - codes[0])
+def fine_slope(table, code):
+    fines = sorted(fine for point_code, fine in table if point_code == code)
+    return (table[(code, fines[-1])] - table[(code, fines[0])]) / (fines[-1] - fines[0])
 
 
 # Closed-loop runs
@@ -728,10 +739,10 @@ def compile_logic(corner, top, sources, parameters):
         raise LoopError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def logic_parameters(band, integral):
+def logic_parameters(trim, band, integral):
     return {
         "RESET_N_INT": N_INT, "RESET_NUM": NUM, "RESET_DEN": DEN, "RESET_FRAC": 1,
-        "RESET_BAND": band, "RESET_INTEGRAL": integral, "RESET_TRIM": RANGE_TRIM,
+        "RESET_BAND": band, "RESET_INTEGRAL": integral, "RESET_TRIM": trim,
         "RESET_RUNNING": 1,
     }
 
@@ -775,11 +786,15 @@ SETTLE_P = ["v(p0)", "v(p1)", "v(p2)", "v(p3)"]
 
 
 def write_dco_model(corner, table, delay, high):
+    """Behavioural DCO table by the logic's band, every code of the table at one trim."""
     lines = [f"delay {delay * 1e12:.4f}", f"high {high * 1e12:.4f}"]
-    for band in sorted({point[0] for point in table}):
-        codes = sorted(code for point_band, code in table if point_band == band)
-        pairs = " ".join(f"{code} {table[(band, code)]:.9e}" for code in codes)
-        lines.append(f"band {band} {len(codes)} {pairs}")
+    trims = {split_code(point[0])[0] for point in table}
+    if len(trims) != 1:
+        raise LoopError(f"the behavioural DCO holds one trim, and its table has {len(trims)}")
+    for code in sorted({point[0] for point in table}):
+        fines = sorted(fine for point_code, fine in table if point_code == code)
+        pairs = " ".join(f"{fine} {table[(code, fine)]:.9e}" for fine in fines)
+        lines.append(f"band {split_code(code)[1]} {len(fines)} {pairs}")
     (corner.folder / "dco_table.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -830,26 +845,28 @@ def settle_deck(corner, first_edge, stop_time, name):
 
 
 def settle(corner):
-    # Measure the target's band and the divider at this corner
-    # The behavioural DCO holds the preset band alone, because the logic never changes band
-    # in this run. The target lies within half a band step of mid-scale (about 175 fine
+    # Measure the target's search code and the divider at this corner
+    # The behavioural DCO holds the preset code alone, because the logic never changes band
+    # in this run. The target lies within half a code step of mid-scale (about 175 fine
     # codes), and the loop moves the code by a few MHz, which keeps it between 256 and 768.
-    band, table = find_band(corner, "dco_search")
-    points = [(band, code) for code in (256, 768)]
-    progress(f"DCO table: band {band} at fine codes 256 and 768")
+    search_code, table = find_code(corner, "dco_search")
+    trim, band = split_code(search_code)
+    points = [(search_code, fine) for fine in (256, 768)]
+    progress(f"DCO table: code {search_code} (trim {trim}, band {band}) at fine codes 256 and 768")
     table.update(measure_dco(corner, points, "dco_table"))
-    table = {point: value for point, value in table.items() if point[0] == band}
-    codes = sorted(code for _, code in table)
-    progress(f"band {band}: " + ", ".join(f"{code} {table[(band, code)] / 1e9:.4f}" for code in codes) + " GHz")
-    band, code = refine_preset(corner, table, "dco_refine")
+    table = {point: value for point, value in table.items() if point[0] == search_code}
+    fines = sorted(fine for _, fine in table)
+    progress(f"code {search_code}: " + ", ".join(f"{fine} {table[(search_code, fine)] / 1e9:.4f}"
+                                                 for fine in fines) + " GHz")
+    search_code, fine = refine_preset(corner, table, "dco_refine")
     delay, high = measure_divider(corner)
     write_dco_model(corner, table, delay, high)
 
     # Preset the codes for the target, then offset
-    integral = int(round(code + SETTLE_OFFSET_HZ / fine_slope(table, band)))
-    progress(f"preset band {band}, integral {integral}, the target at {code:.1f} plus "
+    integral = int(round(fine + SETTLE_OFFSET_HZ / fine_slope(table, search_code)))
+    progress(f"preset trim {trim}, band {band}, integral {integral}, the target at {fine:.1f} plus "
              f"{SETTLE_OFFSET_HZ / 1e6:.1f} MHz")
-    parameters = logic_parameters(band, integral)
+    parameters = logic_parameters(trim, band, integral)
     parameters["COSIM_DELAY_PS"] = f"{COSIM_DELAY * 1e12:.1f}"
     parameters["LOGIC_DELAY_PS"] = f"{LOGIC_DELAY * 1e12:.1f}"
     compile_logic(corner, "settle_cosim", ["benches/behav/dco_divider.v", "benches/cosim/ctrl_cosim.sv"],
@@ -880,17 +897,17 @@ def settle(corner):
 
 # Transistor runs
 
-def initial_state(corner, band, integral):
+def initial_state(corner, trim, band, integral):
     """Node voltages of the analog top at the preset, from the operating point of the DCO
     and a divider run, with the code, program and run lines at their logic levels."""
-    dco = dco_state(corner, band, integral)
+    dco = dco_state(corner, trim, band, integral)
     divider = divider_state(corner)
     state = {}
     for source in (divider, dco):
         for node, value in source.items():
             local = node in ("ckv_p", "ckv_n", "clk_out_p", "clk_out_n", "div_out", "early", "ref_clk")
             state[node if local else f"xpll.{node}"] = value
-    levels = code_levels(band, integral)
+    levels = code_levels(band, integral, trim)
     for line in CODE_LINES:
         state[line] = corner.vdd * levels[line]
     for index, line in enumerate(P_LINES):
@@ -1079,29 +1096,35 @@ CYCLES_VECTORS = ["v(ref_clk)", "v(div_out)", "v(ckv_p)", "v(ckv_n)", "v(lock)",
 CYCLES_P = ["v(p_in0)", "v(p_in1)", "v(p_in2)", "v(p_in3)"]
 
 
-def guess_band(target):
-    """Band whose mid-scale frequency by the fixture's guess is nearest the target."""
-    return min(range(32), key=lambda band: abs(guess_frequency(band, 512) - target))
+def guess_code(target):
+    """Search code whose mid-scale frequency by the fixture's guess is nearest the target."""
+    def guess(code):
+        trim, band = split_code(code)
+        return guess_frequency(band, 512, trim)
+
+    return min(range(SEARCH_CODE_MAX + 1), key=lambda code: abs(guess(code) - target))
 
 
-def find_band(corner, prefix):
-    """Band whose mid-scale frequency is nearest the target, by a secant search at fine code 512."""
+def find_code(corner, prefix):
+    """Search code whose mid-scale frequency is nearest the target, by a secant search at fine code 512."""
     measured = {}
+    top = SEARCH_CODE_MAX
 
-    def frequency(band):
-        if band not in measured:
-            point = (band, 512)
-            measured[band] = measure_dco(corner, [point], f"{prefix}_{band}")[point]
-            progress(f"band {band} at fine code 512: {measured[band] / 1e9:.4f} GHz")
-        return measured[band]
+    def frequency(code):
+        if code not in measured:
+            point = (code, 512)
+            measured[code] = measure_dco(corner, [point], f"{prefix}_{code}")[point]
+            trim, band = split_code(code)
+            progress(f"code {code} (trim {trim}, band {band}) at fine code 512: {measured[code] / 1e9:.4f} GHz")
+        return measured[code]
 
-    # Close in on the first band at or above the target from both sides
-    below, above, band = -1, 32, guess_band(F_TARGET)
+    # Close in on the first code at or above the target from both sides
+    below, above, code = -1, top + 1, guess_code(F_TARGET)
     while True:
-        if frequency(band) < F_TARGET:
-            below = band
+        if frequency(code) < F_TARGET:
+            below = code
         else:
-            above = band
+            above = code
         if above - below == 1:
             break
         nearest = sorted(measured, key=lambda number: abs(measured[number] - F_TARGET))
@@ -1110,39 +1133,42 @@ def find_band(corner, prefix):
             slope = (measured[nearest[0]] - measured[nearest[1]]) / (nearest[0] - nearest[1])
             spacing = slope if slope > 0 else spacing
         step = round((F_TARGET - measured[nearest[0]]) / spacing)
-        band = min(max(nearest[0] + step, below + 1), above - 1)
-    low = min(above, 31)
-    candidates = [band for band in (low - 1, low) if band >= 0]
-    band = min(candidates, key=lambda number: abs(frequency(number) - F_TARGET))
-    return band, {(number, 512): value for number, value in measured.items()}
+        code = min(max(nearest[0] + step, below + 1), above - 1)
+    low = min(above, top)
+    candidates = [number for number in (low - 1, low) if number >= 0]
+    code = min(candidates, key=lambda number: abs(frequency(number) - F_TARGET))
+    return code, {(number, 512): value for number, value in measured.items()}
 
 
 def transistor_preset(corner):
-    """Band and integral code for the target from a short DCO measurement."""
-    band, table = find_band(corner, "dco_search")
+    """Trim, band and integral code for the target from a short DCO measurement."""
+    search_code, table = find_code(corner, "dco_search")
 
     # Interpolate between mid-scale and the end of the fine range on the target's side
-    end = 1023 if table[(band, 512)] < F_TARGET else 0
-    table.update(measure_dco(corner, [(band, end)], "dco_band"))
-    band_table = {point: value for point, value in table.items() if point[0] == band}
-    band, code = choose_preset(band_table, F_TARGET)
-    integral = int(round(code))
-    slope = fine_slope(band_table, band)
-    progress(f"preset band {band}, integral {integral}, {slope / 1e3:.0f} kHz a fine code")
-    return band, integral, model_start(table, band, integral, slope)
+    end = 1023 if table[(search_code, 512)] < F_TARGET else 0
+    table.update(measure_dco(corner, [(search_code, end)], "dco_band"))
+    code_table = {point: value for point, value in table.items() if point[0] == search_code}
+    search_code, fine = choose_preset(code_table, F_TARGET)
+    trim, band = split_code(search_code)
+    integral = int(round(fine))
+    slope = fine_slope(code_table, search_code)
+    progress(f"preset code {search_code} (trim {trim}, band {band}), integral {integral}, "
+             f"{slope / 1e3:.0f} kHz a fine code")
+    return trim, band, integral, model_start(table, search_code, integral, slope)
 
 
-def model_start(table, band, integral, slope):
-    """The loop model's start for the same step: the preset band's fine line and band spacing."""
-    mids = sorted((number, value) for (number, code), value in table.items() if code == 512)
+def model_start(table, search_code, integral, slope):
+    """The loop model's start for the same step: the preset code's fine line and code spacing."""
+    mids = sorted((number, value) for (number, fine), value in table.items() if fine == 512)
     if len(mids) < 2:
-        raise LoopError("the DCO search measured fewer than two bands")
+        raise LoopError("the DCO search measured fewer than two codes")
     spacing = (mids[-1][1] - mids[0][1]) / (mids[-1][0] - mids[0][0])
     if spacing <= 0 or slope <= 0:
-        raise LoopError("the DCO frequency does not rise with the band and fine code")
-    f_hz = table[(band, 512)] + slope * (integral - 512)
-    return {"band": band, "integral": integral, "f_hz": f_hz, "slope_hz": slope,
-            "band_spacing_hz": spacing, "step_s": STEP}
+        raise LoopError("the DCO frequency does not rise with the search code and fine code")
+    trim, band = split_code(search_code)
+    f_hz = table[(search_code, 512)] + slope * (integral - 512)
+    return {"trim": trim, "band": band, "integral": integral, "f_hz": f_hz, "slope_hz": slope,
+            "code_spacing_hz": spacing, "step_s": STEP}
 
 
 def model_settling(start):
@@ -1152,20 +1178,21 @@ def model_settling(start):
     moves every divider edge alike and the run starts with a divider edge on the reference,
     so 1 ns stands in for it (0.3 and 1.2 ns gave 34.98 and 35.03 ns at typ). The fine-step
     lag is left at zero, because the decisions stay one-signed from 90% to 50% of the step
-    (the model bench's lags at typ gave 34.78 against 35.02 ns). Bands other than the preset
-    one are its fine line moved by the measured band spacing, and the step never nudges
+    (the model bench's lags at typ gave 34.78 against 35.02 ns). Codes other than the preset
+    one are its fine line moved by the measured code spacing, and the step never nudges
     the band.
     """
     from model import run
 
-    codes = np.arange(1024)
-    line = start["f_hz"] + start["slope_hz"] * (codes - start["integral"])
-    bands = {}
-    for number in range(32):
-        shifted = line + (number - start["band"]) * start["band_spacing_hz"]
-        bands[str(number)] = [[0, float(shifted[0])], [1023, float(shifted[-1])]]
+    fines = np.arange(1024)
+    line = start["f_hz"] + start["slope_hz"] * (fines - start["integral"])
+    own = 4 * start["trim"] + start["band"]
+    codes = {}
+    for number in range(SEARCH_CODE_MAX + 1):
+        shifted = line + (number - own) * start["code_spacing_hz"]
+        codes[str(number)] = [[0, float(shifted[0])], [1023, float(shifted[-1])]]
     params = {
-        "corner": os.environ.get("SIGNOFF_CORNER", "typ"), "f_ref_hz": F_REF, "bands": bands,
+        "corner": os.environ.get("SIGNOFF_CORNER", "typ"), "f_ref_hz": F_REF, "codes": codes,
         "dac_tau_up_s": 0.0, "dac_tau_down_s": 0.0, "divider_delay_s": 1e-9,
         "release_error_cycles": 0.0, "detector_offset_s": 0.0, "detector_noise_s": 0.0,
         "ref_jitter_s": 0.0,
@@ -1173,13 +1200,13 @@ def model_settling(start):
                   "current_thermal_c2": 0.0, "current_flicker_c3": 0.0},
     }
     return run.step_settling(params, {key: start[key] for key in
-                                      ("band", "integral", "f_hz", "slope_hz", "step_s")})
+                                      ("trim", "band", "integral", "f_hz", "slope_hz", "step_s")})
 
 
 def transistor_run(corner, mode, tail=None):
-    band, integral, start = transistor_preset(corner)
-    state = initial_state(corner, band, integral)
-    compile_logic(corner, "ctrl_cosim", ["benches/cosim/ctrl_cosim.sv"], logic_parameters(band, integral))
+    trim, band, integral, start = transistor_preset(corner)
+    state = initial_state(corner, trim, band, integral)
+    compile_logic(corner, "ctrl_cosim", ["benches/cosim/ctrl_cosim.sv"], logic_parameters(trim, band, integral))
     vdd = corner.vdd
 
     # Plan the first reference edge at a stop and resume in the same session

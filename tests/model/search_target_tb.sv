@@ -13,6 +13,7 @@ module search_target_tb;
     logic        frac    = 1'b0;
     logic        busy, done, fail;
     logic [4:0]  band_code;
+    logic [2:0]  trim_code;
     logic [9:0]  search_code, preset_code;
 
     band_search u_band_search (
@@ -28,6 +29,7 @@ module search_target_tb;
         .done        (done),
         .fail        (fail),
         .band_code   (band_code),
+        .trim_code   (trim_code),
         .search_code (search_code),
         .preset_code (preset_code)
     );
@@ -55,7 +57,7 @@ module search_target_tb;
 
         #1 rst_n = 1'b1;
 
-        // Start a search for every ratio and read both targets once they are formed
+        // Start a search for every ratio and read the targets once they are formed
         // The settings change with start, as when the sequencer loads a bin.
         while ($fscanf(stimulus_file, "%d %d %d %d", a, b, c, d) == 4) begin
             start = 1'b1;
@@ -66,7 +68,8 @@ module search_target_tb;
             ref_cycle();
             start = 1'b0;
             repeat (7) ref_cycle();
-            $fdisplay(out_file, "%0d %0d", u_band_search.target_64, u_band_search.target_128);
+            $fdisplay(out_file, "%0d %0d %0d", u_band_search.target_32, u_band_search.target_64,
+                      u_band_search.target_128);
         end
         $fdisplay(out_file, "done");
         $fclose(out_file);

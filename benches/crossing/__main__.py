@@ -1,0 +1,5 @@
+import sys
+
+from benches.crossing.bench import main
+
+sys.exit(main())

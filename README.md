@@ -13,7 +13,7 @@ arubang is a fractional-N bang-bang digital PLL in IHP SG13G2. It makes 2.4 to 3
     div_out ◄─ mmd_cmos_cell ◄─ cml_to_cmos ◄─ mmd_cml_cell ×3 ◄─ ckv        p[3:0] ◄─ retime_flop ◄─ dsm2 (on div_out)
 ```
 
-The circuits are hand-written SPICE subcircuits under `spice/`, one leaf cell a file, on the kit's npn13G2, sg13_lv MOS, rppd and cap_cmim devices. The DCO's three cells are drawn by the scripts under `layout/`, and the benches simulate their extracted netlists. The logic is synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through `d_cosim` with Icarus. The loop benches are one Python script, `benches/loop/loop.py`, and the model bench measures the blocks with `benches/blocks/`.
+The circuits are hand-written SPICE subcircuits under `spice/`, one leaf cell a file, on the kit's npn13G2, sg13_lv and sg13_hv MOS, rppd and cap_cmim devices. The DCO's three cells are drawn by the scripts under `layout/`, and the benches simulate their extracted netlists. The logic is synthesisable SystemVerilog under `rtl/`, co-simulated in ngspice through `d_cosim` with Icarus. The loop benches are one Python script, `benches/loop/loop.py`, and the model bench measures the blocks with `benches/blocks/`.
 
 ## Results
 
@@ -21,12 +21,13 @@ doc/datasheet.md gives every row of the specification at each corner with its li
 
 The rows that are not met, each with its best figure, its attempts and its reason, are listed in `signoff/pending`. The main ones are:
 
-- A lock time is the later of two figures: the cycle from which the 33-cycle average of the corrected timing error stays in its steady-state band on the noiseless run, and the last lock flag of three noisy runs that is held for the 5,200 cycles after it (doc/notes/attempts-relock_cold_start.md). Under the earlier rule, which judged one noisy run against a band from its last 600 cycles, the fractional cold start took 14.4 to 15.9 µs against 8 µs. With the present rule and the restructured logic the cold start takes 7.04, 7.78 and 7.46 µs and the relock 0.976, 1.056 and 0.888 µs at typ, slow and fast (model bench on the extracted DCO, clean-clone `.ci/run` of commit 0990bd3).
-- The integer jitter misses 8 ps at fast (8.72 ps, model bench, same run) once the model holds each code step for the routed logic's code delay after the falling edge (doc/notes/logic-code-delay.md). The code path must become shorter.
-- The logic is routed in CI with 0 violations and meets setup (+0.139 ns at slow) and hold (+0.053 ns at fast), in 10.6 minutes on 4 cores (flow bench, same run). Its power with the logic bench's switching activity is 12.8 mW at slow against an aim of 3 mW, most of it in the clock tree and the registers.
-- The fractional spur, a stretch row, reaches -15.1 dBc against -35 dBc at fast (model bench on the extracted DCO, same run, estimate).
-- The ring does not oscillate normally at the slow-cold crossing (runs/crossings.md, extracted DCO) until its drawn core takes the fix found on the schematic.
-- At the slow corner 3 of 20 mismatch samples reach 3.2 GHz only at range_trim 3, which the band search does not search yet (`signoff sim` of the buffer bench at slow, 20 samples, extracted DCO, and the clean-clone `.ci/run` of commit af68f8f; doc/notes/buffer-trim-reach.md).
+- A lock time is the later of two figures: the cycle from which the 33-cycle average of the corrected timing error stays in its steady-state band on the noiseless run, and the last lock flag of three noisy runs that is held for the 5,200 cycles after it (doc/notes/attempts-relock_cold_start.md). With the six-step search over the trim and the band the cold start takes 7.06, 7.30 and 6.72 µs and the relock 0.944, 0.984 and 1.200 µs at typ, slow and fast (model bench on the redrawn, extracted DCO, `signoff sim` of each corner on the tree of this README).
+- The integer jitter misses 8 ps at typ (8.65 ps) and fast (8.21 ps), same runs, estimate. The redrawn fine DAC settles alike up and down, which keeps the folded term small (rho_e 0.05, -0.05 and 0.08), but its 1.3 to 1.9 ns lags add to the code delay of the routed logic (doc/notes/attempts-jitter_integer.md, logic-code-delay.md). The path from the decision to the ring current must become shorter.
+- The fractional jitter includes the folded term in quadrature: 23.2, 18.2 and 23.7 ps against 36 ps (doc/notes/noise-folded-term.md).
+- The logic is routed with 0 violations and meets setup (+0.114 ns at slow) and hold (+0.021 ns at fast) with the trim in the search (flow run of the logic's working copy). Its power with the logic bench's switching activity is 13.1 mW at slow against an aim of 3 mW, most of it in the clock tree and the registers.
+- The fractional spur, a stretch row, reaches -18.1 dBc against -35 dBc at fast (model bench, estimate).
+- The crossing rows hold the DCO's range and every npn under 1.6 V at every corner and at -20 and 105 °C with both supplies low, but one lv MOS of the divider's CMOS cell sees 1.34 V at typ and 1.40 V at fast, the divider's 5.0 GHz part misses divisions at -20 °C with low supplies at typ and slow, and the bias amplifier's first stage sees 1.71 V during a cold supply ramp (crossing, divider and bias benches, schematic rest).
+- The model edge cases at the top search code fail at slow and fast, because the check count's gain is fixed for 125 MHz and the ring compresses at its top codes, and the logic bench carries nine checks whose premise moved with the table by search code (signoff/pending).
 
 The whole transistor loop, a make target outside CI, locked, shifted gear and held lock at typ and slow on the extracted DCO. At fast it locked and shifted gear, but its time-out ended the run before the end of its tail (runs/whole.md, extracted DCO, schematic rest).
 
@@ -75,7 +76,7 @@ Run the tests:
 make test
 ```
 
-Both commands set up the Python environment first. `make test` also runs the logic bench (`make logic`, about a minute), whose failed checks are printed and judged by the logic_bench row of `signoff run`. `make plant` runs the model bench at typ and writes the logic bench's plant file from it (about 10 minutes); run it whenever a block changes. `make crossings` runs the block benches at the crossings of the specification's ranges (runs/crossings.md). Other targets are `make cycles` (ten reference cycles on transistors, about 7 minutes), `make whole` (the whole transistor loop to 32 reference cycles after the gear shift, about two hours of wall time a corner), and `make signoff` (every bench at every corner). The cycles and whole targets take a corner and keep their logs in the same way.
+Both commands set up the Python environment first. `make test` also runs the logic bench (`make logic`, about a minute), whose failed checks are printed and judged by the logic_bench row of `signoff run`. `make plant` runs the model bench at typ and writes the logic bench's plant file from it (about 10 minutes); run it whenever a block changes. `make crossings` runs the block benches and the crossing bench at the named crossings of the specification's ranges (runs/crossings.md), and `make crossing-model` runs the model bench on the crossing tables (runs/crossings_model.md). In CI the crossing bench (`benches/crossing`) and the divider bench run at every corner and, through the rows ending in _crossings, at -20 and 105 °C with both supplies low. Other targets are `make cycles` (ten reference cycles on transistors, about 7 minutes), `make whole` (the whole transistor loop to 32 reference cycles after the gear shift, about two hours of wall time a corner), and `make signoff` (every bench at every corner). The cycles and whole targets take a corner and keep their logs in the same way.
 
 `make all` draws the DCO cells into `build/gds/` (`make gds`) and extracts them (`make extracted`), which every bench of `signoff run` needs. `make layout-plot` draws `doc/plots/dco_layout.png`.
 

@@ -101,26 +101,26 @@ The plot is drawn by `doc/plots/plot_phase_noise.py` from the same parameters an
 
 ## Drawn DCO
 
-The ring core, the coarse band array and the fine DAC are drawn by one KLayout script each (`layout/`), from the kit's PCells, and `signoff run signoff/dco.toml` checks them (CI run of commit e859610): DRC clean, LVS matched and extracted for every cell, and the range of the drawn DCO alone (`benches/dco_drawn.sp`) at every corner. Its layout fault (a band switch drawn without its gate contact) fails LVS as it must. The floorplan and the wiring of each cell are described in doc/dco_floorplan.md.
+The ring core, the coarse band array and the fine DAC are drawn by one KLayout script each (`layout/`), from the kit's PCells, and `signoff run signoff/dco.toml` checks them: DRC clean, LVS matched and extracted for every cell, and the range of the drawn DCO alone (`benches/dco_drawn.sp`) at every corner. Its layout fault (a band switch drawn without its gate contact) fails LVS as it must. The floorplan and the wiring of each cell are described in doc/dco_floorplan.md. The figures below are from `signoff run signoff/dco.toml` on the tree of this datasheet (extracted cells).
 
-| Cell | Area | Extracted wiring |
-|---|---|---|
-| dco_core | 9,180 µm² | 533 fF |
-| dco_coarse | 29,846 µm² | 745 fF |
-| dco_fine | 12,118 µm² | 1,181 fF |
+| Cell | Area |
+|---|---|
+| dco_core | 12,569 µm² (117.85 × 106.65 µm) |
+| dco_coarse | 31,635 µm² (354.65 × 89.20 µm) |
+| dco_fine | 13,552 µm² (247.30 × 54.80 µm) |
 
-| Row of the drawn DCO alone | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| range_low | at most 2.4 GHz | 1.811 GHz | 1.639 GHz | 2.056 GHz |
-| range_high | at least 3.2 GHz | 3.772 GHz | 3.390 GHz | 4.367 GHz |
+| Row of the drawn DCO alone | Limit | Worst | Where |
+|---|---|---|---|
+| range_low, search code 0 | at most 2.4 GHz | 1.835 GHz | fast |
+| range_high, search code 59 | at least 3.2 GHz | 3.968 GHz | slow |
 
-The extracted ring runs at 0.839, 0.834 and 0.833 of its bare schematic at bands 0, 16 and 31 at the typical corner (doc/notes/dco-extracted-ring.md), so the range still covers 2.4 to 3.2 GHz at every corner with range_trim at its nominal code, and no device was resized. The slower ring needs four more band units for 3.0 GHz, and the power row rises from 14.29 mW on the schematic (CI run of commit 79305a3) to 14.98 mW on the extracted DCO at typ.
+The range runs from search code 0 (trim 0, band 0, fine code 0) to code 59 (trim 7, band 31, fine code 1023), and the band search picks the trim (doc/notes/dco-trim-range.md). The ring pair devices carry npn cascodes, the follower sinks carry collector resistors and the load regulator has a pmos diode load, so every npn of the core stays under 1.6 V and the ring runs at -20 °C with both supplies low (doc/notes/dco-ring-vce.md, dco-sink-headroom.md, dco-slow-cold.md). The extracted ring runs at 0.825 of its bare schematic at typ, flat across the codes. At the crossings the dco bench gave 1.227 GHz at code 0 and 3.524 GHz at code 59 at slow_cold and 2.148 and 5.897 GHz at fast_hot_low (extracted DCO, `signoff sim runs/crossings.toml dco`).
 
 ![Drawn DCO cells](plots/dco_layout.png)
 
 ![DCO tuning at the three corners](plots/tuning.png)
 
-The layout plot is drawn by `make layout-plot` from the GDS, and the tuning plot by `doc/plots/plot_tuning.py` from the dco bench logs of the CI run of commit e859610 (extracted DCO; each bar is one band from fine code 0 to 1023).
+The layout plot is drawn by `make layout-plot` from the GDS, and the tuning plot by `doc/plots/plot_tuning.py` from the dco bench logs (extracted DCO; each bar is one search code from fine code 0 to 1023).
 
 ## Power
 
@@ -176,7 +176,7 @@ The analog top is `spice/pll_analog.sp` and the logic's top is `arubang_ctrl` (`
 | early | out | 1 | VDD | Detector decision, 1 when the divider edge came first |
 | div_out | out | 1 | VDD | Divider output, the logic's div_clk |
 | band0 to band30 | in | 31 | VDD | Thermometer band code |
-| trim0 to trim2 | in | 3 | VDD | Base-current trim (range_trim) |
+| trim0 to trim2 | in | 3 | VDD | Trim (range_trim), four band units a step |
 | msb0 to msb62, lsb0 to lsb3 | in | 63, 4 | VDD | Fine DAC code |
 | p_in0 to p_in3, run_in | in | 4, 1 | VDD | Divider program word (modulus 16 + p) and run, retimed inside |
 | VCC_RAIL, VDD_RAIL, VSS | supply | | | 2.5 V, 1.2 V and ground |
@@ -189,7 +189,7 @@ The analog top is `spice/pll_analog.sp` and the logic's top is `arubang_ctrl` (`
 | div_clk | in | 1 | div_out, for the modulator and the frequency counter |
 | bin_sel, bin_go | in | 3, 1 | Speed bin and its start strobe |
 | reg_addr, reg_wdata, reg_we, reg_rdata | in, in, in, out | 6, 16, 1, 16 | Register port |
-| band, range_trim | out | 31, 3 | Thermometer band code, base-current trim |
+| band, range_trim | out | 31, 3 | Thermometer band code, trim from the search or the bin |
 | fine_msb, fine_lsb | out | 63, 4 | Fine DAC code |
 | p, div_run | out | 4, 1 | Divider program word and run |
 | lock, lol, cal_fail, gear_high | out | 1 each | Lock, loss of lock, calibration failed, high gear |
@@ -217,9 +217,9 @@ The eight speed bins sit behind a bin pointer, and addresses 0x01 to 0x07 show t
 | 0x04 | mode | read, write | 1 | 1 fractional, 0 integer |
 | 0x05, 0x06 | band, integral | read | 16, 512 | Stored codes of the bin |
 | 0x07 | valid | read | 0 | Set when the bin's codes are stored after lock |
-| 0x0c | range_trim | read, write | 2 | Base-current trim of the DCO, applied at once |
+| 0x08 | trim | read, write | 2 | Stored trim of the bin, 0 to 7; a write clears the bin's valid flag |
 | 0x10 | status | read, a write clears bit 5 | | div_run, gear_high, cal_fail, lol, lock, refused write, running bin valid, running bin, sequencer state |
-| 0x11 to 0x13 | integral, fine, band | read | | Present codes of the loop |
+| 0x11 to 0x14 | integral, fine, band, trim | read | | Present codes of the loop, with the trim on range_trim |
 | 0x18 to 0x1b | kp_high, ki_high, kp_low, ki_low | read, write | 110, 96, 37, 64 | Gears of fractional mode, Kp in fine LSB, Ki in 1/64 LSB a cycle |
 | 0x1c to 0x1f | kp_high, ki_high, kp_low, ki_low | read, write | 110, 96, 13, 40 | Gears of integer mode |
 
@@ -227,9 +227,9 @@ A gear is refused unless 4·Kp + 3·ceil(Ki/64) is at most 681, so that a band n
 
 ## Sequences
 
-A cold start follows the reset. The logic waits 32 reference cycles for the supplies and the bias, runs a five-step binary band search with the divider at modulus 16 (478 cycles), counts the chosen band once more (134 cycles) and presets the integral code from that count's residual, holds the divider for 16 cycles while the codes and the ratio load, and releases it on a rising edge of the reference. The loop then tracks in the high gear, asserts lock after 32 cycles with the integral code inside its window, and shifts to the low gear. The bin's band and integral codes are stored at lock and marked valid. A target that the band array can't reach ends in cal_fail with the divider held and lock never asserted.
+A cold start follows the reset. The logic waits 32 reference cycles for the supplies and the bias, runs a six-step binary search of the code 4·trim + band with the divider at modulus 16 and windows of 32, 32, 64, 64, 128 and 128 cycles, splits the chosen code into a trim and a band of 14 to 17 (tracking starts 637 cycles after the search begins), counts the chosen band once more and presets the integral code from that count's residual, holds the divider for 16 cycles while the codes and the ratio load, and releases it on a rising edge of the reference. The loop then tracks in the high gear, asserts lock after 32 cycles with the integral code inside its window, and shifts to the low gear. The bin's trim, band and integral codes are stored at lock and marked valid. A target that the band array can't reach ends in cal_fail with the divider held and lock never asserted.
 
-A relock starts with bin_go to a bin whose codes are valid. The divider is held, the bin's ratio and its mode's gears are loaded, the modulator is cleared, and the stored band and integral codes are applied. After 16 cycles for the DAC and the ring the divider is released at a rising edge of the reference, and the loop captures the phase of the first division in the high gear before its integral path runs. bin_go to a bin without valid codes runs the band search without the settle wait.
+A relock starts with bin_go to a bin whose codes are valid. The divider is held, the bin's ratio and its mode's gears are loaded, the modulator is cleared, and the stored trim, band and integral codes are applied. After 16 cycles for the DAC and the ring the divider is released at a rising edge of the reference, and the loop captures the phase of the first division in the high gear before its integral path runs. bin_go to a bin without valid codes runs the band search without the settle wait.
 
 | Sequence | Cycles to tracking | Time to lock, model, worst corner | Limit |
 |---|---|---|---|

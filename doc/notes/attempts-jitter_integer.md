@@ -32,3 +32,20 @@ The CI run of commit 6a4954c, with the divider's shortened modulus loop (divider
 | 13/40 | 7.92 ps | 7.296 µs |
 
 The integer low gear is now 13/40. On the same parameters it gives jitter_int 6.60, 5.42 and 7.92 ps, cold_int 7.264, 7.192 and 7.296 µs, relock_int 1.248, 1.296 and 1.088 µs (typ, slow, fast), and no edge case fails at fast. The logic bench gives 189 checks and no failure with it. It has not been through a CI run yet, and its jitter margin at fast is 0.08 ps on an estimate.
+
+## After the fine DAC was redrawn
+
+The redrawn fine DAC settles up and down alike (rho_e 0.05 at typ) but not faster: both lags are now 1.3 to 1.9 ns, where the first drawn DAC had -1.8 ns up and +1.75 ns down (doc/notes/dco-fine-step-asymmetry.md). The longer mean lag adds to the loop delay, and the integer jitter at typ rose from 7.75 ps to 8.65 ps (model bench at typ on the redrawn DCO, `make plant` on the integrated tree, estimate). The integer low gear was swept again on that run's params.json (`model.noise.locked_run`, integer mode at N = 24, every noise source on):
+
+| Integer low gear | jitter_int at typ | Losses of lock in the record |
+|---|---|---|
+| 13/40 (present) | 8.65 ps | 0 |
+| 14/40 | 8.67 ps | 0 |
+| 12/40 | 8.70 ps | 1 |
+| 11/40 | 8.53 ps | 0 |
+| 10/40 | 8.75 ps | 1 |
+| 12/32 | 8.45 ps | 0 |
+| 11/56 | 8.79 ps | 0 |
+| 12/56 | 8.78 ps | 0 |
+
+No gear reaches 8 ps at typ, so the gear was left at 13/40. The row needs a shorter path from the decision to the ring current: the code delay of the routed logic (doc/notes/logic-code-delay.md) and the DAC's own lag, both of which add to the bang-bang limit cycle.

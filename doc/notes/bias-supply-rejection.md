@@ -10,4 +10,4 @@ The amplifier output must sit one VBE above vbn, which is fixed, so the drop acr
 
 ## Fix
 
-A second gain stage was added ahead of the follower, and both stages were made symmetric. The loop gain rose from about 10 to about 50, and the unit current now changes by 0.28% across the whole supply range (`unit_supply_pct` of the bias bench at the typical corner).
+A second gain stage was added ahead of the follower, and both stages were made symmetric. The loop gain rose from about 10 to about 50. The bias bench reports the remaining sensitivity as `unit_supply_pct_per_v`. It is 2.43%/V at -20 C and 0.61%/V at 105 C at the typical corner, and 2.93%/V at the fast corner and -20 C, where the second stage runs far from balance (bias-second-stage-split.md). These come from `signoff sim signoff/arubang.toml bias --corner C`, schematic.

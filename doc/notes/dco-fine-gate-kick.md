@@ -11,3 +11,7 @@ The first cells had a plain nmos switch at the bottom of each source, and fine_g
 ## Fix
 
 Each cell now steers its current between `tail` and a dump device into VDD whose gate sits on vbn, about 0.2 V below a code high. The source never stops and its drain moves by only that 0.2 V, so one MSB edge moves fine_gate by 0.14 mV. fine_gate is driven by a follower at about 200 uA (see dco-follower-avalanche.md), and a 0.5 pF capacitor on the diode drain is the dominant pole of the diode loop. A full-scale step now reaches 0.2% of its final frequency in 3.7 ns.
+
+## Later change
+
+The dump device's gate is no longer on vbn. It is driven by the inverse of the code, so both switch gates swing between 0 and VDD and the source's drain moves by only a few millivolts at a code edge (dco-fine-step-asymmetry.md). With much less charge reaching fine_gate, the follower now runs at about 50 uA (xrgate about 3.5 kohm, about 400 ohm at fine_gate), which keeps its base current under 3% of the diode current (dco-fine-full-scale.md).

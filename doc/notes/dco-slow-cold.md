@@ -73,15 +73,15 @@ The lowest load_gate is estimated from amp_tail at the fast corner and the lengt
 
 ## Conclusion
 
-Attempt 2 is the chosen fix, but it is not in the design yet: spice/dco_core.sp keeps xrload until the layout is drawn with the diode, because the schematic and the drawn core must match. Each of the three attempts restores the ring at slow_cold, but attempts 1 and 3 do it by widening the span of the amplifier output, which lets a load pmos see Vsg 1.6 V at the fast corner whenever the loop is driven to its limit (start-up or a supply step). The long pmos diode in attempt 2 compresses that span instead. It reaches Vsg 1 V on the 16 uA left at slow_cold and only about 1.07 V on 28 uA at fast, and near the balance point it still gives about 23 kohm (between 8 and 12 uA), so the loop gain drops from about 10 to about 6. At slow_cold the regulation is still tighter than with attempt 1, with the replica at 1.94 V against 1.90 V for a swing_ref of 1.946 V (band 16, fine code 512). The ring VCE at fast is unchanged, so the dco_vce row still stands.
+Attempt 2 is the chosen fix. Each of the three attempts restores the ring at slow_cold, but attempts 1 and 3 do it by widening the span of the amplifier output, which lets a load pmos see Vsg 1.6 V at the fast corner whenever the loop is driven to its limit (start-up or a supply step). The long pmos diode in attempt 2 compresses that span instead. It reaches Vsg 1 V on the 16 uA left at slow_cold and only about 1.07 V on 28 uA at fast, and near the balance point it still gives about 23 kohm (between 8 and 12 uA), so the loop gain drops from about 10 to about 6. At slow_cold the regulation is still tighter than with attempt 1, with the replica at 1.94 V against 1.90 V for a swing_ref of 1.946 V (band 16, fine code 512). The ring VCE at fast is unchanged, so the dco_vce row still stands.
 
 Attempt 2 has a cost. The diode's current falls steeply when load_gate is high, so at the low bands the amplifier balances with unequal collector currents and the replica settles above swing_ref (2.136 V against 2.100 V at typ, band 0, where it was 2.084 V before). The ckv swing at band 0 is therefore 5 to 6% smaller (0.230 V against 0.246 V single-ended at typ, 0.224 V against 0.235 V at fast), and the frequency rises by up to 4% (slow, band 31). The buffer and divider benches, which depend on that swing, were not rerun.
 
 On the schematic f_low at fast was 2.51 GHz before the change, already above the 2.4 GHz of the range row, and it is 2.59 GHz with attempt 2. The row is judged on the extracted DCO, which gave 2.06 GHz at fast in the drawn bench, so it would come to about 2.12 GHz if it scales like the schematic. That must be confirmed on the new extraction. The VCC current changes by less than 0.2% at every corner with attempts 1 and 2, and attempt 3 adds about 15 uA.
 
-## Layout
+## In the design
 
-The drawing is not changed yet. For attempt 2, layout/dco_core.py must drop xrload from the resistor row (its four 18.75 um segments of 0.5 um rppd between VCC and load_gate) and add one lv pmos of w=1u and l=1u, with source and bulk on VCC and gate and drain strapped to load_gate. It can be placed beside the replica pmos at REPLICA_X, inside the n-well of the sense mirror row, which then has to be extended by about 2 um. The extracted DCO must then be rerun at slow_cold and at the three sign-off corners.
+The diode is in spice/dco_core.sp (xmrload) and drawn in layout/dco_core.py beside the replica pmos, with its length raised to l=1.2u. Once the search code reached code 59 (89 units, against 58 at the old top), the diode of l=1u left the regulator at its limit at slow_cold again near the top (code 59 at 3.98 GHz with 0.41 V of ckv swing, schematic quick check). With l=1.2u the whole amplifier tail gives Vsg 1.03 V at ss and 1.14 V at ff (both at -20 °C, a single diode biased with the tail current), and code 59 runs at 4.21 GHz at slow_cold on the schematic (doc/notes/dco-trim-range.md). xrload is gone from the schematic and the drawing. On the drawn cells the dco bench at slow_cold (`signoff sim runs/crossings.toml dco --corner slow_cold`, extracted layout) gives 1.227 GHz at code 0 and 3.524 GHz at code 59, 57.5% of least overlap and no monotonic fault, with 0.28 to 0.36 V of ckv swing a side.
 
 ## Runs
 

@@ -23,3 +23,7 @@ Each drain now rises through a via stack placed on its own diffusion to a Metal3
 | msb0 .. msb62, lsb0 .. lsb3 | 0.37 fF | 0.35 fF |
 
 Of the 4.21 fF that remain on msb30_mid, 1.6 fF goes to VSS, 0.9 fF to fine_gate (mostly within the source devices) and 1.3 fF to the straps of the neighbouring rows. Note that the mid node also carries the junction and overlap capacitance of its three devices, which the layout does not change. With this layout the model bench measures a lag of -2.1 ns up and +1.5 ns down for the 110-LSB step at the typical corner (`signoff sim signoff/arubang.toml model --corner typ`), against -5.2 ns and +1.6 ns before.
+
+## Redrawn cell
+
+Since the dump switch is driven by the inverse code (dco-fine-step-asymmetry.md), mid no longer moves by 0.2 V at a code edge, and its capacitance matters much less than the coupling of the two gate lines into it. The inverse code runs on Metal3 from the inverter at the code edge to the dump gate, 0.75 um clear of the mid strap, and reaches the gate through a Metal2 riser. A short Metal3 stub on the code line beside the mid pad balances it. The extracted Cw elements give 0.073 fF from the inverse code and 0.056 fF from the code into msb34_mid, against 0.21 fF from the inverse code alone when its track ran 0.27 um from the strap. The wiring of msb34_mid adds up to 4.19 fF and that of tail to 39.8 fF. Each row now holds the inverter, the two thick-oxide switches in one ThickGateOx region on a shared mid diffusion, and the source strip, and the diode rows hold a tail switch held on. The cell is 247.3 um by 54.8 um.

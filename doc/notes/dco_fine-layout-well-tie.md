@@ -11,3 +11,5 @@ LU.a allows at most 20 um from any P+ diffusion in an n-well to an n-well tie. T
 ## Fix
 
 A second ntap1 (1 um wide, for NBL.a) is placed at the right end of the row, inside the same n-well and on the same VCC bus as the first. Every finger is now within 15 um of a tie and DRC is clean. If you lengthen the mirror or add units to it, keep a tie within 20 um of every finger.
+
+Since the full scale was set to three coarse units (dco-fine-full-scale.md) the mirror has seven fingers, four in xmpref and three in xmpcopy, and both ties stay in place.

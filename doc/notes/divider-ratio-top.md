@@ -65,3 +65,26 @@ Attempt 5 then ran in the divider bench (`signoff sim signoff/arubang.toml divid
 Attempt 8 was not run at typ, and its margins were not probed. With the modulus shifter back at 20 uA, mod4 reaches cell 3 later than in attempt 5, where it had 510 ps before the closing edge. Cell 3 reads p2 first in the chain, and the 5.0 GHz part never changes p2, so its margin at 5.0 GHz is not measured. The quarter-scale modulus latch of cell 3 still crosses over only about 60 ps before it closes at slow. A faster latch would move the whole chain earlier and take margin from the program bits, so it was left as it is.
 
 The divider is earlier by about 190 ps at slow, which moves the release error of the divider bench by 0.6 DCO cycles. The model bench takes its release error from its own release deck and was not run again, so its rows still hold the release errors of the old divider.
+
+## At -20 °C with low supplies
+
+The extracted DCO does not run normally at any corner at -20 °C with VDD 1.14 V and VCC 2.375 V (divider-dco-drive.md), so the divider bench stops there. Hand runs of the deck that `signoff sim signoff/arubang.toml divider --corner C --at temp=-20 --at vdd=1.14 --at vcc=2.375` writes, with the drive row of a neighbouring corner put in by hand (schematic, before the changes of divider-stress-check.md), gave the figures below. The 3.0 GHz sequence had no error at any of them.
+
+| Point | Drive row | 5.0 GHz part | Divisions judged (27 18 26 19 asked) |
+|---|---|---|---|
+| slow_cold | slow | 3 errors | 29 26 26, and one edge missing |
+| typ | typ | 1 error | 27 19 26 19 |
+| fast | fast | 0 errors | 27 18 26 19 |
+
+At slow_cold the top part also gave one error at 4.4 GHz and at 4.0 GHz. With the changes of divider-stress-check.md in place it gave 3 errors at 5.0 GHz, 1 at 4.4 GHz and none at 3.5 GHz (the same hand-run deck, part 2 alone). The divisions that fail are those where a program bit changes, 18 after 27 becoming 19 at typ, which looks like the race of the program bits against the modulus found at slow, now at the cold end with both supplies low. It was not traced further. The extracted DCO reached 3.39 GHz at slow with its top code, and the schematic DCO with the regulator fix of dco-slow-cold.md reached 3.5 GHz at slow_cold, so the failures lie above what the ring can make there, but a top row at 5.0 GHz at the -20 °C crossings fails.
+
+## Top frequency at the fast corner
+
+The DCO's top code with the trim searched may reach above 5 GHz at the fast process. The 5.0 GHz part was run by hand at 5.0, 5.5 and 6.0 GHz (part 2 of the deck that signoff writes, schematic, with the shifter changes of divider-shifter-ramp.md but before the last two fixes of divider-stress-check.md).
+
+| Point | Drive row | 5.0 GHz | 5.5 GHz | 6.0 GHz |
+|---|---|---|---|---|
+| fast (ff, -20 °C, VDD 1.26 V, VCC 2.625 V) | fast | 0 errors | 0 errors | 0 errors |
+| fast, -20 °C, VDD 1.14 V, VCC 2.375 V | fast, by hand | 0 errors | 0 errors | 0 errors |
+
+Cell 1 divides correctly at 6.0 GHz at both points, the highest frequency tried. Its limit there was not searched.

@@ -11,3 +11,5 @@ An idle cascode carries no current, so its emitter follows the cascode bias less
 ## Fix
 
 Each cascode emitter has a 0.15/14 um bleeder to VSS with its gate at VDD, about 1.7 uA. The cascode bias sits at two VBE plus 0.26 V above VSS (1.72 V), so the idle emitter settles near 1.04 V. The stress check then gave at most 1.26 V across any shifter MOS pair and 1.51 V of VCE after power-up. The bleeders lower both output levels by about 30 mV. The hand-run decks are not kept in the project.
+
+The bleeders later moved to 0.15/8 um with their gates on vbn, because a gate on VDD let the ramp of VDD lift the idle emitters to 3.1 V (divider-shifter-ramp.md).

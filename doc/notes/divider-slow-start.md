@@ -16,6 +16,6 @@ With VCC steady, the fast part still stopped, now at the first ref_clk edge afte
 
 The bench now keeps VCC steady for the bias, the CML cells and the ckv stand-in, and ramps only VDD from zero, so the CMOS latches and flops still start from a trivial operating point. The fast part takes 100 steps a cycle instead of 50. Both parts then run at all three corners.
 
-The remedy is numerical and not complete. At the fast_hot_low crossing (ff, 105 °C, low supplies) the 3.0 GHz part stopped at 0.83 ns in the hold pair of the cell 1 modulus latch, and at 38.4 ns in the same device when it was given 100 steps a cycle, while the fast part ran clean. The 3.0 GHz part therefore keeps 50 steps, and that crossing is listed as a miss. The circuit fix is to keep the latch inputs out of saturation, for example by taking mi and p one VBE lower.
+The remedy is numerical and not complete. At the fast_hot_low crossing (ff, 105 °C, low supplies) the 3.0 GHz part stopped at 0.83 ns in the hold pair of the cell 1 modulus latch, and at 38.4 ns in the same device when it was given 100 steps a cycle, while the fast part ran clean. The 3.0 GHz part therefore kept 50 steps, and that crossing was listed as a miss. Since the bench drives cell 1 through the DCO output stage, the stop no longer appears at that crossing at 25 or 50 steps a cycle. Moving the latch inputs one VBE lower does not fit in the supply, for the reasons in divider-latch-saturation.md.
 
 The fast part now runs the first five ratios of the sequence (18, 27, 18, 26, 19) at 5.0 GHz instead of modulus 16 at 4.4 GHz, so that it covers divide-by-3 in cell 1 (ratios 27 and 19) above the 4.81 GHz that the DCO reaches at the fast corner. It passes at the typical and fast corners and fails at the slow corner (see divider-ratio-top.md).
