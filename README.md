@@ -21,12 +21,12 @@ doc/datasheet.md gives every row of the specification at each corner with its li
 
 The rows that are not met, each with its best figure, its attempts and its reason, are listed in `signoff/pending`. The main ones are:
 
-- A lock time is the later of two figures: the cycle from which the 33-cycle average of the corrected timing error stays in its steady-state band on the noiseless run, and the last lock flag of three noisy runs that is held for the 5,200 cycles after it (doc/notes/attempts-relock_cold_start.md). With the six-step search over the trim and the band the cold start takes 7.06, 7.30 and 6.72 µs and the relock 0.944, 0.984 and 1.200 µs at typ, slow and fast (model bench on the redrawn, extracted DCO, `signoff sim` of each corner on the tree of this README).
-- The integer jitter misses 8 ps at typ (8.65 ps) and fast (8.21 ps), same runs, estimate. The redrawn fine DAC settles alike up and down, which keeps the folded term small (rho_e 0.05, -0.05 and 0.08), but its 1.3 to 1.9 ns lags add to the code delay of the routed logic (doc/notes/attempts-jitter_integer.md, logic-code-delay.md). The path from the decision to the ring current must become shorter.
-- The fractional jitter includes the folded term in quadrature: 23.2, 18.2 and 23.7 ps against 36 ps (doc/notes/noise-folded-term.md).
-- The logic is routed with 0 violations and meets setup (+0.114 ns at slow) and hold (+0.021 ns at fast) with the trim in the search (flow run of the logic's working copy). Its power with the logic bench's switching activity is 13.1 mW at slow against an aim of 3 mW, most of it in the clock tree and the registers.
-- The fractional spur, a stretch row, reaches -18.1 dBc against -35 dBc at fast (model bench, estimate).
-- The crossing rows hold the DCO's range and every npn under 1.6 V at every corner and at -20 and 105 °C with both supplies low, but one lv MOS of the divider's CMOS cell sees 1.34 V at typ and 1.40 V at fast, the divider's 5.0 GHz part misses divisions at -20 °C with low supplies at typ and slow, and the bias amplifier's first stage sees 1.71 V during a cold supply ramp (crossing, divider and bias benches, schematic rest).
+- A lock time is the later of two figures: the cycle from which the 33-cycle average of the corrected timing error stays in its steady-state band on the noiseless run, and the last lock flag of three noisy runs that is held for the 5,200 cycles after it (doc/notes/attempts-relock_cold_start.md). With the six-step search over the trim and the band the cold start takes 7.18, 7.39 and 7.50 µs and the relock 0.928, 1.032 and 1.208 µs at typ, slow and fast (model bench on the redrawn, extracted DCO, clean-clone `.ci/run` of commit e90955a).
+- The integer jitter misses 8 ps at typ (9.02 ps; 6.89 ps at slow and 7.68 ps at fast), same run, estimate. The redrawn fine DAC settles alike up and down, which keeps the folded term small (rho_e 0.051, -0.060 and 0.071), but its 1.3 to 1.9 ns lags add to the code delay of the routed logic (doc/notes/attempts-jitter_integer.md, logic-code-delay.md). The path from the decision to the ring current must become shorter.
+- The fractional jitter includes the folded term in quadrature: 23.6, 17.9 and 21.7 ps against 36 ps, of which the term alone is 5.2, 5.7 and 7.5 ps (same run, doc/notes/noise-folded-term.md).
+- The logic is routed with 0 violations and meets setup (+0.114 ns at slow) and hold (+0.021 ns at fast) with the trim in the search (flow bench, same run). Its power with the logic bench's switching activity is 13.1 mW at slow against an aim of 3 mW, most of it in the clock tree and the registers.
+- The fractional spur, a stretch row, reaches -18.4 dBc against -35 dBc at typ (model bench, same run, estimate).
+- The crossing rows hold the DCO's range and every npn under 1.6 V at every corner and at -20 and 105 °C with both supplies low, but one lv MOS of the divider's CMOS cell sees 1.34 V at typ and 1.40 V at fast, the divider's 5.0 GHz part misses divisions at -20 °C with low supplies at typ and slow, and the bias amplifier's first stage sees 1.71 V during a cold supply ramp (crossing and divider benches in the same run, bias bench by `signoff sim`, extracted DCO, schematic rest).
 - The model edge cases at the top search code fail at slow and fast, because the check count's gain is fixed for 125 MHz and the ring compresses at its top codes, and the logic bench carries nine checks whose premise moved with the table by search code (signoff/pending).
 
 The whole transistor loop, a make target outside CI, locked, shifted gear and held lock at typ and slow on the extracted DCO. At fast it locked and shifted gear, but its time-out ended the run before the end of its tail (runs/whole.md, extracted DCO, schematic rest).

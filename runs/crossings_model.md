@@ -8,6 +8,8 @@ schematics. You write this file with `make crossing-model`, which runs
 `python3 -m benches.blocks.record`. A corner whose bench failed gives its failure in place of
 figures, because no model figure exists without the block measurements.
 
+The table below was made on the DCO before its redraw (uncascoded ring, 16-unit base, first drawn fine DAC). On the redrawn DCO `make crossing-model` was run once: at slow_cold the model bench failed with "DCO at code 0 (trim 0, band 0), fine 0 gives 5 edges", because its rough calibration transient is sized for a higher frequency than the 1.23 GHz that code 0 gives there, and the run at fast_hot_low was stopped unfinished to leave the machine to a CI run. The cold starts on the redrawn DCO's crossing tables are therefore not recorded yet.
+
 | Figure | slow_cold | fast_hot_low |
 |---|---|---|
 | cold start, fractional | failed | 7.44 us |
