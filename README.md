@@ -41,24 +41,23 @@ Other tools are used where they lie on the machine: ngspice 45 with its Icarus c
 
 ## CI cost
 
-`.ci/run` prints the CPU of every bench run at its end, from ngspice's `rusage` in each deck and the total that each command bench prints, and it fails when a run has no record. The clean-clone `.ci/run` of commit 0990bd3 took 28 minutes on 8 cores:
+`.ci/run` prints the CPU of every bench run at its end, from ngspice's `rusage` in each deck and the total that each command bench prints, and it fails when a run has no record. The clean-clone `.ci/run` of commit e90955a took 55 minutes on 8 cores, over the 30-minute aim (signoff/pending, ci_time):
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| model | 3 | 17.7 |
-| cycles | 3 | 15.5 |
-| buffer | 60 | 12.2 |
-| dco | 3 | 7.6 |
-| settle | 3 | 7.0 |
-| divider | 3 | 6.6 |
-| power | 1 | 6.6 |
-| detector, bias, dac, logic, modulator | 14 | 4.7 |
-| faults | 7 | 20.2 |
-| signoff/dco.toml (drawn deck) | 3 | 4.2 |
-| all but the flow bench | | 102.2 |
-| flow bench | 1 | 29.8 |
-
-The model bench's figure is the CPU of its simulations. Its loop model adds about 90 s of Python CPU a corner, in worker processes that the figure leaves out. The flow bench took 10.6 minutes on 4 cores, the rows ended 18.8 minutes into the sign-off, and the faults, which wait for every row, took 7.7 minutes (doc/notes/attempts-ci-time.md).
+| crossing | 9 | 48.1 |
+| divider | 9 | 36.0 |
+| model | 3 | 32.0 |
+| cycles | 3 | 24.5 |
+| buffer | 60 | 24.1 |
+| dco | 3 | 23.0 |
+| power | 1 | 11.0 |
+| settle | 3 | 11.0 |
+| detector, bias, dac, logic, modulator | 14 | 8.5 |
+| faults | 7 | 38.3 |
+| signoff/dco.toml (drawn deck) | 3 | 6.3 |
+| all but the flow bench | | 262.8 |
+| flow bench | 1 | 53.4 |
 
 ## Use
 
