@@ -111,7 +111,7 @@ The plot is drawn by `doc/plots/plot_phase_noise.py` from the same parameters an
 
 ## Drawn DCO
 
-The ring core, the coarse band array and the fine DAC are drawn by one KLayout script each (`layout/`), from the kit's PCells, and `signoff run signoff/dco.toml` checks them: DRC clean, LVS matched and extracted for every cell, and the range of the drawn DCO alone (`benches/dco_drawn.sp`) at every corner. Its layout fault (a band switch drawn without its gate contact) fails LVS as it must. The floorplan and the wiring of each cell are described in doc/dco_floorplan.md. The figures below are from `signoff run signoff/dco.toml` on the tree of this datasheet (extracted cells).
+The ring core, the coarse band array and the fine DAC are drawn by one KLayout script each (`layout/`), from the kit's PCells, and `signoff run signoff/dco.toml` checks them: DRC clean, LVS matched and extracted for every cell, and the range of the drawn DCO alone (`benches/dco_drawn.sp`) at every corner. Its layout fault (a band switch drawn without its gate contact) fails LVS as it must. The floorplan and the wiring of each cell are described in doc/dco_floorplan.md. The figures below are from `signoff run signoff/dco.toml` in the clean-clone .ci/run of commit e90955a (extracted cells).
 
 | Cell | Area |
 |---|---|
