@@ -220,3 +220,8 @@ The built design was read again at a design review, with one operating point of 
      - high
      - The term is added in quadrature to the fractional jitter (doc/notes/noise-folded-term.md). The fine DAC steers each cell between two thick-oxide switches driven by the code and its inverse, so its mid node hardly moves at a code edge and the up and down steps settle alike (doc/notes/dco-fine-step-asymmetry.md).
      - Model bench figures jitter_frac_ps (with the term), jitter_frac_time_ps, folded_ps and rho_e at every corner. rho_e on the redrawn DAC is 0.051 at typ, -0.060 at slow and 0.071 at fast, and jitter_frac_ps 23.6, 17.9 and 21.7 ps with the term (model bench, extracted DCO, clean-clone ``.ci/run`` of commit e90955a).
+   * - 31
+     - A bin left mid-search or after cal_fail read valid with the old bin's codes; relocking from them held a false lock.
+     - high
+     - Store codes only while tracking its own lock.
+     - Logic bench group leave, fault bin_store_untracked.

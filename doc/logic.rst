@@ -221,7 +221,7 @@ Because of these rules the order of writes matters. To reprogram a bin freely, w
 Speed bins
 ----------
 
-Each bin holds N, the mode, a stored trim, band and integral code, and a valid flag. On the rising edge of ``lock`` the running bin stores the present trim, band and integral codes and sets its flag, and while lock is held the stored codes follow the present ones. The flag is cleared by reset and by a write to the bin's ``n_int``, ``num``, ``den``, ``mode`` or ``trim``. Such a write to the running bin also stops the storing until the next ``bin_go``, so codes found for the old settings are never marked valid for the new ones.
+Each bin holds N, the mode, a stored trim, band and integral code, and a valid flag. While the running bin tracks and holds its own lock, it stores the present trim, band and integral codes at every falling edge from the first after lock rises, and sets its flag. The store is gated by tracking, because the lock flag still reads high in the cycle after the edge that takes ``bin_go``, when the running bin already names the new one. A bin left before its own search locks, or whose search ends in cal_fail, therefore keeps its flag clear, and the next ``bin_go`` to it runs the search. The flag is cleared by reset and by a write to the bin's ``n_int``, ``num``, ``den``, ``mode`` or ``trim``. Such a write to the running bin also stops the storing until the next ``bin_go``, so codes found for the old settings are never marked valid for the new ones.
 
 The trim must be stored with the band, because one trim step moves the DCO by four band units, beyond the fine range of three. A trim that you write is held and read back, and the next ``bin_go`` to that bin runs the search, which stores the trim it finds.
 
@@ -337,7 +337,7 @@ During the capture after a stored-code relock the integral takes no step and the
 
 The decision settles about 1 ns after the rising edge, which leaves it about 3 ns to the falling edge. Only a selection is therefore done after it. The capture and the gear shift depend on the decision too (the capture ends at a turn of the decision, and the lock count restarts while the capture holds it), so the sequencer gives the capture for an early and for a late decision, and the lock detector gives the shift for each. The filter works out the outcome of each decision from registers alone, with its capture, shift, saturation and DAC lines, and ``early`` chooses between the two in ``decision_select``. The sequencer and the lock detector select their own next states the same way, so every path from ``early`` ends in one multiplexer. ``decision_select`` keeps its hierarchy in the stock flow's synthesis, so the decision cannot be folded back into the adders. The nudge limits of both gears are registered and recomputed on every edge from the running gears. The running gears change only when a bin is loaded, so gears that you write to the running mode's set take effect at the next ``bin_go``, and the registered limits always belong to the gears in use.
 
-The codes leave the logic after the clock tree, a register and the output buffers, 2.76 ns after the falling edge at slow and 1.22 ns at fast in the routed layout. The SDC gives them 3.0 ns, and the model holds every code step for the delay of its corner (``CODE_DELAY_S`` in ``model/logic.py``), because each part of the delay is lost from the step before the next decision (doc/notes/logic-code-delay.md).
+The codes leave the logic after the clock tree, a register and the gates that drive the code lines (the flow buffers the input ports only), 2.82 ns after the falling edge at slow and 1.27 ns at fast in the routed layout (``python3 flow/run_flow.py`` on the tree with the tracking gate on the store). The SDC gives them 3.0 ns, and the model holds every code step for the delay of its corner (``CODE_DELAY_S`` in ``model/logic.py``), because each part of the delay is lost from the step before the next decision (doc/notes/logic-code-delay.md).
 
 Lock and loss of lock
 ---------------------
@@ -387,6 +387,8 @@ The runner ``benches/logic/run_logic.py`` compiles two builds (the normal start,
 The cases place their targets from the plant file. Targets just inside code 0 and code 59 sit at fine code 128 of code 0 and 895 of code 59, reached with N = 24 + 5/48 and a reference of target/N, and they must lock at trim 0 band 0 and at trim 7 band 31. Targets just beyond them sit 2% of the end code's fine span below fine code 0 of code 0 and above fine code 1023 of code 59, reached the same way. The references 20% low and high use the least integer N whose target at 125 MHz lies above fine code 128 of code 0, and the greatest whose target lies below fine code 895 of code 59. These two cases and unreachable_200mhz first check that their target lies beyond the plant's reach. The fail state of the reset cases is reached with a target 10% above the top of code 59. The sweep places 12 targets across the fine range of code 24 (band 16 at the reset trim).
 
 Case bin_trims (group ``trims``) locks bin 0 at 19 + 1/5 and bin 1 at 25 + 3/5 and checks that their stored trims are at least two steps apart. ``bin_go`` back to bin 0 must then relock from its stored codes within 187 cycles and at its own trim. A write of bin 1's trim to bin 0 must clear bin 0's flag and read back without reaching the running loop, and the next ``bin_go`` to bin 0 must run the search and store bin 0's own trim again.
+
+Cases bin_leave and bin_leave_cal_fail (group ``leave``) leave a bin before its codes are stored. bin_leave cold-starts bin 0 at 24 + 5/48, locks bin 1 at 19 + 1/5 by a search, presses ``bin_go`` to bin 2 (25 + 3/5) and, 250 cycles later while bin 2's search still runs, back to bin 1, which must relock from its stored codes. Bin 2 must then read valid 0, and the next ``bin_go`` to it must run the search and hold lock at its own ratio. bin_leave_cal_fail cold-starts bin 0 at 25 + 3/5 from a 100 MHz reference and presses ``bin_go`` to bin 1 at integer 16, whose target of 1.6 GHz lies below code 0. After the cal_fail bin 1 must read valid 0, and after a stored-code relock of bin 0 the next ``bin_go`` to bin 1 must run the search again, end in cal_fail and never assert lock.
 
 Results
 ~~~~~~~
@@ -462,3 +464,5 @@ The table comes from one run of ``python3 benches/logic/run_logic.py --plant`` o
 In all, 259 of 269 checks passed, ``failures = 10`` and ``unknown_outputs = 0``, in 35.0 s of simulation CPU. On the band plant with the five-step search the bench had passed all of its 255 checks. The provisional plant has the same frequencies at codes 8 to 39 as the band plant at bands 0 to 31, so the cold starts compare directly. Of the 12 cold starts 8 lock exactly 6 cycles later, the added step's wait and latency, and the others between 24 cycles earlier and 66 cycles later, where the search counted other codes. Of the 48 sweep targets 32 lock 6 cycles later and the others between 54 cycles earlier and 104 cycles later. The stored-code relocks give the same cycles as before.
 
 The planted bug ``tests/faults/logic_search_keeps_fast_half.patch``, which keeps the probe when a count reads fast, was applied to a copy with the provisional plant in place of the committed one. ``python3 benches/logic/run_logic.py --strict --only cold`` then missed 12 of 12 cold starts, printed ``missed: cold_`` for each and exited 1. The search harness of ``tests/test_model_logic.py`` fails on the same copy.
+
+Cases bin_leave and bin_leave_cal_fail came after that run. On the committed plant (``benches/logic/plant_typ.txt``), ``python3 benches/logic/run_logic.py --only leave`` passes 15 of 15 checks (the two cases and search_clear): bin 2, left 250 cycles into its search, reads valid 0, and its next ``bin_go`` searches and locks at cycle 695 with 0.25 DCO cycles of phase spread over 200 cycles; bin 1 reads valid 0 after its cal_fail and searches again into cal_fail with lock never asserted (doc/notes/logic-bin-store-after-go.md). The planted bug ``tests/faults/bin_store_untracked.patch`` takes the tracking gate off the store; the same run on a copy with it misses 5 of 15, and signoff runs it as a fault with ``--strict --only leave``.

@@ -48,12 +48,12 @@ set_output_delay -clock clk_ref -min 0.0 $host_outputs
 
 # DCO codes
 # The codes change on the falling edge of clk_ref, half a period before the next decision.
-# The clock tree (about 1.0 ns at slow), the register and the output buffers for the code
+# The clock tree (about 2.1 ns at slow), the register and the gates that drive the code
 # lines delay them, and every part of the delay is lost from the step before the next
 # decision. The model holds each code step for the code delay of its corner
 # (model/logic.py CODE_DELAY_S, 3.0 ns at slow), so the codes get that much from the edge
-# at the clock port. The routed logic delivered them 2.76 ns after the edge at slow and
-# 1.22 ns at fast. The DAC has no clock, so the minimum is zero (doc/notes/logic-code-delay.md).
+# at the clock port. The routed logic delivered them 2.82 ns after the edge at slow and
+# 1.27 ns at fast. The DAC has no clock, so the minimum is zero (doc/notes/logic-code-delay.md).
 set dco_outputs [get_ports {band[*] range_trim[*] fine_msb[*] fine_lsb[*]}]
 set_output_delay -clock clk_ref -clock_fall -max 5.0 $dco_outputs
 set_output_delay -clock clk_ref -clock_fall -min 0.0 $dco_outputs

@@ -152,7 +152,7 @@ module arubang_ctrl #(
         .select_trim     (select_trim),
         .select_integral (select_integral),
         .load            (load_bin),
-        .store           (locked),
+        .store           (locked && track),
         .band_code       (band_code),
         .trim_code       (range_trim),
         .integral_code   (integral_code),

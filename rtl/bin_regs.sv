@@ -213,7 +213,9 @@ module bin_regs #(
     assign write_gear    = port_we && gear_address && take_gear;
     assign setting_taken = port_we && setting_write && accept;
 
-    // Store the codes of the running bin while it is locked
+    // Store the codes of the running bin while it tracks and holds its own lock
+    // store is the lock flag gated by tracking: the lock flag still reads high in the
+    // cycle after the edge that takes bin_go, when running already names the new bin.
     // A write to a ratio field or the trim of the running bin marks its codes stale,
     // so the lock that follows stores nothing until the next load.
     assign store_codes = store && !stale && !load;

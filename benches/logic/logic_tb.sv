@@ -660,6 +660,57 @@ module logic_tb #(
               $sformatf("running trim %0d, stored %0d", trim_code(), value));
     endtask
 
+    // Leave a bin before its search locks, from a locked bin
+    // The codes of a bin are stored only while it runs, tracks and holds its own lock,
+    // so a bin left while its search runs keeps its valid flag at 0, and the next
+    // bin_go to it runs the search again and locks at its own ratio.
+    task automatic case_bin_leave();
+        int value, trim_left;
+        cold_start("bin_leave", NOMINAL_REF_HZ, 0.0, 24, 5, 48, 1);
+        program_bin(1, 19, 1, 5, 1);
+        program_bin(2, 25, 3, 5, 1);
+        relock(1, 19.2, 0, COLD_LIMIT);
+        bin_go_to(2);
+        while (since_start() < 250)
+            @(negedge clk_ref);
+        check(sequencer_state() == STATE_SEARCH, "bin 2's search still runs 250 cycles after its bin_go",
+              $sformatf("state %0d", sequencer_state()));
+        relock(1, 19.2, 1, RELOCK_LIMIT);
+        write_register(ADDR_POINTER, 2);
+        read_register(ADDR_TRIM, trim_left);
+        read_register(ADDR_VALID, value);
+        check(value == 0, "bin 2, left while its search ran, reads valid 0",
+              $sformatf("valid %0d, trim %0d, running trim %0d", value, trim_left, trim_code()));
+        relock(2, 25.6, 0, COLD_LIMIT);
+    endtask
+
+    // Leave a locked bin for a bin whose search ends in cal_fail
+    // At 100 MHz, N = 16 lies below code 0, as the case ref_low_20 checks.
+    task automatic case_bin_leave_cal_fail();
+        int value, searches;
+        cold_start("bin_leave_cal_fail", 100.0e6, 0.0, 25, 3, 5, 1);
+        program_bin(1, 16, 0, 48, 0);
+        searches = search_entries;
+        bin_go_to(1);
+        while (since_start() < 1500)
+            @(negedge clk_ref);
+        write_register(ADDR_POINTER, 1);
+        read_register(ADDR_VALID, value);
+        check(cal_fail === 1'b1 && value == 0, "bin 1, whose search ends in cal_fail, reads valid 0",
+              $sformatf("cal_fail %0b, valid %0d, %0d searches", cal_fail, value, search_entries - searches));
+        relock(0, 25.6, 1, RELOCK_LIMIT);
+        // lock follows the press a rising edge late, so it is watched from the return of
+        // bin_go_to, once the sequencer has taken the press
+        searches = search_entries;
+        bin_go_to(1);
+        lock_seen = 0;
+        while (since_start() < 1500)
+            @(negedge clk_ref);
+        check(search_entries == searches + 1 && cal_fail === 1'b1 && !lock_seen,
+              "bin_go back to bin 1 runs the search again, ends in cal_fail, and never asserts lock",
+              $sformatf("%0d searches, cal_fail %0b, lock seen %0b", search_entries - searches, cal_fail, lock_seen));
+    endtask
+
     task automatic case_relock_sequence(input string name, input bit move_release, input real release_total);
         int   bin_list [4]   = '{1, 2, 3, 0};
         real  ratios [4] = '{25.6, 19.2, 20.0, 24.0 + 5.0 / 48.0};
@@ -1185,6 +1236,10 @@ module logic_tb #(
             if (selected("edges"))    cases_edges();
             if (selected("bins"))     case_bins();
             if (selected("trims"))    case_bin_trims();
+            if (selected("leave")) begin
+                case_bin_leave();
+                case_bin_leave_cal_fail();
+            end
             if (selected("drift")) begin
                 case_drift("drift_down", 8.0e3);
                 case_drift("drift_up", -8.0e3);

@@ -226,7 +226,7 @@ The eight speed bins sit behind a bin pointer, and addresses 0x01 to 0x07 show t
 | 0x03 | den | read, write | 48 | Denominator of the fraction |
 | 0x04 | mode | read, write | 1 | 1 fractional, 0 integer |
 | 0x05, 0x06 | band, integral | read | 16, 512 | Stored codes of the bin |
-| 0x07 | valid | read | 0 | Set when the bin's codes are stored after lock |
+| 0x07 | valid | read | 0 | Set when the bin's codes are stored, while it tracks and holds its own lock; a bin left before that keeps it clear |
 | 0x08 | trim | read, write | 2 | Stored trim of the bin, 0 to 7; a write clears the bin's valid flag |
 | 0x10 | status | read, a write clears bit 5 | | div_run, gear_high, cal_fail, lol, lock, refused write, running bin valid, running bin, sequencer state |
 | 0x11 to 0x14 | integral, fine, band, trim | read | | Present codes of the loop, with the trim on range_trim |
