@@ -21,10 +21,10 @@ doc/datasheet.md gives every row of the specification at each corner with its li
 
 The rows that are not met, each with its best figure, its attempts and its reason, are listed in `signoff/pending`. The main ones are:
 
-- A lock time is the later of two figures: the cycle from which the 33-cycle average of the corrected timing error stays in its steady-state band on the noiseless run, and the last lock flag of three noisy runs that is held for the 5,200 cycles after it (doc/notes/attempts-relock_cold_start.md). With the six-step search over the trim and the band the cold start takes 7.18, 7.39 and 7.50 µs and the relock 0.928, 1.032 and 1.208 µs at typ, slow and fast (model bench on the redrawn, extracted DCO, clean-clone `.ci/run` of commit e90955a).
+- A lock time is the later of two figures: the cycle from which the 33-cycle average of the corrected timing error stays in its steady-state band on the noiseless run, and the last lock flag of three noisy runs that is held for the 5,200 cycles after it (doc/notes/attempts-relock_cold_start.md). With the six-step search over the trim and the band the cold start takes 7.18, 7.39 and 7.50 µs and the relock 0.928, 1.032 and 1.208 µs at typ, slow and fast (model bench on the redrawn, extracted DCO, clean-clone `.ci/run` of commit e1e06c7).
 - The integer jitter misses 8 ps at typ (9.02 ps; 6.89 ps at slow and 7.68 ps at fast), same run, estimate. The redrawn fine DAC settles alike up and down, which keeps the folded term small (rho_e 0.051, -0.060 and 0.071), but its 1.3 to 1.9 ns lags add to the code delay of the routed logic (doc/notes/attempts-jitter_integer.md, logic-code-delay.md). The path from the decision to the ring current must become shorter.
 - The fractional jitter includes the folded term in quadrature: 23.6, 17.9 and 21.7 ps against 36 ps, of which the term alone is 5.2, 5.7 and 7.5 ps (same run, doc/notes/noise-folded-term.md).
-- The logic is routed with 0 violations and meets setup (+0.114 ns at slow) and hold (+0.021 ns at fast) with the trim in the search (flow bench, same run). Its power with the logic bench's switching activity is 13.1 mW at slow against an aim of 3 mW, most of it in the clock tree and the registers.
+- The logic is routed with 0 violations and meets setup (+0.080 ns at slow, on the DCO code outputs) and hold (+0.033 ns at fast) with the trim in the search (flow bench, same run). Its power with the logic bench's switching activity is 13.8 mW at slow against an aim of 3 mW, most of it in the clock tree and the registers.
 - The fractional spur, a stretch row, reaches -18.4 dBc against -35 dBc at typ (model bench, same run, estimate).
 - The crossing rows hold the DCO's range and every npn under 1.6 V at every corner and at -20 and 105 °C with both supplies low, but one lv MOS of the divider's CMOS cell sees 1.34 V at typ and 1.40 V at fast, the divider's 5.0 GHz part misses divisions at -20 °C with low supplies at typ and slow, and the bias amplifier's first stage sees 1.71 V during a cold supply ramp (crossing and divider benches in the same run, bias bench by `signoff sim`, extracted DCO, schematic rest).
 - The model edge cases at the top search code fail at slow and fast, because the check count's gain is fixed for 125 MHz and the ring compresses at its top codes, and the logic bench carries nine checks whose premise moved with the table by search code (signoff/pending).
@@ -41,23 +41,23 @@ Other tools are used where they lie on the machine: ngspice 45 with its Icarus c
 
 ## CI cost
 
-`.ci/run` prints the CPU of every bench run at its end, from ngspice's `rusage` in each deck and the total that each command bench prints, and it fails when a run has no record. The clean-clone `.ci/run` of commit e90955a took 55 minutes on 8 cores, over the 30-minute aim (signoff/pending, ci_time):
+`.ci/run` prints the CPU of every bench run at its end, from ngspice's `rusage` in each deck and the total that each command bench prints, and it fails when a run has no record. The clean-clone `.ci/run` of commit e1e06c7 took 51 minutes on 8 cores, over the 30-minute aim (signoff/pending, ci_time):
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| crossing | 9 | 48.1 |
-| divider | 9 | 36.0 |
-| model | 3 | 32.0 |
-| cycles | 3 | 24.5 |
-| buffer | 60 | 24.1 |
-| dco | 3 | 23.0 |
-| power | 1 | 11.0 |
-| settle | 3 | 11.0 |
-| detector, bias, dac, logic, modulator | 14 | 8.5 |
-| faults | 7 | 38.3 |
-| signoff/dco.toml (drawn deck) | 3 | 6.3 |
-| all but the flow bench | | 262.8 |
-| flow bench | 1 | 53.4 |
+| crossing | 9 | 38.7 |
+| model | 3 | 38.4 |
+| divider | 9 | 32.9 |
+| buffer | 60 | 29.5 |
+| dco | 3 | 27.0 |
+| cycles | 3 | 26.8 |
+| power | 1 | 11.6 |
+| settle | 3 | 10.6 |
+| detector, bias, dac, logic, modulator | 14 | 5.7 |
+| faults | 8 | 35.2 |
+| signoff/dco.toml (drawn deck) | 3 | 6.2 |
+| all but the flow bench | | 262.7 |
+| flow bench | 1 | 43.6 |
 
 ## Use
 

@@ -21,4 +21,4 @@ The relock from those codes held a false lock because the integral is held after
 - Logic bench, new group `leave` (cases bin_leave and bin_leave_cal_fail), `python3 benches/logic/run_logic.py --only leave` on the committed plant `benches/logic/plant_typ.txt`, logic view. On the RTL before the fix: 5 of 15 checks missed (bin 2 valid 1, trim 0; the `bin_go` to bin 2 relocked at cycle 67 with no search and slipped 1,270 DCO cycles over 200 cycles with lock held; bin 1 valid 1 after its cal_fail, and the `bin_go` back to it relocked with lock asserted). With the fix: 15 of 15.
 - Whole logic bench with the fix: 283 checks, the same 9 listed misses as before (signoff/pending arubang:spec:logic_bench), 0 unknown outputs.
 - The planted bug `tests/faults/bin_store_untracked.patch` (the store without the tracking gate) applied to a copy: `--strict --only leave` printed the same five misses, each starting `missed: bin_leave`.
-- Flow bench, `python3 flow/run_flow.py` (4 cores), three runs. On the tree before the fix: setup +0.114 ns at slow, hold +0.021 ns at fast, codes 2.786 ns after the falling edge at slow, 11,274 cells, the figures of the clean-clone CI run of commit e90955a again. With the fix alone: 0 route violations but setup -0.020 ns at slow, on `band[15]`, codes 2.920 ns after the edge. The added gate moved the placement and the clock tree, whose latency to the code registers grew from 2.17 to 2.25 ns of the 2.9 ns that the SDC leaves, and the repair cannot shorten the tree. With the fix and the output ports left unbuffered (`BUFFER_PORTS_ARGS = -inputs` in flow/config.mk; the port buffer after the code register's inverter took about 0.15 ns): 0 route violations, setup +0.080 ns at slow (`range_trim[0]`), hold +0.033 ns at fast, codes 2.820 and 1.268 ns after the edge, 11,051 cells, 182,527 um2, 13.83 mW at slow and 21.60 mW at fast with the logic bench's activity. The code path keeps a margin of about 0.1 ns against a clock tree whose latency moves by about that much with small changes of the logic (signoff/pending flow).
+- Flow bench, `python3 flow/run_flow.py` (4 cores), three runs. On the tree before the fix: setup +0.114 ns at slow, hold +0.021 ns at fast, codes 2.786 ns after the falling edge at slow, 11,274 cells, the figures of the clean-clone CI run of commit e90955a again. With the fix alone: 0 route violations but setup -0.020 ns at slow, on `band[15]`, codes 2.920 ns after the edge. The added gate moved the placement and the clock tree, whose latency to the code registers grew from 2.17 to 2.25 ns of the 2.9 ns that the SDC leaves, and the repair cannot shorten the tree. With the fix and the output ports left unbuffered (`BUFFER_PORTS_ARGS = -inputs` in flow/config.mk; the port buffer after the code register's inverter took about 0.15 ns): 0 route violations, setup +0.080 ns at slow (`range_trim[0]`), hold +0.033 ns at fast, codes 2.820 and 1.268 ns after the edge, 11,051 cells, 182,527 um2, 13.83 mW at slow and 21.60 mW at fast with the logic bench's activity. The clean-clone .ci/run of commit e1e06c7 gave the same flow figures, 283 logic bench checks with the same 9 listed misses, and the planted bug caught (faults 4 of 4). The code path keeps a margin of about 0.1 ns against a clock tree whose latency moves by about that much with small changes of the logic (signoff/pending flow).
