@@ -465,4 +465,4 @@ In all, 259 of 269 checks passed, ``failures = 10`` and ``unknown_outputs = 0``,
 
 The planted bug ``tests/faults/logic_search_keeps_fast_half.patch``, which keeps the probe when a count reads fast, was applied to a copy with the provisional plant in place of the committed one. ``python3 benches/logic/run_logic.py --strict --only cold`` then missed 12 of 12 cold starts, printed ``missed: cold_`` for each and exited 1. The search harness of ``tests/test_model_logic.py`` fails on the same copy.
 
-Cases bin_leave and bin_leave_cal_fail came after that run. On the committed plant (``benches/logic/plant_typ.txt``), ``python3 benches/logic/run_logic.py --only leave`` passes 15 of 15 checks (the two cases and search_clear): bin 2, left 250 cycles into its search, reads valid 0, and its next ``bin_go`` searches and locks at cycle 695 with 0.25 DCO cycles of phase spread over 200 cycles; bin 1 reads valid 0 after its cal_fail and searches again into cal_fail with lock never asserted (doc/notes/logic-bin-store-after-go.md). The planted bug ``tests/faults/bin_store_untracked.patch`` takes the tracking gate off the store; the same run on a copy with it misses 5 of 15, and signoff runs it as a fault with ``--strict --only leave``.
+Cases bin_leave and bin_leave_cal_fail came after that run. On the committed plant (``benches/logic/plant_typ.txt``), ``python3 benches/logic/run_logic.py --only leave`` (RTL, logic view) passes 15 of 15 checks (the two cases and search_clear): bin 2, left 250 cycles into its search, reads valid 0, and its next ``bin_go`` searches and locks at cycle 695 with 0.25 DCO cycles of phase spread over 200 cycles; bin 1 reads valid 0 after its cal_fail and searches again into cal_fail with lock never asserted (doc/notes/logic-bin-store-after-go.md). The planted bug ``tests/faults/bin_store_untracked.patch`` takes the tracking gate off the store; the same run on a copy with it misses 5 of 15, and signoff runs it as a fault with ``--strict --only leave``.

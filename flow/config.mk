@@ -47,7 +47,7 @@ export SKIP_LAST_GASP  = 1
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pre_grt.tcl
 
 # Port buffers
-# Only the inputs are buffered. A buffer at a DCO code port added about 0.16 ns at slow to
+# Only the inputs are buffered. A buffer at a DCO code port added about 0.15 ns at slow to
 # a path that the clock tree already takes most of, and the repair sizes the last gate
 # for the line's load instead.
 export BUFFER_PORTS_ARGS = -inputs
