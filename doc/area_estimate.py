@@ -32,6 +32,8 @@ KINDS = {
     "npn13g2": Kind("npn13G2", 4, {"nx": "Nx"}, {"selft"}, {"nx"}),
     "sg13_lv_nmos": Kind("nmos", 4, {"w": "w", "l": "l", "ng": "ng"}, {"as", "ad", "ps", "pd"}, {"w", "l"}),
     "sg13_lv_pmos": Kind("pmos", 4, {"w": "w", "l": "l", "ng": "ng"}, {"as", "ad", "ps", "pd"}, {"w", "l"}),
+    "sg13_hv_nmos": Kind("nmosHV", 4, {"w": "w", "l": "l", "ng": "ng"}, {"as", "ad", "ps", "pd"}, {"w", "l"}),
+    "sg13_hv_pmos": Kind("pmosHV", 4, {"w": "w", "l": "l", "ng": "ng"}, {"as", "ad", "ps", "pd"}, {"w", "l"}),
     "rppd": Kind("rppd", 3, {"w": "w", "l": "l"}, set(), {"w", "l"}),
     "cap_cmim": Kind("cmim", 2, {"w": "w", "l": "l"}, set(), {"w", "l"}),
 }

@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, by working concrete cases through it at the worst corner: headroom, range, stability, start-up, the logic's sequences and the CPU time of the longest run. Each fault below was shown with a failing case, and the plan was changed before design. No limit was eased. The last column names the test or run that covers the case, and says so plainly where that test belongs to a later part.
 
-Severity is *high* where the loop would not lock or a binding row would be missed, and *medium* where a row would be missed only at some corners or codes.
+Severity is *high* where the loop would not lock or a binding row would be missed, *medium* where a row would be missed only at some corners or codes, and *low* where a document claimed more than its run.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +225,8 @@ The built design was read again at a design review, with one operating point of 
      - high
      - Store codes only while tracking its own lock.
      - Logic bench group leave, fault bin_store_untracked.
+   * - 32
+     - The datasheet and README named runs other than the table's, an unrouted earlier logic's power and area, and whole-loop locks of a since-redrawn design.
+     - low
+     - Figures name their run; sections not rerun say so.
+     - Read against signoff/pending.

@@ -51,6 +51,15 @@ def test_footprint_sum():
     assert total == pytest.approx(count)
 
 
+def test_thick_oxide_mos(tmp_path):
+    devices = flat(write(tmp_path, "xn a b VSS VSS sg13_hv_nmos w=0.3u l=1u\nxp a b VDD VDD sg13_hv_pmos w=1u l=0.5u ng=2"))
+    print(f"read {[device.model for device in devices]}")
+    assert [device.model for device in devices] == ["sg13_hv_nmos", "sg13_hv_pmos"]
+    assert dict(devices[0].geometry)["l"] == pytest.approx(1e-6)
+    assert dict(devices[1].geometry)["ng"] == 2
+    assert [area_estimate.KINDS[device.model].pcell for device in devices] == ["nmosHV", "pmosHV"]
+
+
 @pytest.mark.parametrize("body, message", [
     ("xn a b VSS VSS sg13_lv_nmos w=1u l=0.13u nf=2", "nf"),
     ("xr a VSS VSS rppd w=1u l=10u b=2", "b"),

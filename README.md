@@ -29,7 +29,7 @@ The rows that are not met, each with its best figure, its attempts and its reaso
 - The crossing rows hold the DCO's range and every npn under 1.6 V at every corner and at -20 and 105 °C with both supplies low, but one lv MOS of the divider's CMOS cell sees 1.34 V at typ and 1.40 V at fast, the divider's 5.0 GHz part misses divisions at -20 °C with low supplies at typ and slow, and the bias amplifier's first stage sees 1.71 V during a cold supply ramp (crossing and divider benches in the same run, bias bench by `signoff sim`, extracted DCO, schematic rest).
 - The model edge cases at the top search code fail at slow and fast, because the check count's gain is fixed for 125 MHz and the ring compresses at its top codes, and the logic bench carries nine checks whose premise moved with the table by search code (signoff/pending).
 
-The whole transistor loop, a make target outside CI, locked, shifted gear and held lock at typ and slow on the extracted DCO. At fast it locked and shifted gear, but its time-out ended the run before the end of its tail (runs/whole.md, extracted DCO, schematic rest).
+The whole transistor loop, a make target outside CI, locked, shifted gear and held lock at typ and slow on the extracted DCO before its redraw and on an earlier divider. At fast it locked and shifted gear, but its time-out ended the run before the end of its tail (runs/whole.md, extracted DCO, schematic rest). The present design has not been run this way (signoff/pending review_whole_corners).
 
 ## Sign-off
 

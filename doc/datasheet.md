@@ -4,7 +4,7 @@ arubang is a fractional-N bang-bang digital PLL in IHP SG13G2 that makes 2.4 to 
 
 The oscillator is a three-stage differential ECL ring on npn13G2 with a 31-unit switched-tail band array and a segmented fine DAC (63 unary and 4 binary bits). The divider has three CML 2/3 cells, a CML-to-CMOS converter and a CMOS 2/3 cell (16 to 31). The detector is a window latch, a StrongARM latch and an SR latch. The control logic is synthesisable SystemVerilog (doc/logic.rst).
 
-This sheet gives the figures of sign-off runs and names them. The rows come from the clean-clone `.ci/run` of commit 0990bd3, the first CI run of the restructured logic routed with timing met, of the lock-time rule of two figures and of the model that holds each code step for the routed logic's code delay. In that run the integer jitter at fast is 8.72 ps against 8 ps (model), because of that delay. The DCO's three cells are drawn and extracted, and every bench simulates their extracted netlists. The other analog blocks are schematics with estimated wire loads. The figure of each row says which it comes from (model, schematic or extracted layout). The design is not signed off: `signoff run signoff/arubang.toml` ends in SIGNOFF OPEN, and the rows that miss are listed in `signoff/pending` with their reasons.
+This sheet gives the figures of sign-off runs and names them. The rows come from the clean-clone `.ci/run` of commit e1e06c7. In that run the integer jitter misses 8 ps at typ, with 9.025 ps (model), and meets it at slow (6.887 ps) and fast (7.684 ps); the logic bench, the divider at 5.0 GHz at -20 °C with low supplies, the model's edge cases at the top search code and one MOS of the divider's CMOS cell at the crossings miss too, and the fractional spur misses its stretch limit (table below). The DCO's three cells are drawn and extracted, and every bench simulates their extracted netlists. The other analog blocks are schematics with estimated wire loads. The figure of each row says which it comes from (model, schematic or extracted layout). The design is not signed off: `signoff run signoff/arubang.toml` ends in SIGNOFF OPEN, and the rows that miss are listed in `signoff/pending` with their reasons.
 
 ## Operating conditions
 
@@ -90,7 +90,7 @@ The figures of the jitter rows and the fractional spur are estimates. ngspice de
 
 ## Phase noise by source at the typical corner
 
-Each source was run alone through the time-domain model, integer mode at N = 24 and fractional mode at N = 24 + 5/48, from 100 kHz to 62.5 MHz, on the model bench's parameters at typ from the CI run of commit 6a4954c (extracted DCO), with the integer low gear of that run (13/32). Every figure is an estimate. The bang-bang loop is not linear, so the jitter of each source with the loop is given rather than a share that adds up. A source can even lower the jitter by breaking up the loop's own limit cycle.
+Each source was run alone through the time-domain model, integer mode at N = 24 and fractional mode at N = 24 + 5/48, from 100 kHz to 62.5 MHz, on the model bench's parameters at typ from the CI run of commit 6a4954c (extracted DCO), with the integer low gear of that run (13/32). That run predates the redrawn DCO (cascoded ring pair, trim in the band search) and the fine DAC that settles alike up and down, and this section has not been repeated on the present design (signoff/pending phase_noise_by_source). Every figure is an estimate. The bang-bang loop is not linear, so the jitter of each source with the loop is given rather than a share that adds up. A source can even lower the jitter by breaking up the loop's own limit cycle.
 
 | Source, estimate | Integer jitter | Fractional jitter |
 |---|---|---|
@@ -103,7 +103,7 @@ Each source was run alone through the time-domain model, integer mode at N = 24 
 | reference buffer | 4.08 ps | 17.70 ps |
 | all sources | 6.58 ps | 23.05 ps |
 
-The run with all sources in integer mode lost lock once in its record. The fine step's up/down asymmetry (rho_e 0.44 at typ, from lags of -1.8 ns up and +1.7 ns down) comes from a ring that overshoots after a step up and lags after a step down, and the drawn fine DAC's mid nodes make it larger than on the schematic (rho_e 0.26, doc/notes/model-step-lag-window.md). Its analytic folded term, rho_e²·σ²(ΔN)/f_ref, is -73.2 dBc/Hz. With equal settling up and down, the noiseless fractional loop gives 17.19 ps against 17.71 ps.
+The run with all sources in integer mode lost lock once in its record. In that run the fine step's up/down asymmetry (rho_e 0.44 at typ, from lags of -1.8 ns up and +1.7 ns down) comes from a ring that overshoots after a step up and lags after a step down, and the drawn fine DAC's mid nodes make it larger than on the schematic (rho_e 0.26, doc/notes/model-step-lag-window.md). Its analytic folded term, rho_e²·σ²(ΔN)/f_ref, is -73.2 dBc/Hz. With equal settling up and down, the noiseless fractional loop gives 17.19 ps against 17.71 ps.
 
 ![Phase noise by source](plots/phase_noise_typ.png)
 
@@ -134,42 +134,43 @@ The layout plot is drawn by `make layout-plot` from the GDS, and the tuning plot
 
 ## Power
 
-| Part | typ | Run | View |
+| Part | Power | Run | View |
 |---|---|---|---|
-| Transistor blocks on VCC | 14.60 mW | power bench, integer mode, band 18, fine code 560, 3.016 GHz | extracted DCO, schematic rest |
-| Transistor blocks on VDD | 0.41 mW | same | same |
-| Transistor blocks, the power row | 15.02 mW | same | same |
-| Logic | 34.2 mW at the slow corner, 53.9 mW at the fast corner | the flow's power report at global routing, clk_ref at 125 MHz and div_clk at 275 MHz, default switching activity | logic placed by the OpenROAD flow, not yet routed, estimate |
-| Sum | 49.2 to 68.9 mW | | estimate |
+| Transistor blocks on VCC | 15.38 mW at typ | power bench, integer mode, trim 2, band 16, fine code 393, 3.012 GHz | extracted DCO, schematic rest |
+| Transistor blocks on VDD | 0.23 mW at typ | same | same |
+| Transistor blocks, the power row | 15.61 mW at typ | same | same |
+| Logic, switching activity of a lock at 3.0 GHz | 13.83 mW at slow, 21.60 mW at fast | flow bench, the power reports of the routed layout | logic placed and routed by the OpenROAD flow, estimate |
+| Logic, default switching activity | 28.8 mW at slow, 45.7 mW at fast | same | same |
+| Sum, lock at 3.0 GHz | 29.4 to 37.2 mW | transistor blocks at typ with the logic at slow and at fast | estimate |
 
-The transistor figures come from the CI run of commit 6a4954c. The power row of the specification covers the transistor blocks alone, and the logic is reported apart. The logic's figure is the flow's own estimate with its default switching activity, from the flow run of the RTL of commit 8b14117 (`flow/run_flow.py`, stopped at detailed routing, flow/README.md). Its div_out domain is clocked at 275 MHz, the fastest div_out at the fast corner, while a loop at 3.0 GHz runs div_out near 125 MHz, and most of the logic's registers (the eight speed bins) change only on a register write, so the figure is an upper estimate. It is still far more than the function needs, because the logic holds 17,317 cells, and a smaller logic is on the pending list (flow).
+The power row of the specification covers the transistor blocks alone, and the logic is reported apart. The transistor figures come from the power bench at typ (`signoff sim signoff/arubang.toml power --corner typ`) on the circuits of commit e1e06c7, whose total is the power row of that commit's clean-clone `.ci/run`. The logic's figures come from the flow bench of the same CI run (`flow/run_flow.py`, flow/README.md). The first is the switching activity of the logic bench's plant holding lock in integer mode at 3.0 GHz, simulated on the routed netlist; it leaves out glitches, and a search, a relock or a register write switches more. The second is OpenSTA's default activity, with div_clk at 275 MHz, the fastest div_out at the fast corner. The clock tree and the registers take most of the logic's power (the clock alone 8.7 mW at slow with the lock's activity), because every falling-edge register carries its own clock inverter, against an aim of 3 mW (signoff/pending flow).
 
 ## Area
 
-The three DCO cells are drawn, and their areas are the bounding boxes of their layouts (sign-off's figures of the CI run of commit e859610). Every other analog block is a schematic, so its area is an estimate: `$PYTHON_EXE doc/area_estimate.py` draws each of its devices as the kit's PCell, sums the bounding boxes, and multiplies the sum by the ratio of drawn area to device footprints of the three drawn cells. That ratio runs from 1.92 (dco_core, whose MIM capacitors lie over its resistors) to 4.81 (dco_coarse), so the table gives the estimate at both ends too. The logic's area and cell count are the standard cells of the same flow run at global routing (not yet routed).
+The three DCO cells are drawn, and their areas are the bounding boxes of their layouts as `make gds` draws them from the layout scripts of commit e1e06c7. Every other analog block is a schematic, so its area is an estimate: `$PYTHON_EXE doc/area_estimate.py` draws each of its devices as the kit's PCell, sums the bounding boxes, and multiplies the sum by the ratio of drawn area to device footprints of the three drawn cells. That ratio is 3.54 over the three cells and runs from 2.01 (dco_core, whose MIM capacitors lie over its resistors) to 4.74 (dco_coarse), so the table gives the estimate at both ends too. The logic's area and cell count are the standard cells of the routed layout without fill, from the flow bench of the clean-clone `.ci/run` of commit e1e06c7.
 
-<!-- area: printed by doc/area_estimate.py; run it again after a schematic changes -->
+<!-- area: printed by doc/area_estimate.py (all rows but the logic's, which is the flow bench's); run it again after a schematic changes -->
 
-| Block | Devices | Footprint sum (um²) | Factor | Area (um²) | Area at 1.92 (um²) | Area at 4.81 (um²) |
+| Block | Devices | Footprint sum (um²) | Factor | Area (um²) | Area at 2.01 (um²) | Area at 4.74 (um²) |
 |---|---:|---:|---:|---:|---:|---:|
-| dco_core (drawn) | 72 | 4,773 | 1.92 | 9,180 | 9,180 | 9,180 |
-| dco_coarse (drawn) | 111 | 6,209 | 4.81 | 29,846 | 29,846 | 29,846 |
-| dco_fine (drawn) | 1,432 | 2,938 | 4.12 | 12,118 | 12,118 | 12,118 |
-| Divider | 297 | 9,277 | 3.67 | 34,085 | 17,844 | 44,592 |
-| Divider, 3 × mmd_cml_cell | 153 | 6,771 | 3.67 | 24,877 | 13,023 | 32,546 |
-| Divider, 1 × cml_to_cmos | 16 | 334 | 3.67 | 1,226 | 642 | 1,604 |
-| Divider, 1 × mmd_cmos_cell | 64 | 76 | 3.67 | 280 | 147 | 366 |
-| Divider, 4 × cmos_to_cml | 64 | 2,096 | 3.67 | 7,701 | 4,032 | 10,076 |
-| Retiming flop | 84 | 100 | 3.67 | 368 | 192 | 481 |
-| Detector | 71 | 123 | 3.67 | 453 | 237 | 592 |
-| Detector, 1 × window_latch | 42 | 66 | 3.67 | 243 | 127 | 318 |
-| Detector, 1 × strongarm | 21 | 43 | 3.67 | 159 | 83 | 208 |
-| Detector, 1 × sr_latch | 8 | 14 | 3.67 | 50 | 26 | 66 |
-| Reference buffer | 4 | 21 | 3.67 | 76 | 40 | 100 |
-| Bias | 36 | 8,350 | 3.67 | 30,682 | 16,062 | 40,140 |
-| Output buffer | 18 | 1,750 | 3.67 | 6,431 | 3,367 | 8,413 |
-| Total | 2,125 | 33,541 |  | 123,238 | 88,886 | 145,462 |
-| Logic (arubang_ctrl), standard cells | 17,317 | | | 229,835 | | |
+| dco_core (drawn) | 108 | 6,258 | 2.01 | 12,569 | 12,569 | 12,569 |
+| dco_coarse (drawn) | 114 | 6,681 | 4.74 | 31,635 | 31,635 | 31,635 |
+| dco_fine (drawn) | 1,578 | 3,396 | 3.99 | 13,552 | 13,552 | 13,552 |
+| Divider | 310 | 9,532 | 3.54 | 33,701 | 19,143 | 45,136 |
+| Divider, 3 × mmd_cml_cell | 159 | 6,895 | 3.54 | 24,376 | 13,846 | 32,647 |
+| Divider, 1 × cml_to_cmos | 16 | 328 | 3.54 | 1,159 | 658 | 1,552 |
+| Divider, 1 × mmd_cmos_cell | 67 | 84 | 3.54 | 298 | 169 | 399 |
+| Divider, 4 × cmos_to_cml | 68 | 2,225 | 3.54 | 7,868 | 4,469 | 10,537 |
+| Retiming flop | 84 | 100 | 3.54 | 354 | 201 | 474 |
+| Detector | 71 | 123 | 3.54 | 435 | 247 | 583 |
+| Detector, 1 × window_latch | 42 | 66 | 3.54 | 234 | 133 | 313 |
+| Detector, 1 × strongarm | 21 | 43 | 3.54 | 153 | 87 | 205 |
+| Detector, 1 × sr_latch | 8 | 14 | 3.54 | 48 | 27 | 65 |
+| Reference buffer | 4 | 21 | 3.54 | 73 | 42 | 98 |
+| Bias | 37 | 8,421 | 3.54 | 29,772 | 16,911 | 39,874 |
+| Output buffer | 18 | 1,750 | 3.54 | 6,188 | 3,515 | 8,288 |
+| Total | 2,324 | 36,283 |  | 128,279 | 97,814 | 152,208 |
+| Logic (arubang_ctrl), standard cells | 11,051 | | | 182,527 | | |
 
 <!-- end of area -->
 
@@ -206,13 +207,13 @@ The analog top is `spice/pll_analog.sp` and the logic's top is `arubang_ctrl` (`
 
 ## Supplies
 
-| Supply | Blocks | Current at typ |
+| Supply | Blocks | Current (typ unless named) |
 |---|---|---|
-| VCC, 2.5 V | DCO core, band array and fine DAC tails, divider cells 1 to 3 and shifters, output buffer, bias | 5.84 mA (14.60 mW) |
-| VDD, 1.2 V | Fine DAC code gates, CMOS divider cell, detector, reference buffer, retiming flop | 0.35 mA (0.41 mW) |
-| VDD, 1.2 V, logic | arubang_ctrl | 10.7 mA (12.79 mW at slow with the switching activity of a lock at 3.0 GHz, flow bench estimate, clean-clone `.ci/run` of commit 0990bd3) |
+| VCC, 2.5 V | DCO core, band array and fine DAC tails, divider cells 1 to 3 and shifters, output buffer, bias | 6.15 mA (15.38 mW) |
+| VDD, 1.2 V | Fine DAC code gates, CMOS divider cell, detector, reference buffer, retiming flop | 0.19 mA (0.23 mW) |
+| VDD, 1.2 V, logic | arubang_ctrl | 12.1 mA at slow (13.83 mW at 1.14 V with the switching activity of a lock at 3.0 GHz, flow bench estimate) |
 
-The currents are the power bench's averages over 60 ns in integer mode near 3.0 GHz (CI run of commit 6a4954c, extracted DCO, schematic rest). The bias must start from any supply ramp of 0.1 to 10 µs, which the bias bench shows at every corner and both ends of the temperature range.
+The currents of the transistor blocks are the power bench's averages over 60 ns in integer mode near 3.0 GHz, and the logic's is its power at slow over the slow supply; both come from the runs that the Power table names. The bias must start from any supply ramp of 0.1 to 10 µs, which the bias bench shows at every corner and both ends of the temperature range.
 
 ## Registers
 
@@ -260,7 +261,7 @@ The whole transistor loop (extracted DCO, every other block on its schematic, th
 
 ![Lock transient of the whole transistor loop](plots/lock_whole.png)
 
-The runs used the design of commit ff0050c, whose divider differs from the present one in its modulus path (runs/whole.md).
+The runs used the design of commit ff0050c, whose DCO was drawn before its redraw (the ring pair without cascodes, the trim outside the band search) and whose divider differs from the present one in its modulus path. The present design has not been run this way (runs/whole.md, signoff/pending review_whole_corners).
 
 ## Estimates
 
@@ -268,5 +269,5 @@ These figures are estimates, and the reason is given with each:
 
 - Jitter, phase noise and the fractional spur, because ngspice devices are silent in transient and the noise comes from .noise and impulse sensitivity.
 - The area of every block except the three drawn DCO cells, because those blocks are not drawn.
-- The logic's power, which is the flow's report with its default switching activity.
+- The logic's power, which is the flow's report on the routed layout, with the switching activity of a glitch-free simulation of a held lock or with the flow's default activity.
 - The wire loads of the blocks that are not drawn, which come from floorplan sketches.

@@ -10,7 +10,7 @@ The DCO is drawn as three cells, each from its own script under `layout/`: the r
 |---|---|---|---|
 | dco_core | 117.9 x 106.7 | 12,569 | 648 |
 | dco_coarse | 354.7 x 89.2 | 31,635 | 795 |
-| dco_fine | 247.3 x 49.0 | 12,118 | 1,181 |
+| dco_fine | 247.3 x 54.8 | 13,552 | 1,271 |
 
 The sizes are the bounding boxes of the cells that `make gds` draws, and the wiring totals are the sums of the capacitors in the merged extracted netlists of `make extracted`.
 

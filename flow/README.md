@@ -101,7 +101,7 @@ Both clocks have 0.1 ns of setup and 0.05 ns of hold uncertainty. Cell and net d
 
 Neither the specification nor the architecture gives the host's timing, so the host ports keep the project's budget of a quarter period on each side of the host (doc/notes/flow-register-port.md).
 
-The DCO codes change on the falling edge, half a period before the next decision, and the model charges every step with the fine DAC's measured lag from that edge, at most 1.75 ns for a step down (model bench, extracted DAC). A code must therefore reach the DAC within 2.25 ns of the edge to be seen at the next decision at all. The codes get 2.0 ns, which the clock tree, a register and an output buffer can meet. Every nanosecond that the logic takes is a loop delay that the model leaves out, so the script prints the code delay of each corner (doc/notes/flow-dco-code-budget.md). The loads are the code lines of doc/dco_floorplan.md on Metal2, each at most its array's width plus 100 um long, with the wiring and switch gates inside the array.
+The DCO codes change on the falling edge, half a period before the next decision, and every nanosecond that they take from that edge is lost from the step before the next decision. The model holds each code step for the code delay of its corner (`CODE_DELAY_S` in `model/logic.py`, 3.0 ns at slow), so the SDC gives the codes 3.0 ns from the edge at the clock port, which the clock tree, the register and the gates that drive the code line share; the output ports carry no buffer (flow/config.mk). The script prints the code delay of each corner (doc/notes/flow-dco-code-budget.md, logic-code-delay.md). The loads are the code lines of doc/dco_floorplan.md on Metal2, each at most its array's width plus 100 um long, with the wiring and switch gates inside the array.
 
 No bench measures the retiming flop's setup or hold, so its figures are estimates from `spice/retime_flop.sp`. Its master latches close five gate delays after the clock edge. The setup time takes no credit for that delay, and the hold time is five gate delays at the slow corner with margin.
 
@@ -109,18 +109,18 @@ The two clocks are asynchronous. The Gray count of `freq_counter` is the only pa
 
 ## Results
 
-The flow bench in the clean-clone `.ci/run` of commit 0990bd3, 4 cores, 35% utilization:
+`python3 flow/run_flow.py` on 4 cores, 35% utilization, on the logic and flow settings of commit e1e06c7 (the store gated by tracking, input ports buffered only). The flow bench in the clean-clone `.ci/run` of commit e1e06c7 printed the same figures (route violations, worst slacks, cells, area, code delays and power); its timing logs of each corner were not read.
 
 | Figure | Slow | Fast |
 |---|---|---|
 | routing violations | 0 | |
-| worst setup slack | 0.139 ns | 1.682 ns |
-| worst hold slack | 0.215 ns | 0.053 ns |
-| DCO codes after the falling edge | 2.761 ns | 1.218 ns |
-| power, default activity | 26.37 mW | 41.75 mW |
-| power, bench activity | 12.79 mW | 19.97 mW |
-| standard cells | 10,759 | |
-| standard-cell area | 175,041 um² | |
-| script wall time | 638 s on 4 cores | |
+| worst setup slack | 0.080 ns | 1.632 ns |
+| worst hold slack | 0.207 ns | 0.033 ns |
+| DCO codes after the falling edge | 2.820 ns | 1.268 ns |
+| power, default activity | 28.83 mW | 45.72 mW |
+| power, bench activity | 13.83 mW | 21.60 mW |
+| standard cells | 11,051 | |
+| standard-cell area | 182,527 um² | |
+| script wall time | 712 s on 4 cores | |
 
-The worst setup path at slow is a DCO code output, against the 3.0 ns that the model takes. The clock tree takes about 2.1 ns at slow, and every falling-edge register carries its own clock inverter, so the clock tree and the registers take 12.4 of the 12.8 mW with the bench activity, against an aim of 3 mW. The host outputs missed by 0.787 ns while they were launched on the falling edge (doc/notes/flow-host-outputs.md). On the RTL of commit 4e42a2b the same script gave -5.206 ns at slow, 17,626 cells and 16.43 mW with the bench activity.
+The worst setup path at slow is a DCO code output, `range_trim[0]`, whose clock arrives 2.12 ns after the falling edge at the port, against the 2.9 ns that the SDC leaves after its uncertainty. Every falling-edge register carries its own clock inverter, so with the bench activity the clock takes 8.67 mW and the registers 4.84 mW of the 13.83 mW at slow, against an aim of 3 mW. The model holds each code step for 1.2 ns at fast, less than the 1.268 ns that the routed logic takes there (signoff/pending code_delay_fast). The host outputs missed by 0.787 ns while they were launched on the falling edge (doc/notes/flow-host-outputs.md). On the RTL of commit 4e42a2b the same script gave -5.206 ns at slow, 17,626 cells and 16.43 mW with the bench activity.

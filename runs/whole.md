@@ -4,7 +4,7 @@ This run closes the whole loop on transistors: the extracted DCO (`make extracte
 
 You repeat it with `make whole CORNER=typ` (or slow, fast). The configuration `runs/whole.toml` runs `python3 -m benches.loop whole --tail 32`, and the bench's log is kept in `build/sim/whole-CORNER/spec/whole/CORNER/command.log`, beside the run's `timing_error.txt`.
 
-The three runs below were started side by side on 8 shared cores, with other work beside them, from the design of commit ff0050c: the drawn DCO as it is now, the logic before the recount at the band's end code, the relock capture and the integer low gear 13/32 (none of which acts in this run, which starts in tracking and never relocks or searches), and the divider before its modulus path was shortened (doc/notes/divider-ratio-top.md), which does act here. They have not been repeated with that divider.
+The three runs below were started side by side on 8 shared cores, with other work beside them, from the design of commit ff0050c: the drawn DCO before its redraw (the ring pair without cascodes, the trim outside the band search), the logic before the recount at the band's end code, the relock capture and the integer low gear 13/32 (none of which acts in this run, which starts in tracking and never relocks or searches), and the divider before its modulus path was shortened (doc/notes/divider-ratio-top.md), which does act here. They have not been repeated on the present design.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
