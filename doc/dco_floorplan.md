@@ -12,7 +12,7 @@ The DCO is drawn as three cells, each from its own script under `layout/`: the r
 | dco_coarse | 354.7 x 89.2 | 31,635 | 795 |
 | dco_fine | 247.3 x 54.8 | 13,552 | 1,271 |
 
-The sizes are the bounding boxes of the cells that `make gds` draws, and the wiring totals are the sums of the capacitors in the merged extracted netlists of `make extracted`.
+The sizes are the bounding boxes of the cells that `make gds` draws from the layout scripts of commit e1e06c7, and the wiring totals are the sums of the capacitors in the merged extracted netlists of `make extracted`.
 
 ## Ring core
 

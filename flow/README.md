@@ -109,7 +109,7 @@ The two clocks are asynchronous. The Gray count of `freq_counter` is the only pa
 
 ## Results
 
-`python3 flow/run_flow.py` on 4 cores, 35% utilization, on the logic and flow settings of commit e1e06c7 (the store gated by tracking, input ports buffered only). The flow bench in the clean-clone `.ci/run` of commit e1e06c7 printed the same figures (route violations, worst slacks, cells, area, code delays and power); its timing logs of each corner were not read.
+`python3 flow/run_flow.py` on 4 cores, 35% utilization, on the logic and flow settings of commit e1e06c7; the figures are of the routed layout timed with the flow's extracted wires (`6_final.spef`) (the store gated by tracking, input ports buffered only). The flow bench in the clean-clone `.ci/run` of commit e1e06c7 printed the same figures (route violations, worst slacks, cells, area, code delays and power); its timing logs of each corner were not read.
 
 | Figure | Slow | Fast |
 |---|---|---|
